@@ -1,0 +1,73 @@
+"""Render the bias netlist and its testbenches from the sizing result."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import jinja2
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "netlists" / "bias.json"
+
+SETTLE = {"edge_ns": 20, "stop_ns": 320, "points": 3200}
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def load_sizing(path=SIZING):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no sizing result; run python3 -m duibias.sizing first")
+    return json.loads(path.read_text())
+
+
+def bias_netlist(sizing):
+    return environment().get_template("bias.spice.j2").render(sizing=sizing)
+
+
+def benches(sizing):
+    """Deck text of each bias bench, by file name."""
+    templates = environment()
+    common = {"branches": sizing["branches"], "ib_typ_ua": sizing["ib_typ_ua"]}
+    return {
+        "bias.sp": templates.get_template("bench_bias.sp.j2").render(**common),
+        "bias_settle.sp": templates.get_template("bench_bias_settle.sp.j2").render(**common, **SETTLE),
+        "mirror.sp": templates.get_template("bench_mirror.sp.j2").render(**common),
+    }
+
+
+def write_all(sizing, netlists=ROOT / "netlists", bench_folder=ROOT / "benches"):
+    netlists, bench_folder = Path(netlists), Path(bench_folder)
+    netlists.mkdir(parents=True, exist_ok=True)
+    bench_folder.mkdir(parents=True, exist_ok=True)
+    written = [netlists / "bias.spice"]
+    written[0].write_text(bias_netlist(sizing))
+    for name, text in benches(sizing).items():
+        (bench_folder / name).write_text(text)
+        written.append(bench_folder / name)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m duibias.render")
+    parser.add_argument("--sizing", default=str(SIZING))
+    parser.add_argument("--netlists", default=str(ROOT / "netlists"))
+    parser.add_argument("--benches", default=str(ROOT / "benches"))
+    args = parser.parse_args(argv)
+    try:
+        sizing = load_sizing(args.sizing)
+        written = write_all(sizing, args.netlists, args.benches)
+    except (FileNotFoundError, KeyError, jinja2.TemplateError) as error:
+        print(f"render: {error}", file=sys.stderr)
+        return 2
+    for path in written:
+        print(f"render: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
