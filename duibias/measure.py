@@ -37,19 +37,22 @@ def read_waveform(path):
     return data[:, 0], data[:, 1]
 
 
-def settle_time(time, current, edge, typical, band=0.02, floor=0.5, tail=20):
+def settle_time(time, current, edge, typical, band=0.02, floor=0.5, hold=0.1):
     """Seconds from `edge` until `current` stays within `band` of its final value.
 
+    The final value is the mean of the last `hold` of the run after the edge.
     A run whose final current is under `floor` times the typical value never
     started, so it returns the whole run after the edge rather than a settled
-    zero. A run still outside the band at its end returns the same.
+    zero. A run that leaves the band within that last stretch has not settled
+    and returns the same.
     """
     if typical <= 0:
         raise MeasureError(f"typical current {typical} must be positive")
     if not time[0] <= edge < time[-1]:
         raise MeasureError(f"edge at {edge * 1e9:g} ns lies outside the run")
     length = time[-1] - edge
-    final = float(np.mean(current[-tail:]))
+    stretch = time >= time[-1] - hold * length
+    final = float(np.mean(current[stretch]))
     if abs(final) < floor * typical:
         return length
     after = time >= edge
@@ -58,7 +61,7 @@ def settle_time(time, current, edge, typical, band=0.02, floor=0.5, tail=20):
         return 0.0
     last = np.nonzero(outside)[0][-1]
     times = time[after]
-    if last >= len(times) - tail:
+    if times[last] >= time[-1] - hold * length:
         return length
     return float(times[last + 1] - edge)
 

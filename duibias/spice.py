@@ -49,9 +49,9 @@ def run(deck, folder, timeout_points=None):
 def values(output):
     """The 'name = number' lines that a deck printed."""
     found = {}
-    for name, number in re.findall(r"(?m)^\s*([\w().#]+)\s*=\s*([-+0-9.eE]+)\s*$", output):
+    for name, number in re.findall(r"(?m)^\s*([\w().#]+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", output):
         try:
-            found[name.lower()] = float(number)
+            found.setdefault(name.lower(), float(number))
         except ValueError:
             continue
     return found

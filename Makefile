@@ -1,0 +1,35 @@
+# duibias: size, render, draw and sign off the bias generator
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/duibias.toml
+
+.PHONY: all size render layout tables checks signoff test pytest crossings clean
+
+all: size render layout tables signoff
+
+size:
+	$(PYTHON) -m duibias.sizing specs/bias.toml
+
+render:
+	$(PYTHON) -m duibias.render
+
+layout:
+	$(PYTHON) -m duibias.layout.bias --out build/gds/bias.gds
+	$(PYTHON) -m duibias.checks build/gds/bias.gds --cell bias
+
+tables:
+	$(PYTHON) -m duibias.gmid build --out build/tables --jobs 2
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: render layout tables pytest signoff
+
+crossings:
+	$(PYTHON) -m duibias.crossings
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+Design review
+=============
+
+The plan was reviewed twice before design work. The first review hunted three kinds of failure (typical operation, limits and mode changes, budgets) with hand numbers and short ngspice runs on ideal tanks. The second was a reading of the plan and the specification, and nothing in it was simulated. The tables below keep each case in our words, what we did about it, and the test or run that covers it. Where that test does not exist yet, the row says so.
+
+First review
+------------
+
+== ======================================================= ============ ================================================= ==========================================================
+#  failing case                                            severity     fix, or reason for none                           test or run that covers it
+== ======================================================= ============ ================================================= ==========================================================
+1  Pairs sized for current add 0.37 pF, so a 1.5 nH tank   blocks the   The pairs are sized for start-up margin and L     None yet. The VCO is not built (pending ``sizing:pair``,
+   resonates at 6.8 GHz, below the band.                   tuning rows  comes from the capacitance budget (0.75 nH).      ``benches:tune``, ``study:hand_checks``).
+2  R_T in the drain of M_T gives it 60 mV more drive than  blocks       R_T moves into the source of M_T.                 None yet. Tail hand check and ``tune`` at ff are pending
+   M_R, so the core draws up to 2.9 mA.                    core_current                                                   with the VCO.
+3  Doubling R_T only takes the ss swing from 1.44 to       blocks the   The swing fault stays as an expected miss, and a  None yet. Both ``[[fault]]`` entries come with the VCO.
+   1.15 Vpp, far above 0.8 Vpp.                            faults check second entry holds it against ``tail_current``.
+4  A kick at the enable edge dies in 0.4 ns, long before   minor        A trrandom current of 4kT/Rp across the tank for  None yet. The ``startup`` bench is pending.
+   the tail current arrives.                                            the whole run.
+5  ``t_settle_ns`` had no amplitude floor, so a dead core  blocks the   A dead or too short run prints the run length.    The same rule is in our ``bias_settle`` measurement: a
+   could pass.                                             faults check                                                   final current under half the typical value prints the
+                                                                                                                          run length (``tests/test_measure.py``, dead, late and
+                                                                                                                          normal runs). The VCO's own measure is pending.
+6  With ``en`` low, a 150 um M_T leaks 30 nA at ss and     costs the    A wide enable footer M_E in series.               None yet. The ``pd`` bench is pending.
+   125 degC.                                               powerdown
+                                                           row
+7  The kit's LVS deck writes M cards and an L card that    blocks       Our own klayout.db writer with X calls.           None yet. Applies to ``vco`` and ``vco_top`` only. ``bias``
+   ngspice rejects.                                        vco sign-off                                                   is extracted by signoff's own route.
+8  A single 60 um finger carries a quarter of the current  blocks every The tables and the generators use one finger      ``tests/test_gmid.py`` holds a table point to a drawn
+   of the same width in 5 um fingers.                      row          width. For the bias that is 2 um.                 4-finger device within 5 % and shows a single 8 um finger
+                                                                                                                          outside it.
+9  At ss, 1.14 V and -40 degC the core is not expected to  a crossing   Run it, record it and list it if it fails.        ``doc/crossings.rst`` covers the bias. The VCO crossings
+   start.                                                                                                                 are pending (``study:crossings``).
+== ======================================================= ============ ================================================= ==========================================================
+
+Second review
+-------------
+
+== ======================================================= ================================================================ =================================================
+#  failing case                                            what we did                                                      status
+== ======================================================= ================================================================ =================================================
+1  The crossings would run only DC benches, so a bias      ``python3 -m duibias.crossings`` runs ``bias`` and               fixed for the bias. At every crossing the bias
+   that never starts hot-fast or cold-slow could ship.     ``bias_settle`` at every crossing, and the settling figure is    settles within 69 ns on the schematic
+                                                           judged on its own. ``tune`` and ``startup`` join for             (``doc/crossings.rst``). The VCO part is not built
+                                                           ``vco_top``.                                                     yet and is listed.
+2  The extracted VCO has no wire resistance, though 1.7    Rule for the VCO extraction: the tank and core supply nets carry not built yet, listed as
+   ohm in the tank cuts the start-up margin from 1.5 to    their wire and via resistance, taken from klayout-pex or from    ``misses:vco_tank_wire_resistance``
+   1.0.                                                    the drawn shapes, and the benches run on that netlist.
+3  The spiral's capacitance would be counted both in       Rule for the VCO extraction: the ``inductor2`` model owns the    not built yet, listed as
+   ``inductor2`` and in the klayout-pex capacitors.        spiral's capacitance, and klayout-pex capacitors on the spiral   ``misses:vco_spiral_capacitance_once``
+                                                           metal are left out. A lone spiral must show it counted once.
+4  The phase noise bench leaves out the bias noise and     Rule for ``pnoise``: add the low-frequency part, ``.noise``      not built yet, listed as
+   flicker noise at 1 MHz.                                 densities at 1 MHz with flicker and the bias devices, each times ``misses:pnoise_bias_and_flicker``
+                                                           the simulated frequency sensitivity to it, squared and summed.
+== ======================================================= ================================================================ =================================================
+
+Found while sizing the bias
+---------------------------
+
+The resistor corners alone move I_B by more than the bias drift row allows. rsil spreads from 6.02 to 7.98 ohm/sq (-14 % to +14 %) and rppd from 234 to 286 ohm/sq (-10 % to +10 %). A beta multiplier's current goes as 1/R_B^a, with a between 1 in weak inversion and 2 in strong inversion, so the bcs resistors raise I_B by at least 11 % (rppd alone, a = 1) before temperature is counted. Zero dI_B/dT at 27 degC needs R_B to rise by about 1/T, which takes a string of mostly rsil, and then the bcs corner alone gives at least 16 %. The MOS corners move I_B by only 1 to 2 %, far too little to cancel that. The three designs we simulated and their worst drift over the locked corners are in ``doc/bias.rst``. The row stays unmet in ``signoff/pending`` with its best figure.

@@ -1,0 +1,30 @@
+# duibias
+
+duibias sizes, draws and signs off the bias generators and LC oscillators of duty-cycled radios on IHP SG13G2 with its 1.2 V devices. Between bursts the oscillator and its bias are switched off, and they must be back on frequency within a few hundred nanoseconds of the enable edge. The first signed-off cell is `bias`, a beta multiplier with its own start-up leg and four mirrored 20 uA branches. The VCO (`vco`, `vco_top`) follows.
+
+## Set-up and use
+
+Two commands do everything on a fresh machine with the chip tools installed:
+
+| command | what it does |
+|---|---|
+| `make` | sizes the bias cell from `specs/bias.toml`, renders its netlist and testbenches, draws its layout, rebuilds the gm/ID tables and runs `signoff run signoff/duibias.toml` |
+| `make test` | renders and draws, runs pytest, then `signoff run signoff/duibias.toml` |
+
+`.ci/run` installs the Python packages of `requirements.txt`, calls `make test` and prints `signoff/pending`.
+
+The project needs these tools on PATH: ngspice 45, KLayout with its Python module, Magic and netgen, and `signoff`, the sign-off command of this machine. The kit is read from `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `duibias/` | the Python package: gm/ID tables, sizing, rendering, layout generators, layout checks, measurements |
+| `specs/` | sizing targets of each cell |
+| `templates/` | jinja2 templates of netlists and testbenches |
+| `netlists/`, `benches/` | rendered netlists, the sizing result and testbenches, each naming its generator |
+| `signoff/` | `duibias.toml`, the locked `duibias.limits.toml` and `pending` |
+| `tests/` | pytest, with `tests/faults/` for the deliberate test bugs |
+| `doc/` | design notes, the design review and the study results |
+
+Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make pytest` and `make crossings`.
