@@ -188,7 +188,8 @@ def loop_current(nmos, w1_um, k_ratio, length, resistance, temp):
     return brentq(mismatch, low, high, xtol=1e-12)
 
 
-def size_beta(spec, nmos):
+def size_beta(spec, nmos, fraction=None):
+    """M1, M2 and R_B; `fraction` forces the rsil share of R_B instead of the zero-TC split."""
     bias, beta = spec["bias"], spec["beta"]
     current = bias["ib_ua"] * 1e-6
     length, finger, k_ratio = beta["nmos_l_um"], beta["finger_w_um"], int(beta["k_ratio"])
@@ -209,11 +210,12 @@ def size_beta(spec, nmos):
         cold = loop_current(nmos, w1, k_ratio, length, resistance * resistor_scale(-40, fraction), -40)
         return (hot - cold) / current
 
-    low_tilt, high_tilt = tilt(0.0), tilt(1.0)
-    if low_tilt * high_tilt > 0:
-        raise SpecError(f"beta: no rsil fraction zeroes dI_B/dT (tilt {low_tilt * 100:+.1f} % with rppd alone, "
-                        f"{high_tilt * 100:+.1f} % with rsil alone)")
-    fraction = brentq(tilt, 0.0, 1.0, xtol=1e-4)
+    if fraction is None:
+        low_tilt, high_tilt = tilt(0.0), tilt(1.0)
+        if low_tilt * high_tilt > 0:
+            raise SpecError(f"beta: no rsil fraction zeroes dI_B/dT (tilt {low_tilt * 100:+.1f} % with rppd alone, "
+                            f"{high_tilt * 100:+.1f} % with rsil alone)")
+        fraction = brentq(tilt, 0.0, 1.0, xtol=1e-4)
     currents = {t: loop_current(nmos, w1, k_ratio, length, resistance * resistor_scale(t, fraction), t)
                 for t in (-40, 27, 125)}
     return {"m1_fingers": fingers, "m1_w_um": snap(w1), "m2_fingers": fingers * k_ratio,
@@ -230,7 +232,8 @@ def split_resistor(spec, resistance, fraction):
     sil_length = resistance * fraction / RSIL["rsh"] * width
     ppd_length = max(RESISTOR_MIN_L_UM, resistance * (1 - fraction) / RPPD["rsh"] * width)
     segments = max(1, math.ceil(sil_length / longest))
-    return {"width_um": width, "rsil_segments": segments, "rsil_segment_l_um": snap(sil_length / segments),
+    return {"width_um": width, "rsil_segments": segments,
+            "rsil_segment_l_um": snap(max(RESISTOR_MIN_L_UM, sil_length / segments)),
             "rppd_l_um": snap(ppd_length)}
 
 
@@ -260,12 +263,12 @@ def size_startup(spec, nmos, mirror):
             "injector_w_um": startup["injector_w_um"], "injector_l_um": startup["injector_l_um"]}
 
 
-def size_bias(spec, tables=None):
+def size_bias(spec, tables=None, fraction=None):
     """Size the whole bias cell; `tables` maps ("nmos"|"pmos") to a gm/ID view."""
     check_spec(spec)
     tables = tables or {"nmos": DeviceView("nmos"), "pmos": DeviceView("pmos")}
     mirror = size_mirror(spec, tables["pmos"])
-    beta = size_beta(spec, tables["nmos"])
+    beta = size_beta(spec, tables["nmos"], fraction)
     return {
         "generator": "python3 -m duibias.sizing",
         "ib_ua": spec["bias"]["ib_ua"],
