@@ -1,0 +1,113 @@
+"""Interdigitated PMOS mirror row with dummies, a well tie and its drains routed out on tracks.
+
+Every unit of the row is a PMOS of a few fingers, and neighbouring units share
+their source diffusion. All real gates sit on one poly bar (the gate net); the
+dummies' gates sit on a second bar tied to the source, so they are off. Each
+drain net is strapped per unit and routed up to its own horizontal track above
+the row, where the caller picks it up.
+"""
+
+from __future__ import annotations
+
+import klayout.db as db
+
+from duibias.layout import tech
+from duibias.layout.devices import Device, Diffusion, Terminal, mos_row, unique_cell
+from duibias.layout.router import Router, track_pitch
+
+DUMMY = "D"
+
+
+def parse_sequence(sequence: str) -> list[str]:
+    """Split "D A B D" (or "DABD") into unit letters and check the dummies at both ends."""
+    units = sequence.split() if " " in sequence.strip() else list(sequence.strip())
+    if not units:
+        raise ValueError("empty mirror sequence")
+    for unit in units:
+        if len(unit) != 1 or not unit.isalpha():
+            raise ValueError(f"mirror unit {unit!r} is not a single letter")
+    if units[0] != DUMMY or units[-1] != DUMMY:
+        raise ValueError("a mirror row needs a dummy at both ends")
+    if all(unit == DUMMY for unit in units):
+        raise ValueError("a mirror row needs at least one real unit")
+    return units
+
+
+def mirror_array(layout: db.Layout, sequence: str, nets: dict[str, str], w: float, l: float,
+                 fingers: int = 2, gate: str = "g", source: str = "vdda", well: str | None = None,
+                 strap: float = 0.6, track_layer: str = "Metal1", width: float = 0.3,
+                 name: str = "mirror_row") -> Device:
+    """Draw one interdigitated PMOS mirror row.
+
+    sequence lists the units left to right, a letter each, D for a dummy; nets
+    maps every other letter to its drain net. Units have fingers (even) of w by
+    l um, with l at least 1 um. The NWell is tied to well (default the source).
+    Terminals: "g" (gate pads at both row ends), "s" (source strap, with the well
+    tie when it is on the source, else "well"), and one per letter, the drain's
+    track on track_layer spanning the row.
+    """
+    units = parse_sequence(sequence)
+    if fingers < 2 or fingers % 2:
+        raise ValueError("units need an even number of fingers to share their sources")
+    if l < 1.0:
+        raise ValueError(f"mirror units need L of at least 1 um, not {l}")
+    letters = list(dict.fromkeys(unit for unit in units if unit != DUMMY))
+    missing = [letter for letter in letters if letter not in nets]
+    if missing:
+        raise ValueError(f"no drain net given for units {missing}")
+    drains = [nets[letter] for letter in letters]
+    if len(set(drains)) != len(drains):
+        raise ValueError("two letters map to one drain net")
+    if {gate, source} & set(drains) or gate == source:
+        raise ValueError("drain, gate and source nets must all differ")
+
+    gates: list[str] = []
+    regions = [Diffusion(source, False)]
+    for unit in units:
+        real = unit != DUMMY
+        gates += [gate if real else source] * fingers
+        for k in range(1, fingers + 1):
+            drain = k % 2 == 1 and k < fingers and real
+            regions.append(Diffusion(nets[unit] if drain else source, drain))
+
+    cell = unique_cell(layout, name)
+    row = mos_row(cell, "pmos", w, l, gate, gates, regions, strap, well or source)
+
+    # router over the row and one track per drain above it
+    outline = row.cell.bbox()
+    height = outline.height() + (len(drains) + 2) * track_pitch(_route_layers(track_layer), width)
+    area = db.Box(outline.left, outline.bottom, outline.right, outline.bottom + height)
+    router = Router(cell, area, layers=_route_layers(track_layer), width=width)
+    router.add_device(row)
+
+    space = round(tech.METAL_SPACE_WIDE[track_layer] / tech.DBU)
+    above = [y for y in router.ys if y - router.width // 2 >= outline.top + space]
+    if len(above) < len(drains):
+        raise ValueError("no room for the drain tracks")
+    shapes = list(row.shapes)
+    terminals = {"g": row.terminals["gate"], "s": row.terminals[f"bottom:{source}"]}
+    if (well or source) == source:
+        terminals["s"] = Terminal(source, "Metal1", terminals["s"].boxes + row.terminals["tap"].boxes)
+    else:
+        terminals["well"] = row.terminals["tap"]
+    half = router.width // 2
+    for letter, net, y in zip(letters, drains, above):
+        track = db.Box(area.left, y - half, area.right, y + half)
+        router.wire(track_layer, track, net)
+        shapes.append((track_layer, track, net))
+        terminals[letter] = Terminal(net, track_layer, [track])
+
+    for letter, net in zip(letters, drains):
+        straps = row.terminals[f"top:{net}"].boxes
+        pieces = [Terminal(net, "Metal1", [box]) for box in straps]
+        routed = router.route(net, pieces + [terminals[letter]])
+        shapes += [(layer, box, net) for layer, box in routed]
+
+    return Device(cell=cell, terminals=terminals, shapes=shapes, wells=row.wells,
+                  params={"model": "sg13_lv_pmos", "units": units, "w": w, "l": l,
+                          "fingers": fingers, "unit_w": w * fingers, "nets": dict(nets)})
+
+
+def _route_layers(track_layer: str) -> tuple[str, ...]:
+    top = max(tech.metal_order(track_layer), 1)
+    return tech.METALS[:top + 1]

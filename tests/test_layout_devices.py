@@ -1,0 +1,565 @@
+"""Tests of the device generators, the mirror row and the kit DRC on a test cell."""
+
+import os
+import subprocess
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from duibias.layout import devices as dv
+from duibias.layout import tech
+from duibias.layout.mirror_array import mirror_array, parse_sequence
+from duibias.layout.router import Router
+
+PDK = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+RUN_DRC = PDK / "libs.tech/klayout/tech/drc/run_drc.py"
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
+def region(device, name):
+    layout = device.cell.layout()
+    return db.Region(device.cell.begin_shapes_rec(tech.layer_index(layout, name)))
+
+
+def um(value):
+    return round(value / tech.DBU)
+
+
+def extract(layout, cell):
+    """Connectivity of diffusion, poly, contacts and Metal1 to Metal3, for probing."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(tech.layer_index(layout, name), name)
+              for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")}
+    diffusion = layers["Activ"] - layers["GatPoly"]
+    l2n.register(diffusion, "diffusion")
+    layers["diffusion"] = diffusion
+    for name in ("diffusion", "GatPoly", "Metal1", "Metal2", "Metal3"):
+        l2n.connect(layers[name])
+    for lower, cut, upper in (("diffusion", "Cont", "Metal1"), ("GatPoly", "Cont", "Metal1"),
+                              ("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3")):
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    l2n.extract_netlist()
+
+    def net_at(layer, x, y):
+        net = l2n.probe_net(layers[layer], db.DPoint(x, y))
+        if net is None:
+            raise AssertionError(f"nothing on {layer} at ({x}, {y})")
+        return net.cluster_id
+
+    return net_at
+
+
+def centre(box):
+    point = box.center()
+    return point.x * tech.DBU, point.y * tech.DBU
+
+
+# MOS
+
+def test_nmos_fingers_and_terminals():
+    device = dv.mos(new_layout(), "nmos", 1.0, 0.13, fingers=4,
+                    nets={"d": "out", "g": "in", "s": "vss"})
+    gates = (region(device, "GatPoly") & region(device, "Activ")).merged()
+    assert gates.count() == 4
+    assert {g.bbox().width() for g in gates.each()} == {130}
+    assert {g.bbox().height() for g in gates.each()} == {1000}
+    stripes = region(device, "Activ") - region(device, "GatPoly")
+    assert stripes.count() == 5
+    for stripe in stripes.each():
+        assert (region(device, "Cont") & db.Region(stripe)).count() >= 2
+    assert set(device.terminals) == {"d", "g", "s"}
+    assert device.terminals["d"].net == "out" and device.terminals["s"].net == "vss"
+    assert all(t.layer == "Metal1" for t in device.terminals.values())
+    assert device.params["w"] == pytest.approx(4.0) and device.params["ng"] == 4
+    assert not region(device, "pSD") and not region(device, "NWell")
+
+
+def test_nmos_straps_tie_drains_and_sources():
+    layout = new_layout()
+    device = dv.mos(layout, "nmos", 1.0, 0.13, fingers=4)
+    net_at = extract(layout, device.cell)
+    stripes = sorted((region(device, "Activ") - region(device, "GatPoly")).each(),
+                     key=lambda polygon: polygon.bbox().left)
+    nets = [net_at("diffusion", *centre(polygon.bbox())) for polygon in stripes]
+    assert nets[0] == nets[2] == nets[4] == net_at("Metal1", *centre(device.terminals["s"].boxes[0]))
+    assert nets[1] == nets[3] == net_at("Metal1", *centre(device.terminals["d"].boxes[0]))
+    assert nets[0] != nets[1]
+    gate = net_at("Metal1", *centre(device.terminals["g"].boxes[0]))
+    assert gate == net_at("Metal1", *centre(device.terminals["g"].boxes[1]))
+    assert gate not in (nets[0], nets[1])
+
+
+def test_pmos_implant_and_well():
+    device = dv.mos(new_layout(), "pmos", 2.0, 0.5, fingers=3)
+    activ = region(device, "Activ").bbox()
+    implant = region(device, "pSD").bbox()
+    well = region(device, "NWell").bbox()
+    assert implant.enlarged(-um(0.3), -um(0.3)) == activ
+    assert well.enlarged(-um(0.31), -um(0.31)) == activ
+    assert device.wells == [well]
+
+
+def test_mos_limits():
+    layout = new_layout()
+    dv.mos(layout, "nmos", 5.0, 0.13)
+    dv.mos(layout, "pmos", 0.3, 0.13)
+    with pytest.raises(ValueError):
+        dv.mos(layout, "nmos", 5.005, 0.13)
+    with pytest.raises(ValueError):
+        dv.mos(layout, "nmos", 0.295, 0.13)
+    with pytest.raises(ValueError):
+        dv.mos(layout, "nmos", 1.0, 0.125)
+    with pytest.raises(ValueError):
+        dv.mos(layout, "nmos", 1.0, 0.13, fingers=0)
+    with pytest.raises(ValueError):
+        dv.mos(layout, "nmos", 1.0, 0.1301)
+
+
+def test_mos_refuses_garbled_input():
+    layout = new_layout()
+    with pytest.raises(ValueError):
+        dv.mos(layout, "nokit", 1.0, 0.13)
+    with pytest.raises(ValueError):
+        dv.mos(layout, "nmos", 1.0, 0.13, nets={"drain": "x"})
+    with pytest.raises(ValueError):
+        dv.mos(layout, "nmos", 1.0, 0.13, nets={"d": "x", "s": "x"})
+    with pytest.raises(ValueError):
+        dv.mos(layout, "nmos", 1.0, 0.13, dummies=True, nets={"g": "x", "dummy_gate": "x"})
+    with pytest.raises(ValueError):
+        dv.mos(layout, "nmos", 1.0, 0.13, strap=0.25)
+
+
+def test_dummies_sit_on_their_own_gate_bar():
+    layout = new_layout()
+    device = dv.mos(layout, "pmos", 1.0, 0.5, fingers=2, dummies=True,
+                    nets={"s": "vdd", "dummy_gate": "off"})
+    gates = sorted((region(device, "GatPoly") & region(device, "Activ")).each(),
+                   key=lambda polygon: polygon.bbox().left)
+    assert len(gates) == 4
+    net_at = extract(layout, device.cell)
+    nets = [net_at("GatPoly", *centre(polygon.bbox())) for polygon in gates]
+    assert nets[0] == nets[3] == net_at("Metal1", *centre(device.terminals["dummy_gate"].boxes[0]))
+    assert nets[1] == nets[2] == net_at("Metal1", *centre(device.terminals["g"].boxes[0]))
+    assert nets[0] != nets[1]
+    assert device.params["ng"] == 2 and device.params["dummies"] == 2
+
+
+def test_shared_nets_are_joined_in_metal1():
+    layout = new_layout()
+    diode = dv.mos(layout, "nmos", 1.0, 0.5, fingers=2, nets={"g": "x", "d": "x"})
+    net_at = extract(layout, diode.cell)
+    assert net_at("Metal1", *centre(diode.terminals["g"].boxes[0])) == \
+        net_at("Metal1", *centre(diode.terminals["d"].boxes[0]))
+    tied = dv.mos(layout, "pmos", 1.0, 0.5, fingers=2, dummies=True, tap=True,
+                  nets={"s": "vdd", "b": "vdd", "dummy_gate": "vdd"})
+    net_at = extract(layout, tied.cell)
+    source = net_at("Metal1", *centre(tied.terminals["s"].boxes[0]))
+    assert net_at("Metal1", *centre(tied.terminals["b"].boxes[0])) == source
+    assert net_at("Metal1", *centre(tied.terminals["dummy_gate"].boxes[1])) == source
+    apart = dv.mos(layout, "pmos", 1.0, 0.5, fingers=2, tap=True, nets={"s": "vdd", "b": "well"})
+    net_at = extract(layout, apart.cell)
+    assert net_at("Metal1", *centre(apart.terminals["b"].boxes[0])) != \
+        net_at("Metal1", *centre(apart.terminals["s"].boxes[0]))
+
+
+def test_pmos_tap_inside_the_well():
+    device = dv.mos(new_layout(), "pmos", 1.0, 0.5, fingers=2, tap=True, nets={"b": "vdd"})
+    well = region(device, "NWell")
+    assert well.count() == 1
+    tap_activ = [p.bbox() for p in region(device, "Activ").each()
+                 if p.bbox().top < 0]
+    assert len(tap_activ) == 1
+    assert well.bbox().enlarged(-um(0.24), -um(0.24)).contains(tap_activ[0].p1)
+    assert not (region(device, "pSD") & db.Region(tap_activ[0]))
+
+
+def test_placed_device_moves_its_terminals():
+    layout = new_layout()
+    top = layout.create_cell("top")
+    device = dv.mos(layout, "nmos", 1.0, 0.13)
+    placed = device.place(top, 10.0, 5.0)
+    assert placed.terminals["d"].boxes[0] == device.terminals["d"].boxes[0].moved(10000, 5000)
+    assert placed.bbox() == device.bbox().moved(10000, 5000)
+    again = placed.place(top, 0, 0, rotation=1)
+    turn = db.Trans(1, False, 0, 0)
+    assert again.terminals["d"].boxes[0] == device.terminals["d"].boxes[0].transformed(turn)
+    assert again.bbox() == device.bbox().transformed(turn)
+    with pytest.raises(ValueError):
+        device.place(top, 10.0001, 0)
+
+
+# resistors
+
+@pytest.mark.parametrize("kind", ["rsil", "rppd"])
+def test_resistor_segments_in_series(kind):
+    layout = new_layout()
+    generator = dv.rsil if kind == "rsil" else dv.rppd
+    device = generator(layout, 0.5, 3.0, segments=4, nets={"a": "p", "b": "n"})
+    bodies = region(device, "PolyRes").merged()
+    assert bodies.count() == 4
+    assert {(b.bbox().width(), b.bbox().height()) for b in bodies.each()} == {(500, 3000)}
+    assert (region(device, "RES").count() == 4) == (kind == "rsil")
+    assert bool(region(device, "SalBlock")) == (kind == "rppd")
+    assert region(device, "EXTBlock").merged().count() == 1
+    assert region(device, "Metal1").merged().count() == 5
+    assert device.params["squares"] == pytest.approx(24.0)
+    net_at = extract(layout, device.cell)
+    a = net_at("Metal1", *centre(device.terminals["a"].boxes[0]))
+    b = net_at("Metal1", *centre(device.terminals["b"].boxes[0]))
+    assert a != b
+    # four bodies: the last free end is at the bottom
+    assert device.terminals["b"].boxes[0].top < 0
+
+
+def test_odd_serpentine_ends_on_top():
+    device = dv.rsil(new_layout(), 0.5, 2.0, segments=3)
+    assert device.terminals["a"].boxes[0].top < 0
+    assert device.terminals["b"].boxes[0].bottom > 2000
+
+
+def test_rppd_contacts_sit_at_the_salblock_distance():
+    device = dv.rppd(new_layout(), 1.0, 2.0)
+    salblock = region(device, "SalBlock").bbox()
+    for cut in region(device, "Cont").each():
+        box = cut.bbox()
+        assert min(abs(box.top - salblock.bottom), abs(box.bottom - salblock.top)) == 200
+
+
+def test_resistor_limits():
+    layout = new_layout()
+    dv.rsil(layout, 0.5, 0.5)
+    dv.rppd(layout, 0.5, 0.5)
+    for generator in (dv.rsil, dv.rppd):
+        with pytest.raises(ValueError):
+            generator(layout, 0.495, 2.0)
+        with pytest.raises(ValueError):
+            generator(layout, 0.5, 0.495)
+        with pytest.raises(ValueError):
+            generator(layout, 0.5, 2.0, segments=0)
+        with pytest.raises(ValueError):
+            generator(layout, 0.5, 2.0, segments=2, space=0.215)
+        with pytest.raises(ValueError):
+            generator(layout, 0.5, 2.0, nets={"plus": "x"})
+
+
+# taps
+
+def test_taps():
+    layout = new_layout()
+    substrate = dv.ptap(layout, 2.0, 1.0)
+    well = dv.ntap(layout, 2.0, 1.0, net="vdda")
+    assert substrate.terminals["tap"].net == "vss" and well.terminals["tap"].net == "vdda"
+    assert region(substrate, "Cont").count() == 6 * 3
+    implant = region(substrate, "pSD").bbox()
+    assert implant.width() * implant.height() * tech.DBU ** 2 >= tech.PSD_MIN_AREA
+    assert region(well, "NWell").bbox().enlarged(-um(0.24), -um(0.24)) == region(well, "Activ").bbox()
+    assert not region(well, "pSD")
+    small = dv.ptap(layout, 0.3, 0.41)
+    implant = region(small, "pSD").bbox()
+    assert implant.width() * implant.height() * tech.DBU ** 2 >= tech.PSD_MIN_AREA
+
+
+def test_tap_limits():
+    layout = new_layout()
+    with pytest.raises(ValueError):
+        dv.ptap(layout, 0.295, 1.0)
+    with pytest.raises(ValueError):
+        dv.ntap(layout, 1.0, 0.295)
+    with pytest.raises(ValueError):
+        dv.ptap(layout, 0.3, 0.4)
+    with pytest.raises(ValueError):
+        dv.ntap(layout, 0.3, 0.405)
+
+
+def test_large_tap_contacts_take_the_array_space():
+    device = dv.ptap(new_layout(), 3.0, 3.0)
+    cuts = sorted({c.bbox().left for c in region(device, "Cont").each()})
+    assert len(cuts) > 4
+    assert min(b - a for a, b in zip(cuts, cuts[1:])) - 160 >= 200
+
+
+# via stacks
+
+def test_via_stack_to_topmetal2():
+    device = dv.via_stack(new_layout(), "Metal1", "TopMetal2", 3.0, 3.0)
+    for name in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
+        assert region(device, name).count() >= 1, name
+    for name in tech.METALS:
+        assert region(device, name).bbox() == db.Box(0, 0, 3000, 3000)
+    assert device.terminals["bottom"].layer == "Metal1"
+    assert device.terminals["top"].layer == "TopMetal2"
+
+
+def test_via_stack_fills_the_box():
+    small = dv.via_stack(new_layout(), "Metal1", "Metal2", 1.0, 1.0)
+    assert region(small, "Via1").count() == 4
+    large = dv.via_stack(new_layout(), "Metal2", "Metal3", 2.0, 2.0)
+    cuts = sorted({c.bbox().left for c in region(large, "Via2").each()})
+    assert len(cuts) == 4
+    assert min(b - a for a, b in zip(cuts, cuts[1:])) - 190 >= 290
+
+
+def test_via_stack_meets_minimum_area():
+    device = dv.via_stack(new_layout(), "Metal1", "Metal3", 0.3, 0.3)
+    for name in ("Metal1", "Metal2", "Metal3"):
+        box = region(device, name).bbox()
+        assert box.width() * box.height() * tech.DBU ** 2 >= tech.METAL_MIN_AREA[name]
+
+
+def test_via_stack_keeps_the_larger_enclosure(monkeypatch):
+    # TopVia1 needs 0.42 um of TopMetal1 and 0.10 um of Metal5 around it
+    device = dv.via_stack(new_layout(), "Metal5", "TopMetal1", 1.7, 1.7)
+    cuts = region(device, "TopVia1").bbox()
+    assert cuts.left >= 420 and 1700 - cuts.right >= 420
+    swapped = tuple(tech.ViaRule(r.name, r.below, r.above, r.size, r.space, r.space_array,
+                                 r.enclosure_above, r.enclosure_below) for r in tech.VIAS)
+    monkeypatch.setattr(tech, "VIAS", swapped)
+    device = dv.via_stack(new_layout(), "Metal5", "TopMetal1", 1.7, 1.7)
+    cuts = region(device, "TopVia1").bbox()
+    assert cuts.left >= 420 and 1700 - cuts.right >= 420
+
+
+def test_via_stack_limits():
+    layout = new_layout()
+    dv.via_stack(layout, "TopMetal1", "TopMetal2", 2.0, 2.0)
+    with pytest.raises(ValueError):
+        dv.via_stack(layout, "TopMetal1", "TopMetal2", 1.995, 2.0)
+    with pytest.raises(ValueError):
+        dv.via_stack(layout, "Metal1", "Metal2", 0.285, 1.0)
+    with pytest.raises(ValueError):
+        dv.via_stack(layout, "Metal3", "Metal2", 1.0, 1.0)
+    with pytest.raises(ValueError):
+        dv.via_stack(layout, "Metal3", "Metal3", 1.0, 1.0)
+    with pytest.raises(KeyError):
+        dv.via_stack(layout, "Metal1", "Metal9", 1.0, 1.0)
+
+
+def test_grid_is_enforced():
+    assert tech.to_dbu(0.195) == 195
+    with pytest.raises(ValueError):
+        tech.to_dbu(0.1953)
+    with pytest.raises(ValueError):
+        tech.to_dbu(0.193)
+    with pytest.raises(KeyError):
+        tech.layer_index(new_layout(), "Metal9")
+
+
+def test_pin_goes_on_metal_only():
+    layout = new_layout()
+    cell = layout.create_cell("top")
+    dv.add_pin(cell, "Metal2", db.Box(0, 0, 500, 500), "vss")
+    texts = [s.text.string for s in cell.shapes(tech.layer_index(layout, "Metal2.text")).each()]
+    assert texts == ["vss"]
+    with pytest.raises(ValueError):
+        dv.add_pin(cell, "GatPoly", db.Box(0, 0, 500, 500), "g")
+
+
+# mirror row
+
+MIRROR_NETS = {"A": "ib0", "B": "ib1", "C": "ib2", "E": "ib3", "F": "ib4"}
+
+
+def test_sequence_parsing():
+    assert parse_sequence("D A B C D E F D") == list("DABCDEFD")
+    assert parse_sequence("DABD") == list("DABD")
+    for bad in ("A B D", "D A B", "D D", "", "D AB D", "D 1 D"):
+        with pytest.raises(ValueError):
+            parse_sequence(bad)
+
+
+def test_mirror_limits():
+    layout = new_layout()
+    mirror_array(layout, "D A D", {"A": "ib0"}, w=1.0, l=1.0)
+    with pytest.raises(ValueError):
+        mirror_array(layout, "D A D", {"A": "ib0"}, w=1.0, l=0.995)
+    with pytest.raises(ValueError):
+        mirror_array(layout, "D A D", {"A": "ib0"}, w=1.0, l=1.0, fingers=3)
+    with pytest.raises(ValueError):
+        mirror_array(layout, "D A B D", {"A": "ib0"}, w=1.0, l=1.0)
+    with pytest.raises(ValueError):
+        mirror_array(layout, "D A B D", {"A": "ib0", "B": "ib0"}, w=1.0, l=1.0)
+    with pytest.raises(ValueError):
+        mirror_array(layout, "D A D", {"A": "g"}, w=1.0, l=1.0)
+
+
+def test_mirror_units_reach_their_own_tracks():
+    layout = new_layout()
+    row = mirror_array(layout, "D A B C D E F D", MIRROR_NETS, w=2.0, l=1.0, fingers=2)
+    units = parse_sequence("D A B C D E F D")
+    gates = sorted((region(row, "GatPoly") & region(row, "Activ")).each(),
+                   key=lambda polygon: polygon.bbox().left)
+    assert len(gates) == 2 * len(units)
+    net_at = extract(layout, row.cell)
+    tracks = {letter: net_at("Metal1", *centre(row.terminals[letter].boxes[0]))
+              for letter in MIRROR_NETS}
+    assert len(set(tracks.values())) == len(tracks)
+    source = net_at("Metal1", *centre(row.terminals["s"].boxes[0]))
+    gate = net_at("Metal1", *centre(row.terminals["g"].boxes[0]))
+    for index, unit in enumerate(units):
+        left, right = gates[2 * index].bbox(), gates[2 * index + 1].bbox()
+        drain = net_at("diffusion", (left.right + right.left) / 2 * tech.DBU,
+                       left.center().y * tech.DBU)
+        assert drain == (source if unit == "D" else tracks[unit]), unit
+        gate_net = net_at("GatPoly", *centre(left))
+        assert gate_net == (source if unit == "D" else gate), unit
+    assert source != gate
+
+
+def test_mirror_well_on_its_own_net():
+    layout = new_layout()
+    row = mirror_array(layout, "D A D", {"A": "ib0"}, w=1.0, l=1.0, well="nw")
+    assert row.terminals["well"].net == "nw"
+    net_at = extract(layout, row.cell)
+    assert net_at("Metal1", *centre(row.terminals["well"].boxes[0])) != \
+        net_at("Metal1", *centre(row.terminals["s"].boxes[0]))
+
+
+def test_mirror_with_four_fingers_and_long_units():
+    layout = new_layout()
+    row = mirror_array(layout, "DABBAD", {"A": "ia", "B": "ib"}, w=1.5, l=4.0, fingers=4)
+    net_at = extract(layout, row.cell)
+    assert net_at("Metal1", *centre(row.terminals["A"].boxes[0])) != \
+        net_at("Metal1", *centre(row.terminals["B"].boxes[0]))
+    assert row.params["unit_w"] == pytest.approx(6.0)
+
+
+# test cell and the kit DRC
+
+def build_test_cell(layout):
+    """The primitives test cell: every generator, routed where nets meet, ports labelled."""
+    top = layout.create_cell("primitives")
+    nmos = dv.mos(layout, "nmos", 1.0, 0.13, fingers=4,
+                  nets={"d": "nd", "g": "ng", "s": "vss"}).place(top, 0, 0)
+    substrate = dv.ptap(layout, 2.0, 0.5).place(top, 0, -4)
+    pmos = dv.mos(layout, "pmos", 2.0, 0.5, fingers=2, dummies=True, tap=True,
+                  nets={"d": "pd", "g": "pg", "s": "vdd", "b": "vdd", "dummy_gate": "vdd"}
+                  ).place(top, 8, 0)
+    well = dv.ntap(layout, 2.0, 0.5).place(top, 8, -6)
+    poly_p = dv.rppd(layout, 0.5, 2.0, segments=3, nets={"a": "ra", "b": "rb"}).place(top, 18, 0)
+    poly_n = dv.rsil(layout, 0.5, 3.0, segments=4, nets={"a": "sa", "b": "sb"}).place(top, 24, 0)
+    stack = dv.via_stack(layout, "Metal1", "TopMetal2", 3.0, 3.0, net="vss").place(top, 0, -10)
+    mirror = mirror_array(layout, "D A B D", {"A": "ib0", "B": "ib1"}, w=2.0, l=1.0,
+                          fingers=2, gate="mg", source="vdda", name="mirror_unit_row"
+                          ).place(top, 0, 8)
+
+    area = top.bbox().enlarged(1000, 1000)
+    area = db.Box(tech.snap_down(area.left), tech.snap_down(area.bottom),
+                  tech.snap_down(area.right), tech.snap_down(area.top))
+    router = Router(top, area, layers=("Metal1", "Metal2", "Metal3"), width=0.3)
+    for device in (nmos, substrate, pmos, well, poly_p, poly_n, stack, mirror):
+        router.add_device(device)
+    router.route("vss", [nmos.terminals["s"], substrate.terminals["tap"], stack.terminals["bottom"]])
+    router.route("vdd", [pmos.terminals["b"], well.terminals["tap"]])
+
+    ports = {}
+    for device, names in ((nmos, "dgs"), (pmos, "dgs"), (poly_p, "ab"), (poly_n, "ab")):
+        for name in names:
+            ports[device.terminals[name].net] = device.terminals[name]
+    for name in ("A", "B", "g", "s"):
+        ports[mirror.terminals[name].net] = mirror.terminals[name]
+    for net, terminal in sorted(ports.items()):
+        dv.add_pin(top, terminal.layer, terminal.boxes[0], net)
+    return top, sorted(ports)
+
+
+def run_kit_drc(gds: Path, top: str, run_dir: Path) -> dict[str, int]:
+    """Run the kit's run_drc.py (main and extra rules, no density) and count violations per rule."""
+    python = os.environ["PYTHON_EXE"]
+    if not RUN_DRC.is_file():
+        raise FileNotFoundError(RUN_DRC)
+    result = subprocess.run(
+        [python, str(RUN_DRC), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+         "--mp=1", "--density_thr=1", "--no_density", "--run_mode=flat"],
+        capture_output=True, text=True, timeout=300)
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    if not reports:
+        raise RuntimeError("the kit DRC wrote no report:\n"
+                           f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    counts: dict[str, int] = {}
+    for report in reports:
+        items = ET.parse(report).getroot().find("items")
+        if items is None:
+            raise RuntimeError(f"{report} holds no item list")
+        for item in items:
+            rule = item.find("category").text.strip("'")
+            counts[rule] = counts.get(rule, 0) + 1
+    if result.returncode not in (0, 1) or (result.returncode == 1) != bool(counts):
+        raise RuntimeError(f"run_drc.py exited {result.returncode} with {counts}")
+    return counts
+
+
+@pytest.mark.slow
+def test_test_cell_is_drc_clean(tmp_path):
+    layout = new_layout()
+    top, ports = build_test_cell(layout)
+    assert "vss" in ports and "vdd" in ports and "ib0" in ports
+    gds = tmp_path / "primitives.gds"
+    layout.write(str(gds))
+    assert run_kit_drc(gds, top.name, tmp_path / "drc") == {}
+
+
+@pytest.mark.slow
+def test_kit_drc_catches_a_planted_error(tmp_path):
+    layout = new_layout()
+    top, _ = build_test_cell(layout)
+    top.shapes(tech.layer_index(layout, "Metal1")).insert(db.Box(-5000, 0, -4900, 1000))
+    gds = tmp_path / "planted.gds"
+    layout.write(str(gds))
+    assert run_kit_drc(gds, top.name, tmp_path / "drc") == {"M1.a": 1}
+
+
+@pytest.mark.slow
+def test_device_variants_are_drc_clean(tmp_path):
+    layout = new_layout()
+    top = layout.create_cell("variants")
+    devices = [
+        dv.mos(layout, "nmos", 5.0, 0.13, fingers=7, dummies=True, tap=True,
+               nets={"d": "n1", "s": "vss", "b": "vss", "dummy_gate": "vss"}),
+        dv.mos(layout, "nmos", 0.3, 2.0, tap=True, nets={"b": "sub"}),
+        dv.mos(layout, "pmos", 1.2, 0.35, fingers=3, dummies=True, tap=True,
+               nets={"d": "x", "g": "x", "s": "vdd", "b": "vdd", "dummy_gate": "vdd"}),
+        dv.rppd(layout, 2.0, 10.0, segments=2, nets={"a": "n1", "b": "r"}),
+        dv.rsil(layout, 1.0, 20.0, segments=5, space=0.3),
+        dv.ptap(layout, 0.3, 0.41),
+        dv.ntap(layout, 5.0, 5.0),
+        dv.via_stack(layout, "Metal2", "Metal5", 0.3, 0.3),
+        dv.via_stack(layout, "Metal1", "TopMetal1", 1.7, 1.7),
+    ]
+    for sequence, l, fingers, track in (("D A B C D E F D", 1.0, 2, "Metal1"),
+                                        ("DABBAD", 4.0, 4, "Metal3"),
+                                        ("D A D B D", 2.0, 2, "Metal1")):
+        letters = sorted(set(sequence.replace(" ", "")) - {"D"})
+        devices.append(mirror_array(layout, sequence, {c: f"n{c}" for c in letters}, w=1.5,
+                                    l=l, fingers=fingers, track_layer=track, name="row"))
+    placed = []
+    x = 0.0
+    for device in devices:
+        box = device.bbox()
+        placed.append(device.place(top, x - box.left * tech.DBU, -box.bottom * tech.DBU))
+        x = tech.snap_down(round((x + box.width() * tech.DBU + 6.0) / tech.DBU)) * tech.DBU
+
+    # the first drain to the rppd, over the ties and devices between them
+    area = top.bbox().enlarged(2000, 2000)
+    router = Router(top, db.Box(tech.snap_down(area.left), tech.snap_down(area.bottom),
+                                tech.snap_down(area.right), tech.snap_down(area.top)))
+    for device in placed:
+        router.add_device(device)
+    router.route("n1", [placed[0].terminals["d"], placed[3].terminals["a"]])
+
+    gds = tmp_path / "variants.gds"
+    layout.write(str(gds))
+    assert run_kit_drc(gds, top.name, tmp_path / "drc") == {}
+
+
+def test_kit_drc_without_the_tool_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PYTHON_EXE", raising=False)
+    with pytest.raises(KeyError):
+        run_kit_drc(tmp_path / "none.gds", "none", tmp_path)
