@@ -56,6 +56,7 @@ FIELDS = [
     Field("mirror", "finger_w_um", 0.5, 5.0, "um"),
     Field("mirror", "ratio_sigma_max", 1e-4, 0.2),
     Field("mirror", "sigma_margin", 1.0, 10.0),
+    Field("mirror", "unit_fingers", 2, 8),
     Field("beta", "k_ratio", 2, 32),
     Field("beta", "nmos_l_um", 0.13, 2.0, "um"),
     Field("beta", "finger_w_um", 0.5, 5.0, "um"),
@@ -68,7 +69,7 @@ FIELDS = [
     Field("startup", "injector_w_um", 0.5, 20.0, "um"),
     Field("startup", "injector_l_um", 0.13, 2.0, "um"),
 ]
-INTEGER_FIELDS = {("bias", "branches"), ("beta", "k_ratio")}
+INTEGER_FIELDS = {("bias", "branches"), ("beta", "k_ratio"), ("mirror", "unit_fingers")}
 
 
 def read_spec(path):
@@ -133,6 +134,9 @@ def size_mirror(spec, pmos):
     bias, mirror = spec["bias"], spec["mirror"]
     current = bias["ib_ua"] * 1e-6
     finger = mirror["finger_w_um"]
+    unit = int(mirror["unit_fingers"])
+    if unit % 2:
+        raise SpecError(f"mirror.unit_fingers = {unit} must be even, so neighbouring units share their sources")
 
     # An output in saturation needs V_DS above about 2/(gm/ID), so the compliance
     # fixes the least gm/ID the branch may run at.
@@ -145,7 +149,9 @@ def size_mirror(spec, pmos):
         raise SpecError(f"mirror.unit_l_um = {mirror['unit_l_um']} um is longer than the longest tabled L")
     for length in lengths:
         density = pmos.density_at_gm_id(gm_id, length=length, vds=0.5, temp=27)
-        fingers = max(1, math.ceil(current / (density * finger) - 1e-9))
+        # whole units of the array, each unit_fingers fingers
+        units = max(1, math.ceil(current / (density * finger * unit) - 1e-9))
+        fingers = units * unit
         width = fingers * finger
         area = width * length
         device_sigma = math.hypot(gm_id * avt / math.sqrt(area), abeta / math.sqrt(area))
@@ -158,7 +164,8 @@ def size_mirror(spec, pmos):
             f"needs to be under ratio_sigma_max / sigma_margin = {target:.4f}, "
             f"{(ratio_sigma / target - 1) * 100:.0f} % over at the longest tabled L")
     vsg = pmos.vgs_at_gm_id(gm_id, length=length, vds=0.5, temp=27)
-    return {"fingers": fingers, "finger_w_um": finger, "l_um": snap(length), "w_um": snap(width),
+    return {"fingers": fingers, "unit_fingers": unit, "finger_w_um": finger, "l_um": snap(length),
+            "w_um": snap(width),
             "gm_id": round(gm_id, 3), "vsg_v": round(vsg, 4), "ratio_sigma": round(ratio_sigma, 5)}
 
 
@@ -241,7 +248,9 @@ def size_startup(spec, nmos, mirror):
     bias, startup = spec["bias"], spec["startup"]
     current = bias["ib_ua"] * 1e-6
     finger = spec["mirror"]["finger_w_um"]
-    sense_fingers = max(1, round(mirror["fingers"] * startup["sense_ratio"]))
+    # the sense device is built of whole units of the mirror array
+    unit = int(spec["mirror"]["unit_fingers"])
+    sense_fingers = unit * max(1, round(mirror["fingers"] * startup["sense_ratio"] / unit))
     sense_current = current * sense_fingers / mirror["fingers"]
 
     # The tables stop at L = 2 um and V_GS = 1.2 V, so the long pull-down is
