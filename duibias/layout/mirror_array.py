@@ -41,7 +41,8 @@ def mirror_array(layout: db.Layout, sequence: str, nets: dict[str, str], w: floa
 
     sequence lists the units left to right, a letter each, D for a dummy; nets
     maps every other letter to its drain net. Units have fingers (even) of w by
-    l um, with l at least 1 um. The NWell is tied to well (default the source).
+    l um, with l at least 1 um. A drain on the gate net is a diode, whose track
+    the caller joins to "g". The NWell is tied to well (default the source).
     Terminals: "g" (gate pads at both row ends), "s" (source strap, with the well
     tie when it is on the source, else "well"), and one per letter, the drain's
     track on track_layer spanning the row.
@@ -58,8 +59,8 @@ def mirror_array(layout: db.Layout, sequence: str, nets: dict[str, str], w: floa
     drains = [nets[letter] for letter in letters]
     if len(set(drains)) != len(drains):
         raise ValueError("two letters map to one drain net")
-    if {gate, source} & set(drains) or gate == source:
-        raise ValueError("drain, gate and source nets must all differ")
+    if source in drains or gate == source:
+        raise ValueError("the source net must differ from the gate and every drain")
 
     gates: list[str] = []
     regions = [Diffusion(source, False)]

@@ -159,24 +159,30 @@ class Router:
     # geometry checks
 
     def _clear(self, layer: str, box: db.Box, net: str) -> bool:
-        """True if box on layer keeps its space to every other shape, or merges with its own net."""
+        """True if box on layer keeps its space to every other net and leaves no notch in its own."""
         space = to_dbu(tech.METAL_SPACE_WIDE[layer])
-        least = to_dbu(tech.METAL_MIN_WIDTH[layer])
-        merged = False
-        near_own = False
+        own = []
+        gapped = False
         for shape in self.index[layer].near(box.enlarged(space, space)):
-            dx, dy, ox, oy = _gaps(box, shape.box)
+            dx, dy, _, _ = _gaps(box, shape.box)
             if dx >= space or dy >= space:
                 continue
             if shape.net is None or shape.net != net:
                 return False
-            if ox >= 0 and oy >= 0 and max(ox, oy) >= least:
-                merged = True
-            else:
-                near_own = True
-        # A box that joins its own net may come close to other shapes of that
-        # net, which we take to be joined to the first; a lone box may not.
-        return merged or not near_own
+            own.append(shape.box)
+            gapped = gapped or dx > 0 or dy > 0
+        if not gapped:
+            return True
+
+        # A gap to a shape of the own net is fine only where other shapes of
+        # the net fill it; the space rules count a notch like a space.
+        region = db.Region()
+        for shape in own:
+            region.insert(shape)
+        region.insert(box)
+        pairs = region.merged().space_check(space)
+        probe = db.Region(box.enlarged(1, 1))
+        return pairs.polygons().interacting(probe).is_empty()
 
     def _cut_box(self, rule: tech.ViaRule, i: int, j: int) -> db.Box:
         size = to_dbu(rule.size)
@@ -250,10 +256,16 @@ class Router:
             if not self._node_clear((k, i, j), net):
                 continue
             x, y = self.xs[i], self.ys[j]
-            px = min(max(x, box.left + half), box.right - half) if box.width() >= self.width \
-                else tech.snap_down(centre.x)
-            py = min(max(y, box.bottom + half), box.top - half) if box.height() >= self.width \
-                else tech.snap_down(centre.y)
+            # A terminal narrower than a wire is met flush with its edge on the
+            # node's side, so the overhang points away from its neighbours.
+            if box.width() >= self.width:
+                px = min(max(x, box.left + half), box.right - half)
+            else:
+                px = box.right - half if x < centre.x else box.left + half
+            if box.height() >= self.width:
+                py = min(max(y, box.bottom + half), box.top - half)
+            else:
+                py = box.top - half if y < centre.y else box.bottom + half
             for corner in ((x, py), (px, y)):
                 legs = [db.Box(min(px, corner[0]) - half, min(py, corner[1]) - half,
                                max(px, corner[0]) + half, max(py, corner[1]) + half),

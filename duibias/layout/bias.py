@@ -1,0 +1,234 @@
+"""Layout of the bias cell: beta multiplier, start-up leg, enable switches and mirror array."""
+
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from duibias.layout import devices as dv
+from duibias.layout import tech
+from duibias.layout.mirror_array import mirror_array
+from duibias.layout.router import Router, RoutingError
+
+ROOT = Path(__file__).resolve().parents[2]
+PORTS = ("vdda", "vss", "en", "ib0", "ib1", "ib2", "ib3")
+
+# mirror units: A is the leg on n1, B the diode, C to G the outputs, S the sense device
+UNIT_NETS = {"A": "n1", "B": "pg", "C": "ib0", "E": "ib1", "F": "ib2", "G": "ib3", "S": "x"}
+OUTPUT_LETTERS = "CEFG"
+
+
+def mirror_sequence(units_per_device: int, sense_units: int) -> str:
+    """Units left to right, dummies at both ends.
+
+    The six devices repeat in sections, every other one reversed, which keeps
+    their centroids within one unit of each other. Sense units fill the gaps
+    between sections, or the middle of a lone section.
+    """
+    order = "ABCEFG"
+    sections = [order if k % 2 == 0 else order[::-1] for k in range(units_per_device)]
+    gaps = max(1, units_per_device - 1)
+    fill = ["S" * (sense_units // gaps + (1 if k < sense_units % gaps else 0)) for k in range(gaps)]
+    if units_per_device == 1:
+        return "D" + order[:3] + fill[0] + order[3:] + "D"
+    return "D" + sections[0] + "".join(gap + section for gap, section in zip(fill, sections[1:])) + "D"
+
+
+def snap_box(box: db.Box) -> db.Box:
+    return db.Box(tech.snap_down(box.left), tech.snap_down(box.bottom),
+                  tech.snap_down(box.right), tech.snap_down(box.top))
+
+
+class Floor:
+    """Places devices into the top cell, lower left corner first, in um."""
+
+    def __init__(self, top: db.Cell) -> None:
+        self.top = top
+        self.placed: dict[str, dv.Device] = {}
+
+    def put(self, name: str, device: dv.Device, x: float, y: float) -> dv.Device:
+        box = device.bbox()
+        left = tech.snap_down(round((x - box.left * tech.DBU) / tech.DBU)) * tech.DBU
+        bottom = tech.snap_down(round((y - box.bottom * tech.DBU) / tech.DBU)) * tech.DBU
+        placed = device.place(self.top, left, bottom)
+        self.placed[name] = placed
+        return placed
+
+    def right(self, name: str) -> float:
+        return self.placed[name].bbox().right * tech.DBU
+
+    def top_of(self, name: str) -> float:
+        return self.placed[name].bbox().top * tech.DBU
+
+
+def build(layout: db.Layout, sizing: dict) -> db.Cell:
+    """Draw the bias cell from the sizing record and return its top cell."""
+    mirror, beta, resistor, startup = (sizing["mirror"], sizing["beta"], sizing["resistor"],
+                                       sizing["startup"])
+    unit_fingers = int(mirror["unit_fingers"])
+    if mirror["fingers"] % unit_fingers or startup["sense_fingers"] % unit_fingers:
+        raise ValueError("mirror and sense fingers must be whole array units")
+    if abs(startup["sense_w_um"] / startup["sense_fingers"] - mirror["finger_w_um"]) > 1e-6 \
+            or abs(startup["sense_l_um"] - mirror["l_um"]) > 1e-6:
+        raise ValueError("the sense device must share the mirror's finger size to sit in the array")
+    if sizing["branches"] != len(OUTPUT_LETTERS):
+        raise ValueError(f"the array is drawn for {len(OUTPUT_LETTERS)} branches, "
+                         f"not {sizing['branches']}")
+
+    top = layout.create_cell("bias")
+    floor = Floor(top)
+    gap = 4.0
+
+    # resistor string on the left: rsil segments, then the rppd trim
+    rsil = dv.rsil(layout, resistor["width_um"], resistor["rsil_segment_l_um"],
+                   segments=resistor["rsil_segments"], nets={"a": "nr", "b": "nm"}, name="rb_rsil")
+    rppd = dv.rppd(layout, resistor["width_um"], resistor["rppd_l_um"],
+                   nets={"a": "nm", "b": "vss"}, name="rb_rppd")
+    floor.put("rsil", rsil, 0.0, 0.0)
+    floor.put("rppd", rppd, floor.right("rsil") + gap, 0.0)
+
+    # NMOS row: the beta multiplier pair and the enable and start-up devices
+    finger = beta["finger_w_um"]
+    nmos_row = [
+        ("mn2", dv.mos(layout, "nmos", finger, beta["l_um"], fingers=beta["m2_fingers"],
+                       dummies=True, tap=True, name="mn2",
+                       nets={"d": "pg", "g": "n1", "s": "nr", "b": "vss", "dummy_gate": "nr"})),
+        ("mn1", dv.mos(layout, "nmos", finger, beta["l_um"], fingers=beta["m1_fingers"],
+                       dummies=beta["m1_fingers"] % 2 == 0, tap=True, name="mn1",
+                       nets={"d": "n1", "g": "n1", "s": "vss", "b": "vss", "dummy_gate": "vss"})),
+        ("me2", dv.mos(layout, "nmos", 1.0, 0.13, tap=True, name="me2",
+                       nets={"d": "n1", "g": "enb", "s": "vss", "b": "vss"})),
+        ("ms6", dv.mos(layout, "nmos", startup["injector_w_um"], startup["injector_l_um"],
+                       tap=True, name="ms6", nets={"d": "vdda", "g": "xb", "s": "n1", "b": "vss"})),
+    ]
+    logic_row = [
+        ("ms2", dv.mos(layout, "nmos", startup["pulldown_w_um"], startup["pulldown_l_um"],
+                       tap=True, name="ms2", nets={"d": "x", "g": "en", "s": "vss", "b": "vss"})),
+        ("ms5", dv.mos(layout, "nmos", 0.5, 0.5, tap=True, name="ms5",
+                       nets={"d": "xb", "g": "x", "s": "vss", "b": "vss"})),
+        ("mi2", dv.mos(layout, "nmos", 0.5, 0.13, tap=True, name="mi2",
+                       nets={"d": "enb", "g": "en", "s": "vss", "b": "vss"})),
+    ]
+    pmos_switches = [
+        ("me1", dv.mos(layout, "pmos", 1.0, 0.13, tap=True, name="me1",
+                       nets={"d": "pg", "g": "en", "s": "vdda", "b": "vdda"})),
+        ("ms3", dv.mos(layout, "pmos", 1.0, 0.13, tap=True, name="ms3",
+                       nets={"d": "x", "g": "en", "s": "vdda", "b": "vdda"})),
+        ("ms4", dv.mos(layout, "pmos", 0.5, 0.5, tap=True, name="ms4",
+                       nets={"d": "xb", "g": "x", "s": "vdda", "b": "vdda"})),
+        ("mi1", dv.mos(layout, "pmos", 1.0, 0.13, tap=True, name="mi1",
+                       nets={"d": "enb", "g": "en", "s": "vdda", "b": "vdda"})),
+    ]
+
+    left = floor.right("rppd") + gap
+    x = left
+    for name, device in nmos_row:
+        floor.put(name, device, x, 0.0)
+        x = floor.right(name) + gap
+    row_top = max(floor.top_of(name) for name, _ in nmos_row)
+
+    x = left
+    y = row_top + gap
+    for name, device in logic_row:
+        floor.put(name, device, x, y)
+        x = floor.right(name) + gap
+    for name, device in pmos_switches:
+        floor.put(name, device, x, y)
+        x = floor.right(name) + gap
+    row_top = max(floor.top_of(name) for name, _ in logic_row + pmos_switches)
+
+    # PMOS mirror array above
+    sequence = mirror_sequence(mirror["fingers"] // unit_fingers,
+                               startup["sense_fingers"] // unit_fingers)
+    array = mirror_array(layout, sequence, UNIT_NETS, w=mirror["finger_w_um"], l=mirror["l_um"],
+                         fingers=unit_fingers, gate="pg", source="vdda", track_layer="Metal3",
+                         name="mirror_array")
+    floor.put("array", array, left, row_top + gap)
+
+    # routing
+    outline = top.bbox().enlarged(tech.to_dbu(3.0), tech.to_dbu(3.0))
+    area = snap_box(outline)
+    router = Router(top, area, layers=("Metal1", "Metal2", "Metal3", "Metal4"), width=0.3)
+    for device in floor.placed.values():
+        router.add_device(device)
+
+    pins = edge_pins(top, router, area, floor)
+    for device in floor.placed.values():
+        for name, terminal in device.terminals.items():
+            if terminal.net.startswith("dummy") or "." in terminal.net:
+                raise ValueError(f"terminal {name} is on an unnamed net {terminal.net}")
+
+    for net in ("nr", "nm", "n1", "pg", "x", "xb", "enb", "en", "vss", "vdda"):
+        terminals = [terminal for device in floor.placed.values()
+                     for terminal in device.terminals.values() if terminal.net == net]
+        terminals += pins.get(net, [])
+        try:
+            router.route(net, terminals)
+        except RoutingError as error:
+            raise RoutingError(f"bias: {error}") from None
+
+    # output pins on the array's tracks
+    placed_array = floor.placed["array"]
+    for letter in OUTPUT_LETTERS:
+        terminal = placed_array.terminals[letter]
+        dv.add_pin(top, terminal.layer, terminal.boxes[0], terminal.net)
+    for net, terminals in pins.items():
+        layer, box = terminals[0]
+        dv.add_pin(top, layer, box, net)
+    return top
+
+
+def edge_pins(top: db.Cell, router: Router, area: db.Box, floor: Floor) -> dict:
+    """Metal2 pin boxes for vdda, vss and en on the lower edge, outside every device."""
+    width = router.width
+    bottom = area.bottom + width
+    xs = router.xs
+    pins = {}
+    start = floor.placed["rsil"].bbox().right + tech.to_dbu(1.0)
+    index = next(k for k, value in enumerate(xs) if value > start)
+    for net in ("vss", "en", "vdda"):
+        x = xs[index]
+        box = db.Box(x - width // 2, area.bottom, x + width // 2, bottom + width)
+        pins[net] = [("Metal2", box)]
+        router.add_shape("Metal2", box, net)
+        index += 4
+    return pins
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m duibias.layout.bias",
+                                     description="Draw the bias cell from the sizing record.")
+    parser.add_argument("--sizing", default=str(ROOT / "netlists" / "bias.json"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "bias.gds"))
+    args = parser.parse_args(argv)
+    try:
+        sizing = json.loads(Path(args.sizing).read_text())
+    except FileNotFoundError:
+        print(f"layout: {args.sizing}: no sizing record; run 'make size' first", file=sys.stderr)
+        return 2
+    except json.JSONDecodeError as error:
+        print(f"layout: {args.sizing}: {error}", file=sys.stderr)
+        return 2
+
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    try:
+        top = build(layout, sizing)
+    except (KeyError, ValueError, RoutingError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    box = top.bbox()
+    print(f"layout: wrote {out}: {top.name} {box.width() * tech.DBU:.1f} x "
+          f"{box.height() * tech.DBU:.1f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
