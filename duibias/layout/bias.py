@@ -50,11 +50,12 @@ class Floor:
         self.top = top
         self.placed: dict[str, dv.Device] = {}
 
-    def put(self, name: str, device: dv.Device, x: float, y: float) -> dv.Device:
-        box = device.bbox()
+    def put(self, name: str, device: dv.Device, x: float, y: float,
+            mirror: bool = False) -> dv.Device:
+        box = device.cell.bbox().transformed(db.Trans(0, mirror, 0, 0))
         left = tech.snap_down(round((x - box.left * tech.DBU) / tech.DBU)) * tech.DBU
         bottom = tech.snap_down(round((y - box.bottom * tech.DBU) / tech.DBU)) * tech.DBU
-        placed = device.place(self.top, left, bottom)
+        placed = device.place(self.top, left, bottom, mirror=mirror)
         self.placed[name] = placed
         return placed
 
@@ -65,8 +66,29 @@ class Floor:
         return self.placed[name].bbox().top * tech.DBU
 
 
-def build(layout: db.Layout, sizing: dict) -> db.Cell:
-    """Draw the bias cell from the sizing record and return its top cell."""
+SIGNALS = ("nr", "nm", "n1", "pg", "x", "xb", "enb", "en")
+SUPPLIES = ("vss", "vdda")
+ROUTING_ORDERS = (SIGNALS + SUPPLIES, SUPPLIES + SIGNALS)
+
+
+def build(sizing: dict) -> tuple[db.Layout, db.Cell]:
+    """Draw the bias cell from the sizing record; return its layout and top cell.
+
+    The nets are routed one after another, signals first. Should a net find
+    no path, the cell is drawn afresh with the supplies first.
+    """
+    failures = []
+    for order in ROUTING_ORDERS:
+        layout = db.Layout()
+        layout.dbu = tech.DBU
+        try:
+            return layout, draw_cell(layout, sizing, order)
+        except RoutingError as error:
+            failures.append(str(error))
+    raise RoutingError("; ".join(failures))
+
+
+def draw_cell(layout: db.Layout, sizing: dict, order: tuple[str, ...]) -> db.Cell:
     mirror, beta, resistor, startup = (sizing["mirror"], sizing["beta"], sizing["resistor"],
                                        sizing["startup"])
     unit_fingers = int(mirror["unit_fingers"])
@@ -136,8 +158,9 @@ def build(layout: db.Layout, sizing: dict) -> db.Cell:
     for name, device in logic_row:
         floor.put(name, device, x, y)
         x = floor.right(name) + gap
+    # PMOS flipped, so their sources and well ties face the vdda rail above
     for name, device in pmos_switches:
-        floor.put(name, device, x, y)
+        floor.put(name, device, x, y, mirror=True)
         x = floor.right(name) + gap
     row_top = max(floor.top_of(name) for name, _ in logic_row + pmos_switches)
 
@@ -156,47 +179,87 @@ def build(layout: db.Layout, sizing: dict) -> db.Cell:
     for device in floor.placed.values():
         router.add_device(device)
 
-    pins = edge_pins(top, router, area, floor)
     for device in floor.placed.values():
         for name, terminal in device.terminals.items():
             if terminal.net.startswith("dummy") or "." in terminal.net:
                 raise ValueError(f"terminal {name} is on an unnamed net {terminal.net}")
 
-    for net in ("nr", "nm", "n1", "pg", "x", "xb", "enb", "en", "vss", "vdda"):
-        terminals = [terminal for device in floor.placed.values()
-                     for terminal in device.terminals.values() if terminal.net == net]
-        terminals += pins.get(net, [])
+    # Supply rails on Metal3 in the channels under each row, so every tie and
+    # source strap has a short way to its supply whatever the signals took.
+    nmos_bottom = min(floor.placed[name].bbox().bottom for name, _ in nmos_row)
+    nmos_top = max(floor.placed[name].bbox().top for name, _ in nmos_row)
+    logic_bottom = min(floor.placed[name].bbox().bottom for name, _ in logic_row + pmos_switches)
+    logic_top = max(floor.placed[name].bbox().top for name, _ in logic_row + pmos_switches)
+    array_bottom = floor.placed["array"].bbox().bottom
+    rails = {"vss": [rail(router, "vss", (area.bottom + nmos_bottom) // 2, area),
+                     rail(router, "vss", (nmos_top + logic_bottom) // 2, area)],
+             "vdda": [rail(router, "vdda", (logic_top + array_bottom) // 2, area)]}
+    pins = {"vss": [rails["vss"][0]], "vdda": [rails["vdda"][0]],
+            "en": [enable_pin(router, area, floor)]}
+
+    for net in order:
+        terminals = [terminal for name, device in floor.placed.items()
+                     for terminal in joined_terminals(name, device) if terminal.net == net]
+        terminals += rails.get(net, []) + (pins["en"] if net == "en" else [])
         try:
             router.route(net, terminals)
         except RoutingError as error:
             raise RoutingError(f"bias: {error}") from None
 
-    # output pins on the array's tracks
+    # pins on metal in the top cell: outputs on the array's tracks, supplies at the rails' left ends
     placed_array = floor.placed["array"]
     for letter in OUTPUT_LETTERS:
         terminal = placed_array.terminals[letter]
         dv.add_pin(top, terminal.layer, terminal.boxes[0], terminal.net)
-    for net, terminals in pins.items():
-        layer, box = terminals[0]
+    for net, ((layer, box),) in pins.items():
+        if net != "en":
+            box = db.Box(box.left, box.bottom, box.left + tech.to_dbu(2.0), box.top)
         dv.add_pin(top, layer, box, net)
     return top
 
 
-def edge_pins(top: db.Cell, router: Router, area: db.Box, floor: Floor) -> dict:
-    """Metal2 pin boxes for vdda, vss and en on the lower edge, outside every device."""
-    width = router.width
-    bottom = area.bottom + width
-    xs = router.xs
-    pins = {}
+RAIL_WIDTH = 0.6
+
+
+def joined_terminals(name: str, device: dv.Device) -> list[dv.Terminal]:
+    """Terminals of a device, those on one net taken as one.
+
+    A MOS joins its own terminals that share a net in Metal1, so the router
+    needs to reach only one of them. The array's diode track is not joined
+    to its gate pads, and a resistor's ends never share a net.
+    """
+    if name == "array":
+        return list(device.terminals.values())
+    joined: dict[str, dv.Terminal] = {}
+    for terminal in device.terminals.values():
+        if terminal.layer != "Metal1":
+            raise ValueError(f"{name}: terminal on {terminal.layer}, not Metal1")
+        if terminal.net in joined:
+            joined[terminal.net].boxes.extend(terminal.boxes)
+        else:
+            joined[terminal.net] = dv.Terminal(terminal.net, "Metal1", list(terminal.boxes))
+    return list(joined.values())
+
+
+def rail(router: Router, net: str, y: int, area: db.Box) -> tuple[str, db.Box]:
+    """A Metal3 supply rail across the routing area, centred on the track nearest y."""
+    track = min(router.ys, key=lambda value: abs(value - y))
+    half = tech.to_dbu(RAIL_WIDTH) // 2
+    left = router.xs[0] - router.width // 2
+    right = router.xs[-1] + router.width // 2
+    box = db.Box(left, track - half, right, track + half)
+    router.wire("Metal3", box, net)
+    return ("Metal3", box)
+
+
+def enable_pin(router: Router, area: db.Box, floor: Floor) -> tuple[str, db.Box]:
+    """A Metal2 pin for en on the lower edge, just right of the resistor string."""
     start = floor.placed["rsil"].bbox().right + tech.to_dbu(1.0)
-    index = next(k for k, value in enumerate(xs) if value > start)
-    for net in ("vss", "en", "vdda"):
-        x = xs[index]
-        box = db.Box(x - width // 2, area.bottom, x + width // 2, bottom + width)
-        pins[net] = [("Metal2", box)]
-        router.add_shape("Metal2", box, net)
-        index += 4
-    return pins
+    x = next(value for value in router.xs if value > start)
+    half = router.width // 2
+    box = db.Box(x - half, area.bottom, x + half, area.bottom + 2 * router.width)
+    router.add_shape("Metal2", box, "en")
+    return ("Metal2", box)
 
 
 def main(argv=None) -> int:
@@ -214,10 +277,8 @@ def main(argv=None) -> int:
         print(f"layout: {args.sizing}: {error}", file=sys.stderr)
         return 2
 
-    layout = db.Layout()
-    layout.dbu = tech.DBU
     try:
-        top = build(layout, sizing)
+        layout, top = build(sizing)
     except (KeyError, ValueError, RoutingError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
