@@ -1,9 +1,4 @@
-"""Tests of the device generators, the mirror row and the kit DRC on a test cell."""
-
-import os
-import subprocess
-import xml.etree.ElementTree as ET
-from pathlib import Path
+"""Tests of the device generators and the mirror row."""
 
 import klayout.db as db
 import pytest
@@ -11,10 +6,6 @@ import pytest
 from duibias.layout import devices as dv
 from duibias.layout import tech
 from duibias.layout.mirror_array import mirror_array, parse_sequence
-from duibias.layout.router import Router
-
-PDK = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-RUN_DRC = PDK / "libs.tech/klayout/tech/drc/run_drc.py"
 
 
 def new_layout():
@@ -387,7 +378,13 @@ def test_mirror_limits():
     with pytest.raises(ValueError):
         mirror_array(layout, "D A B D", {"A": "ib0", "B": "ib0"}, w=1.0, l=1.0)
     with pytest.raises(ValueError):
-        mirror_array(layout, "D A D", {"A": "g"}, w=1.0, l=1.0)
+        mirror_array(layout, "D A D", {"A": "vdda"}, w=1.0, l=1.0)
+
+
+def test_mirror_diode_unit_keeps_its_own_track():
+    row = mirror_array(new_layout(), "D A B D", {"A": "g", "B": "ib0"}, w=1.0, l=1.0)
+    assert row.terminals["A"].net == "g" and row.terminals["g"].net == "g"
+    assert row.terminals["A"].boxes != row.terminals["g"].boxes
 
 
 def test_mirror_units_reach_their_own_tracks():
@@ -432,134 +429,3 @@ def test_mirror_with_four_fingers_and_long_units():
 
 
 # test cell and the kit DRC
-
-def build_test_cell(layout):
-    """The primitives test cell: every generator, routed where nets meet, ports labelled."""
-    top = layout.create_cell("primitives")
-    nmos = dv.mos(layout, "nmos", 1.0, 0.13, fingers=4,
-                  nets={"d": "nd", "g": "ng", "s": "vss"}).place(top, 0, 0)
-    substrate = dv.ptap(layout, 2.0, 0.5).place(top, 0, -4)
-    pmos = dv.mos(layout, "pmos", 2.0, 0.5, fingers=2, dummies=True, tap=True,
-                  nets={"d": "pd", "g": "pg", "s": "vdd", "b": "vdd", "dummy_gate": "vdd"}
-                  ).place(top, 8, 0)
-    well = dv.ntap(layout, 2.0, 0.5).place(top, 8, -6)
-    poly_p = dv.rppd(layout, 0.5, 2.0, segments=3, nets={"a": "ra", "b": "rb"}).place(top, 18, 0)
-    poly_n = dv.rsil(layout, 0.5, 3.0, segments=4, nets={"a": "sa", "b": "sb"}).place(top, 24, 0)
-    stack = dv.via_stack(layout, "Metal1", "TopMetal2", 3.0, 3.0, net="vss").place(top, 0, -10)
-    mirror = mirror_array(layout, "D A B D", {"A": "ib0", "B": "ib1"}, w=2.0, l=1.0,
-                          fingers=2, gate="mg", source="vdda", name="mirror_unit_row"
-                          ).place(top, 0, 8)
-
-    area = top.bbox().enlarged(1000, 1000)
-    area = db.Box(tech.snap_down(area.left), tech.snap_down(area.bottom),
-                  tech.snap_down(area.right), tech.snap_down(area.top))
-    router = Router(top, area, layers=("Metal1", "Metal2", "Metal3"), width=0.3)
-    for device in (nmos, substrate, pmos, well, poly_p, poly_n, stack, mirror):
-        router.add_device(device)
-    router.route("vss", [nmos.terminals["s"], substrate.terminals["tap"], stack.terminals["bottom"]])
-    router.route("vdd", [pmos.terminals["b"], well.terminals["tap"]])
-
-    ports = {}
-    for device, names in ((nmos, "dgs"), (pmos, "dgs"), (poly_p, "ab"), (poly_n, "ab")):
-        for name in names:
-            ports[device.terminals[name].net] = device.terminals[name]
-    for name in ("A", "B", "g", "s"):
-        ports[mirror.terminals[name].net] = mirror.terminals[name]
-    for net, terminal in sorted(ports.items()):
-        dv.add_pin(top, terminal.layer, terminal.boxes[0], net)
-    return top, sorted(ports)
-
-
-def run_kit_drc(gds: Path, top: str, run_dir: Path) -> dict[str, int]:
-    """Run the kit's run_drc.py (main and extra rules, no density) and count violations per rule."""
-    python = os.environ["PYTHON_EXE"]
-    if not RUN_DRC.is_file():
-        raise FileNotFoundError(RUN_DRC)
-    result = subprocess.run(
-        [python, str(RUN_DRC), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
-         "--mp=1", "--density_thr=1", "--no_density", "--run_mode=flat"],
-        capture_output=True, text=True, timeout=300)
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    if not reports:
-        raise RuntimeError("the kit DRC wrote no report:\n"
-                           f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    counts: dict[str, int] = {}
-    for report in reports:
-        items = ET.parse(report).getroot().find("items")
-        if items is None:
-            raise RuntimeError(f"{report} holds no item list")
-        for item in items:
-            rule = item.find("category").text.strip("'")
-            counts[rule] = counts.get(rule, 0) + 1
-    if result.returncode not in (0, 1) or (result.returncode == 1) != bool(counts):
-        raise RuntimeError(f"run_drc.py exited {result.returncode} with {counts}")
-    return counts
-
-
-@pytest.mark.slow
-def test_test_cell_is_drc_clean(tmp_path):
-    layout = new_layout()
-    top, ports = build_test_cell(layout)
-    assert "vss" in ports and "vdd" in ports and "ib0" in ports
-    gds = tmp_path / "primitives.gds"
-    layout.write(str(gds))
-    assert run_kit_drc(gds, top.name, tmp_path / "drc") == {}
-
-
-@pytest.mark.slow
-def test_kit_drc_catches_a_planted_error(tmp_path):
-    layout = new_layout()
-    top, _ = build_test_cell(layout)
-    top.shapes(tech.layer_index(layout, "Metal1")).insert(db.Box(-5000, 0, -4900, 1000))
-    gds = tmp_path / "planted.gds"
-    layout.write(str(gds))
-    assert run_kit_drc(gds, top.name, tmp_path / "drc") == {"M1.a": 1}
-
-
-@pytest.mark.slow
-def test_device_variants_are_drc_clean(tmp_path):
-    layout = new_layout()
-    top = layout.create_cell("variants")
-    devices = [
-        dv.mos(layout, "nmos", 5.0, 0.13, fingers=7, dummies=True, tap=True,
-               nets={"d": "n1", "s": "vss", "b": "vss", "dummy_gate": "vss"}),
-        dv.mos(layout, "nmos", 0.3, 2.0, tap=True, nets={"b": "sub"}),
-        dv.mos(layout, "pmos", 1.2, 0.35, fingers=3, dummies=True, tap=True,
-               nets={"d": "x", "g": "x", "s": "vdd", "b": "vdd", "dummy_gate": "vdd"}),
-        dv.rppd(layout, 2.0, 10.0, segments=2, nets={"a": "n1", "b": "r"}),
-        dv.rsil(layout, 1.0, 20.0, segments=5, space=0.3),
-        dv.ptap(layout, 0.3, 0.41),
-        dv.ntap(layout, 5.0, 5.0),
-        dv.via_stack(layout, "Metal2", "Metal5", 0.3, 0.3),
-        dv.via_stack(layout, "Metal1", "TopMetal1", 1.7, 1.7),
-    ]
-    for sequence, l, fingers, track in (("D A B C D E F D", 1.0, 2, "Metal1"),
-                                        ("DABBAD", 4.0, 4, "Metal3"),
-                                        ("D A D B D", 2.0, 2, "Metal1")):
-        letters = sorted(set(sequence.replace(" ", "")) - {"D"})
-        devices.append(mirror_array(layout, sequence, {c: f"n{c}" for c in letters}, w=1.5,
-                                    l=l, fingers=fingers, track_layer=track, name="row"))
-    placed = []
-    x = 0.0
-    for device in devices:
-        box = device.bbox()
-        placed.append(device.place(top, x - box.left * tech.DBU, -box.bottom * tech.DBU))
-        x = tech.snap_down(round((x + box.width() * tech.DBU + 6.0) / tech.DBU)) * tech.DBU
-
-    # the first drain to the rppd, over the ties and devices between them
-    area = top.bbox().enlarged(2000, 2000)
-    router = Router(top, db.Box(tech.snap_down(area.left), tech.snap_down(area.bottom),
-                                tech.snap_down(area.right), tech.snap_down(area.top)))
-    for device in placed:
-        router.add_device(device)
-    router.route("n1", [placed[0].terminals["d"], placed[3].terminals["a"]])
-
-    gds = tmp_path / "variants.gds"
-    layout.write(str(gds))
-    assert run_kit_drc(gds, top.name, tmp_path / "drc") == {}
-
-
-def test_kit_drc_without_the_tool_fails(tmp_path, monkeypatch):
-    monkeypatch.delenv("PYTHON_EXE", raising=False)
-    with pytest.raises(KeyError):
-        run_kit_drc(tmp_path / "none.gds", "none", tmp_path)

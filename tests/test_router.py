@@ -229,3 +229,41 @@ def test_preferred_directions():
     long_metal1 = [box for layer, box in drawn if layer == "Metal1" and box.height() > 2000]
     assert not long_metal1
     assert any(layer == "Metal2" and box.height() > 10000 for layer, box in drawn)
+
+
+# own-net notches
+
+def test_gap_to_own_net_under_the_space_is_refused():
+    _, cell = new_cell()
+    router = Router(cell, db.Box(0, 0, 10000, 10000), layers=("Metal1", "Metal2"))
+    router.wire("Metal1", db.Box(1000, 1000, 3000, 1300), "n")
+    space = round(tech.METAL_SPACE_WIDE["Metal1"] / tech.DBU)
+    assert not router._clear("Metal1", db.Box(1000, 1300 + space - 10, 3000, 1900), "n")
+    assert router._clear("Metal1", db.Box(1000, 1300 + space, 3000, 1900), "n")
+    assert router._clear("Metal1", db.Box(1000, 1300, 3000, 1900), "n")
+
+
+def test_gap_filled_by_the_own_net_is_accepted():
+    box = db.Box(1000, 1300, 1500, 1600)
+    for filled in (True, False):
+        _, cell = new_cell()
+        router = Router(cell, db.Box(0, 0, 10000, 10000), layers=("Metal1", "Metal2"))
+        router.wire("Metal1", db.Box(1000, 1000, 1300, 1300), "n")
+        router.wire("Metal1", db.Box(1600, 1000, 1900, 1300), "n")
+        if filled:
+            router.wire("Metal1", db.Box(1300, 1000, 1600, 1300), "n")
+        # box sits on the left pad, 0.1 um from the right one
+        assert router._clear("Metal1", box, "n") is filled
+
+
+def test_thin_terminal_is_met_flush_on_the_node_side():
+    layout, cell = new_cell()
+    router = Router(cell, db.Box(0, 0, 12000, 12000), layers=("Metal1", "Metal2"))
+    # a 0.26 um tie with a strap of its own net 0.22 um above it
+    tie = router.wire("Metal1", db.Box(3000, 6000, 9000, 6260), "vss")
+    router.wire("Metal1", db.Box(3000, 6480, 9000, 7080), "vss")
+    far = router.wire("Metal1", db.Box(5500, 1000, 6500, 1300), "vss")
+    router.route("vss", [("Metal1", tie), ("Metal1", far)])
+    assert spacing_violations(layout, cell, "Metal1", tech.METAL_SPACE_WIDE["Metal1"]) == 0
+    net_at = connectivity(layout, cell)
+    assert net_at("Metal1", tie) == net_at("Metal1", far)

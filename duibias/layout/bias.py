@@ -66,7 +66,7 @@ class Floor:
         return self.placed[name].bbox().top * tech.DBU
 
 
-SIGNALS = ("nr", "nm", "n1", "pg", "x", "xb", "enb", "en")
+SIGNALS = ("nr", "nm", "n1", "pg", "x", "xs", "xb", "enb", "en")
 SUPPLIES = ("vss", "vdda")
 ROUTING_ORDERS = (SIGNALS + SUPPLIES, SUPPLIES + SIGNALS)
 
@@ -130,18 +130,22 @@ def draw_cell(layout: db.Layout, sizing: dict, order: tuple[str, ...]) -> db.Cel
     logic_row = [
         ("ms2", dv.mos(layout, "nmos", startup["pulldown_w_um"], startup["pulldown_l_um"],
                        tap=True, name="ms2", nets={"d": "x", "g": "en", "s": "vss", "b": "vss"})),
+        ("ms3", dv.mos(layout, "nmos", 1.0, 0.13, tap=True, name="ms3",
+                       nets={"d": "x", "g": "enb", "s": "vss", "b": "vss"})),
         ("ms5", dv.mos(layout, "nmos", 0.5, 0.5, tap=True, name="ms5",
                        nets={"d": "xb", "g": "x", "s": "vss", "b": "vss"})),
+        ("ms8", dv.mos(layout, "nmos", 0.5, 0.13, tap=True, name="ms8",
+                       nets={"d": "xb", "g": "enb", "s": "vss", "b": "vss"})),
         ("mi2", dv.mos(layout, "nmos", 0.5, 0.13, tap=True, name="mi2",
                        nets={"d": "enb", "g": "en", "s": "vss", "b": "vss"})),
     ]
     pmos_switches = [
         ("me1", dv.mos(layout, "pmos", 1.0, 0.13, tap=True, name="me1",
                        nets={"d": "pg", "g": "en", "s": "vdda", "b": "vdda"})),
-        ("ms3", dv.mos(layout, "pmos", 1.0, 0.13, tap=True, name="ms3",
-                       nets={"d": "x", "g": "en", "s": "vdda", "b": "vdda"})),
-        ("ms4", dv.mos(layout, "pmos", 0.5, 0.5, tap=True, name="ms4",
-                       nets={"d": "xb", "g": "x", "s": "vdda", "b": "vdda"})),
+        ("ms7", dv.mos(layout, "pmos", 1.0, 0.13, tap=True, name="ms7",
+                       nets={"d": "xs", "g": "enb", "s": "vdda", "b": "vdda"})),
+        ("ms4", dv.mos(layout, "pmos", 1.0, 0.5, tap=True, name="ms4",
+                       nets={"d": "xb", "g": "x", "s": "xs", "b": "vdda"})),
         ("mi1", dv.mos(layout, "pmos", 1.0, 0.13, tap=True, name="mi1",
                        nets={"d": "enb", "g": "en", "s": "vdda", "b": "vdda"})),
     ]
