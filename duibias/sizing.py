@@ -154,7 +154,9 @@ def size_mirror(spec, pmos):
         fingers = units * unit
         width = fingers * finger
         area = width * length
-        device_sigma = math.hypot(gm_id * avt / math.sqrt(area), abeta / math.sqrt(area))
+        # whole units make the device wider, which raises gm/ID and the V_T term
+        working = pmos.gm_id_at_density(current / width, length=length, vds=0.5, temp=27)
+        device_sigma = math.hypot(working * avt / math.sqrt(area), abeta / math.sqrt(area))
         ratio_sigma = math.sqrt(2.0) * device_sigma
         if ratio_sigma <= target:
             break
@@ -163,10 +165,10 @@ def size_mirror(spec, pmos):
             f"mirror: sqrt(2) * hypot(gm/ID * A_VT, A_beta) / sqrt(W L) = {ratio_sigma:.4f} "
             f"needs to be under ratio_sigma_max / sigma_margin = {target:.4f}, "
             f"{(ratio_sigma / target - 1) * 100:.0f} % over at the longest tabled L")
-    vsg = pmos.vgs_at_gm_id(gm_id, length=length, vds=0.5, temp=27)
+    vsg = pmos.vgs_at_gm_id(working, length=length, vds=0.5, temp=27)
     return {"fingers": fingers, "unit_fingers": unit, "finger_w_um": finger, "l_um": snap(length),
-            "w_um": snap(width),
-            "gm_id": round(gm_id, 3), "vsg_v": round(vsg, 4), "ratio_sigma": round(ratio_sigma, 5)}
+            "w_um": snap(width), "gm_id": round(working, 3), "vsg_v": round(vsg, 4),
+            "ratio_sigma": round(ratio_sigma, 5)}
 
 
 # beta multiplier
@@ -386,6 +388,15 @@ class DeviceView:
         vgs = self.vgs_at_gm_id(gm_id, length, vds, temp)
         grid, ids, _ = self._sweep(length, vds, temp)
         return float(np.interp(vgs, grid, ids))
+
+    def gm_id_at_density(self, density, length, vds, temp):
+        """gm/ID where the current per um of width is density (A/um)."""
+        grid, ids, gms = self._sweep(length, vds, temp)
+        if not ids[0] < density < ids[-1]:
+            raise SpecError(f"{density * 1e6:.3g} uA/um is outside the tabled currents of "
+                            f"sg13_lv_{self.device} at L = {length} um")
+        vgs = float(np.interp(density, ids, grid))
+        return float(np.interp(vgs, grid, gms / np.maximum(ids, 1e-18)))
 
     def vgs_at_gm_id(self, gm_id, length, vds, temp):
         grid, ids, gms = self._sweep(length, vds, temp)

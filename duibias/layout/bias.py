@@ -71,6 +71,16 @@ SUPPLIES = ("vss", "vdda")
 ROUTING_ORDERS = (SIGNALS + SUPPLIES, SUPPLIES + SIGNALS)
 
 
+# Tall straps leave room for a via beyond the gate pads, which sit level
+# with the drain strap, so the router can always reach a one-finger device.
+SWITCH_STRAP = 1.0
+
+
+def switch(layout: db.Layout, kind: str, w: float, l: float, name: str,
+           nets: dict[str, str]) -> dv.Device:
+    return dv.mos(layout, kind, w, l, tap=True, strap=SWITCH_STRAP, name=name, nets=nets)
+
+
 def build(sizing: dict) -> tuple[db.Layout, db.Cell]:
     """Draw the bias cell from the sizing record; return its layout and top cell.
 
@@ -122,31 +132,31 @@ def draw_cell(layout: db.Layout, sizing: dict, order: tuple[str, ...]) -> db.Cel
         ("mn1", dv.mos(layout, "nmos", finger, beta["l_um"], fingers=beta["m1_fingers"],
                        dummies=beta["m1_fingers"] % 2 == 0, tap=True, name="mn1",
                        nets={"d": "n1", "g": "n1", "s": "vss", "b": "vss", "dummy_gate": "vss"})),
-        ("me2", dv.mos(layout, "nmos", 1.0, 0.13, tap=True, name="me2",
+        ("me2", switch(layout, "nmos", 1.0, 0.13, "me2",
                        nets={"d": "n1", "g": "enb", "s": "vss", "b": "vss"})),
-        ("ms6", dv.mos(layout, "nmos", startup["injector_w_um"], startup["injector_l_um"],
-                       tap=True, name="ms6", nets={"d": "vdda", "g": "xb", "s": "n1", "b": "vss"})),
+        ("ms6", switch(layout, "nmos", startup["injector_w_um"], startup["injector_l_um"], "ms6",
+                       nets={"d": "vdda", "g": "xb", "s": "n1", "b": "vss"})),
     ]
     logic_row = [
-        ("ms2", dv.mos(layout, "nmos", startup["pulldown_w_um"], startup["pulldown_l_um"],
-                       tap=True, name="ms2", nets={"d": "x", "g": "en", "s": "vss", "b": "vss"})),
-        ("ms3", dv.mos(layout, "nmos", 1.0, 0.13, tap=True, name="ms3",
+        ("ms2", switch(layout, "nmos", startup["pulldown_w_um"], startup["pulldown_l_um"], "ms2",
+                       nets={"d": "x", "g": "en", "s": "vss", "b": "vss"})),
+        ("ms3", switch(layout, "nmos", 1.0, 0.13, "ms3",
                        nets={"d": "x", "g": "enb", "s": "vss", "b": "vss"})),
-        ("ms5", dv.mos(layout, "nmos", 0.5, 0.5, tap=True, name="ms5",
+        ("ms5", switch(layout, "nmos", 0.5, 0.5, "ms5",
                        nets={"d": "xb", "g": "x", "s": "vss", "b": "vss"})),
-        ("ms8", dv.mos(layout, "nmos", 0.5, 0.13, tap=True, name="ms8",
+        ("ms8", switch(layout, "nmos", 0.5, 0.13, "ms8",
                        nets={"d": "xb", "g": "enb", "s": "vss", "b": "vss"})),
-        ("mi2", dv.mos(layout, "nmos", 0.5, 0.13, tap=True, name="mi2",
+        ("mi2", switch(layout, "nmos", 0.5, 0.13, "mi2",
                        nets={"d": "enb", "g": "en", "s": "vss", "b": "vss"})),
     ]
     pmos_switches = [
-        ("me1", dv.mos(layout, "pmos", 1.0, 0.13, tap=True, name="me1",
+        ("me1", switch(layout, "pmos", 1.0, 0.13, "me1",
                        nets={"d": "pg", "g": "en", "s": "vdda", "b": "vdda"})),
-        ("ms7", dv.mos(layout, "pmos", 1.0, 0.13, tap=True, name="ms7",
+        ("ms7", switch(layout, "pmos", 1.0, 0.13, "ms7",
                        nets={"d": "xs", "g": "enb", "s": "vdda", "b": "vdda"})),
-        ("ms4", dv.mos(layout, "pmos", 1.0, 0.5, tap=True, name="ms4",
+        ("ms4", switch(layout, "pmos", 1.0, 0.5, "ms4",
                        nets={"d": "xb", "g": "x", "s": "xs", "b": "vdda"})),
-        ("mi1", dv.mos(layout, "pmos", 1.0, 0.13, tap=True, name="mi1",
+        ("mi1", switch(layout, "pmos", 1.0, 0.13, "mi1",
                        nets={"d": "enb", "g": "en", "s": "vdda", "b": "vdda"})),
     ]
 

@@ -1,0 +1,135 @@
+"""Tests of the bias cell generator."""
+
+import copy
+import json
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from duibias.checks import latchup, wide_metal
+from duibias.layout import bias, tech
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = json.loads((ROOT / "netlists" / "bias.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return bias.build(SIZING)
+
+
+def labels(layout, cell):
+    found = {}
+    for name, (layer, datatype) in tech.LAYERS.items():
+        if not name.endswith(".text"):
+            continue
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found[shape.text.string] = (name[:-5], shape.text.trans.disp)
+    return found
+
+
+# unit order
+
+@pytest.mark.parametrize("units,sense", [(3, 2), (1, 1), (2, 3), (4, 2), (3, 0)])
+def test_every_device_gets_its_units(units, sense):
+    sequence = bias.mirror_sequence(units, sense)
+    counts = Counter(sequence)
+    assert sequence[0] == sequence[-1] == "D" and counts["D"] == 2
+    assert all(counts[letter] == units for letter in "ABCEFG")
+    assert counts["S"] == sense
+
+
+def test_centroids_stay_within_one_unit():
+    sequence = bias.mirror_sequence(3, 2)
+    centroids = {}
+    for letter in "ABCEFG":
+        places = [k for k, unit in enumerate(sequence) if unit == letter]
+        centroids[letter] = sum(places) / len(places)
+    assert max(centroids.values()) - min(centroids.values()) <= 2.0
+
+
+# the drawn cell
+
+def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
+    layout, top = drawn
+    found = labels(layout, top)
+    assert set(found) == set(bias.PORTS)
+    for name, (layer, point) in found.items():
+        metal = db.Region(top.shapes(tech.layer_index(layout, layer)))
+        assert metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() > 0, name
+
+
+def test_supplies_are_rails_and_outputs_are_tracks(drawn):
+    layout, top = drawn
+    found = labels(layout, top)
+    assert found["vdda"][0] == found["vss"][0] == "Metal3"
+    assert {found[f"ib{k}"][0] for k in range(4)} == {"Metal3"}
+    assert found["en"][0] == "Metal2"
+
+
+def test_cell_passes_our_own_rule_checks(drawn):
+    _, top = drawn
+    assert latchup.check_latchup(top).passed
+    assert wide_metal.check_wide_metal(top).passed
+
+
+def test_drawing_is_deterministic(drawn):
+    layout, top = drawn
+    again, top_again = bias.build(SIZING)
+    for name in ("Metal1", "Metal2", "Metal3", "Via1", "Via2"):
+        first = db.Region(top.begin_shapes_rec(tech.layer_index(layout, name)))
+        second = db.Region(top_again.begin_shapes_rec(tech.layer_index(again, name)))
+        assert (first ^ second).is_empty(), name
+
+
+# bad sizing records
+
+def test_odd_unit_count_is_refused():
+    sizing = copy.deepcopy(SIZING)
+    sizing["mirror"]["fingers"] = sizing["mirror"]["unit_fingers"] * 3 + 1
+    with pytest.raises(ValueError, match="whole array units"):
+        bias.build(sizing)
+
+
+def test_sense_of_another_finger_size_is_refused():
+    sizing = copy.deepcopy(SIZING)
+    sizing["startup"]["sense_w_um"] *= 1.5
+    with pytest.raises(ValueError, match="finger size"):
+        bias.build(sizing)
+
+
+def test_other_branch_count_is_refused():
+    sizing = copy.deepcopy(SIZING)
+    sizing["branches"] = 3
+    with pytest.raises(ValueError, match="branches"):
+        bias.build(sizing)
+
+
+def test_missing_field_names_it():
+    sizing = copy.deepcopy(SIZING)
+    del sizing["resistor"]["rppd_l_um"]
+    with pytest.raises(KeyError, match="rppd_l_um"):
+        bias.build(sizing)
+
+
+def test_command_line_fails_on_a_missing_or_garbled_record(tmp_path, capsys):
+    assert bias.main(["--sizing", str(tmp_path / "none.json"), "--out", str(tmp_path / "a.gds")]) == 2
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ not json")
+    assert bias.main(["--sizing", str(garbled), "--out", str(tmp_path / "b.gds")]) == 2
+    assert not (tmp_path / "a.gds").exists() and not (tmp_path / "b.gds").exists()
+    assert "layout:" in capsys.readouterr().err
+
+
+def test_command_line_writes_the_cell(tmp_path):
+    out = tmp_path / "gds" / "bias.gds"
+    assert bias.main(["--out", str(out)]) == 0
+    layout = db.Layout()
+    layout.read(str(out))
+    assert layout.top_cell().name == "bias"
