@@ -3,9 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/duibias.toml
 
-.PHONY: all size render layout tables checks signoff test pytest crossings clean
+.PHONY: all size render layout tables rebuild checks signoff test pytest crossings clean
 
-all: size render layout tables signoff
+all: size render layout tables rebuild signoff
 
 size:
 	$(PYTHON) -m duibias.sizing specs/bias.toml
@@ -20,13 +20,18 @@ layout:
 tables:
 	$(PYTHON) -m duibias.gmid build --out build/tables --jobs 2
 
+# fresh copies of the committed sizing record, netlist and benches, for signoff's rebuilt check
+rebuild:
+	$(PYTHON) -m duibias.sizing specs/bias.toml --output build/rebuilt/bias.json --work build/rebuilt/sizing
+	$(PYTHON) -m duibias.render --netlists build/rebuilt/netlists --benches build/rebuilt/benches
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: render layout tables pytest signoff
+test: render layout tables rebuild pytest signoff
 
 crossings:
 	$(PYTHON) -m duibias.crossings

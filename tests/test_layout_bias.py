@@ -133,3 +133,26 @@ def test_command_line_writes_the_cell(tmp_path):
     layout = db.Layout()
     layout.read(str(out))
     assert layout.top_cell().name == "bias"
+
+
+# other sizings the generator must still route
+
+VARIANTS = {
+    "four_fingers": {"mirror": {"fingers": 4}, "startup": {"sense_fingers": 2, "sense_w_um": 4.0}},
+    "eight_fingers": {"mirror": {"fingers": 8}},
+    "short_units": {"mirror": {"l_um": 1.0}, "startup": {"sense_l_um": 1.0}},
+    "even_diode": {"beta": {"m1_fingers": 4, "m1_w_um": 8.0, "m2_fingers": 32, "m2_w_um": 64.0}},
+    "long_string": {"resistor": {"rsil_segments": 14, "rsil_segment_l_um": 27.0}},
+    "strong_injector": {"startup": {"injector_w_um": 4.9, "injector_l_um": 1.0}},
+}
+
+
+@pytest.mark.parametrize("variant", sorted(VARIANTS))
+def test_other_sizings_route_cleanly(variant):
+    sizing = copy.deepcopy(SIZING)
+    for section, values in VARIANTS[variant].items():
+        sizing[section].update(values)
+    layout, top = bias.build(sizing)
+    assert set(labels(layout, top)) == set(bias.PORTS)
+    assert latchup.check_latchup(top).passed
+    assert wide_metal.check_wide_metal(top).passed
