@@ -20,7 +20,8 @@ First review
 5  ``t_settle_ns`` had no amplitude floor, so a dead core  blocks the   A dead or too short run prints the run length.    The same rule is in our ``bias_settle`` measurement: a
    could pass.                                             faults check                                                   final current under half the typical value prints the
                                                                                                                           run length (``tests/test_measure.py``, dead, late and
-                                                                                                                          normal runs). The VCO's own measure is pending.
+                                                                                                                          normal runs). The start-up fault relies on it and is
+                                                                                                                          caught at 300 ns. The VCO's own measure is pending.
 6  With ``en`` low, a 150 um M_T leaks 30 nA at ss and     costs the    A wide enable footer M_E in series.               None yet. The ``pd`` bench is pending.
    125 degC.                                               powerdown
                                                            row
@@ -40,9 +41,9 @@ Second review
 #  failing case                                            what we did                                                      status
 == ======================================================= ================================================================ =================================================
 1  The crossings would run only DC benches, so a bias      ``python3 -m duibias.crossings`` runs ``bias`` and               fixed for the bias. At every crossing the bias
-   that never starts hot-fast or cold-slow could ship.     ``bias_settle`` at every crossing, and the settling figure is    settles within 69 ns on the schematic
+   that never starts hot-fast or cold-slow could ship.     ``bias_settle`` at every crossing, and the settling figure is    settles within 89 ns on the extracted netlist
                                                            judged on its own. ``tune`` and ``startup`` join for             (``doc/crossings.rst``). The VCO part is not built
-                                                           ``vco_top``.                                                     yet and is listed.
+                                                           ``vco_top``.                                                     yet and is listed (``study:crossings``).
 2  The extracted VCO has no wire resistance, though 1.7    Rule for the VCO extraction: the tank and core supply nets carry not built yet, listed as
    ohm in the tank cuts the start-up margin from 1.5 to    their wire and via resistance, taken from klayout-pex or from    ``misses:vco_tank_wire_resistance``
    1.0.                                                    the drawn shapes, and the benches run on that netlist.
@@ -58,3 +59,8 @@ Found while sizing the bias
 ---------------------------
 
 The resistor corners alone move I_B by more than the bias drift row allows. rsil spreads from 6.02 to 7.98 ohm/sq (-14 % to +14 %) and rppd from 234 to 286 ohm/sq (-10 % to +10 %). A beta multiplier's current goes as 1/R_B^a, with a between 1 in weak inversion and 2 in strong inversion, so the bcs resistors raise I_B by at least 11 % (rppd alone, a = 1) before temperature is counted. Zero dI_B/dT at 27 degC needs R_B to rise by about 1/T, which takes a string of mostly rsil, and then the bcs corner alone gives at least 16 %. The MOS corners move I_B by only 1 to 2 %, far too little to cancel that. The three designs we simulated and their worst drift over the locked corners are in ``doc/bias.rst``. The row stays unmet in ``signoff/pending`` with its best figure.
+
+Found while drawing the bias
+----------------------------
+
+Two faults showed only on the extracted netlist, and both were fixed in the circuit. The start-up leg used to hold ``x`` high while disabled, so after the enable edge the weak pull-down needed 40 ns at ss and 125 degC before the injector fired, and ``bias_settle`` read 104 ns against its 100 ns row. The injector is now driven by a NOR of ``x`` and ``enb`` that fires at the edge (86 ns at ss). The mirror was first sized at the design gm/ID of 6.7, but whole units made it wider and it ran at 7.8, so its V_T term was larger than estimated. With the ``mirror`` bench judging the worst of three ratios, the 40-sample figure came to 0.97 % against 1 %. The sizing now takes the working gm/ID and a margin of 2, which gave L = 2 um and 0.65 %.
