@@ -8,8 +8,8 @@ Two commands do everything on a fresh machine with the chip tools installed:
 
 | command | what it does |
 |---|---|
-| `make` | sizes the bias cell from `specs/bias.toml`, renders its netlist and testbenches, draws its layout, rebuilds the gm/ID tables and runs `signoff run signoff/duibias.toml` |
-| `make test` | renders and draws, runs pytest, then `signoff run signoff/duibias.toml` |
+| `make` | sizes the bias cell from `specs/bias.toml`, renders its netlist and testbenches, draws its layout, rebuilds the gm/ID tables and the generated views, and runs `signoff run signoff/duibias.toml` |
+| `make test` | renders and draws, rebuilds the tables and generated views, runs pytest, then `signoff run signoff/duibias.toml` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, calls `make test` and prints `signoff/pending`.
 
@@ -27,4 +27,8 @@ The project needs these tools on PATH: ngspice 45, KLayout with its Python modul
 | `tests/` | pytest, with `tests/faults/` for the deliberate test bugs |
 | `doc/` | design notes, the design review and the study results |
 
-Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make pytest` and `make crossings`.
+Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make rebuild`, `make pytest` and `make crossings`. The layout goes to `build/gds/bias.gds` and is never committed.
+
+## State
+
+The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets `branch_ratio` (0.65 %) and the project's `bias_settle` row (86 ns at ss), and misses `bias_drift` at ss and ff (19.3 % and 27.7 % against 15 %), which `doc/bias.rst` explains. The VCO is not built yet. `signoff/pending` lists every open item with its reason.
