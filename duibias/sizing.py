@@ -57,7 +57,8 @@ FIELDS = [
     Field("mirror", "ratio_sigma_max", 1e-4, 0.2),
     Field("mirror", "sigma_margin", 1.0, 10.0),
     Field("mirror", "unit_fingers", 2, 8),
-    Field("beta", "k_ratio", 2, 32),
+    Field("beta", "k_ratio", 2, 64),
+    Field("beta", "diode_ratio", 1, 4),
     Field("beta", "nmos_l_um", 0.13, 2.0, "um"),
     Field("beta", "finger_w_um", 0.5, 5.0, "um"),
     Field("beta", "gm_id", 4.0, 25.0, "1/V"),
@@ -69,7 +70,8 @@ FIELDS = [
     Field("startup", "injector_w_um", 0.5, 20.0, "um"),
     Field("startup", "injector_l_um", 0.13, 2.0, "um"),
 ]
-INTEGER_FIELDS = {("bias", "branches"), ("beta", "k_ratio"), ("mirror", "unit_fingers")}
+INTEGER_FIELDS = {("bias", "branches"), ("beta", "k_ratio"), ("beta", "diode_ratio"),
+                  ("mirror", "unit_fingers")}
 
 
 def read_spec(path):
@@ -181,17 +183,23 @@ def resistor_scale(temp, fraction):
     return fraction * sil + (1 - fraction) * ppd
 
 
-def loop_current(nmos, w1_um, k_ratio, length, resistance, temp):
-    """Solve I = (V_GS1(I) - V_GS2(I)) / R with the tables, M2 at V_DS = 0.6 V."""
+def loop_current(nmos, w1_um, k_ratio, length, resistance, temp, diode_ratio=1):
+    """Solve V_GS1(I) = V_GS2(B I) + B I R with the tables, M2 at V_DS = 0.6 V.
+
+    I is the current of M1 and of each output, B the diode_ratio: the diode
+    leg M2 carries B times as much.
+    """
 
     def mismatch(current):
         vgs1 = nmos.vgs_at_current(current, width=w1_um, length=length, vds=None, temp=temp)
-        vgs2 = nmos.vgs_at_current(current, width=w1_um * k_ratio, length=length, vds=0.6, temp=temp)
-        return (vgs1 - vgs2) - current * resistance
+        vgs2 = nmos.vgs_at_current(current * diode_ratio, width=w1_um * k_ratio, length=length,
+                                   vds=0.6, temp=temp)
+        return (vgs1 - vgs2) - current * diode_ratio * resistance
 
     first = nmos.current_range(w1_um, length, None, temp)
     second = nmos.current_range(w1_um * k_ratio, length, 0.6, temp)
-    low, high = max(first[0], second[0]) * 1.001, min(first[1], second[1]) * 0.999
+    low = max(first[0], second[0] / diode_ratio) * 1.001
+    high = min(first[1], second[1] / diode_ratio) * 0.999
     if mismatch(low) * mismatch(high) > 0:
         raise SpecError(f"beta: (V_GS1 - V_GS2) / R_B has no root for R_B = {resistance:.0f} ohm at {temp} degC")
     return brentq(mismatch, low, high, xtol=1e-12)
@@ -202,21 +210,25 @@ def size_beta(spec, nmos, fraction=None):
     bias, beta = spec["bias"], spec["beta"]
     current = bias["ib_ua"] * 1e-6
     length, finger, k_ratio = beta["nmos_l_um"], beta["finger_w_um"], int(beta["k_ratio"])
+    diode_ratio = int(beta["diode_ratio"])
 
     density = nmos.density_at_gm_id(beta["gm_id"], length=length, vds=None, temp=27)
     fingers = max(1, round(current / (density * finger)))
     w1 = fingers * finger
 
     vgs1 = nmos.vgs_at_current(current, width=w1, length=length, vds=None, temp=27)
-    vgs2 = nmos.vgs_at_current(current, width=w1 * k_ratio, length=length, vds=0.6, temp=27)
+    vgs2 = nmos.vgs_at_current(current * diode_ratio, width=w1 * k_ratio, length=length, vds=0.6, temp=27)
     if vgs1 - vgs2 <= 0.01:
-        raise SpecError(f"beta: V_GS1 - V_GS2 = {(vgs1 - vgs2) * 1e3:.1f} mV leaves no room for R_B; raise k_ratio or gm_id")
-    resistance = (vgs1 - vgs2) / current
+        raise SpecError(f"beta: V_GS1 - V_GS2 = {(vgs1 - vgs2) * 1e3:.1f} mV leaves no room for R_B; "
+                        f"raise k_ratio or gm_id")
+    resistance = (vgs1 - vgs2) / (current * diode_ratio)
 
     # Zero dI_B/dT at 27 degC, taken as equal currents at -40 and 125 degC.
     def tilt(fraction):
-        hot = loop_current(nmos, w1, k_ratio, length, resistance * resistor_scale(125, fraction), 125)
-        cold = loop_current(nmos, w1, k_ratio, length, resistance * resistor_scale(-40, fraction), -40)
+        hot = loop_current(nmos, w1, k_ratio, length, resistance * resistor_scale(125, fraction), 125,
+                           diode_ratio)
+        cold = loop_current(nmos, w1, k_ratio, length, resistance * resistor_scale(-40, fraction), -40,
+                            diode_ratio)
         return (hot - cold) / current
 
     if fraction is None:
@@ -225,10 +237,12 @@ def size_beta(spec, nmos, fraction=None):
             raise SpecError(f"beta: no rsil fraction zeroes dI_B/dT (tilt {low_tilt * 100:+.1f} % with rppd alone, "
                             f"{high_tilt * 100:+.1f} % with rsil alone)")
         fraction = brentq(tilt, 0.0, 1.0, xtol=1e-4)
-    currents = {t: loop_current(nmos, w1, k_ratio, length, resistance * resistor_scale(t, fraction), t)
+    currents = {t: loop_current(nmos, w1, k_ratio, length, resistance * resistor_scale(t, fraction), t,
+                                diode_ratio)
                 for t in (-40, 27, 125)}
     return {"m1_fingers": fingers, "m1_w_um": snap(w1), "m2_fingers": fingers * k_ratio,
             "m2_w_um": snap(w1 * k_ratio), "l_um": length, "finger_w_um": finger, "k_ratio": k_ratio,
+            "diode_ratio": diode_ratio,
             "vgs1_v": round(vgs1, 4), "vgs2_v": round(vgs2, 4), "rb_ohm": round(resistance, 1),
             "rsil_fraction": round(fraction, 4),
             "ib_table_ua": {str(t): round(i * 1e6, 3) for t, i in currents.items()}}
@@ -239,11 +253,19 @@ def split_resistor(spec, resistance, fraction):
     width = spec["resistor"]["width_um"]
     longest = spec["resistor"]["segment_max_um"]
     sil_length = resistance * fraction / RSIL["rsh"] * width
-    ppd_length = max(RESISTOR_MIN_L_UM, resistance * (1 - fraction) / RPPD["rsh"] * width)
+
+    # A short rppd piece is widened rather than cut under the least length, so
+    # the zero-TC split holds, up to ten times the string's width.
+    ppd_ohm = resistance * (1 - fraction)
+    ppd_width = width
+    if ppd_ohm > 0:
+        needed = RPPD["rsh"] * RESISTOR_MIN_L_UM / ppd_ohm
+        ppd_width = min(10 * width, max(width, math.ceil(needed / GRID_UM) * GRID_UM))
+    ppd_length = max(RESISTOR_MIN_L_UM, ppd_ohm / RPPD["rsh"] * ppd_width)
     segments = max(1, math.ceil(sil_length / longest))
     return {"width_um": width, "rsil_segments": segments,
             "rsil_segment_l_um": snap(max(RESISTOR_MIN_L_UM, sil_length / segments)),
-            "rppd_l_um": snap(ppd_length)}
+            "rppd_w_um": snap(ppd_width), "rppd_l_um": snap(ppd_length)}
 
 
 def size_startup(spec, nmos, mirror):

@@ -36,17 +36,19 @@ def labels(layout, cell):
 
 # unit order
 
-@pytest.mark.parametrize("units,sense", [(3, 2), (1, 1), (2, 3), (4, 2), (3, 0)])
-def test_every_device_gets_its_units(units, sense):
-    sequence = bias.mirror_sequence(units, sense)
+@pytest.mark.parametrize("units,sense,diode", [(3, 2, 2), (3, 2, 1), (1, 1, 2), (2, 3, 1), (4, 2, 3),
+                                               (3, 0, 2)])
+def test_every_device_gets_its_units(units, sense, diode):
+    sequence = bias.mirror_sequence(units, sense, diode)
     counts = Counter(sequence)
     assert sequence[0] == sequence[-1] == "D" and counts["D"] == 2
-    assert all(counts[letter] == units for letter in "ABCEFG")
+    assert all(counts[letter] == units for letter in "ACEFG")
+    assert counts["B"] == units * diode
     assert counts["S"] == sense
 
 
-def test_centroids_stay_within_one_unit():
-    sequence = bias.mirror_sequence(3, 2)
+def test_centroids_stay_within_two_units():
+    sequence = bias.mirror_sequence(3, 2, 2)
     centroids = {}
     for letter in "ABCEFG":
         places = [k for k, unit in enumerate(sequence) if unit == letter]
@@ -141,7 +143,8 @@ VARIANTS = {
     "four_fingers": {"mirror": {"fingers": 4}, "startup": {"sense_fingers": 2, "sense_w_um": 4.0}},
     "eight_fingers": {"mirror": {"fingers": 8}},
     "short_units": {"mirror": {"l_um": 1.0}, "startup": {"sense_l_um": 1.0}},
-    "even_diode": {"beta": {"m1_fingers": 4, "m1_w_um": 8.0, "m2_fingers": 32, "m2_w_um": 64.0}},
+    "even_diode": {"beta": {"m1_fingers": 4, "m1_w_um": 8.0, "m2_fingers": 64, "m2_w_um": 128.0}},
+    "equal_legs": {"beta": {"diode_ratio": 1, "m2_fingers": 24, "m2_w_um": 48.0}},
     "long_string": {"resistor": {"rsil_segments": 14, "rsil_segment_l_um": 27.0}},
     "strong_injector": {"startup": {"injector_w_um": 4.9, "injector_l_um": 1.0}},
 }

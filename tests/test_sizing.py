@@ -110,11 +110,13 @@ def test_shipped_sizing_is_current():
 
 
 def test_beta_multiplier_equation_against_the_operating_point(tmp_path):
-    """(V_GS1 - V_GS2) / R_B from the tables, held to ngspice at tt, 27 degC."""
+    """V_GS1(I) = V_GS2(B I) + B I R_B from the tables, held to ngspice at tt, 27 degC."""
     beta = SHIPPED["beta"]
     view = sizing.DeviceView("nmos")
-    by_hand = sizing.loop_current(view, beta["m1_w_um"], beta["k_ratio"], beta["l_um"], beta["rb_ohm"], 27)
+    by_hand = sizing.loop_current(view, beta["m1_w_um"], beta["k_ratio"], beta["l_um"], beta["rb_ohm"], 27,
+                                  beta["diode_ratio"])
     simulated = sizing.simulate_ib(SHIPPED, tmp_path)
+    print(f"hand {by_hand * 1e6:.2f} uA, ngspice {simulated * 1e6:.2f} uA")
     # The tables hold no body effect, though M2's source sits about 0.11 V up, so
     # the hand value comes out some 27 % high. 35 % still catches a factor of two.
     assert by_hand == pytest.approx(simulated, rel=0.35)

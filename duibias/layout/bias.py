@@ -22,19 +22,21 @@ UNIT_NETS = {"A": "n1", "B": "pg", "C": "ib0", "E": "ib1", "F": "ib2", "G": "ib3
 OUTPUT_LETTERS = "CEFG"
 
 
-def mirror_sequence(units_per_device: int, sense_units: int) -> str:
+def mirror_sequence(units_per_device: int, sense_units: int, diode_ratio: int = 1) -> str:
     """Units left to right, dummies at both ends.
 
-    The six devices repeat in sections, every other one reversed, which keeps
-    their centroids within one unit of each other. Sense units fill the gaps
-    between sections, or the middle of a lone section.
+    The devices repeat in sections, every other one reversed, which keeps
+    their centroids within two units of each other. The diode B, which carries
+    diode_ratio times a branch, takes that many units in every section. Sense
+    units fill the gaps between sections, or the middle of a lone section.
     """
-    order = "ABCEFG"
+    order = "A" + "B" * diode_ratio + "CEFG"
     sections = [order if k % 2 == 0 else order[::-1] for k in range(units_per_device)]
     gaps = max(1, units_per_device - 1)
     fill = ["S" * (sense_units // gaps + (1 if k < sense_units % gaps else 0)) for k in range(gaps)]
     if units_per_device == 1:
-        return "D" + order[:3] + fill[0] + order[3:] + "D"
+        middle = len(order) // 2
+        return "D" + order[:middle] + fill[0] + order[middle:] + "D"
     return "D" + sections[0] + "".join(gap + section for gap, section in zip(fill, sections[1:])) + "D"
 
 
@@ -118,7 +120,7 @@ def draw_cell(layout: db.Layout, sizing: dict, order: tuple[str, ...]) -> db.Cel
     # resistor string on the left: rsil segments, then the rppd trim
     rsil = dv.rsil(layout, resistor["width_um"], resistor["rsil_segment_l_um"],
                    segments=resistor["rsil_segments"], nets={"a": "nr", "b": "nm"}, name="rb_rsil")
-    rppd = dv.rppd(layout, resistor["width_um"], resistor["rppd_l_um"],
+    rppd = dv.rppd(layout, resistor["rppd_w_um"], resistor["rppd_l_um"],
                    nets={"a": "nm", "b": "vss"}, name="rb_rppd")
     floor.put("rsil", rsil, 0.0, 0.0)
     floor.put("rppd", rppd, floor.right("rsil") + gap, 0.0)
@@ -180,7 +182,7 @@ def draw_cell(layout: db.Layout, sizing: dict, order: tuple[str, ...]) -> db.Cel
 
     # PMOS mirror array above
     sequence = mirror_sequence(mirror["fingers"] // unit_fingers,
-                               startup["sense_fingers"] // unit_fingers)
+                               startup["sense_fingers"] // unit_fingers, int(beta["diode_ratio"]))
     array = mirror_array(layout, sequence, UNIT_NETS, w=mirror["finger_w_um"], l=mirror["l_um"],
                          fingers=unit_fingers, gate="pg", source="vdda", track_layer="Metal3",
                          name="mirror_array")
