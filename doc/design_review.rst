@@ -41,7 +41,7 @@ Second review
 #  failing case                                            what we did                                                      status
 == ======================================================= ================================================================ =================================================
 1  The crossings would run only DC benches, so a bias      ``python3 -m duibias.crossings`` runs ``bias`` and               fixed for the bias. At every crossing the bias
-   that never starts hot-fast or cold-slow could ship.     ``bias_settle`` at every crossing, and the settling figure is    settles within 89 ns on the extracted netlist
+   that never starts hot-fast or cold-slow could ship.     ``bias_settle`` at every crossing, and the settling figure is    settles within 53 ns on the extracted netlist
                                                            judged on its own. ``tune`` and ``startup`` join for             (``doc/crossings.rst``). The VCO part is not built
                                                            ``vco_top``.                                                     yet and is listed (``study:crossings``).
 2  The extracted VCO has no wire resistance, though 1.7    Rule for the VCO extraction: the tank and core supply nets carry not built yet, listed as
@@ -63,4 +63,4 @@ The resistor corners alone move I_B by more than the bias drift row allows. rsil
 Found while drawing the bias
 ----------------------------
 
-Two faults showed only on the extracted netlist, and both were fixed in the circuit. The start-up leg used to hold ``x`` high while disabled, so after the enable edge the weak pull-down needed 40 ns at ss and 125 degC before the injector fired, and ``bias_settle`` read 104 ns against its 100 ns row. The injector is now driven by a NOR of ``x`` and ``enb`` that fires at the edge (86 ns at ss). The mirror was first sized at the design gm/ID of 6.7, but whole units made it wider and it ran at 7.8, so its V_T term was larger than estimated. With the ``mirror`` bench judging the worst of three ratios, the 40-sample figure came to 0.97 % against 1 %. The sizing now takes the working gm/ID and a margin of 2, which gave L = 2 um and 0.65 %.
+Two faults showed only on the extracted netlist, and both were fixed in the circuit. The start-up leg used to hold ``x`` high while disabled, so after the enable edge the weak pull-down needed 40 ns at ss and 125 degC before the injector fired, and ``bias_settle`` read 104 ns against its 100 ns row. The injector is now driven by a NOR of ``x`` and ``enb`` that fires at the edge, which gave 86 ns at ss. The rest was the loop's own slow approach, with a time constant of about 29 ns from the 1.5 pF on ``pg``, so the diode leg now runs at twice I_B, which brought every corner under 46 ns. The mirror was first sized at the design gm/ID of 6.7, but whole units made it wider and it ran at 7.8, so its V_T term was larger than estimated. With the ``mirror`` bench judging the worst of three ratios, the 40-sample figure came to 0.97 % against 1 %. The sizing now takes the working gm/ID and a margin of 2, which gave L = 2 um and 0.56 %.

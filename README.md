@@ -31,4 +31,4 @@ Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `mak
 
 ## State
 
-The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets `branch_ratio` (0.65 %) and the project's `bias_settle` row (86 ns at ss), and misses `bias_drift` at ss and ff (19.3 % and 27.7 % against 15 %), which `doc/bias.rst` explains. The VCO is not built yet. `signoff/pending` lists every open item with its reason.
+The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets `branch_ratio` (0.56 %) and the project's `bias_settle` row (46 ns at worst), and misses `bias_drift` at ss and ff (19.3 % and 28.2 % against 15 %), which `doc/bias.rst` explains. The VCO is not built yet. `signoff/pending` lists every open item with its reason.
