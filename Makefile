@@ -16,6 +16,7 @@ render:
 layout:
 	$(PYTHON) -m duibias.layout.bias --out build/gds/bias.gds
 	$(PYTHON) -m duibias.checks build/gds/bias.gds --cell bias
+	$(PYTHON) -m duibias.layout.picture build/gds/bias.gds build/gds/bias.png
 
 tables:
 	$(PYTHON) -m duibias.gmid build --out build/tables --jobs 2

@@ -17,8 +17,8 @@ from duibias import crossings, render, sizing, spice
 ROOT = Path(__file__).resolve().parent.parent
 
 ATTEMPTS = [
-    ("strong inversion, rsil alone", {"beta.gm_id": 6.0, "beta.nmos_l_um": 2.0, "beta.k_ratio": 4}, 1.0),
-    ("weak inversion, rppd alone", {"beta.gm_id": 20.0, "beta.nmos_l_um": 2.0, "beta.k_ratio": 8}, 0.0),
+    ("strong inversion, rsil alone", {"beta.gm_id": 6.0, "beta.nmos_l_um": 2.0, "beta.k_ratio": 8}, 1.0),
+    ("weak inversion, rppd alone", {"beta.gm_id": 20.0, "beta.nmos_l_um": 2.0, "beta.k_ratio": 16}, 0.0),
     ("moderate inversion, zero-TC split (shipped)", {}, None),
 ]
 CORNERS = [crossings.Crossing("tt", "tt", "typ", 1.2, 27), crossings.Crossing("ss", "ss", "wcs", 1.14, 125),

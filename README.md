@@ -27,7 +27,7 @@ The project needs these tools on PATH: ngspice 45, KLayout with its Python modul
 | `tests/` | pytest, with `tests/faults/` for the deliberate test bugs |
 | `doc/` | design notes, the design review and the study results |
 
-Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make rebuild`, `make pytest` and `make crossings`. The layout goes to `build/gds/bias.gds` and is never committed.
+Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make rebuild`, `make pytest` and `make crossings`. The layout goes to `build/gds/bias.gds`, with a picture of it in `build/gds/bias.png`, and neither is committed.
 
 ## State
 
