@@ -37,6 +37,7 @@ def benches(sizing):
         "bias.sp": templates.get_template("bench_bias.sp.j2").render(**common),
         "bias_settle.sp": templates.get_template("bench_bias_settle.sp.j2").render(**common, **SETTLE),
         "mirror.sp": templates.get_template("bench_mirror.sp.j2").render(**common),
+        "bias_pd.sp": templates.get_template("bench_bias_pd.sp.j2").render(**common),
     }
 
 

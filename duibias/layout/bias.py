@@ -68,7 +68,7 @@ class Floor:
         return self.placed[name].bbox().top * tech.DBU
 
 
-SIGNALS = ("nr", "nm", "n1", "pg", "x", "xs", "xb", "enb", "en")
+SIGNALS = ("nr", "nm", "n1", "pd2", "pg", "inj", "x", "xs", "xb", "enb", "en")
 SUPPLIES = ("vss", "vdda")
 ROUTING_ORDERS = (SIGNALS + SUPPLIES, SUPPLIES + SIGNALS)
 
@@ -79,8 +79,9 @@ SWITCH_STRAP = 1.0
 
 
 def switch(layout: db.Layout, kind: str, w: float, l: float, name: str,
-           nets: dict[str, str]) -> dv.Device:
-    return dv.mos(layout, kind, w, l, tap=True, strap=SWITCH_STRAP, name=name, nets=nets)
+           nets: dict[str, str], fingers: int = 1) -> dv.Device:
+    return dv.mos(layout, kind, w, l, fingers=fingers, tap=True, strap=SWITCH_STRAP, name=name,
+                  nets=nets)
 
 
 def build(sizing: dict) -> tuple[db.Layout, db.Cell]:
@@ -130,19 +131,23 @@ def draw_cell(layout: db.Layout, sizing: dict, order: tuple[str, ...]) -> db.Cel
     nmos_row = [
         ("mn2", dv.mos(layout, "nmos", finger, beta["l_um"], fingers=beta["m2_fingers"],
                        dummies=True, tap=True, name="mn2",
-                       nets={"d": "pg", "g": "n1", "s": "nr", "b": "vss", "dummy_gate": "nr"})),
+                       nets={"d": "pd2", "g": "n1", "s": "nr", "b": "vss", "dummy_gate": "nr"})),
+        ("mf", switch(layout, "nmos", 4.0, 0.13, "mf", fingers=2,
+                      nets={"d": "pg", "g": "en", "s": "pd2", "b": "vss"})),
         ("mn1", dv.mos(layout, "nmos", finger, beta["l_um"], fingers=beta["m1_fingers"],
                        dummies=beta["m1_fingers"] % 2 == 0, tap=True, name="mn1",
                        nets={"d": "n1", "g": "n1", "s": "vss", "b": "vss", "dummy_gate": "vss"})),
         ("me2", switch(layout, "nmos", 1.0, 0.13, "me2",
                        nets={"d": "n1", "g": "enb", "s": "vss", "b": "vss"})),
+        ("ms9", switch(layout, "nmos", 4.0, 0.13, "ms9", fingers=2,
+                       nets={"d": "vdda", "g": "en", "s": "inj", "b": "vss"})),
         ("ms6", switch(layout, "nmos", startup["injector_w_um"], startup["injector_l_um"], "ms6",
-                       nets={"d": "vdda", "g": "xb", "s": "n1", "b": "vss"})),
+                       nets={"d": "inj", "g": "xb", "s": "n1", "b": "vss"})),
     ]
     logic_row = [
         ("ms2", switch(layout, "nmos", startup["pulldown_w_um"], startup["pulldown_l_um"], "ms2",
                        nets={"d": "x", "g": "en", "s": "vss", "b": "vss"})),
-        ("ms3", switch(layout, "nmos", 1.0, 0.13, "ms3",
+        ("ms3", switch(layout, "nmos", 2.0, 0.13, "ms3",
                        nets={"d": "x", "g": "enb", "s": "vss", "b": "vss"})),
         ("ms5", switch(layout, "nmos", 0.5, 0.5, "ms5",
                        nets={"d": "xb", "g": "x", "s": "vss", "b": "vss"})),
