@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "netlists" / "bias.json"
 
 SETTLE = {"edge_ns": 20, "stop_ns": 320, "points": 3200}
+# en on at 20 ns, falling at 220 ns and rising again 1 ns after it is low,
+# while pg is still on its way up: the slowest low time of a sweep from 1 to 8 ns
+RETRIGGER = {"on_ns": 20, "off_ns": 220, "edge_ns": 222, "stop_ns": 522, "points": 5220}
 
 
 def environment():
@@ -38,6 +41,8 @@ def benches(sizing):
         "bias_settle.sp": templates.get_template("bench_bias_settle.sp.j2").render(**common, **SETTLE),
         "mirror.sp": templates.get_template("bench_mirror.sp.j2").render(**common),
         "bias_pd.sp": templates.get_template("bench_bias_pd.sp.j2").render(**common),
+        "bias_retrigger.sp": templates.get_template("bench_bias_retrigger.sp.j2").render(**common,
+                                                                                      **RETRIGGER),
     }
 
 

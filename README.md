@@ -31,4 +31,4 @@ Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `mak
 
 ## State
 
-The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets `branch_ratio` (0.56 %) and the project's `bias_settle` row (46 ns at worst), and misses `bias_drift` at ss and ff (19.3 % and 28.2 % against 15 %), which `doc/bias.rst` explains. The VCO is not built yet. `signoff/pending` lists every open item with its reason.
+The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets `branch_ratio` (0.60 %) and the project's `bias_settle` row (47 ns at worst), and misses `bias_drift` at ss and ff (19.5 % and 28.2 % against 15 %), which `doc/bias.rst` explains. With `en` low it draws 11.9 nA at ss, over the 10 nA of its stretch row. The VCO is not built yet. `signoff/pending` lists every open item with its reason.
