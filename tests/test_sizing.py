@@ -1,4 +1,5 @@
 import copy
+import re
 import json
 import tomllib
 
@@ -150,3 +151,17 @@ def test_committed_views_are_rendered(tmp_path):
 def test_spice_errors_are_raised(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.run("* broken\nX1 a b nokit_device\n.op\n.end\n", tmp_path)
+
+
+def test_retrigger_post_measures_from_the_rendered_edge():
+    config = tomllib.loads((sizing.ROOT / "signoff" / "duibias.toml").read_text())
+    bench = next(entry for entry in config["bench"] if entry["name"] == "bias_retrigger")
+    edge = float(re.search(r"--edge-ns (\S+)", bench["post"])[1])
+    assert edge == render.RETRIGGER["edge_ns"]
+    deck = render.benches(SHIPPED)["bias_retrigger.sp"]
+    assert f"{render.RETRIGGER['edge_ns']}n 0 {render.RETRIGGER['edge_ns'] + 1}n {{vdd}})" in deck
+
+
+def test_settle_post_measures_from_the_rendered_edge():
+    deck = render.benches(SHIPPED)["bias_settle.sp"]
+    assert f"pulse(0 {{vdd}} {render.SETTLE['edge_ns']}n " in deck
