@@ -17,6 +17,8 @@ layout:
 	$(PYTHON) -m duibias.layout.bias --out build/gds/bias.gds
 	$(PYTHON) -m duibias.checks build/gds/bias.gds --cell bias
 	$(PYTHON) -m duibias.layout.picture build/gds/bias.gds build/gds/bias.png
+	$(PYTHON) -m duibias.layout.primitives --out build/gds/primitives.gds
+	$(PYTHON) -m duibias.checks build/gds/primitives.gds --cell primitives
 
 tables:
 	$(PYTHON) -m duibias.gmid build --out build/tables --jobs 2

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from duibias.checks import latchup, wide_metal
-from duibias.layout import bias, tech
+from duibias.layout import bias, primitives, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = json.loads((ROOT / "netlists" / "bias.json").read_text())
@@ -159,3 +159,15 @@ def test_other_sizings_route_cleanly(variant):
     assert set(labels(layout, top)) == set(bias.PORTS)
     assert latchup.check_latchup(top).passed
     assert wide_metal.check_wide_metal(top).passed
+
+
+def test_primitives_cell_labels_every_port():
+    layout, top = primitives.build()
+    assert set(labels(layout, top)) == set(primitives.PORTS)
+    assert latchup.check_latchup(top).passed
+
+
+def test_primitives_ports_match_the_netlist():
+    text = (ROOT / "netlists" / "primitives.spice").read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert tuple(header.split()[2:]) == primitives.PORTS

@@ -1,0 +1,21 @@
+* primitives: one of each device generator, drawn by python3 -m duibias.layout.primitives
+* written by hand from the generator's calls, apart from the layout
+.subckt primitives ib0 ib1 mg nd ng pd pg ra rb sa sb vdd vdda vss
+
+* fingered MOS, the PMOS with dummies and a well tie
+XN1 nd ng vss vss sg13_lv_nmos w=4u l=0.13u ng=4
+XP1 pd pg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+
+* poly resistors in series segments
+XRP1 ra rp1 vss rppd w=0.5u l=2u
+XRP2 rp1 rp2 vss rppd w=0.5u l=2u
+XRP3 rp2 rb vss rppd w=0.5u l=2u
+XRS1 sa rs1 vss rsil w=0.5u l=3u
+XRS2 rs1 rs2 vss rsil w=0.5u l=3u
+XRS3 rs2 rs3 vss rsil w=0.5u l=3u
+XRS4 rs3 sb vss rsil w=0.5u l=3u
+
+* mirror row D A B D
+XA ib0 mg vdda vdda sg13_lv_pmos w=4u l=1u ng=2
+XB ib1 mg vdda vdda sg13_lv_pmos w=4u l=1u ng=2
+.ends primitives
