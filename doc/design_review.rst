@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. The first review hunted three kinds of failure (typical operation, limits and mode changes, budgets) with hand numbers and short ngspice runs on ideal tanks. The second was a reading of the plan and the specification, and nothing in it was simulated. The tables below keep each case in our words, what we did about it, and the test or run that covers it. Where that test does not exist yet, the row says so.
+The plan was reviewed twice. The first review came before any design work and is the plan's own design review. By its account, three reviewers each hunted one kind of failure (typical operation, limits and mode changes, budgets) with hand numbers and short ngspice runs on ideal tanks. We have not rerun those cases. The second review arrived as a list of cases after the bias had been sized. It was a reading of the plan and the specification, and nothing in it was simulated. The tables below keep each case in our words, what we did about it, and the test or run that covers it. Where that test does not exist yet, the row says so.
 
 First review
 ------------
@@ -68,7 +68,7 @@ Two faults showed only on the extracted netlist, and both were fixed in the circ
 Review of the bias changes
 --------------------------
 
-The 1:2 diode leg and the NOR-driven injector depart from the plan, so they were reviewed by a helper that had no part in them. It read the plan and the specification and worked the cases below on the schematic and the extracted netlist. Two faults held, and both are fixed in the circuit.
+The 1:2 diode leg and the NOR-driven injector depart from the plan, so they were reviewed by a helper that had no part in them. It read the plan and the specification and worked the cases below on the schematic and the extracted netlist of the cell as it then stood, before the switches MF and MS9 were added and MS3 was widened. Two faults held. The short-pulse fault is fixed, and the ``bias_retrigger`` row now holds it at every corner. The off current was cut from 427 nA to 11.9 nA at ss, but it still misses the 10 nA stretch row. Cases 3 and 4 were not rerun after the fixes.
 
 == ======================================================= ============ ================================================= ==========================================================
 #  failing case                                            severity     fix, or reason for none                           test or run that covers it
@@ -76,9 +76,9 @@ The 1:2 diode leg and the NOR-driven injector depart from the plan, so they were
 1  With ``en`` low the off 96 um M2 leaks from ``pg`` at   misses the   The switch MF (8/0.13 um, gate ``en``) in the     The project's stretch row ``bias_powerdown`` on the
    ``vdda`` to ``vss``: 427 nA at ss and 125 degC, 3.3 uA  powerdown    diode leg and MS9 above the injector, so each     ``bias_pd`` bench: 11.9 nA at ss, still over 10 nA, of
    at ff and 125 degC. The change had doubled it.          row          leaks through two off devices.                    which about 4 nA leaks out of the four outputs.
-2  A 1 ns low pulse on ``en`` at ss leaves ``x`` half way  minor        MS3 widened to 2 um and the injector made         The project's row ``bias_retrigger`` (1 ns low pulse,
-   up, so the injector does not fire and I_B creeps back                stronger, so ``x`` is reset in the pulse and the  at most 100 ns): 73.6 ns at ss on the schematic.
-   from 1.8 uA. It settled in 107 ns on the schematic.                  injector fires on the next edge.
+2  A 2 ns low pulse on ``en`` at ss leaves ``x`` half way  minor        MS3 widened to 2 um and the injector made         The project's row ``bias_retrigger`` (1 ns low pulse,
+   up, so the injector does not fire and I_B creeps back                stronger, so ``x`` is reset in the pulse and the  at most 100 ns): 73.6 ns at ss on the schematic, and at
+   from 1.8 uA. It settled in 107 ns on the schematic.                  injector fires on the next edge.                  most 37.8 ns on the extracted netlist.
 3  A second operating point, or an injector that stays on  none found   None needed. With the loop broken at ``n1``,      The helper's runs only.
    at 1.00 to 1.14 V.                                                   every corner and crossing has one stable point,
                                                                         with ``xb`` at 0 V there.

@@ -54,7 +54,7 @@ def run_attempt(index, work):
 def report(rows):
     lines = [
         "============================================  =====  =====  ======  ======  ======  ======",
-        "attempt                                        M1 um  K      rsil %  tt %    ss %    ff %",
+        "attempt                                       M1 um  K      rsil %  tt %    ss %    ff %",
         "============================================  =====  =====  ======  ======  ======  ======",
     ]
     for name, result, figures in rows:

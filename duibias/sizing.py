@@ -201,7 +201,8 @@ def loop_current(nmos, w1_um, k_ratio, length, resistance, temp, diode_ratio=1):
     low = max(first[0], second[0] / diode_ratio) * 1.001
     high = min(first[1], second[1] / diode_ratio) * 0.999
     if mismatch(low) * mismatch(high) > 0:
-        raise SpecError(f"beta: (V_GS1 - V_GS2) / R_B has no root for R_B = {resistance:.0f} ohm at {temp} degC")
+        raise SpecError(f"beta: V_GS1(I) = V_GS2({diode_ratio} I) + {diode_ratio} I R_B has no root "
+                        f"for R_B = {resistance:.0f} ohm at {temp} degC")
     return brentq(mismatch, low, high, xtol=1e-12)
 
 

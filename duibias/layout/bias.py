@@ -40,11 +40,6 @@ def mirror_sequence(units_per_device: int, sense_units: int, diode_ratio: int = 
     return "D" + sections[0] + "".join(gap + section for gap, section in zip(fill, sections[1:])) + "D"
 
 
-def snap_box(box: db.Box) -> db.Box:
-    return db.Box(tech.snap_down(box.left), tech.snap_down(box.bottom),
-                  tech.snap_down(box.right), tech.snap_down(box.top))
-
-
 class Floor:
     """Places devices into the top cell, lower left corner first, in um."""
 
@@ -195,7 +190,7 @@ def draw_cell(layout: db.Layout, sizing: dict, order: tuple[str, ...]) -> db.Cel
 
     # routing
     outline = top.bbox().enlarged(tech.to_dbu(3.0), tech.to_dbu(3.0))
-    area = snap_box(outline)
+    area = tech.snap_box(outline)
     router = Router(top, area, layers=("Metal1", "Metal2", "Metal3", "Metal4"), width=0.3)
     for device in floor.placed.values():
         router.add_device(device)
@@ -212,9 +207,9 @@ def draw_cell(layout: db.Layout, sizing: dict, order: tuple[str, ...]) -> db.Cel
     logic_bottom = min(floor.placed[name].bbox().bottom for name, _ in logic_row + pmos_switches)
     logic_top = max(floor.placed[name].bbox().top for name, _ in logic_row + pmos_switches)
     array_bottom = floor.placed["array"].bbox().bottom
-    rails = {"vss": [rail(router, "vss", (area.bottom + nmos_bottom) // 2, area),
-                     rail(router, "vss", (nmos_top + logic_bottom) // 2, area)],
-             "vdda": [rail(router, "vdda", (logic_top + array_bottom) // 2, area)]}
+    rails = {"vss": [rail(router, "vss", (area.bottom + nmos_bottom) // 2),
+                     rail(router, "vss", (nmos_top + logic_bottom) // 2)],
+             "vdda": [rail(router, "vdda", (logic_top + array_bottom) // 2)]}
     pins = {"vss": [rails["vss"][0]], "vdda": [rails["vdda"][0]],
             "en": [enable_pin(router, area, floor)]}
 
@@ -262,7 +257,7 @@ def joined_terminals(name: str, device: dv.Device) -> list[dv.Terminal]:
     return list(joined.values())
 
 
-def rail(router: Router, net: str, y: int, area: db.Box) -> tuple[str, db.Box]:
+def rail(router: Router, net: str, y: int) -> tuple[str, db.Box]:
     """A Metal3 supply rail across the routing area, centred on the track nearest y."""
     track = min(router.ys, key=lambda value: abs(value - y))
     half = tech.to_dbu(RAIL_WIDTH) // 2

@@ -36,9 +36,7 @@ def build() -> tuple[db.Layout, db.Cell]:
                           fingers=2, gate="mg", source="vdda", name="mirror_unit_row"
                           ).place(top, 0, 8)
 
-    area = top.bbox().enlarged(1000, 1000)
-    area = db.Box(tech.snap_down(area.left), tech.snap_down(area.bottom),
-                  tech.snap_down(area.right), tech.snap_down(area.top))
+    area = tech.snap_box(top.bbox().enlarged(1000, 1000))
     router = Router(top, area, layers=("Metal1", "Metal2", "Metal3"), width=0.3)
     for device in (nmos, substrate, pmos, well, poly_p, poly_n, stack, mirror):
         router.add_device(device)

@@ -183,6 +183,11 @@ def snap_down(units: int) -> int:
     return (units // step) * step
 
 
+def snap_box(box):
+    """A klayout.db Box with every edge snapped down to the grid."""
+    return type(box)(snap_down(box.left), snap_down(box.bottom), snap_down(box.right), snap_down(box.top))
+
+
 def layer_index(layout, name: str) -> int:
     """The layout's layer index for a layer name of LAYERS."""
     if name not in LAYERS:
