@@ -1,6 +1,7 @@
 """Measurements that ngspice's own meas can't make, run as bench post scripts."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -66,6 +67,32 @@ def settle_time(time, current, edge, typical, band=0.02, floor=0.5, hold=0.1):
     return float(times[last + 1] - edge)
 
 
+def final_error(time, current, reference, hold=0.1):
+    """Percent between the mean of the last `hold` of the run and the DC reference current."""
+    if reference <= 0:
+        raise MeasureError(f"reference current {reference} must be positive")
+    stretch = time >= time[-1] - hold * (time[-1] - time[0])
+    return abs(float(np.mean(current[stretch])) / reference - 1) * 100
+
+
+def reference_current(path, corner):
+    """The sizing record's DC current at a locked corner, taken without the start-up leg (A)."""
+    import json
+
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no sizing record")
+    try:
+        table = json.loads(path.read_text())["ib_dc_ua"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: no ib_dc_ua table ({error})") from None
+    if not isinstance(table, dict):
+        raise MeasureError(f"{path}: ib_dc_ua is not a table of corners")
+    if corner not in table:
+        raise MeasureError(f"{path}: no DC current for corner {corner!r}; it holds {sorted(table)}")
+    return float(table[corner]) * 1e-6
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duibias.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -75,6 +102,9 @@ def main(argv=None):
     settle.add_argument("--typical-ua", type=float, help="default: the typical I_B of netlists/bias.json")
     settle.add_argument("--band", type=float, default=0.02)
     settle.add_argument("--floor", type=float, default=0.5)
+    settle.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                        help="locked corner of the DC reference (default: $SIGNOFF_CORNER)")
+    settle.add_argument("--reference", default=None, help="sizing record with ib_dc_ua (default: netlists/bias.json)")
     args = parser.parse_args(argv)
     try:
         if args.edge_ns is None or args.typical_ua is None:
@@ -82,12 +112,18 @@ def main(argv=None):
             sizing = render.load_sizing()
             args.edge_ns = render.SETTLE["edge_ns"] if args.edge_ns is None else args.edge_ns
             args.typical_ua = sizing["ib_typ_ua"] if args.typical_ua is None else args.typical_ua
+        if not args.corner:
+            raise MeasureError("no corner for the DC reference; give --corner or set SIGNOFF_CORNER")
+        reference = reference_current(args.reference or Path(__file__).resolve().parent.parent / "netlists" / "bias.json",
+                                      args.corner)
         time, current = read_waveform(args.waveform)
         seconds = settle_time(time, current, args.edge_ns * 1e-9, args.typical_ua * 1e-6, args.band, args.floor)
+        error = final_error(time, current, reference)
     except (MeasureError, FileNotFoundError, KeyError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2
     print(f"settle_ns = {seconds * 1e9:.3f}")
+    print(f"final_err_pct = {error:.3f}")
     return 0
 
 

@@ -28,8 +28,9 @@ def load_sizing(path=SIZING):
     return json.loads(path.read_text())
 
 
-def bias_netlist(sizing):
-    return environment().get_template("bias.spice.j2").render(sizing=sizing)
+def bias_netlist(sizing, startup_leg=True):
+    """The bias subcircuit; the sizing takes its reference operating points without the start-up leg."""
+    return environment().get_template("bias.spice.j2").render(sizing=sizing, startup_leg=startup_leg)
 
 
 def benches(sizing):

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -75,11 +77,56 @@ def test_missing_waveform_fails(tmp_path):
         measure.read_waveform(tmp_path / "absent.txt")
 
 
+def record(tmp_path, table):
+    path = tmp_path / "bias.json"
+    path.write_text(json.dumps({"ib_dc_ua": table}))
+    return path
+
+
 def test_command_line(tmp_path, capsys):
     time, current = waveform(exponential(10e-9, 10e-9))
     path = tmp_path / "settle.txt"
     np.savetxt(path, np.column_stack([time, current]))
-    assert measure.main(["settle", str(path), "--edge-ns", "20", "--typical-ua", "20"]) == 0
-    value = float(capsys.readouterr().out.split("=")[1])
-    assert value == pytest.approx(49.1, abs=0.3)
-    assert measure.main(["settle", str(tmp_path / "absent.txt"), "--edge-ns", "20", "--typical-ua", "20"]) == 2
+    reference = record(tmp_path, {"tt": 19.8, "ss": 19.0})
+    common = ["--edge-ns", "20", "--typical-ua", "20", "--reference", str(reference)]
+    assert measure.main(["settle", str(path), "--corner", "tt"] + common) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_ns"]) == pytest.approx(49.1, abs=0.3)
+    assert float(printed["final_err_pct"]) == pytest.approx(1.0101, abs=0.01)
+    assert measure.main(["settle", str(tmp_path / "absent.txt"), "--corner", "tt"] + common) == 2
+    assert measure.main(["settle", str(path), "--corner", "ff"] + common) == 2
+
+
+def test_command_line_needs_a_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    time, current = waveform(exponential(10e-9, 10e-9))
+    path = tmp_path / "settle.txt"
+    np.savetxt(path, np.column_stack([time, current]))
+    assert measure.main(["settle", str(path), "--edge-ns", "20", "--typical-ua", "20",
+                         "--reference", str(record(tmp_path, {"tt": 20.0}))]) == 2
+
+
+def test_final_error_just_inside_and_outside_two_percent():
+    time, _ = waveform(lambda t: t)
+    for final, inside in ((1.019, True), (1.021, False), (0.981, True), (0.979, False)):
+        current = np.where(time < EDGE, 0.0, final * TYPICAL)
+        assert (measure.final_error(time, current, TYPICAL) <= 2.0) == inside
+
+
+def test_final_error_of_a_stuck_injector():
+    # a loop held at three times its current, or swinging about it, is far off the DC value
+    time, _ = waveform(lambda t: t)
+    high = np.full_like(time, 3 * TYPICAL)
+    swinging = TYPICAL * (2.5 + 1.5 * np.sin(time * 2e8))
+    assert measure.final_error(time, high, TYPICAL) == pytest.approx(200.0)
+    assert measure.final_error(time, swinging, TYPICAL) > 50.0
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"ib_dc_ua": 20}', '{"other": {}}'])
+def test_garbled_reference_fails(tmp_path, text):
+    path = tmp_path / "bias.json"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.reference_current(path, "tt")
+    with pytest.raises(measure.MeasureError):
+        measure.reference_current(tmp_path / "absent.json", "tt")
