@@ -376,8 +376,6 @@ def test_mirror_limits():
     with pytest.raises(ValueError):
         mirror_array(layout, "D A B D", {"A": "ib0"}, w=1.0, l=1.0)
     with pytest.raises(ValueError):
-        mirror_array(layout, "D A B D", {"A": "ib0", "B": "ib0"}, w=1.0, l=1.0)
-    with pytest.raises(ValueError):
         mirror_array(layout, "D A D", {"A": "vdda"}, w=1.0, l=1.0)
 
 
@@ -426,6 +424,86 @@ def test_mirror_with_four_fingers_and_long_units():
     assert net_at("Metal1", *centre(row.terminals["A"].boxes[0])) != \
         net_at("Metal1", *centre(row.terminals["B"].boxes[0]))
     assert row.params["unit_w"] == pytest.approx(6.0)
+
+
+# two gate lines
+
+TWO_LINE_NETS = {"A": "ia", "a": "ia", "B": "ib", "b": "ib"}
+
+
+def unit_gate_nets(layout, row, units, fingers):
+    """Net of each finger's gate, unit by unit, with the net_at probe of the row."""
+    gates = sorted((region(row, "GatPoly") & region(row, "Activ")).each(),
+                   key=lambda polygon: polygon.bbox().left)
+    assert len(gates) == fingers * len(units)
+    net_at = extract(layout, row.cell)
+    nets = [net_at("GatPoly", *centre(polygon.bbox())) for polygon in gates]
+    return [nets[k * fingers:(k + 1) * fingers] for k in range(len(units))], net_at
+
+
+def test_mirror_two_gate_lines_reach_their_units():
+    layout = new_layout()
+    sequence = "D A a B b D D"
+    row = mirror_array(layout, sequence, TWO_LINE_NETS, w=2.0, l=1.0, gate="gp",
+                       gates={"a": "gc", "b": "gc"}, source="vp")
+    assert row.terminals["g"].net == "gp" and row.terminals["g2"].net == "gc"
+    units = parse_sequence(sequence)
+    per_unit, net_at = unit_gate_nets(layout, row, units, 2)
+    first = net_at("Metal1", *centre(row.terminals["g"].boxes[0]))
+    second = net_at("Metal1", *centre(row.terminals["g2"].boxes[0]))
+    source = net_at("Metal1", *centre(row.terminals["s"].boxes[0]))
+    assert len({first, second, source}) == 3
+    expected = {"D": source, "A": first, "B": first, "a": second, "b": second}
+    for unit, nets in zip(units, per_unit):
+        assert set(nets) == {expected[unit]}, unit
+    for end in (0, 1):
+        assert net_at("Metal1", *centre(row.terminals["g"].boxes[end])) == first
+        assert net_at("Metal1", *centre(row.terminals["g2"].boxes[end])) == second
+
+
+def test_mirror_letters_on_one_drain_share_its_track():
+    layout = new_layout()
+    row = mirror_array(layout, "D A a B b D", TWO_LINE_NETS, w=2.0, l=1.0,
+                       gates={"a": "gc", "b": "gc"})
+    assert row.terminals["A"].boxes == row.terminals["a"].boxes
+    assert row.terminals["A"].boxes != row.terminals["B"].boxes
+    net_at = extract(layout, row.cell)
+    assert net_at("Metal1", *centre(row.terminals["a"].boxes[0])) != \
+        net_at("Metal1", *centre(row.terminals["b"].boxes[0]))
+    assert row.params["gates"] == {"A": "g", "a": "gc", "B": "g", "b": "gc"}
+
+
+def test_mirror_second_line_alone_takes_the_upper_bar():
+    layout = new_layout()
+    row = mirror_array(layout, "D a D", {"a": "ia"}, w=2.0, l=1.0, gates={"a": "gc"})
+    assert row.terminals["g"].net == "gc" and "g2" not in row.terminals
+
+
+def test_mirror_gate_lines_refuse_bad_input():
+    layout = new_layout()
+    nets = {"A": "ia", "B": "ib", "C": "ic"}
+    with pytest.raises(ValueError, match="two gate lines"):
+        mirror_array(layout, "D A B C D", nets, w=2.0, l=1.0, gates={"B": "g2", "C": "g3"})
+    with pytest.raises(ValueError, match="dummies"):
+        mirror_array(layout, "D A B D", nets, w=2.0, l=1.0, gates={"D": "g2"})
+    with pytest.raises(ValueError, match="not in the row"):
+        mirror_array(layout, "D A B D", nets, w=2.0, l=1.0, gates={"C": "g2"})
+    with pytest.raises(ValueError, match="source"):
+        mirror_array(layout, "D A B D", nets, w=2.0, l=1.0, gates={"B": "vdda"})
+
+
+def test_tied_fingers_refuse_bad_input():
+    layout = new_layout()
+    regions = [dv.Diffusion("s", False), dv.Diffusion("d", True), dv.Diffusion("s", False)]
+    with pytest.raises(ValueError, match="gate net"):
+        dv.mos_row(layout.create_cell("same"), "pmos", 1.0, 1.0, "g", ["g", "g"], regions,
+                   0.6, "s", tied="g")
+    with pytest.raises(ValueError, match="contact"):
+        dv.mos_row(layout.create_cell("short"), "pmos", 1.0, 0.13, "g", ["s", "g"],
+                   regions, 0.6, "s", tied="s")
+    with pytest.raises(ValueError, match="lower strap"):
+        dv.mos_row(layout.create_cell("unstrapped"), "pmos", 1.0, 1.0, "g", ["x", "g"],
+                   regions, 0.6, "s", tied="x")
 
 
 # test cell and the kit DRC

@@ -167,15 +167,19 @@ class Diffusion:
 
 
 def mos_row(cell: db.Cell, kind: str, w: float, l: float, gate_net: str, gates: list[str],
-            regions: list[Diffusion], strap: float, tap_net: str | None) -> Device:
+            regions: list[Diffusion], strap: float, tap_net: str | None,
+            tied: str | None = None) -> Device:
     """Draw a row of fingers of w by l um into cell, sharing their diffusion.
 
     gates[k] names the net of finger k. Fingers on gate_net join the gate bar
-    above the row and fingers on the one other net (dummies) the bar below it.
-    regions lists the len(gates) + 1 stripes left to right. Stripes going up are
-    strapped in Metal1 above the gate bar, the others below the row, one strap
-    per run of stripes of one net. A tie strip on tap_net goes under the lower
-    straps. Terminals: "gate", "lower_gate", "top:NET", "bottom:NET" and "tap".
+    above the row and fingers on the one other net the bar below it. Fingers
+    on tied (dummies off on their source) are joined in short poly pieces under
+    the row, contacted straight up into the lower strap of that net; the lower
+    bar then runs one level deeper, under the pieces. regions lists the
+    len(gates) + 1 stripes left to right. Stripes going up are strapped in
+    Metal1 above the gate bar, the others below the row, one strap per run of
+    stripes of one net. A tie strip on tap_net goes under the lower straps.
+    Terminals: "gate", "lower_gate", "top:NET", "bottom:NET" and "tap".
     """
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"unknown MOS kind {kind}")
@@ -191,9 +195,11 @@ def mos_row(cell: db.Cell, kind: str, w: float, l: float, gate_net: str, gates: 
     if strap_width < BAR_HEIGHT:
         raise ValueError(f"strap {strap} um is narrower than the gate pad")
 
-    lower_nets = sorted({net for net in gates if net != gate_net})
+    if tied == gate_net:
+        raise ValueError("tied fingers must not share the gate net")
+    lower_nets = sorted({net for net in gates if net not in (gate_net, tied)})
     if len(lower_nets) > 1:
-        raise ValueError("a row takes at most two gate nets")
+        raise ValueError("a row takes at most two gate bars")
     lower_net = lower_nets[0] if lower_nets else None
 
     metal: list[tuple[str, db.Box, str]] = []
@@ -208,6 +214,9 @@ def mos_row(cell: db.Cell, kind: str, w: float, l: float, gate_net: str, gates: 
 
     top_bar = db.Box(0, width + BAR_GAP, 0, width + BAR_GAP + BAR_HEIGHT)
     bottom_bar = db.Box(0, -BAR_GAP - BAR_HEIGHT, 0, -BAR_GAP)
+    piece_y = (bottom_bar.bottom, bottom_bar.top)
+    if tied is not None and tied in gates:
+        bottom_bar = bottom_bar.moved(0, -(BAR_HEIGHT + POLY_SPACE))
     top_strap_y = (width + BAR_GAP, width + BAR_GAP + strap_width)
     bottom_strap_y = (-BAR_GAP - strap_width, -BAR_GAP)
 
@@ -215,9 +224,26 @@ def mos_row(cell: db.Cell, kind: str, w: float, l: float, gate_net: str, gates: 
         x = first_gate + k * pitch
         if net == gate_net:
             finger = db.Box(x, -POLY_ENDCAP, x + length, top_bar.top)
+        elif net == tied:
+            finger = db.Box(x, piece_y[0], x + length, width + POLY_ENDCAP)
         else:
             finger = db.Box(x, bottom_bar.bottom, x + length, width + POLY_ENDCAP)
         draw(cell, "GatPoly", finger)
+
+    # tied pieces, one per run of tied fingers
+    pieces: list[db.Box] = []
+    for k, net in enumerate(gates):
+        if net != tied:
+            continue
+        x = first_gate + k * pitch
+        if k > 0 and gates[k - 1] == tied:
+            pieces[-1] = db.Box(pieces[-1].left, piece_y[0], x + length, piece_y[1])
+        else:
+            pieces.append(db.Box(x, piece_y[0], x + length, piece_y[1]))
+    for piece in pieces:
+        draw(cell, "GatPoly", piece)
+        if not contacts(cell, piece.enlarged(-POLY_ENC, -POLY_ENC)):
+            raise ValueError("a run of tied fingers is too short to hold a contact")
 
     rows = cut_positions(ACTIV_ENC, width - ACTIV_ENC, CONT, CONT_SPACE)
     stripes: list[tuple[db.Box, Diffusion]] = []
@@ -297,6 +323,10 @@ def mos_row(cell: db.Cell, kind: str, w: float, l: float, gate_net: str, gates: 
     top_straps = straps(True, top_strap_y, gate_pads, gate_net)
     bottom_pads, bottom_net = (lower_pads, lower_net) if lower_pads else ([], None)
     bottom_straps = straps(False, bottom_strap_y, bottom_pads, bottom_net)
+    for piece in pieces:
+        if not any(net == tied and box.left <= piece.left and piece.right <= box.right
+                   for net, box in bottom_straps):
+            raise ValueError(f"tied fingers need a lower strap of {tied} over them")
 
     # implant and well
     wells = []
@@ -310,6 +340,8 @@ def mos_row(cell: db.Cell, kind: str, w: float, l: float, gate_net: str, gates: 
     if tap_net is not None:
         lowest_metal = bottom_strap_y[0]
         lowest_poly = -POLY_ENDCAP
+        if pieces:
+            lowest_poly = piece_y[0]
         if lower_pads:
             lowest_metal = min(lowest_metal, lower_pads[0].bottom)
             lowest_poly = bottom_bar.bottom
