@@ -1,6 +1,6 @@
 * primitives: one of each device generator, drawn by python3 -m duibias.layout.primitives
 * written by hand from the generator's calls, apart from the layout
-.subckt primitives ib0 ib1 mg nd ng pd pg ra rb sa sb vdd vdda vss
+.subckt primitives ib0 ib1 ic0 ic1 mc mg mp nd ng pd pg ra rb sa sb vdd vdda vp vss
 
 * fingered MOS, the PMOS with dummies and a well tie
 XN1 nd ng vss vss sg13_lv_nmos w=4u l=0.13u ng=4
@@ -18,4 +18,10 @@ XRS4 rs3 sb vss rsil w=0.5u l=3u
 * mirror row D A B D
 XA ib0 mg vdda vdda sg13_lv_pmos w=4u l=1u ng=2
 XB ib1 mg vdda vdda sg13_lv_pmos w=4u l=1u ng=2
+
+* mirror row D A a B b D on two gate lines, its dummies tied in poly pieces
+XTA ic0 mp vp vp sg13_lv_pmos w=4u l=1u ng=2
+XTAC ic0 mc vp vp sg13_lv_pmos w=4u l=1u ng=2
+XTB ic1 mp vp vp sg13_lv_pmos w=4u l=1u ng=2
+XTBC ic1 mc vp vp sg13_lv_pmos w=4u l=1u ng=2
 .ends primitives

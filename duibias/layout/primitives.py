@@ -14,7 +14,8 @@ from duibias.layout.mirror_array import mirror_array
 from duibias.layout.router import Router, RoutingError
 
 ROOT = Path(__file__).resolve().parents[2]
-PORTS = ("ib0", "ib1", "mg", "nd", "ng", "pd", "pg", "ra", "rb", "sa", "sb", "vdd", "vdda", "vss")
+PORTS = ("ib0", "ib1", "ic0", "ic1", "mc", "mg", "mp", "nd", "ng", "pd", "pg", "ra", "rb", "sa", "sb",
+         "vdd", "vdda", "vp", "vss")
 
 
 def build() -> tuple[db.Layout, db.Cell]:
@@ -35,10 +36,13 @@ def build() -> tuple[db.Layout, db.Cell]:
     mirror = mirror_array(layout, "D A B D", {"A": "ib0", "B": "ib1"}, w=2.0, l=1.0,
                           fingers=2, gate="mg", source="vdda", name="mirror_unit_row"
                           ).place(top, 0, 8)
+    two_lines = mirror_array(layout, "D A a B b D", {"A": "ic0", "a": "ic0", "B": "ic1", "b": "ic1"},
+                             w=2.0, l=1.0, fingers=2, gate="mp", gates={"a": "mc", "b": "mc"},
+                             source="vp", name="mirror_two_lines").place(top, 0, 16)
 
     area = tech.snap_box(top.bbox().enlarged(1000, 1000))
     router = Router(top, area, layers=("Metal1", "Metal2", "Metal3"), width=0.3)
-    for device in (nmos, substrate, pmos, well, poly_p, poly_n, stack, mirror):
+    for device in (nmos, substrate, pmos, well, poly_p, poly_n, stack, mirror, two_lines):
         router.add_device(device)
     router.route("vss", [nmos.terminals["s"], substrate.terminals["tap"], stack.terminals["bottom"]])
     router.route("vdd", [pmos.terminals["b"], well.terminals["tap"]])
@@ -49,6 +53,8 @@ def build() -> tuple[db.Layout, db.Cell]:
             ports[device.terminals[name].net] = device.terminals[name]
     for name in ("A", "B", "g", "s"):
         ports[mirror.terminals[name].net] = mirror.terminals[name]
+    for name in ("A", "B", "g", "g2", "s"):
+        ports[two_lines.terminals[name].net] = two_lines.terminals[name]
     if set(ports) != set(PORTS):
         raise ValueError(f"primitives: ports {sorted(ports)} differ from {list(PORTS)}")
     for net, terminal in sorted(ports.items()):
