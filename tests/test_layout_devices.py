@@ -492,6 +492,14 @@ def test_mirror_gate_lines_refuse_bad_input():
         mirror_array(layout, "D A B D", nets, w=2.0, l=1.0, gates={"B": "vdda"})
 
 
+def test_mirror_letters_keep_off_the_terminal_names():
+    layout = new_layout()
+    for letter in "gs":
+        with pytest.raises(ValueError, match="row terminal"):
+            mirror_array(layout, f"D A {letter} D", {"A": "ia", letter: "ib"}, w=2.0, l=1.0,
+                         gates={letter: "gc"})
+
+
 def test_tied_fingers_refuse_bad_input():
     layout = new_layout()
     regions = [dv.Diffusion("s", False), dv.Diffusion("d", True), dv.Diffusion("s", False)]

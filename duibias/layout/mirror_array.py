@@ -18,6 +18,7 @@ from duibias.layout.devices import Device, Diffusion, Terminal, mos_row, unique_
 from duibias.layout.router import Router, track_pitch
 
 DUMMY = "D"
+TERMINAL_NAMES = ("g", "s")
 
 
 def parse_sequence(sequence: str) -> list[str]:
@@ -42,9 +43,10 @@ def mirror_array(layout: db.Layout, sequence: str, nets: dict[str, str], w: floa
                  name: str = "mirror_row") -> Device:
     """Draw one interdigitated PMOS mirror row.
 
-    sequence lists the units left to right, a letter each, D for a dummy; nets
-    maps every other letter to its drain net, and letters may share one. Units
-    have fingers (even) of w by l um, with l at least 1 um. gates maps letters
+    sequence lists the units left to right, a letter each (never g or s, the
+    names of row terminals), D for a dummy; nets maps every other letter to
+    its drain net, and letters may share one. Units have fingers (even) of w
+    by l um, with l at least 1 um. gates maps letters
     to their gate net, gate for those not listed; the real units may use two
     gate lines at most. A drain on a gate line is a diode, whose track the
     caller joins to that line's terminal. The NWell is tied to well (default
@@ -60,6 +62,9 @@ def mirror_array(layout: db.Layout, sequence: str, nets: dict[str, str], w: floa
     if l < 1.0:
         raise ValueError(f"mirror units need L of at least 1 um, not {l}")
     letters = list(dict.fromkeys(unit for unit in units if unit != DUMMY))
+    taken = sorted(set(letters) & set(TERMINAL_NAMES))
+    if taken:
+        raise ValueError(f"units {taken} would take the name of a row terminal")
     missing = [letter for letter in letters if letter not in nets]
     if missing:
         raise ValueError(f"no drain net given for units {missing}")
