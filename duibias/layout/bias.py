@@ -1,4 +1,4 @@
-"""Layout of the bias cell: beta multiplier, start-up leg, enable switches and mirror array."""
+"""Layout of the bias cell: PTAT loop, CTAT branch, header, switches, start-up leg and mirror array."""
 
 from __future__ import annotations
 
@@ -15,29 +15,94 @@ from duibias.layout.mirror_array import mirror_array
 from duibias.layout.router import Router, RoutingError
 
 ROOT = Path(__file__).resolve().parents[2]
-PORTS = ("vdda", "vss", "en", "ib0", "ib1", "ib2", "ib3")
+PORTS = ("vdda", "vss", "en", "ib0", "ib1", "ib2", "ib3", "itail")
 
-# mirror units: A is the leg on n1, B the diode, C to G the outputs, S the sense device
-UNIT_NETS = {"A": "n1", "B": "pg", "C": "ib0", "E": "ib1", "F": "ib2", "G": "ib3", "S": "x"}
-OUTPUT_LETTERS = "CEFG"
+# mirror array units: letter, drain, gate line and the record's unit count
+# Upper case sits on pg, lower case on pc. The order is the priority for a
+# place near the centre: outputs first, then the loop, the feed, the tail and
+# the sense unit.
+ARRAY_UNITS = (
+    ("C", "ib0", "pg", "ptat_units"),
+    ("E", "ib1", "pg", "ptat_units"),
+    ("F", "ib2", "pg", "ptat_units"),
+    ("H", "ib3", "pg", "ptat_units"),
+    ("c", "ib0", "pc", "ctat_units"),
+    ("e", "ib1", "pc", "ctat_units"),
+    ("f", "ib2", "pc", "ctat_units"),
+    ("h", "ib3", "pc", "ctat_units"),
+    ("A", "n1", "pg", "loop_units"),
+    ("N", "na", "pg", "feed_units"),
+    ("B", "pg", "pg", "diode_units"),
+    ("k", "pc", "pc", "ctat_diode_units"),
+    ("T", "itail", "pg", "tail_units"),
+    ("S", "x", "pg", "sense_units"),
+)
+OUTPUTS = ("ib0", "ib1", "ib2", "ib3", "itail")
+BRANCHES = 4
+
+# Start-up logic sizes as fixed in templates/bias.spice.j2. The record does
+# not hold them, so a change must be made in both places.
+LOGIC_SIZES = {
+    "ms3": {"w_um": 2.0, "l_um": 0.13, "fingers": 1},
+    "ms4": {"w_um": 1.0, "l_um": 0.5, "fingers": 1},
+    "ms5": {"w_um": 0.5, "l_um": 0.5, "fingers": 1},
+    "ms7": {"w_um": 1.0, "l_um": 0.13, "fingers": 1},
+    "ms8": {"w_um": 0.5, "l_um": 0.13, "fingers": 1},
+    "ms9": {"w_um": 8.0, "l_um": 0.13, "fingers": 2},
+}
 
 
-def mirror_sequence(units_per_device: int, sense_units: int, diode_ratio: int = 1) -> str:
-    """Units left to right, dummies at both ends.
+def array_units(mirror: dict) -> list[tuple[str, str, str, int]]:
+    """Letter, drain, gate line and unit count of every array device, from the record."""
+    units = []
+    for letter, drain, line, key in ARRAY_UNITS:
+        count = mirror[key]
+        if count != int(count) or count < 0:
+            raise ValueError(f"mirror {key} must be a whole number of units, not {count}")
+        if count:
+            units.append((letter, drain, line, int(count)))
+    return units
 
-    The devices repeat in sections, every other one reversed, which keeps
-    their centroids within two units of each other. The diode B, which carries
-    diode_ratio times a branch, takes that many units in every section. Sense
-    units fill the gaps between sections, or the middle of a lone section.
+
+def mirror_sequence(units: list[tuple[str, str, int]]) -> str:
+    """Units left to right, dummies at both ends, for (letter, gate line, count) in priority order.
+
+    The row is filled from the centre outwards in mirrored pairs of places, so
+    every device with an even count has its centroid exactly in the middle. A
+    device with an odd count leaves one unit over, and those are paired across
+    the centre in priority order (a lone one takes the middle). Places
+    alternate between the two gate lines wherever the counts allow.
     """
-    order = "A" + "B" * diode_ratio + "CEFG"
-    sections = [order if k % 2 == 0 else order[::-1] for k in range(units_per_device)]
-    gaps = max(1, units_per_device - 1)
-    fill = ["S" * (sense_units // gaps + (1 if k < sense_units % gaps else 0)) for k in range(gaps)]
-    if units_per_device == 1:
-        middle = len(order) // 2
-        return "D" + order[:middle] + fill[0] + order[middle:] + "D"
-    return "D" + sections[0] + "".join(gap + section for gap, section in zip(fill, sections[1:])) + "D"
+    singles: list[tuple[str, str]] = []
+    pairs: dict[str, list[str]] = {}
+    for letter, line, count in units:
+        pairs.setdefault(line, []).extend([letter] * (count // 2))
+        if count % 2:
+            singles.append((letter, line))
+
+    middle: list[str] = []
+    last = None
+    if len(singles) % 2:
+        letter, last = singles.pop(0)
+        middle.append(letter)
+    crossing = [(left, right, left_line if left_line == right_line else None)
+                for (left, left_line), (right, right_line) in zip(singles[0::2], singles[1::2])]
+
+    outward: list[tuple[str, str]] = []
+    while crossing or any(pairs.values()):
+        options = [(crossing[0][2], None)] if crossing else []
+        options += [(line, line) for line, letters in pairs.items() if letters]
+        line, pair_line = next((option for option in options
+                                if option[0] is None or option[0] != last), options[0])
+        if pair_line is None:
+            left, right, _ = crossing.pop(0)
+        else:
+            left = right = pairs[pair_line].pop(0)
+        last = line
+        outward.append((left, right))
+
+    row = [left for left, _ in reversed(outward)] + middle + [right for _, right in outward]
+    return "D" + "".join(row) + "D"
 
 
 class Floor:
@@ -56,14 +121,23 @@ class Floor:
         self.placed[name] = placed
         return placed
 
+    def row(self, devices: list[tuple[str, dv.Device]], x: float, y: float, gap: float,
+            mirror: bool = False) -> float:
+        """Place devices left to right from (x, y); return the right edge of the last."""
+        for name, device in devices:
+            self.put(name, device, x, y, mirror=mirror)
+            x = self.right(name) + gap
+        return x - gap
+
     def right(self, name: str) -> float:
         return self.placed[name].bbox().right * tech.DBU
 
-    def top_of(self, name: str) -> float:
-        return self.placed[name].bbox().top * tech.DBU
+    def top_of(self, names) -> float:
+        return max(self.placed[name].bbox().top for name in names) * tech.DBU
 
 
-SIGNALS = ("nr", "nm", "n1", "pd2", "pg", "inj", "x", "xs", "xb", "enb", "en")
+SIGNALS = ("nr", "nb", "na", "pd2", "pd6", "n1", "pg", "pc", "vp", "inj", "x", "xs", "xb",
+           "enb", "en")
 SUPPLIES = ("vss", "vdda")
 ROUTING_ORDERS = (SIGNALS + SUPPLIES, SUPPLIES + SIGNALS)
 
@@ -77,6 +151,21 @@ def switch(layout: db.Layout, kind: str, w: float, l: float, name: str,
            nets: dict[str, str], fingers: int = 1) -> dv.Device:
     return dv.mos(layout, kind, w, l, fingers=fingers, tap=True, strap=SWITCH_STRAP, name=name,
                   nets=nets)
+
+
+def sized_switch(layout: db.Layout, kind: str, size: dict, name: str,
+                 nets: dict[str, str]) -> dv.Device:
+    """A switch from a record entry of total width, length and fingers."""
+    fingers = int(size["fingers"])
+    return switch(layout, kind, finger_width(size["w_um"], fingers, name), size["l_um"], name,
+                  nets, fingers=fingers)
+
+
+def finger_width(total: float, fingers: int, name: str) -> float:
+    width = round(total / fingers, 6)
+    if abs(width / tech.GRID - round(width / tech.GRID)) > 1e-6:
+        raise ValueError(f"{name}: {total} um in {fingers} fingers is off the {tech.GRID} um grid")
+    return width
 
 
 def build(sizing: dict) -> tuple[db.Layout, db.Cell]:
@@ -97,96 +186,108 @@ def build(sizing: dict) -> tuple[db.Layout, db.Cell]:
 
 
 def draw_cell(layout: db.Layout, sizing: dict, order: tuple[str, ...]) -> db.Cell:
-    mirror, beta, resistor, startup = (sizing["mirror"], sizing["beta"], sizing["resistor"],
-                                       sizing["startup"])
+    mirror, ptat, ctat = sizing["mirror"], sizing["ptat"], sizing["ctat"]
+    resistor, switches, startup = sizing["resistor"], sizing["switches"], sizing["startup"]
+    if sizing["branches"] != BRANCHES:
+        raise ValueError(f"the array is drawn for {BRANCHES} branches, not {sizing['branches']}")
     unit_fingers = int(mirror["unit_fingers"])
-    if mirror["fingers"] % unit_fingers or startup["sense_fingers"] % unit_fingers:
-        raise ValueError("mirror and sense fingers must be whole array units")
-    if abs(startup["sense_w_um"] / startup["sense_fingers"] - mirror["finger_w_um"]) > 1e-6 \
-            or abs(startup["sense_l_um"] - mirror["l_um"]) > 1e-6:
-        raise ValueError("the sense device must share the mirror's finger size to sit in the array")
-    if sizing["branches"] != len(OUTPUT_LETTERS):
-        raise ValueError(f"the array is drawn for {len(OUTPUT_LETTERS)} branches, "
-                         f"not {sizing['branches']}")
+    if abs(unit_fingers * mirror["finger_w_um"] - mirror["unit_w_um"]) > 1e-6:
+        raise ValueError("the mirror unit width must be its fingers times the finger width")
+    units = array_units(mirror)
+    output_letters = {}
+    for letter, drain, _, _ in units:
+        output_letters.setdefault(drain, letter)
+    idle = [net for net in OUTPUTS if net not in output_letters]
+    if idle:
+        raise ValueError(f"no array unit drives {idle}")
 
     top = layout.create_cell("bias")
     floor = Floor(top)
     gap = 4.0
 
-    # resistor string on the left: rsil segments, then the rppd trim
-    rsil = dv.rsil(layout, resistor["width_um"], resistor["rsil_segment_l_um"],
-                   segments=resistor["rsil_segments"], nets={"a": "nr", "b": "nm"}, name="rb_rsil")
-    rppd = dv.rppd(layout, resistor["rppd_w_um"], resistor["rppd_l_um"],
-                   nets={"a": "nm", "b": "vss"}, name="rb_rppd")
-    floor.put("rsil", rsil, 0.0, 0.0)
-    floor.put("rppd", rppd, floor.right("rsil") + gap, 0.0)
+    # resistor strings on the left, R_B then R2
+    rb = dv.rppd(layout, resistor["width_um"], resistor["rb"]["segment_l_um"],
+                 segments=int(resistor["rb"]["segments"]), nets={"a": "nr", "b": "vss"}, name="rb")
+    r2 = dv.rppd(layout, resistor["width_um"], resistor["r2"]["segment_l_um"],
+                 segments=int(resistor["r2"]["segments"]), nets={"a": "nb", "b": "vss"}, name="r2")
+    floor.put("rb", rb, 0.0, 0.0)
+    floor.put("r2", r2, floor.right("rb") + gap, 0.0)
 
-    # NMOS row: the beta multiplier pair and the enable and start-up devices
-    finger = beta["finger_w_um"]
+    # bottom row: the PTAT pair with its switch, then the CTAT branch
+    m1_fingers, m2_fingers = int(ptat["m1_fingers"]), int(ptat["m2_fingers"])
+    m5_fingers, m6_fingers = int(ctat["m5_fingers"]), int(ctat["m6_fingers"])
     nmos_row = [
-        ("mn2", dv.mos(layout, "nmos", finger, beta["l_um"], fingers=beta["m2_fingers"],
-                       dummies=True, tap=True, name="mn2",
+        ("mn2", dv.mos(layout, "nmos", finger_width(ptat["m2_w_um"], m2_fingers, "mn2"),
+                       ptat["l_um"], fingers=m2_fingers, dummies=True, tap=True, name="mn2",
                        nets={"d": "pd2", "g": "n1", "s": "nr", "b": "vss", "dummy_gate": "nr"})),
-        ("mf", switch(layout, "nmos", 4.0, 0.13, "mf", fingers=2,
-                      nets={"d": "pg", "g": "en", "s": "pd2", "b": "vss"})),
-        ("mn1", dv.mos(layout, "nmos", finger, beta["l_um"], fingers=beta["m1_fingers"],
-                       dummies=beta["m1_fingers"] % 2 == 0, tap=True, name="mn1",
+        ("mf", sized_switch(layout, "nmos", switches["loop"], "mf",
+                            nets={"d": "pg", "g": "en", "s": "pd2", "b": "vss"})),
+        ("mn1", dv.mos(layout, "nmos", finger_width(ptat["m1_w_um"], m1_fingers, "mn1"),
+                       ptat["l_um"], fingers=m1_fingers, dummies=m1_fingers % 2 == 0, tap=True,
+                       name="mn1",
                        nets={"d": "n1", "g": "n1", "s": "vss", "b": "vss", "dummy_gate": "vss"})),
-        ("me2", switch(layout, "nmos", 1.0, 0.13, "me2",
-                       nets={"d": "n1", "g": "enb", "s": "vss", "b": "vss"})),
-        ("ms9", switch(layout, "nmos", 4.0, 0.13, "ms9", fingers=2,
-                       nets={"d": "vdda", "g": "en", "s": "inj", "b": "vss"})),
+        ("me2", sized_switch(layout, "nmos", switches["pulldown"], "me2",
+                             nets={"d": "n1", "g": "enb", "s": "vss", "b": "vss"})),
         ("ms6", switch(layout, "nmos", startup["injector_w_um"], startup["injector_l_um"], "ms6",
                        nets={"d": "inj", "g": "xb", "s": "n1", "b": "vss"})),
+        ("ms9", sized_switch(layout, "nmos", LOGIC_SIZES["ms9"], "ms9",
+                             nets={"d": "vdda", "g": "en", "s": "inj", "b": "vss"})),
+        ("mn5", dv.mos(layout, "nmos", finger_width(ctat["m5_w_um"], m5_fingers, "mn5"),
+                       ctat["m5_l_um"], fingers=m5_fingers, tap=True, name="mn5",
+                       nets={"d": "na", "g": "nb", "s": "vss", "b": "vss"})),
+        ("me4", sized_switch(layout, "nmos", switches["pulldown"], "me4",
+                             nets={"d": "na", "g": "enb", "s": "vss", "b": "vss"})),
+        ("mn6", dv.mos(layout, "nmos", finger_width(ctat["m6_w_um"], m6_fingers, "mn6"),
+                       ctat["m6_l_um"], fingers=m6_fingers, tap=True, name="mn6",
+                       nets={"d": "pd6", "g": "na", "s": "nb", "b": "vss"})),
+        ("mf6", sized_switch(layout, "nmos", switches["ctat"], "mf6",
+                             nets={"d": "pc", "g": "en", "s": "pd6", "b": "vss"})),
     ]
+
+    # second row: start-up logic and the inverter, then the PMOS switches and the header
     logic_row = [
         ("ms2", switch(layout, "nmos", startup["pulldown_w_um"], startup["pulldown_l_um"], "ms2",
                        nets={"d": "x", "g": "en", "s": "vss", "b": "vss"})),
-        ("ms3", switch(layout, "nmos", 2.0, 0.13, "ms3",
-                       nets={"d": "x", "g": "enb", "s": "vss", "b": "vss"})),
-        ("ms5", switch(layout, "nmos", 0.5, 0.5, "ms5",
-                       nets={"d": "xb", "g": "x", "s": "vss", "b": "vss"})),
-        ("ms8", switch(layout, "nmos", 0.5, 0.13, "ms8",
-                       nets={"d": "xb", "g": "enb", "s": "vss", "b": "vss"})),
-        ("mi2", switch(layout, "nmos", 0.5, 0.13, "mi2",
-                       nets={"d": "enb", "g": "en", "s": "vss", "b": "vss"})),
+        ("ms3", sized_switch(layout, "nmos", LOGIC_SIZES["ms3"], "ms3",
+                             nets={"d": "x", "g": "enb", "s": "vss", "b": "vss"})),
+        ("ms5", sized_switch(layout, "nmos", LOGIC_SIZES["ms5"], "ms5",
+                             nets={"d": "xb", "g": "x", "s": "vss", "b": "vss"})),
+        ("ms8", sized_switch(layout, "nmos", LOGIC_SIZES["ms8"], "ms8",
+                             nets={"d": "xb", "g": "enb", "s": "vss", "b": "vss"})),
+        ("mi2", sized_switch(layout, "nmos", switches["inverter_n"], "mi2",
+                             nets={"d": "enb", "g": "en", "s": "vss", "b": "vss"})),
     ]
     pmos_switches = [
-        ("me1", switch(layout, "pmos", 1.0, 0.13, "me1",
-                       nets={"d": "pg", "g": "en", "s": "vdda", "b": "vdda"})),
-        ("ms7", switch(layout, "pmos", 1.0, 0.13, "ms7",
-                       nets={"d": "xs", "g": "enb", "s": "vdda", "b": "vdda"})),
-        ("ms4", switch(layout, "pmos", 1.0, 0.5, "ms4",
-                       nets={"d": "xb", "g": "x", "s": "xs", "b": "vdda"})),
-        ("mi1", switch(layout, "pmos", 1.0, 0.13, "mi1",
-                       nets={"d": "enb", "g": "en", "s": "vdda", "b": "vdda"})),
+        ("me1", sized_switch(layout, "pmos", switches["pullup"], "me1",
+                             nets={"d": "pg", "g": "en", "s": "vdda", "b": "vdda"})),
+        ("me3", sized_switch(layout, "pmos", switches["pullup"], "me3",
+                             nets={"d": "pc", "g": "en", "s": "vdda", "b": "vdda"})),
+        ("ms7", sized_switch(layout, "pmos", LOGIC_SIZES["ms7"], "ms7",
+                             nets={"d": "xs", "g": "enb", "s": "vdda", "b": "vdda"})),
+        ("ms4", sized_switch(layout, "pmos", LOGIC_SIZES["ms4"], "ms4",
+                             nets={"d": "xb", "g": "x", "s": "xs", "b": "vdda"})),
+        ("mi1", sized_switch(layout, "pmos", switches["inverter_p"], "mi1",
+                             nets={"d": "enb", "g": "en", "s": "vdda", "b": "vdda"})),
+        ("mh", sized_switch(layout, "pmos", switches["header"], "mh",
+                            nets={"d": "vp", "g": "enb", "s": "vdda", "b": "vdda"})),
     ]
 
-    left = floor.right("rppd") + gap
-    x = left
-    for name, device in nmos_row:
-        floor.put(name, device, x, 0.0)
-        x = floor.right(name) + gap
-    row_top = max(floor.top_of(name) for name, _ in nmos_row)
-
-    x = left
-    y = row_top + gap
-    for name, device in logic_row:
-        floor.put(name, device, x, y)
-        x = floor.right(name) + gap
+    left = floor.right("r2") + gap
+    floor.row(nmos_row, left, 0.0, gap)
+    y = floor.top_of(name for name, _ in nmos_row) + gap
+    x = floor.row(logic_row, left, y, gap)
     # PMOS flipped, so their sources and well ties face the vdda rail above
-    for name, device in pmos_switches:
-        floor.put(name, device, x, y, mirror=True)
-        x = floor.right(name) + gap
-    row_top = max(floor.top_of(name) for name, _ in logic_row + pmos_switches)
+    floor.row(pmos_switches, x + gap, y, gap, mirror=True)
+    logic_names = [name for name, _ in logic_row + pmos_switches]
 
-    # PMOS mirror array above
-    sequence = mirror_sequence(mirror["fingers"] // unit_fingers,
-                               startup["sense_fingers"] // unit_fingers, int(beta["diode_ratio"]))
-    array = mirror_array(layout, sequence, UNIT_NETS, w=mirror["finger_w_um"], l=mirror["l_um"],
-                         fingers=unit_fingers, gate="pg", source="vdda", track_layer="Metal3",
-                         name="mirror_array")
-    floor.put("array", array, left, row_top + gap)
+    # mirror array on the header's drain vp, in its own well
+    sequence = mirror_sequence([(letter, line, count) for letter, _, line, count in units])
+    array = mirror_array(layout, sequence, {letter: drain for letter, drain, _, _ in units},
+                         w=mirror["finger_w_um"], l=mirror["l_um"], fingers=unit_fingers,
+                         gate="pg", gates={letter: line for letter, _, line, _ in units
+                                           if line != "pg"},
+                         source="vp", track_layer="Metal3", name="mirror_array")
+    floor.put("array", array, left, floor.top_of(logic_names) + gap)
 
     # routing
     outline = top.bbox().enlarged(tech.to_dbu(3.0), tech.to_dbu(3.0))
@@ -204,8 +305,8 @@ def draw_cell(layout: db.Layout, sizing: dict, order: tuple[str, ...]) -> db.Cel
     # source strap has a short way to its supply whatever the signals took.
     nmos_bottom = min(floor.placed[name].bbox().bottom for name, _ in nmos_row)
     nmos_top = max(floor.placed[name].bbox().top for name, _ in nmos_row)
-    logic_bottom = min(floor.placed[name].bbox().bottom for name, _ in logic_row + pmos_switches)
-    logic_top = max(floor.placed[name].bbox().top for name, _ in logic_row + pmos_switches)
+    logic_bottom = min(floor.placed[name].bbox().bottom for name in logic_names)
+    logic_top = max(floor.placed[name].bbox().top for name in logic_names)
     array_bottom = floor.placed["array"].bbox().bottom
     rails = {"vss": [rail(router, "vss", (area.bottom + nmos_bottom) // 2),
                      rail(router, "vss", (nmos_top + logic_bottom) // 2)],
@@ -213,19 +314,24 @@ def draw_cell(layout: db.Layout, sizing: dict, order: tuple[str, ...]) -> db.Cel
     pins = {"vss": [rails["vss"][0]], "vdda": [rails["vdda"][0]],
             "en": [enable_pin(router, area, floor)]}
 
+    terminals: dict[str, list] = {}
+    for name, device in floor.placed.items():
+        for terminal in joined_terminals(name, device):
+            terminals.setdefault(terminal.net, []).append(terminal)
+    unrouted = sorted(set(terminals) - set(order) - set(OUTPUTS))
+    if unrouted:
+        raise ValueError(f"nets {unrouted} are missing from the routing order")
     for net in order:
-        terminals = [terminal for name, device in floor.placed.items()
-                     for terminal in joined_terminals(name, device) if terminal.net == net]
-        terminals += rails.get(net, []) + (pins["en"] if net == "en" else [])
         try:
-            router.route(net, terminals)
+            extra = rails.get(net, []) + (pins["en"] if net == "en" else [])
+            router.route(net, terminals.get(net, []) + extra)
         except RoutingError as error:
             raise RoutingError(f"bias: {error}") from None
 
     # pins on metal in the top cell: outputs on the array's tracks, supplies at the rails' left ends
     placed_array = floor.placed["array"]
-    for letter in OUTPUT_LETTERS:
-        terminal = placed_array.terminals[letter]
+    for net in OUTPUTS:
+        terminal = placed_array.terminals[output_letters[net]]
         dv.add_pin(top, terminal.layer, terminal.boxes[0], terminal.net)
     for net, ((layer, box),) in pins.items():
         if net != "en":
@@ -241,11 +347,17 @@ def joined_terminals(name: str, device: dv.Device) -> list[dv.Terminal]:
     """Terminals of a device, those on one net taken as one.
 
     A MOS joins its own terminals that share a net in Metal1, so the router
-    needs to reach only one of them. The array's diode track is not joined
-    to its gate pads, and a resistor's ends never share a net.
+    needs to reach only one of them. In the array, letters on one drain share
+    its track, and the diode tracks are not joined to their gate pads. A
+    resistor's ends never share a net.
     """
     if name == "array":
-        return list(device.terminals.values())
+        unique: dict[tuple, dv.Terminal] = {}
+        for terminal in device.terminals.values():
+            key = (terminal.net, terminal.layer,
+                   tuple((box.left, box.bottom, box.right, box.top) for box in terminal.boxes))
+            unique.setdefault(key, terminal)
+        return list(unique.values())
     joined: dict[str, dv.Terminal] = {}
     for terminal in device.terminals.values():
         if terminal.layer != "Metal1":
@@ -269,8 +381,8 @@ def rail(router: Router, net: str, y: int) -> tuple[str, db.Box]:
 
 
 def enable_pin(router: Router, area: db.Box, floor: Floor) -> tuple[str, db.Box]:
-    """A Metal2 pin for en on the lower edge, just right of the resistor string."""
-    start = floor.placed["rsil"].bbox().right + tech.to_dbu(1.0)
+    """A Metal2 pin for en on the lower edge, just right of the resistor strings."""
+    start = floor.placed["r2"].bbox().right + tech.to_dbu(1.0)
     x = next(value for value in router.xs if value > start)
     half = router.width // 2
     box = db.Box(x - half, area.bottom, x + half, area.bottom + 2 * router.width)
