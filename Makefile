@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/duibias.toml
 
-.PHONY: all size render layout tables rebuild checks signoff test pytest crossings clean
+.PHONY: all size render layout tables rebuild checks signoff test pytest crossings states drift clean
 
 all: size render layout tables rebuild signoff
 
@@ -38,6 +38,13 @@ test: render layout tables rebuild pytest signoff
 
 crossings:
 	$(PYTHON) -m duibias.crossings
+
+# studies outside sign-off: stable states (about half an hour on four cores) and the drift table
+states:
+	$(PYTHON) -m duibias.states
+
+drift:
+	$(PYTHON) -m duibias.drift_study
 
 clean:
 	rm -rf build

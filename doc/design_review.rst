@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice. The first review came before any design work and is the plan's own design review. By its account, three reviewers each hunted one kind of failure (typical operation, limits and mode changes, budgets) with hand numbers and short ngspice runs on ideal tanks. We have not rerun those cases. The second review arrived as a list of cases after the bias had been sized. It was a reading of the plan and the specification, and nothing in it was simulated. The tables below keep each case in our words, what we did about it, and the test or run that covers it. Where that test does not exist yet, the row says so.
+The plan was reviewed before any design work and again each time it changed. The first review is the plan's own design review. By its account, three reviewers each hunted one kind of failure (typical operation, limits and mode changes, budgets) with hand numbers and short ngspice runs on ideal tanks. We have not rerun those cases. The second review arrived as a list of cases after the bias had been sized. It was a reading of the plan and the specification, and nothing in it was simulated. The tables below keep each case in our words, what we did about it, and the test or run that covers it. Where that test does not exist yet, the row says so.
 
 First review
 ------------
@@ -55,10 +55,10 @@ Second review
                                                            the simulated frequency sensitivity to it, squared and summed.
 == ======================================================= ================================================================ =================================================
 
-Found while sizing the bias
----------------------------
+Found while sizing the first bias
+---------------------------------
 
-The resistor corners alone move I_B by more than the bias drift row allows. rsil spreads from 6.02 to 7.98 ohm/sq (-14 % to +14 %) and rppd from 234 to 286 ohm/sq (-10 % to +10 %). A beta multiplier's current goes as 1/R_B^a, with a between 1 in weak inversion and 2 in strong inversion, so the bcs resistors raise I_B by at least 11 % (rppd alone, a = 1) before temperature is counted. Zero dI_B/dT at 27 degC needs R_B to rise by about 1/T, which takes a string of mostly rsil, and then the bcs corner alone gives at least 16 %. The MOS corners move I_B by only 1 to 2 %, far too little to cancel that. The three designs we simulated and their worst drift over the locked corners are in ``doc/bias.rst``. The row stays unmet in ``signoff/pending`` with its best figure.
+This was true of the plain beta multiplier that the PTAT plus CTAT sum replaced. The resistor corners alone move I_B by more than the bias drift row allows. rsil spreads from 6.02 to 7.98 ohm/sq (-14 % to +14 %) and rppd from 234 to 286 ohm/sq (-10 % to +10 %). A beta multiplier's current goes as 1/R_B^a, with a between 1 in weak inversion and 2 in strong inversion, so the bcs resistors raise I_B by at least 11 % (rppd alone, a = 1) before temperature is counted. Zero dI_B/dT at 27 degC needs R_B to rise by about 1/T, which takes a string of mostly rsil, and then the bcs corner alone gives at least 16 %. The MOS corners move I_B by only 1 to 2 %, far too little to cancel that. The three designs we simulated and their worst drift over the locked corners are kept in the drift study of ``doc/bias.rst``. The plan then changed the bias to a PTAT plus CTAT sum on rppd, which meets the row.
 
 Found while drawing the bias
 ----------------------------
@@ -87,3 +87,31 @@ The 1:2 diode leg and the NOR-driven injector depart from the plan, so they were
 == ======================================================= ============ ================================================= ==========================================================
 
 The review also found that our notes claimed a fourfold speed-up, where the extracted figures show about two (86 ns to 46 ns). The notes now say so.
+
+The bias as a PTAT plus CTAT sum
+--------------------------------
+
+The plan's second round of review (findings 10 to 13) came with the change of the bias to a PTAT plus CTAT sum, and was made on the study cell of the plan. The fourth round's finding 20 is on the tail output. We built the cell from the findings, and the table gives what covers each one in this tree.
+
+== ======================================================= ================================================================ ==========================================================
+#  failing case                                            what we did                                                      test or run that covers it
+== ======================================================= ================================================================ ==========================================================
+10 With ``en`` low the study cell leaks 286 nA at ss and   A PMOS header MH between ``vdda`` and the mirror sources, and    ``bias_pd`` at tt, ss and ff in ``signoff run``
+   125 degC through M2 and M6 from the gate line.          the switches MF and MF6 in the drains of M2 and M6, so every     (0.96, 9.67 and 0.76 nA on the extracted netlist). ``pd`` of ``vco_top`` comes with the VCO.
+                                                           leakage path has two off devices in series.
+11 Output units of 12 + 24 um2 at L = 1 um give a ratio    Units sized for 0.75 % at ff and -40 degC with both groups of    ``mirror`` at 40 samples in ``signoff run``
+   sigma of 0.87 % at ff.                                  each output counted: L = 2 um, hand estimate 0.51 %.             (0.74 % at tt on the extracted netlist), and the 300-sample runs at ss and ff in
+                                                                                                                            ``doc/bias.rst`` (0.51 % for one ratio at ff).
+12 An output loses 2.9 % at 0.3 V below ``vdda`` at ss     Measured on the shipped cell: -3.8 % at ss and 125 degC, -2.1 %  ``tests/test_sizing.py``, the compliance case per locked
+   and -40 degC.                                           at ss and -40 degC. Wider units meet 3 % but slow the settling,  corner, with ss a listed miss
+                                                           so the case is listed, and the VCO tail hand value must take     (``misses:bias_output_compliance``). The VCO part,
+                                                           ``itail`` with its real load.                                    ``tune.itail_err_pct``, comes with the VCO.
+13 Under trapezoidal integration the current into a        Every bias settling bench holds its outputs at a fixed voltage   ``bias_settle`` and ``bias_retrigger``. The ``startup``
+   capacitive output chatters by 1.7 %.                    (0.5 V below ``vdda``) and reads the current in the source.      bench of ``vco_top`` comes with the VCO.
+20 The PTAT loop moves with the resistor corner, so a      ``itail`` mirrors the PTAT loop alone. Relative to tt at 27      ``tests/test_sizing.py`` holds the sizing record's
+   half-PTAT ``itail`` is flat across the locked corners   degC it is 0.78 and 1.35 at tt (-40 and 125 degC), 1.14 at ss,   ``itail`` table to a fresh simulation. ``tune`` on
+   and the VCO misses ``tune_high`` at ff.                 0.93 at ff and 1.60 at ff, 1.26 V, 125 degC, as the review       ``vco_top`` with the real bias comes with the VCO.
+                                                           found.
+== ======================================================= ================================================================ ==========================================================
+
+The review also reported that it found no extra stable state because the CTAT branch cannot run without the PTAT loop. Our search (``python3 -m duibias.states``, see ``doc/bias.rst``) found one without the start-up leg. From a start with ``na`` charged and ``pg`` off, the CTAT branch runs at 3 to 4.5 uA for more than 20 us at ss, -40 degC and at ff, held by the charge on ``na``. With the leg in place every start at every searched corner ends at the operating point.

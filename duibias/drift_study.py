@@ -1,37 +1,39 @@
-"""Bias drift of three beta-multiplier designs at the locked corners.
+"""Bias drift of the beta-multiplier attempts at the locked corners.
 
-Each attempt is sized by the sizing tool with its own inversion level, K and
-resistor split, trimmed to the target I_B at tt, and swept from -40 to
-125 degC at tt, ss and ff with the bias bench. The worst figure is the
-drift row's: the largest deviation from the attempt's own typical I_B.
+The first three attempts were plain beta multipliers, each sized with its own
+inversion level and resistor, trimmed to I_B at tt and swept from -40 to
+125 degC with the bias bench. Their sizing code is gone with them, so their
+figures are kept as recorded. The fourth, the PTAT plus CTAT sum, is sized
+afresh by the sizing tool and swept here. The drift is the largest deviation
+from the attempt's own typical I_B.
 """
 
 import argparse
-import copy
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from duibias import crossings, render, sizing, spice
+from duibias import crossings, render, spice
+from duibias.sizing import bias as sizing
+from duibias.sizing import DEFAULT_SPEC, SpecError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-ATTEMPTS = [
-    ("strong inversion, rsil alone", {"beta.gm_id": 6.0, "beta.nmos_l_um": 2.0, "beta.k_ratio": 8}, 1.0),
-    ("weak inversion, rppd alone", {"beta.gm_id": 20.0, "beta.nmos_l_um": 2.0, "beta.k_ratio": 16}, 0.0),
-    ("moderate inversion, zero-TC split (shipped)", {}, None),
+# plain beta multipliers on the schematic, before the CTAT branch joined the cell
+RECORDED = [
+    ("strong inversion, rsil alone", {"tt": 5.21, "ss": 20.47, "ff": 34.57}),
+    ("weak inversion, rppd alone", {"tt": 35.29, "ss": 33.47, "ff": 57.13}),
+    ("moderate inversion, zero-TC rsil and rppd split", {"tt": 2.49, "ss": 19.46, "ff": 28.16}),
 ]
+CURRENT = "PTAT plus CTAT sum on rppd (shipped)"
 CORNERS = [crossings.Crossing("tt", "tt", "typ", 1.2, 27), crossings.Crossing("ss", "ss", "wcs", 1.14, 125),
            crossings.Crossing("ff", "ff", "bcs", 1.26, -40)]
+LIMIT_PCT = 15.0
 
 
-def size_attempt(changes, fraction, work):
-    spec = sizing.read_spec(sizing.DEFAULT_SPEC)
-    for key, value in changes.items():
-        section, name = key.split(".")
-        spec[section][name] = value
-    result = sizing.size_bias(spec, fraction=fraction)
-    return sizing.refine(spec, result, work)
+def size_current(work, progress=print):
+    spec = sizing.read_spec(DEFAULT_SPEC)
+    return sizing.refine(spec, sizing.size_bias(spec), work, progress=progress)
 
 
 def drift(result, corner, work):
@@ -43,47 +45,46 @@ def drift(result, corner, work):
     return found["drift_pct"]
 
 
-def run_attempt(index, work):
-    name, changes, fraction = ATTEMPTS[index]
-    folder = work / f"attempt{index + 1}"
-    result = size_attempt(changes, fraction, folder / "refine")
-    figures = {corner.name: drift(result, corner, folder / corner.name) for corner in CORNERS}
-    return name, result, figures
-
-
 def report(rows):
-    lines = [
-        "============================================  =====  =====  ======  ======  ======  ======",
-        "attempt                                       M1 um  K      rsil %  tt %    ss %    ff %",
-        "============================================  =====  =====  ======  ======  ======  ======",
-    ]
-    for name, result, figures in rows:
-        beta = result["beta"]
-        line = (f"{name[:44]:<44}  {beta['m1_w_um']:<5g}  {beta['k_ratio']:<5d}  "
-                f"{beta['rsil_fraction'] * 100:<6.1f}  {figures['tt']:<6.2f}  {figures['ss']:<6.2f}  "
-                f"{figures['ff']:<6.2f}")
-        lines.append(line.rstrip())
-    lines.append(lines[0])
+    """RST table of (name, source, figures by corner) rows, with the worst corner of each."""
+    rule = "=" * 48 + "  " + "  ".join(["=" * 10, "=" * 6, "=" * 6, "=" * 6, "=" * 6])
+    lines = [rule, f"{'attempt':<48}  {'source':<10}  {'tt %':<6}  {'ss %':<6}  {'ff %':<6}  worst", rule]
+    for name, source, figures in rows:
+        missing = [corner.name for corner in CORNERS if corner.name not in figures]
+        if missing:
+            raise ValueError(f"drift_study: {name} has no figure at {', '.join(missing)}")
+        worst = max(CORNERS, key=lambda corner: figures[corner.name]).name
+        lines.append(f"{name[:48]:<48}  {source:<10}  {figures['tt']:<6.2f}  {figures['ss']:<6.2f}  "
+                     f"{figures['ff']:<6.2f}  {worst}")
+    lines.append(rule)
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m duibias.drift_study")
+    parser = argparse.ArgumentParser(prog="python3 -m duibias.drift_study",
+                                     description="Size the shipped bias afresh and tabulate its drift beside the recorded attempts.")
     parser.add_argument("--work", default=str(ROOT / "build" / "drift_study"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "drift_study.rst"))
     args = parser.parse_args(argv)
+    work = Path(args.work)
     try:
+        result = size_current(work / "refine")
         with ThreadPoolExecutor(3) as pool:
-            rows = list(pool.map(lambda index: run_attempt(index, Path(args.work)), range(len(ATTEMPTS))))
-    except (sizing.SpecError, ValueError, spice.SpiceError) as error:
+            values = list(pool.map(lambda corner: drift(result, corner, work / corner.name), CORNERS))
+    except (SpecError, ValueError, spice.SpiceError) as error:
         print(f"drift_study: {error}", file=sys.stderr)
         return 2
+    figures = {corner.name: value for corner, value in zip(CORNERS, values)}
+    rows = [(name, "recorded", recorded) for name, recorded in RECORDED] + [(CURRENT, "simulated", figures)]
     table = report(rows)
     print(table)
-    header = (".. generated by python3 -m duibias.drift_study on the schematic netlist,"
-              " drift against each attempt's own typical I_B\n\n")
+    header = (".. generated by python3 -m duibias.drift_study on the schematic netlist; drift against each\n"
+              ".. attempt's own typical I_B, the first three rows as recorded before the CTAT branch joined\n\n")
     Path(args.out).write_text(header + table + "\n")
     print(f"drift_study: wrote {args.out}")
+    over = [corner for corner, value in figures.items() if value > LIMIT_PCT]
+    if over:
+        print(f"drift_study: the shipped design misses {LIMIT_PCT:g} % at {', '.join(over)}")
     return 0
 
 

@@ -5,8 +5,9 @@ from duibias import crossings
 CORNER = crossings.CROSSINGS[0]
 
 
-def figures(drift, settle):
-    return {"drift_pct": drift, "ib_ua": 20.0, "settle_ns": settle}
+def figures(drift, settle, final=0.1, retrigger=50.0):
+    return {"drift_pct": drift, "ib_ua": 20.0, "settle_ns": settle, "final_err_pct": final,
+            "retrigger_ns": retrigger}
 
 
 def test_limits_just_past_each_side():
@@ -16,6 +17,10 @@ def test_limits_just_past_each_side():
     assert [name for _, name, _ in misses] == ["drift_pct"]
     _, misses = crossings.report([(CORNER, figures(1.0, 100.1))], "schematic")
     assert [name for _, name, _ in misses] == ["settle_ns"]
+    _, misses = crossings.report([(CORNER, figures(1.0, 50.0, final=2.01))], "schematic")
+    assert [name for _, name, _ in misses] == ["final_err_pct"]
+    _, misses = crossings.report([(CORNER, figures(1.0, 50.0, final=1.99, retrigger=100.1))], "schematic")
+    assert [name for _, name, _ in misses] == ["retrigger_ns"]
 
 
 def test_every_miss_is_listed_in_either_order():

@@ -149,6 +149,29 @@ def test_dc_reference_holds_every_locked_corner():
     assert SHIPPED["ib_dc_ua"]["tt"] == pytest.approx(SHIPPED["ib_typ_ua"], rel=0.002)
 
 
+def held_output(result, folder, corner, headroom):
+    """ib0 (A) held `headroom` under vdda, the other outputs at 0.5 V under it."""
+    mos, res, vdda, temp = corner
+    others = [f"Vo_{net} {net} 0 {vdda - 0.5}" for net in ("ib1", "ib2", "ib3", "itail")]
+    deck = "\n".join(["* output compliance", spice.model_lines(mos, res), render.bias_netlist(result),
+                      f"Vdda vdda 0 {vdda}", f"Ven en 0 {vdda}", *others, f"Vo_ib0 ib0 0 {vdda - headroom}",
+                      "Xdut vdda 0 en ib0 ib1 ib2 ib3 itail bias", f".temp {temp}", ".control", "op",
+                      'echo "ib = $&i(vo_ib0)"', ".endc", ".end", ""])
+    return spice.values(spice.run(deck, folder))["ib"]
+
+
+# The plan holds an output within 3 % at 0.3 V under vdda. At ss, 125 degC the
+# shipped units lose 3.8 %; wider units meet it but slow the settling, so the
+# case stays a listed miss.
+@pytest.mark.parametrize("name", [
+    "tt", "ff", pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="misses:bias_output_compliance"))])
+def test_output_holds_its_current_at_0v3_headroom(name, tmp_path):
+    corner = bias.CORNERS[name]
+    held = held_output(SHIPPED, tmp_path / "held", corner, 0.5)
+    squeezed = held_output(SHIPPED, tmp_path / "squeezed", corner, 0.3)
+    assert squeezed / held - 1 == pytest.approx(0.0, abs=0.03)
+
+
 # mirror, resistors and start-up leg
 
 def test_mirror_sigma_meets_its_target_and_reports_the_equation():

@@ -1,6 +1,6 @@
 # duibias
 
-duibias sizes, draws and signs off the bias generators and LC oscillators of duty-cycled radios on IHP SG13G2 with its 1.2 V devices. Between bursts the oscillator and its bias are switched off, and they must be back on frequency within a few hundred nanoseconds of the enable edge. The first signed-off cell is `bias`, a beta multiplier with its own start-up leg and four mirrored 20 uA branches. The VCO (`vco`, `vco_top`) follows.
+duibias sizes, draws and signs off the bias generators and LC oscillators of duty-cycled radios on IHP SG13G2 with its 1.2 V devices. Between bursts the oscillator and its bias are switched off, and they must be back on frequency within a few hundred nanoseconds of the enable edge. The first cell is `bias`, a PTAT plus CTAT current reference with its own start-up leg, four mirrored 20 uA branches and a PTAT tail output for the VCO. The VCO (`vco`, `vco_top`) follows.
 
 ## Set-up and use
 
@@ -27,8 +27,8 @@ The project needs these tools on PATH: ngspice 45, KLayout with its Python modul
 | `tests/` | pytest, with `tests/faults/` for the deliberate test bugs |
 | `doc/` | design notes, the design review and the study results |
 
-Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make rebuild`, `make pytest` and `make crossings`. The layout goes to `build/gds/bias.gds`, with a picture of it in `build/gds/bias.png`, and neither is committed. `make layout` also draws `primitives`, a test cell with one of each device generator (MOS, rppd, rsil, both taps, a via stack up to TopMetal2 and a mirror row), which signoff holds to `netlists/primitives.spice` in DRC and LVS.
+Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make rebuild` and `make pytest`. The studies outside sign-off are `make crossings`, `make states` (the search for extra stable states of the bias, about ten minutes on four cores) and `make drift` (the drift study table). The layout goes to `build/gds/bias.gds`, with a picture of it in `build/gds/bias.png`, and neither is committed. `make layout` also draws `primitives`, a test cell with one of each device generator (MOS, rppd, rsil, both taps, a via stack up to TopMetal2 and a mirror row), which signoff holds to `netlists/primitives.spice` in DRC and LVS.
 
 ## State
 
-The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets `branch_ratio` (0.60 %) and the project's `bias_settle` row (47 ns at worst), and misses `bias_drift` at ss and ff (19.5 % and 28.2 % against 15 %), which `doc/bias.rst` explains. With `en` low it draws 11.9 nA at ss, over the 10 nA of its stretch row. The VCO is not built yet. `signoff/pending` lists every open item with its reason.
+The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets every bias row at tt, ss and ff: `bias_drift` (7.4 % at worst against 15 %), `branch_ratio` (0.74 %), and the project's rows `bias_settle` (72 ns at worst), `bias_final` and `bias_retrigger` (53 ns at worst). With `en` low it draws 9.7 nA at ss, under the 10 nA of its stretch row. `doc/bias.rst` gives the figures and the run that made them. The VCO is not built yet. `signoff/pending` lists every open item with its reason.
