@@ -46,7 +46,7 @@ Stable states
 
 .. include:: states.rst
 
-With the leg every start at every corner ends on. Without it, besides the expected zero-current state, the search found a state where the CTAT branch runs at 3 to 4.5 uA with the PTAT loop off. The charge on ``na`` holds M6 on, and only subthreshold leakage removes it, so it outlasts a burst. The leg clears it, because the sense unit sees no PTAT current and the injector fires. At ff without the leg some starts were still coming on from leakage after 20 us (one run crossed from off to on at 19 us), which the search lists as moving.
+With the leg every start at every corner ends on. Without it, besides the expected zero-current state, the search found a state where the CTAT branch runs at 3.3 to 4.7 uA with the PTAT loop off (counted as partial where it is under a quarter of the CTAT part of the operating point). The charge on ``na`` holds M6 on, and only subthreshold leakage removes it, so it outlasts a burst. The leg clears it, because the sense unit sees no PTAT current and the injector fires. At ff without the leg some starts were still coming on from leakage after 20 us (one run crossed from off to on at 19 us), which the search lists as moving.
 
 Sizing
 ------
@@ -55,7 +55,7 @@ Sizing
 
 ``tests/test_sizing.py`` holds the hand model to ngspice at tt, 27 degC: the hand sum gives 22.05 uA for the shipped resistors where ngspice gives 20.00 uA. An infeasible specification stops with the equation and the amount, for example a loop without room for R_B or a mirror that cannot reach its sigma at the longest tabled L.
 
-The mirror units are two 2 um fingers at L = 2 um. Their length is the shortest tabled L (from 2 um up) at which the ratio sigma of two outputs, sqrt(2) times the sum of both groups' Pelgrom terms weighted by their share, stays under 0.75 % at ff and -40 degC, where gm/ID is highest. The kit constants are A_VT = 2.2 mV um and A_beta = 0.33 % um for sg13_lv_pmos.
+The mirror units are two 2 um fingers at L = 2 um. Their length is the shortest tabled L (from 2 um up) at which the ratio sigma of two outputs, sqrt(2) times the root sum of squares of both groups' Pelgrom terms, each weighted by its share, stays under 0.75 % at ff and -40 degC, where gm/ID is highest. The kit constants are A_VT = 2.2 mV um and A_beta = 0.33 % um for sg13_lv_pmos.
 
 ==================== ====================================================================
 quantity             shipped value
@@ -79,13 +79,13 @@ Tail output
 
 ``itail`` is not judged by the drift or branch-ratio rows. The sizing record exports it per corner and temperature for the VCO sizing, from ngspice operating points with every output held 0.5 V below ``vdda``. The ss row is held to a fresh simulation in ``tests/test_sizing.py``.
 
-====== ========== ========= ========= =========
-corner passives   -40 degC  27 degC   125 degC
-====== ========== ========= ========= =========
-tt     typ, 1.2 V 17.38 uA  22.22 uA  30.02 uA
-ss     wcs, 1.14 V 14.51 uA 18.65 uA  25.34 uA
-ff     bcs, 1.26 V 20.72 uA 26.39 uA  35.54 uA
-====== ========== ========= ========= =========
+====== =========== ========= ========= =========
+corner passives    -40 degC  27 degC   125 degC
+====== =========== ========= ========= =========
+tt     typ, 1.2 V  17.38 uA  22.22 uA  30.02 uA
+ss     wcs, 1.14 V 14.51 uA  18.65 uA  25.34 uA
+ff     bcs, 1.26 V 20.72 uA  26.39 uA  35.54 uA
+====== =========== ========= ========= =========
 
 Relative to tt at 27 degC that is 0.78 at tt and -40 degC, 1.35 at tt and 125 degC, 1.14 at ss (125 degC), 0.93 at ff (-40 degC) and 1.60 at ff, 125 degC.
 
@@ -132,16 +132,16 @@ The figures below are from ``signoff run signoff/duibias.toml`` on the extracted
 row            tt       ss       ff       limit
 ============== ======== ======== ======== =================
 bias_drift     0.62 %   4.53 %   7.43 %   15 %
-bias_settle    50.95 ns 71.55 ns 40.65 ns 100 ns
-bias_final     0.004 %  0.033 %  0.003 %  2 %
-bias_retrigger 34.45 ns 45.95 ns 52.75 ns 100 ns
+bias_settle    50.85 ns 67.29 ns 40.55 ns 100 ns
+bias_final     0.003 %  0.030 %  0.003 %  2 %
+bias_retrigger 34.65 ns 46.04 ns 49.75 ns 100 ns
 branch_ratio   0.74 %                     1 % (40 samples)
 bias_powerdown 0.96 nA  9.67 nA  0.76 nA  10 nA, stretch
 I_B            20.00 uA 19.27 uA 20.98 uA
 itail          22.22 uA 18.65 uA 26.39 uA at 27 degC
 ============== ======== ======== ======== =================
 
-On the schematic the same benches gave 43.95, 62.45 and 34.25 ns of settling and 0.98, 9.68 and 0.82 nA off, so the wiring adds about 10 ns at ss. The settling is the loop's own approach, with both gate lines loaded by the array's gates. We kept the units at 2 um fingers for that reason (see "Compliance").
+On the schematic (``signoff sim ... --schematic``) the same benches gave 44.05, 60.93 and 34.33 ns of settling, 36.65, 58.85 and 25.84 ns after the short pulse, and 0.98, 9.68 and 0.82 nA off, so the wiring adds about 6 ns to the settling at ss. Both settling benches integrate with Gear (see "Crossings"). The settling is the loop's own approach, with both gate lines loaded by the array's gates. We kept the units at 2 um fingers for that reason (see "Compliance").
 
 The branch ratio is the sigma over mean of the worst of the three ratios in each sample. ``bias_final`` and ``bias_retrigger`` are the project's own rows, and ``bias_powerdown`` is its own stretch row, the bias cell's share of the locked powerdown row of ``vco_top``. ``bias_retrigger`` takes ``settle_ns`` from an enable edge that comes 1 ns after ``en`` has fallen, while ``pg`` is still on its way up and part of the loop is still on.
 
@@ -171,4 +171,8 @@ The drift row is met at every locked corner. ``python3 -m duibias.drift_study`` 
 Crossings
 ---------
 
-CROSSINGS_TEXT
+``python3 -m duibias.crossings --extracted`` runs the ``bias``, ``bias_settle`` and ``bias_retrigger`` benches at the crossings of the plan on the extracted netlist and writes ``doc/crossings.rst``. The final current is held to the schematic's DC point without the leg at the same crossing. The bias starts at every crossing, and within 62 ns from the edge and 59 ns after the short pulse.
+
+The drift misses at the two crossings where MOS and resistor move together: 20.6 % at ss with bcs resistors and 17.0 % at ff with wcs resistors. There the CTAT part's threshold moves with the resistor instead of against it, so nothing cancels the resistor corner. The plan's study saw the same (22.5 % and 17.8 %), and the cases are recorded and listed as misses in ``signoff/pending`` but not binding. The drift figures of the other three crossings repeat the locked corners' (ss_cold 4.53 % against ss 4.53 %, ff_hot_high 7.43 % against ff 7.43 %), because the drift sweep covers every temperature anyway, so they are a second simulation of the sign-off figures.
+
+A first run of the crossings read 300 ns of settling at ss, 1.14 V and -40 degC, although the final current was right. The source current of the held output chattered from one time point to the next by 1 uA under trapezoidal integration, because the extracted output carries wiring capacitance. The settling benches now integrate with Gear, and the same crossing settles in 57 ns.

@@ -114,4 +114,4 @@ The plan's second round of review (findings 10 to 13) came with the change of th
                                                            found.
 == ======================================================= ================================================================ ==========================================================
 
-The review also reported that it found no extra stable state because the CTAT branch cannot run without the PTAT loop. Our search (``python3 -m duibias.states``, see ``doc/bias.rst``) found one without the start-up leg. From a start with ``na`` charged and ``pg`` off, the CTAT branch runs at 3 to 4.5 uA for more than 20 us at ss, -40 degC and at ff, held by the charge on ``na``. With the leg in place every start at every searched corner ends at the operating point.
+The review also reported that it found no extra stable state because the CTAT branch cannot run without the PTAT loop. Our search (``python3 -m duibias.states``, see ``doc/bias.rst``) found one without the start-up leg. From a start with ``na`` charged and ``pg`` off, the CTAT branch runs at 3.3 to 4.7 uA for more than 20 us at ss, -40 degC and at ff, held by the charge on ``na``. With the leg in place every start at every searched corner ends at the operating point.

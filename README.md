@@ -31,4 +31,4 @@ Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `mak
 
 ## State
 
-The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets every bias row at tt, ss and ff: `bias_drift` (7.4 % at worst against 15 %), `branch_ratio` (0.74 %), and the project's rows `bias_settle` (72 ns at worst), `bias_final` and `bias_retrigger` (53 ns at worst). With `en` low it draws 9.7 nA at ss, under the 10 nA of its stretch row. `doc/bias.rst` gives the figures and the run that made them. The VCO is not built yet. `signoff/pending` lists every open item with its reason.
+The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets every bias row at tt, ss and ff: `bias_drift` (7.4 % at worst against 15 %), `branch_ratio` (0.74 %), and the project's rows `bias_settle` (67 ns at worst), `bias_final` and `bias_retrigger` (50 ns at worst). With `en` low it draws 9.7 nA at ss, under the 10 nA of its stretch row. `doc/bias.rst` gives the figures and the run that made them. The VCO is not built yet. `signoff/pending` lists every open item with its reason.
