@@ -5,16 +5,17 @@ import ast
 import math
 import os
 import shutil
-import struct
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
+from spicelib import RawRead, SpiceReadException
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 CORNERS = ("tt", "ss", "ff")
@@ -79,41 +80,55 @@ def sweep_deck(device, corner, temp):
     return "\n".join(lines)
 
 
+@contextmanager
+def _raw_errors(path):
+    try:
+        yield
+    except FileNotFoundError:
+        raise FileNotFoundError(f"{path}: no raw file") from None
+    except SpiceReadException as error:
+        if "not enough data" in str(error).lower():
+            raise ValueError(f"{path}: truncated, fewer data bytes than the header promises") from None
+        raise ValueError(f"{path}: garbled raw file ({error})") from None
+    except (KeyError, ValueError, IndexError, UnicodeError) as error:
+        raise ValueError(f"{path}: garbled raw header ({type(error).__name__}: {error})") from None
+
+
 def read_raw(path):
     """Vectors of a real binary ngspice raw file, by lower-case name."""
-    blob = Path(path).read_bytes()
-    marker = b"Binary:\n"
-    split = blob.find(marker)
-    if split < 0:
-        raise ValueError(f"{path}: no binary section")
-    header = blob[:split].decode("ascii", errors="replace").splitlines()
-    data = blob[split + len(marker):]
+    with _raw_errors(path):
+        reader = RawRead(path, dialect="ngspice", verbose=False)
 
-    count = points = None
-    names = []
-    in_variables = False
-    for line in header:
-        if line.startswith("Flags:") and "real" not in line:
-            raise ValueError(f"{path}: complex data")
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            in_variables = True
-        elif in_variables and line.strip():
-            # ngspice wraps some names, as in i(@n.x0.nsg13_lv_nmos[ids]) and v(v-sweep)
-            name = line.split()[1].lower()
-            if name[:2] in ("v(", "i(") and name.endswith(")"):
-                name = name[2:-1]
-            names.append(name)
-    if count is None or points is None or len(names) != count:
-        raise ValueError(f"{path}: unreadable header")
-    if len(data) != 8 * count * points:
-        raise ValueError(f"{path}: {len(data)} data bytes for {count} vectors of {points} points")
+    # spicelib quietly skips a file or tail that never reaches a Binary: line, so we count the plots
+    if reader.get_nr_plots() == 0:
+        raise ValueError(f"{path}: truncated or empty, no plot reaches its data")
+    if reader.get_nr_plots() > 1:
+        raise ValueError(f"{path}: {reader.get_nr_plots()} plots where one was expected")
+    if reader.raw_type != "binary:":
+        raise ValueError(f"{path}: not a binary raw file")
+    if "complex" in (flag.lower() for flag in reader.flags):
+        raise ValueError(f"{path}: complex data")
+    names = reader.get_trace_names()
+    if len(names) != reader.nVariables:
+        raise ValueError(f"{path}: garbled raw header, {len(names)} vectors listed and {reader.nVariables} counted")
 
-    values = np.array(struct.unpack(f"<{count * points}d", data)).reshape(points, count)
-    return {name: values[:, column] for column, name in enumerate(names)}
+    # read every vector in one pass, because get_wave alone reads the whole data block once per vector
+    with _raw_errors(path):
+        reader.plots[0].read_trace_data(names)
+        waves = {name: reader.get_wave(name) for name in names}
+
+    vectors = {}
+    for name, wave in waves.items():
+        values = np.array(wave, dtype=float)
+        if values.shape != (reader.nPoints,) or not np.all(np.isfinite(values)):
+            raise ValueError(f"{path}: garbled data in vector {name}")
+
+        # ngspice wraps some names, as in i(@n.x0.nsg13_lv_nmos[ids]) and v(v-sweep)
+        key = name.lower()
+        if key[:2] in ("v(", "i(") and key.endswith(")"):
+            key = key[2:-1]
+        vectors[key] = values
+    return vectors
 
 
 def _per_width(vectors, model, index, sign):

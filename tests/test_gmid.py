@@ -114,6 +114,90 @@ def test_read_raw(tmp_path):
         gmid.read_raw(path)
 
 
+DIVIDER_DECK = """* raw reader check, 2k over 1k divider
+v1 in 0 1.2
+r1 in out 2k
+r2 out 0 1k
+.control
+set filetype=binary
+dc v1 0 1.2 0.3
+write divider.raw
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def divider_raw():
+    folder = RUN_DIR.parent / "divider"
+    if folder.exists():
+        shutil.rmtree(folder)
+    gmid.run_ngspice(folder, "divider.cir", DIVIDER_DECK)
+    return (folder / "divider.raw").read_bytes()
+
+
+def test_read_ngspice_raw(tmp_path, divider_raw):
+    path = tmp_path / "divider.raw"
+    path.write_bytes(divider_raw)
+    vectors = gmid.read_raw(path)
+    assert sorted(vectors) == ["in", "out", "v-sweep", "v1"]
+    assert list(vectors["v-sweep"]) == pytest.approx([0.0, 0.3, 0.6, 0.9, 1.2], abs=1e-12)
+    assert vectors["out"][-1] == pytest.approx(0.4, rel=1e-9)
+    assert list(vectors["out"]) == pytest.approx(list(vectors["in"] / 3), rel=1e-9, abs=1e-15)
+    assert list(vectors["v1"]) == pytest.approx(list(-vectors["in"] / 3e3), rel=1e-9, abs=1e-18)
+
+
+def test_missing_raw(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no raw file"):
+        gmid.read_raw(tmp_path / "none.raw")
+
+
+def _cut(blob, kind):
+    if kind == "in the data":
+        return blob[:-5]
+    if kind == "at the binary line":
+        return blob[: blob.index(b"Binary:")]
+    if kind == "in the title":
+        return blob[:12]
+    if kind == "to nothing":
+        return b""
+    raise AssertionError(kind)
+
+
+@pytest.mark.parametrize("kind", ["in the data", "at the binary line", "in the title", "to nothing"])
+def test_truncated_raw(tmp_path, divider_raw, kind):
+    path = tmp_path / "divider.raw"
+    path.write_bytes(_cut(divider_raw, kind))
+    with pytest.raises(ValueError, match="divider.raw: truncated"):
+        gmid.read_raw(path)
+
+
+def _garble_raw(blob, kind):
+    if kind == "noise":
+        return bytes(range(256)) * 2
+    if kind == "point count":
+        return blob.replace(b"No. Points: 5", b"No. Points: five")
+    if kind == "variable count":
+        return blob.replace(b"No. Variables: 4", b"No. Variables: 5")
+    if kind == "variable line":
+        return blob.replace(b"\t2\tv(out)\tvoltage", b"\t2 v(out) voltage")
+    if kind == "no plot name":
+        return blob.replace(b"Plotname: ", b"Plot: ")
+    if kind == "not a number":
+        return blob[:-8] + b"\xff" * 8
+    raise AssertionError(kind)
+
+
+@pytest.mark.parametrize("kind", ["noise", "point count", "variable count", "variable line", "no plot name", "not a number"])
+def test_garbled_raw(tmp_path, divider_raw, kind):
+    path = tmp_path / "divider.raw"
+    garbled = _garble_raw(divider_raw, kind)
+    assert garbled != divider_raw
+    path.write_bytes(garbled)
+    with pytest.raises(ValueError, match="divider.raw: garbled"):
+        gmid.read_raw(path)
+
+
 def test_missing_sweep_vector():
     vectors = {f"@n.x0.nsg13_lv_nmos[{name}]": 1.0 for name in gmid.PSP_VALUES if name != "cjd"}
     vectors["vd0"] = -1.0
