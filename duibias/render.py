@@ -1,4 +1,4 @@
-"""Render the bias netlist and its testbenches from the sizing result."""
+"""Render the netlists and testbenches from the sizing result and the specifications."""
 
 import argparse
 import json
@@ -7,8 +7,12 @@ from pathlib import Path
 
 import jinja2
 
+from duibias.sizing import tank
+from duibias.sizing.common import SpecError
+
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "netlists" / "bias.json"
+VCO_SPEC = ROOT / "specs" / "vco.toml"
 
 SETTLE = {"edge_ns": 20, "stop_ns": 320, "points": 3200}
 # en on at 20 ns, falling at 220 ns and rising again 1 ns after it is low,
@@ -33,6 +37,12 @@ def bias_netlist(sizing, startup_leg=True):
     return environment().get_template("bias.spice.j2").render(sizing=sizing, startup_leg=startup_leg)
 
 
+def inductor_netlist(spec_path=VCO_SPEC):
+    """The spiral's lumped model, its defaults the shipped spiral of the specification."""
+    model = tank.design(tank.read_spec(spec_path))
+    return environment().get_template("inductor2.spice.j2").render(**tank.netlist_values(model))
+
+
 def benches(sizing):
     """Deck text of each bias bench, by file name."""
     templates = environment()
@@ -47,12 +57,13 @@ def benches(sizing):
     }
 
 
-def write_all(sizing, netlists=ROOT / "netlists", bench_folder=ROOT / "benches"):
+def write_all(sizing, netlists=ROOT / "netlists", bench_folder=ROOT / "benches", vco_spec=VCO_SPEC):
     netlists, bench_folder = Path(netlists), Path(bench_folder)
     netlists.mkdir(parents=True, exist_ok=True)
     bench_folder.mkdir(parents=True, exist_ok=True)
-    written = [netlists / "bias.spice"]
+    written = [netlists / "bias.spice", netlists / "inductor2.spice"]
     written[0].write_text(bias_netlist(sizing))
+    written[1].write_text(inductor_netlist(vco_spec))
     for name, text in benches(sizing).items():
         (bench_folder / name).write_text(text)
         written.append(bench_folder / name)
@@ -64,11 +75,12 @@ def main(argv=None):
     parser.add_argument("--sizing", default=str(SIZING))
     parser.add_argument("--netlists", default=str(ROOT / "netlists"))
     parser.add_argument("--benches", default=str(ROOT / "benches"))
+    parser.add_argument("--vco-spec", default=str(VCO_SPEC))
     args = parser.parse_args(argv)
     try:
         sizing = load_sizing(args.sizing)
-        written = write_all(sizing, args.netlists, args.benches)
-    except (FileNotFoundError, KeyError, jinja2.TemplateError) as error:
+        written = write_all(sizing, args.netlists, args.benches, args.vco_spec)
+    except (FileNotFoundError, KeyError, jinja2.TemplateError, SpecError) as error:
         print(f"render: {error}", file=sys.stderr)
         return 2
     for path in written:
