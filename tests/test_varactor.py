@@ -1,0 +1,258 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from duibias import spice, varactor
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN_DIR = ROOT / "build" / "varactor" / "handcheck"
+
+
+# fake tables
+
+def fake_grids():
+    v_ctrl, v_gate = np.meshgrid(varactor.V_CTRL, varactor.V_GATE, indexing="ij")
+    capacitance = (1 + v_ctrl + 2 * v_gate) * 1e-15
+    quality = 1 / (0.01 + 0.02 * v_ctrl + 0.04 * v_gate)
+    return capacitance, quality
+
+
+def write_fake(folder, corner="tt"):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"varactor_{corner}.py"
+    path.write_text(varactor.render_varactor(corner, *fake_grids()))
+    return path
+
+
+def write_fake_cmim(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cmim.py"
+    path.write_text(varactor.render_cmim({"tt": (1.5e-15, 4e-17), "ss": (1.65e-15, 4e-17), "ff": (1.35e-15, 4e-17)}))
+    return path
+
+
+# interpolation
+
+def test_interpolation_against_hand_values(tmp_path):
+    write_fake(tmp_path)
+    table = varactor.load("tt", directory=tmp_path)
+
+    # (1 + 0.65 + 2 * 0.25) fF/um over 10 um
+    assert table.capacitance(0.25, 0.65, 10) == pytest.approx(21.5e-15, rel=1e-3)
+
+    # 1/Q is linear in the fake, so the midpoint holds 0.01 + 0.013 + 0.01
+    assert table.quality(0.25, 0.65) == pytest.approx(1 / 0.033, rel=1e-3)
+
+    rows = table.capacitance([0.0, 0.05, 1.2], 1.2, 1)
+    assert list(rows) == pytest.approx([2.2e-15, 2.3e-15, 4.6e-15], rel=1e-3)
+
+
+def test_interpolation_on_the_shipped_table():
+    # halfway between four grid points of varactor_tt.py: (2.833 + 2.946 + 2.597 + 2.854) / 4 fF/um
+    table = varactor.load("tt")
+    assert table.capacitance(0.55, 1.15, 1) == pytest.approx(2.8075e-15, rel=1e-6)
+    assert table.capacitance(0.55, 1.15, 190) == pytest.approx(533.4e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("v_gate, v_ctrl, axis", [
+    (-0.05, 0.6, "v_gate"), (1.25, 0.6, "v_gate"),
+    (0.6, -0.01, "v_ctrl"), (0.6, 1.3, "v_ctrl"),
+    (float("nan"), 0.6, "v_gate"),
+])
+def test_outside_the_grid(v_gate, v_ctrl, axis):
+    table = varactor.load("tt")
+    with pytest.raises(ValueError, match=rf"^{axis}=.* is outside the varactor tt table, 0 to 1.2 V"):
+        table.capacitance(v_gate, v_ctrl, 190)
+    with pytest.raises(ValueError, match=rf"^{axis}="):
+        table.quality(v_gate, v_ctrl)
+
+
+def test_width_must_be_positive():
+    table = varactor.load("tt")
+    for width in (0, -2, float("inf")):
+        with pytest.raises(ValueError, match="width_um"):
+            table.capacitance(0.6, 0.6, width)
+
+
+# missing and garbled tables
+
+def test_missing_tables(tmp_path):
+    with pytest.raises(FileNotFoundError, match="varactor_tt.py.*duibias.varactor build"):
+        varactor.load("tt", directory=tmp_path)
+    with pytest.raises(FileNotFoundError, match="cmim.py"):
+        varactor.cmim("tt", directory=tmp_path)
+    with pytest.raises(ValueError, match="corner"):
+        varactor.load("sf")
+    with pytest.raises(ValueError, match="corner"):
+        varactor.cmim("nokit")
+
+
+def _garble(text, kind):
+    if kind == "truncated":
+        return text[: len(text) // 2]
+    if kind == "short row":
+        return re.sub(r", [^,\[\]]+\],", "],", text, count=1)
+    if kind == "word":
+        return re.sub(r"\d\.\d{3}e[+-]\d\d", "oops", text, count=1)
+    if kind == "negative capacitance":
+        return re.sub(r"('capacitance': \[\n\s+\[)", r"\1-", text, count=1)
+    if kind == "other corner":
+        return text.replace("CORNER = 'tt'", "CORNER = 'ss'")
+    if kind == "code":
+        return text + "import os\n"
+    if kind == "no quality":
+        return text.replace("'quality': [", "'qualty': [")
+    if kind == "unsorted axis":
+        return text.replace("V_GATE = (0, 0.1, 0.2,", "V_GATE = (0, 0.2, 0.1,")
+    raise AssertionError(kind)
+
+
+@pytest.mark.parametrize("kind", [
+    "truncated", "short row", "word", "negative capacitance", "other corner", "code", "no quality", "unsorted axis",
+])
+def test_garbled_table(tmp_path, kind):
+    path = write_fake(tmp_path)
+    text = path.read_text()
+    garbled = _garble(text, kind)
+    assert garbled != text
+    path.write_text(garbled)
+    with pytest.raises(ValueError, match="garbled"):
+        varactor.load("tt", directory=tmp_path)
+
+
+@pytest.mark.parametrize("kind", ["truncated", "word", "no corner", "other device"])
+def test_garbled_cmim(tmp_path, kind):
+    path = write_fake_cmim(tmp_path)
+    text = path.read_text()
+    garbled = {
+        "truncated": text[: len(text) // 2],
+        "word": text.replace("1.500e-15", "oops", 1),
+        "no corner": re.sub(r"\n    'ff'.*", "", text),
+        "other device": text.replace("'cap_cmim'", "'cap_rfcmim'"),
+    }[kind]
+    assert garbled != text
+    path.write_text(garbled)
+    with pytest.raises(ValueError, match="garbled"):
+        varactor.cmim("tt", directory=tmp_path)
+
+
+# shipped tables
+
+def test_shipped_tables():
+    for corner in varactor.CORNERS:
+        table = varactor.load(corner)
+        assert table.path.read_text().splitlines()[0] == varactor.HEADER.rstrip("\n")
+        assert list(table.v_gate) == pytest.approx(varactor.V_GATE)
+        assert list(table.v_ctrl) == pytest.approx(varactor.V_CTRL)
+        assert table.supply == varactor.SUPPLIES[corner]
+        assert table.temperature == varactor.TEMPERATURES[corner]
+    path = varactor.TABLE_DIR / "cmim.py"
+    assert path.read_text().splitlines()[0] == varactor.HEADER.rstrip("\n")
+
+
+@pytest.mark.parametrize("corner", varactor.CORNERS)
+def test_capacitance_rises_with_vctrl(corner):
+    table = varactor.load(corner)
+    grid = table.capacitance_per_um
+
+    # In inversion mode the channel forms once vctrl - v_gate passes |V_tp|, so C rises with vctrl
+    # and the tank frequency falls. The columns flatten in full inversion and dip there by up to
+    # 0.16 % (ff, gate at 0 V), so a step may fall by no more than 0.2 %.
+    steps = np.diff(grid, axis=0) / grid[:-1]
+    assert steps.min() > -2e-3
+    assert table.capacitance(0.6, 1.2, 1) > 2.3 * table.capacitance(0.6, 0.0, 1)
+
+    # the same rise seen against vctrl - v_gate
+    low_overdrive = [grid[ctrl, gate] for ctrl in range(13) for gate in range(13) if ctrl - gate <= -3]
+    high_overdrive = [grid[ctrl, gate] for ctrl in range(13) for gate in range(13) if ctrl - gate >= 8]
+    assert min(high_overdrive) > 2 * max(low_overdrive)
+
+
+# direct simulation
+
+HAND_DECK = """* varactor hand check, 120 um of sg13_lv_pmos at L = 0.25 um in 60 fingers
+.lib cornerMOSlv.lib mos_{mos}
+.temp {temperature}
+vwell well 0 {supply}
+vctrl ctrl 0 {v_ctrl}
+vgate gate 0 dc {v_gate} ac 1
+xvar ctrl gate ctrl well sg13_lv_pmos w=120u l=0.25u ng=60
+.control
+ac lin 1 7.3g 7.3g
+let cgate = imag(-i(vgate)) / (2 * pi * 7.3e9)
+print cgate
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner, v_gate, v_ctrl", [("tt", 0.6, 1.2), ("ss", 0.3, 0.9), ("ff", 0.6, 0.0)])
+def test_table_against_direct_simulation(corner, v_gate, v_ctrl):
+    deck = HAND_DECK.format(mos=corner, temperature=varactor.TEMPERATURES[corner], supply=varactor.SUPPLIES[corner],
+                            v_gate=v_gate, v_ctrl=v_ctrl)
+    found = spice.values(spice.run(deck, RUN_DIR / corner))
+    table = varactor.load(corner)
+    assert table.capacitance(v_gate, v_ctrl, 120) == pytest.approx(found["cgate"], rel=0.02)
+
+
+# instance lines
+
+def test_instance_lines():
+    plain = varactor.instance("XVP", "outp", "vctrl", "vdd", 190)
+    assert plain == "XVP vctrl outp vctrl vdd sg13_lv_pmos w=190u l=0.25u ng=95 m=1"
+
+    rf = varactor.instance("XVP", "outp", "vctrl", "vdd", 190, nqs=True, fingers_per_device=5)
+    assert rf == "XVP vctrl outp vctrl vdd sg13_lv_pmos w=10u l=0.25u ng=5 m=19 rfmode=1"
+
+    assert varactor.instance("xv", "g", "c", "b", 4, length_um=1).endswith("w=4u l=1u ng=2 m=1")
+
+
+@pytest.mark.parametrize("arguments, options, message", [
+    (("MVP", "outp", "vctrl", "vdd", 190), {}, "start with X"),
+    (("XVP", "outp", "vctrl", "vdd", 191), {}, "whole number"),
+    (("XVP", "outp", "vctrl", "vdd", 0), {}, "whole number"),
+    (("XVP", "outp", "vctrl", "vdd", 190), {"nqs": True}, "fingers_per_device"),
+    (("XVP", "outp", "vctrl", "vdd", 190), {"nqs": True, "fingers_per_device": 4}, "split"),
+])
+def test_instance_refuses(arguments, options, message):
+    with pytest.raises(ValueError, match=message):
+        varactor.instance(*arguments, **options)
+
+
+# cap_cmim
+
+def _kit_nominal():
+    # cap_carea of section cap_typ in the kit's cornerCAP.lib, and CJSW of cmim_core in capacitors_mod.lib
+    models = spice.pdk_root() / spice.PDK / "libs.tech" / "ngspice" / "models"
+    corners = (models / "cornerCAP.lib").read_text()
+    typical = re.search(r"\.LIB cap_typ\n(.*?)\.ENDL", corners, re.S).group(1)
+    per_area = float(re.search(r"cap_carea\s*=\s*(\S+)", typical).group(1))
+    core = re.search(r"\.model cmim_core .*", (models / "capacitors_mod.lib").read_text()).group(0)
+    per_perimeter = float(re.search(r"CJSW=(\S+?)\)", core).group(1))
+    return per_area, per_perimeter
+
+
+def test_cmim_against_kit_nominal():
+    per_area, per_perimeter = _kit_nominal()
+    assert per_area == 1.5e-15
+    assert per_perimeter == 40e-18
+
+    typical = varactor.cmim("tt")
+    assert typical.per_area == pytest.approx(per_area, rel=1e-3)
+    assert typical.per_perimeter == pytest.approx(per_perimeter, rel=1e-3)
+    assert typical.capacitance(10, 10) == pytest.approx(151.6e-15, rel=1e-3)
+
+    # wcs with the hot corner, bcs with the cold one, scaled by 1.1 and 0.9 on the area term only
+    assert varactor.cmim("ss").per_area == pytest.approx(1.1 * per_area, rel=1e-3)
+    assert varactor.cmim("ff").per_area == pytest.approx(0.9 * per_area, rel=1e-3)
+    assert varactor.cmim("wcs") == varactor.cmim("ss")
+    assert varactor.cmim("ss").cap_corner == "wcs"
+
+
+def test_cmim_fit_recovers_geometry(tmp_path):
+    write_fake_cmim(tmp_path)
+    fake = varactor.cmim("ff", directory=tmp_path)
+    assert fake.per_area == 1.35e-15
+    assert fake.capacitance(20, 5) == pytest.approx(100 * 1.35e-15 + 50 * 4e-17)
