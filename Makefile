@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/duibias.toml
 
-.PHONY: all size render layout tables rebuild checks signoff test pytest crossings states drift clean
+.PHONY: all size render layout tables rebuild checks signoff test pytest crossings states drift nqs clean
 
 all: size render layout tables rebuild signoff
 
@@ -22,6 +22,7 @@ layout:
 
 tables:
 	$(PYTHON) -m duibias.gmid build --out build/tables --jobs 2
+	$(PYTHON) -m duibias.varactor build --out build/tables --jobs 2
 
 # fresh copies of the committed sizing record, netlist and benches, for signoff's rebuilt check
 rebuild:
@@ -45,6 +46,10 @@ states:
 
 drift:
 	$(PYTHON) -m duibias.drift_study
+
+# the varactor on the kit's RF card against the quasi-static one, quoted in doc/vco_tables.rst
+nqs:
+	$(PYTHON) -m duibias.varactor nqs
 
 clean:
 	rm -rf build

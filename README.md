@@ -8,7 +8,7 @@ Two commands do everything on a fresh machine with the chip tools installed:
 
 | command | what it does |
 |---|---|
-| `make` | sizes the bias cell from `specs/bias.toml`, renders its netlist and testbenches, draws its layout, rebuilds the gm/ID tables and the generated views, and runs `signoff run signoff/duibias.toml` |
+| `make` | sizes the bias cell from `specs/bias.toml`, renders its netlist and testbenches, draws its layout, rebuilds the gm/ID, varactor and MIM tables and the generated views, and runs `signoff run signoff/duibias.toml` |
 | `make test` | renders and draws, rebuilds the tables and generated views, runs pytest, then `signoff run signoff/duibias.toml` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, calls `make test` and prints `signoff/pending`.
@@ -27,7 +27,7 @@ The project needs these tools on PATH: ngspice 45, KLayout with its Python modul
 | `tests/` | pytest, with `tests/faults/` for the deliberate test bugs |
 | `doc/` | design notes, the design review and the study results |
 
-Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make rebuild` and `make pytest`. The studies outside sign-off are `make crossings`, `make states` (the search for extra stable states of the bias, about ten minutes on four cores) and `make drift` (the drift study table). The layout goes to `build/gds/bias.gds`, with a picture of it in `build/gds/bias.png`, and neither is committed. `make layout` also draws `primitives`, a test cell with one of each device generator (MOS, rppd, rsil, both taps, a via stack up to TopMetal2 and a mirror row), which signoff holds to `netlists/primitives.spice` in DRC and LVS.
+Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make rebuild` and `make pytest`. The studies outside sign-off are `make crossings`, `make states` (the search for extra stable states of the bias, about ten minutes on four cores), `make drift` (the drift study table) and `make nqs` (the varactor on the kit's RF card, see `doc/vco_tables.rst`). The layout goes to `build/gds/bias.gds`, with a picture of it in `build/gds/bias.png`, and neither is committed. `make layout` also draws `primitives`, a test cell with one of each device generator (MOS, rppd, rsil, both taps, a via stack up to TopMetal2 and a mirror row), which signoff holds to `netlists/primitives.spice` in DRC and LVS.
 
 ## State
 
