@@ -22,7 +22,7 @@ CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
 LENGTHS = (0.13e-6, 0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6)
 VGS = tuple(round(0.05 * step, 2) for step in range(25))
-VDS = (0.1, 0.3, 0.6, 1.2)
+VDS = (0.05, 0.1, 0.2, 0.3, 0.6, 1.2)
 FINGER_WIDTH = 2e-6
 
 QUANTITIES = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd")

@@ -12,11 +12,14 @@ from duibias.sizing.common import SpecError
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "netlists" / "bias.json"
+VCO_SIZING = ROOT / "netlists" / "vco.json"
 VCO_SPEC = ROOT / "specs" / "vco.toml"
 
 SETTLE = {"edge_ns": 20, "stop_ns": 320, "points": 3200}
 # en on at 20 ns, falling at 220 ns and rising again 1 ns after it is low,
 # while pg is still on its way up: the slowest low time of a sweep from 1 to 8 ns
+# vctrl points, then per point 40 ns to settle and room for 100 cycles down to 5 GHz
+TUNE = {"vctrl": (0.0, 0.3, 0.6, 0.9, 1.2), "settle_ns": 40, "stop_ns": 60, "step_ps": 2, "cycles": 100}
 RETRIGGER = {"on_ns": 20, "off_ns": 220, "edge_ns": 222, "stop_ns": 522, "points": 5220}
 
 
@@ -43,6 +46,23 @@ def inductor_netlist(spec_path=VCO_SPEC):
     return environment().get_template("inductor2.spice.j2").render(**tank.netlist_values(model))
 
 
+def vco_netlists(vco, allowance=True):
+    """vco and vco_top from the VCO sizing record, by file name.
+
+    The allowance puts the tank wiring the layout will add (resistance and
+    capacitance) into the schematic, until the core is drawn and extracted.
+    """
+    templates = environment()
+    return {"vco.spice": templates.get_template("vco.spice.j2").render(sizing=vco, allowance=allowance),
+            "vco_top.spice": templates.get_template("vco_top.spice.j2").render()}
+
+
+def vco_benches(vco):
+    """Deck text of each VCO bench, by file name."""
+    templates = environment()
+    return {"tune.sp": templates.get_template("bench_tune.sp.j2").render(sizing=vco, **TUNE)}
+
+
 def benches(sizing):
     """Deck text of each bias bench, by file name."""
     templates = environment()
@@ -57,17 +77,18 @@ def benches(sizing):
     }
 
 
-def write_all(sizing, netlists=ROOT / "netlists", bench_folder=ROOT / "benches", vco_spec=VCO_SPEC):
+def write_all(sizing, netlists=ROOT / "netlists", bench_folder=ROOT / "benches", vco_spec=VCO_SPEC, vco=None):
     netlists, bench_folder = Path(netlists), Path(bench_folder)
     netlists.mkdir(parents=True, exist_ok=True)
     bench_folder.mkdir(parents=True, exist_ok=True)
-    written = [netlists / "bias.spice", netlists / "inductor2.spice"]
-    written[0].write_text(bias_netlist(sizing))
-    written[1].write_text(inductor_netlist(vco_spec))
-    for name, text in benches(sizing).items():
-        (bench_folder / name).write_text(text)
-        written.append(bench_folder / name)
-    return written
+    texts = {netlists / "bias.spice": bias_netlist(sizing), netlists / "inductor2.spice": inductor_netlist(vco_spec)}
+    texts.update({bench_folder / name: text for name, text in benches(sizing).items()})
+    if vco is not None:
+        texts.update({netlists / name: text for name, text in vco_netlists(vco).items()})
+        texts.update({bench_folder / name: text for name, text in vco_benches(vco).items()})
+    for path, text in texts.items():
+        path.write_text(text)
+    return list(texts)
 
 
 def main(argv=None):
@@ -76,10 +97,12 @@ def main(argv=None):
     parser.add_argument("--netlists", default=str(ROOT / "netlists"))
     parser.add_argument("--benches", default=str(ROOT / "benches"))
     parser.add_argument("--vco-spec", default=str(VCO_SPEC))
+    parser.add_argument("--vco", default=str(VCO_SIZING), help="the VCO sizing record")
     args = parser.parse_args(argv)
     try:
         sizing = load_sizing(args.sizing)
-        written = write_all(sizing, args.netlists, args.benches, args.vco_spec)
+        vco = load_sizing(args.vco)
+        written = write_all(sizing, args.netlists, args.benches, args.vco_spec, vco)
     except (FileNotFoundError, KeyError, jinja2.TemplateError, SpecError) as error:
         print(f"render: {error}", file=sys.stderr)
         return 2

@@ -371,7 +371,8 @@ def test_shipped_tables():
             assert list(table.vds) == pytest.approx(gmid.VDS)
             assert table.path.read_text().splitlines()[0] == gmid.HEADER.rstrip("\n")
             total += table.path.stat().st_size
-    assert total < 1_000_000
+    # six V_DS points, down to 0.05 V for a tail device in triode
+    assert total < 1_500_000
 
 
 # hand check against the drawn device
