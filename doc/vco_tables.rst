@@ -164,3 +164,67 @@ line, and with ``nqs=True`` it needs the grouping, because the result depends on
 We suggest grouping the fingers as LVS extracts them from the drawn varactor. Until the layout exists,
 5 fingers per device is the grouping that matches the budget's Q, and a single 95-finger device is
 the pessimistic bound.
+
+Non-quasi-static varactors
+--------------------------
+
+The signed-off ``tune`` bench uses the quasi-static card. We run it once more at tt, outside CI,
+with both varactors on the RF card and 5 fingers per device, the grouping that matches the budget's
+Q. The command is
+
+.. code-block:: sh
+
+   make nqs-tune
+
+It renders the netlists and calls ``python3 -m duibias.varactor rf-tune``, which rewrites the two
+varactor lines of ``netlists/vco.spice`` with ``varactor.instance(..., nqs=True,
+fingers_per_device=5)`` into ``build/nqs/vco.spice`` (``w=10u l=0.25u ng=5 m=19 rfmode=1``) and
+writes ``build/nqs/tune.toml``, a signoff file that points the ``vco`` cell at that netlist. It then
+runs
+
+.. code-block:: sh
+
+   signoff sim build/nqs/tune.toml tune --schematic --corner tt --out build/sim_tune_nqs_tt
+
+The deck, the post script and the seed are those of ``signoff sim signoff/duibias.toml tune
+--schematic --corner tt``, and both runs take about 190 s on one core. The figures below come from
+the working VCO sizing record (varactors of 190 by 0.25 um) and must be taken again once it is
+final.
+
+=====  ==============  ==============  ===========  ============
+vctrl  QS GHz, Vpp     RF GHz, Vpp     shift GHz    swing change
+=====  ==============  ==============  ===========  ============
+0      7.685, 1.97     7.560, 1.72     -0.126       -12.5 %
+0.3    7.645, 1.96     7.510, 1.71     -0.135       -12.5 %
+0.6    7.605, 1.95     7.461, 1.70     -0.144       -12.5 %
+0.9    7.393, 1.84     7.350, 1.58     -0.043       -14.1 %
+1.2    6.874, 1.72     6.752, 1.32     -0.122       -23.2 %
+=====  ==============  ==============  ===========  ============
+
+==============================  ==========  ==========
+figure                          QS card     RF card
+==============================  ==========  ==========
+``f_low_ghz``                   6.874       6.752
+``f_high_ghz``                  7.685       7.560
+``swing_vpp``                   1.723       1.323
+``idd_core_ma``                 1.677       1.693
+tuning gain, 0 to 0.6 V         -0.13       -0.16 GHz/V
+tuning gain, 0.6 to 0.9 V       -0.70       -0.37 GHz/V
+tuning gain, 0.9 to 1.2 V       -1.73       -1.99 GHz/V
+==============================  ==========  ==========
+
+The whole band moves down by about 0.12 GHz (1.6 to 1.8 %), because the RF card at 5 fingers per
+device holds more capacitance than the quasi-static card (0.631 against 0.542 pF at ``vctrl`` 1.2 V
+in the table above). This is far from the 1 um case of the design review, where the low end moved
+up from 6.69 to 7.54 GHz, so the 0.25 um channel does follow the tank. The steep part of the curve
+moves as well. The shift at 0.9 V is only a third of that at the other points, which halves the
+gain of the 0.6 to 0.9 V segment.
+
+The swing is 12.5 % lower at the top of the band and 23 % lower at ``vctrl`` 1.2 V, where the
+varactor is inverted and lossiest. The budget assumed 6.5 % at tt. The swing row still holds with
+room at tt (1.32 against 0.8 Vpp). We have not run ss or ff on the RF card.
+
+Note that the top of the band is where this matters. On the RF card it sits 0.04 GHz above the
+7.52 GHz row at tt, and the quasi-static run of the same record already gives only 7.488 GHz at ff.
+The band must therefore be centred with the RF card's shift of about 0.12 GHz in mind, and not on
+the quasi-static figures alone.

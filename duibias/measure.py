@@ -1,8 +1,12 @@
 """Measurements that ngspice's own meas can't make, run as bench post scripts."""
 
 import argparse
+import json
+import math
 import os
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,8 +16,7 @@ class MeasureError(ValueError):
     """A waveform that can't be measured."""
 
 
-def read_waveform(path):
-    """Time and value columns of an ngspice wrdata file."""
+def _read_rows(path, columns):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
@@ -25,9 +28,9 @@ def read_waveform(path):
             fields = [float(word) for word in line.split()]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-        if len(fields) < 2:
-            raise MeasureError(f"{path}:{number}: expected time and value, found {len(fields)} column")
-        rows.append(fields[:2])
+        if len(fields) < columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
+        rows.append(fields[:columns])
     if len(rows) < 10:
         raise MeasureError(f"{path}: {len(rows)} points is too short a run to measure")
     data = np.array(rows)
@@ -35,6 +38,12 @@ def read_waveform(path):
         raise MeasureError(f"{path}: time runs backwards")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: holds a value that is not finite")
+    return data
+
+
+def read_waveform(path):
+    """Time and value columns of an ngspice wrdata file."""
+    data = _read_rows(path, 2)
     return data[:, 0], data[:, 1]
 
 
@@ -77,8 +86,6 @@ def final_error(time, current, reference, hold=0.1):
 
 def reference_current(path, corner):
     """The sizing record's DC current at a locked corner, taken without the start-up leg (A)."""
-    import json
-
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no sizing record")
@@ -93,6 +100,161 @@ def reference_current(path, corner):
     return float(table[corner]) * 1e-6
 
 
+# tuning sweep
+
+SENTINEL_GHZ = 1000.0
+SENTINEL_MA = 1000.0
+
+
+@dataclass
+class TunePoint:
+    """One vctrl point of the tune bench. A dead point has no frequency, swing or current."""
+
+    vctrl: float
+    cycles: int
+    amplitude: float
+    frequency: float = None
+    swing: float = None
+    current: float = None
+
+    @property
+    def alive(self):
+        return self.frequency is not None
+
+
+def read_tune_waveform(path, stop):
+    """Time, v(outp)-v(outn) and the vdd current of one tune point, checked to reach `stop` seconds."""
+    data = _read_rows(path, 4)
+    if not np.allclose(data[:, 0], data[:, 2], rtol=1e-9, atol=1e-18):
+        raise MeasureError(f"{path}: the two time columns disagree")
+    if data[-1, 0] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: the run ends at {data[-1, 0] * 1e9:g} ns, before {stop * 1e9:g} ns")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def rising_crossings(time, value, start):
+    """Interpolated times at or after `start` where `value` rises through zero."""
+    below, above = value[:-1], value[1:]
+    index = np.nonzero((below < 0) & (above >= 0))[0]
+    crossings = time[index] - below[index] * (time[index + 1] - time[index]) / (above[index] - below[index])
+    return crossings[crossings >= start]
+
+
+def tune_point(time, difference, current, vctrl, settle, cycles=100, floor=0.4):
+    """Frequency, swing and mean current over the first `cycles` whole cycles after `settle`.
+
+    A point with fewer cycles than that, or whose differential amplitude (half the
+    peak-to-peak) is under `floor` volts, is dead. Noise around zero crosses often,
+    so the amplitude is what tells a quiet tank from a running one.
+    """
+    crossings = rising_crossings(time, difference, settle)
+    whole = max(len(crossings) - 1, 0)
+    if whole < cycles:
+        after = difference[time >= settle]
+        amplitude = float(np.ptp(after)) / 2 if after.size else 0.0
+        return TunePoint(vctrl, whole, amplitude)
+
+    start, end = crossings[0], crossings[cycles]
+    inside = (time > start) & (time < end)
+    swing = float(np.ptp(difference[inside]))
+    if swing / 2 < floor:
+        return TunePoint(vctrl, cycles, swing / 2)
+
+    edges = np.interp([start, end], time, current)
+    times = np.concatenate([[start], time[inside], [end]])
+    currents = np.concatenate([[edges[0]], current[inside], [edges[1]]])
+    mean = float(np.trapezoid(currents, times)) / (end - start)
+    return TunePoint(vctrl, cycles, swing / 2, cycles / (end - start), swing, mean)
+
+
+def tune_figures(points):
+    """Printed figures of the sweep, in order. Any dead point fails every row of the sweep."""
+    figures = {}
+    for index, point in enumerate(points):
+        figures[f"f_ghz_{index}"] = point.frequency / 1e9 if point.alive else 0.0
+    for index, (low, high) in enumerate(zip(points, points[1:])):
+        if low.alive and high.alive:
+            gain = (high.frequency - low.frequency) / (high.vctrl - low.vctrl) / 1e9
+            figures[f"kvco_ghz_per_v_{index}{index + 1}"] = gain
+    if all(point.alive for point in points):
+        frequencies = [point.frequency / 1e9 for point in points]
+        figures["f_low_ghz"] = min(frequencies)
+        figures["f_high_ghz"] = max(frequencies)
+        figures["swing_vpp"] = min(point.swing for point in points)
+        figures["idd_core_ma"] = max(point.current for point in points) * 1e3
+    else:
+        figures.update(f_low_ghz=SENTINEL_GHZ, f_high_ghz=0.0, swing_vpp=0.0, idd_core_ma=SENTINEL_MA)
+    return figures
+
+
+def read_static(path):
+    """The static core current (mA) that the deck printed into static.txt."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no static operating point")
+    found = re.findall(r"(?m)^\s*idd_static_ma\s*=\s*(\S+)\s*$", path.read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{path}: expected one idd_static_ma line, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: idd_static_ma {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: idd_static_ma is {value}")
+    return value
+
+
+def static_reference(path, corner):
+    """The sizing record's static core current at a locked corner (mA)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no sizing record")
+    try:
+        table = json.loads(path.read_text())["static_ma"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: no static_ma table ({error})") from None
+    if not isinstance(table, dict):
+        raise MeasureError(f"{path}: static_ma is not a table of corners")
+    if corner not in table:
+        raise MeasureError(f"{path}: no static current for corner {corner!r}; it holds {sorted(table)}")
+    try:
+        value = float(table[corner])
+    except (TypeError, ValueError):
+        raise MeasureError(f"{path}: static_ma of {corner} is {table[corner]!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise MeasureError(f"{path}: static_ma of {corner} must be a positive current, not {value}")
+    return value
+
+
+def itail_error(static, reference):
+    """Percent between the simulated and the hand static core current, unsigned for a max-only row."""
+    return abs(static / reference - 1) * 100
+
+
+def measure_tune(folder, corner, record, settings):
+    """Figures of one tune run folder, with dead points named on stderr."""
+    if not corner:
+        raise MeasureError("no corner for the static reference; give --corner or set SIGNOFF_CORNER")
+    folder = Path(folder)
+    reference = static_reference(record, corner)
+    static = read_static(folder / "static.txt")
+
+    settle, stop = settings["settle_ns"] * 1e-9, settings["stop_ns"] * 1e-9
+    points = []
+    for index, vctrl in enumerate(settings["vctrl"]):
+        time, difference, current = read_tune_waveform(folder / f"tune{index}.txt", stop)
+        point = tune_point(time, difference, current, vctrl, settle, settings["cycles"])
+        if not point.alive:
+            print(f"measure: point {index} (vctrl {vctrl:g} V) does not oscillate, {point.cycles} whole cycles "
+                  f"and {point.amplitude:.3g} V differential amplitude after {settings['settle_ns']:g} ns",
+                  file=sys.stderr)
+        points.append(point)
+
+    figures = tune_figures(points)
+    figures["itail_err_pct"] = itail_error(static, reference)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duibias.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -105,7 +267,14 @@ def main(argv=None):
     settle.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                         help="locked corner of the DC reference (default: $SIGNOFF_CORNER)")
     settle.add_argument("--reference", default=None, help="sizing record with ib_dc_ua (default: netlists/bias.json)")
+    tune = commands.add_parser("tune", help="print the tuning figures of a tune bench folder")
+    tune.add_argument("folder")
+    tune.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                      help="locked corner of the static reference (default: $SIGNOFF_CORNER)")
+    tune.add_argument("--record", default=None, help="VCO sizing record with static_ma (default: netlists/vco.json)")
     args = parser.parse_args(argv)
+    if args.command == "tune":
+        return _tune(args)
     try:
         if args.edge_ns is None or args.typical_ua is None:
             from duibias import render
@@ -124,6 +293,20 @@ def main(argv=None):
         return 2
     print(f"settle_ns = {seconds * 1e9:.3f}")
     print(f"final_err_pct = {error:.3f}")
+    return 0
+
+
+def _tune(args):
+    from duibias import render
+
+    record = args.record or Path(__file__).resolve().parent.parent / "netlists" / "vco.json"
+    try:
+        figures = measure_tune(args.folder, args.corner, record, render.TUNE)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -18,8 +18,10 @@ VCO_SPEC = ROOT / "specs" / "vco.toml"
 SETTLE = {"edge_ns": 20, "stop_ns": 320, "points": 3200}
 # en on at 20 ns, falling at 220 ns and rising again 1 ns after it is low,
 # while pg is still on its way up: the slowest low time of a sweep from 1 to 8 ns
-# vctrl points, then per point 40 ns to settle and room for 100 cycles down to 5 GHz
-TUNE = {"vctrl": (0.0, 0.3, 0.6, 0.9, 1.2), "settle_ns": 40, "stop_ns": 60, "step_ps": 2, "cycles": 100}
+# vctrl points, then per point 40 ns to settle and room for 100 cycles down to 5 GHz,
+# with the start-up noise sampled every 10 ps
+TUNE = {"vctrl": (0.0, 0.3, 0.6, 0.9, 1.2), "settle_ns": 40, "stop_ns": 60, "step_ps": 2, "cycles": 100,
+        "noise_ps": 10}
 RETRIGGER = {"on_ns": 20, "off_ns": 220, "edge_ns": 222, "stop_ns": 522, "points": 5220}
 
 

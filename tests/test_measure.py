@@ -130,3 +130,190 @@ def test_garbled_reference_fails(tmp_path, text):
         measure.reference_current(path, "tt")
     with pytest.raises(measure.MeasureError):
         measure.reference_current(tmp_path / "absent.json", "tt")
+
+
+# tuning sweep
+
+SETTLE = 40e-9
+STOP = 60e-9
+
+
+def tank(frequency, amplitude, first=40.05e-9, current=1.5e-3, seed=0):
+    """Differential sine rising through zero at `first`, on a jittered grid of 1 to 2 ps like ngspice's."""
+    steps = np.random.default_rng(seed).uniform(1e-12, 2e-12, int(STOP / 1e-12))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = np.append(time[time < STOP], STOP)
+    difference = amplitude * np.sin(2 * np.pi * frequency * (time - first))
+    # supply ripple at twice the frequency, as the two halves take turns
+    supply = current * (1 + 0.3 * np.sin(4 * np.pi * frequency * time))
+    return time, difference, supply
+
+
+def test_sine_gives_its_frequency_swing_and_current():
+    for frequency, amplitude in ((7.3e9, 0.6), (6.8e9, 0.45), (7.7e9, 1.1)):
+        point = measure.tune_point(*tank(frequency, amplitude, current=1.7e-3), 0.6, SETTLE)
+        assert point.alive
+        assert point.frequency == pytest.approx(frequency, rel=1e-3)
+        assert point.swing == pytest.approx(2 * amplitude, rel=1e-2)
+        assert point.current == pytest.approx(1.7e-3, rel=1e-3)
+
+
+def test_window_starts_at_the_first_rising_crossing_after_settling():
+    time, difference, supply = tank(7e9, 0.6)
+    crossings = measure.rising_crossings(time, difference, SETTLE)
+    assert crossings[0] == pytest.approx(40.05e-9, abs=1e-14)
+    assert crossings[100] - crossings[0] == pytest.approx(100 / 7e9, rel=1e-5)
+
+
+def test_dead_point():
+    time = np.linspace(0, STOP, 30001)
+    noise = 1e-6 * np.random.default_rng(1).standard_normal(time.size)
+    point = measure.tune_point(time, noise, np.full_like(time, 1e-3), 1.2, SETTLE)
+    assert not point.alive and point.amplitude < 1e-5
+
+
+def test_ninety_nine_cycles_is_dead_and_a_hundred_is_not():
+    # 5 GHz from 40.1 ns puts crossing 100 at 60.1 ns, past the run; 199.8 ps from 40.01 ns puts it at 59.99 ns
+    short = measure.tune_point(*tank(5e9, 0.6, first=40.1e-9), 1.2, SETTLE)
+    assert not short.alive and short.cycles == 99
+    full = measure.tune_point(*tank(1 / 199.8e-12, 0.6, first=40.01e-9), 1.2, SETTLE)
+    assert full.alive and full.cycles == 100
+
+
+def test_amplitude_floor_both_sides():
+    low = measure.tune_point(*tank(7.3e9, 0.396), 1.2, SETTLE)
+    high = measure.tune_point(*tank(7.3e9, 0.404), 1.2, SETTLE)
+    assert not low.alive and low.amplitude == pytest.approx(0.396, rel=1e-2)
+    assert high.alive
+
+
+def points(frequencies, swings=None, currents=None):
+    swings = swings or [1.2] * len(frequencies)
+    currents = currents or [1.6e-3] * len(frequencies)
+    return [measure.TunePoint(vctrl, 100, swing / 2, frequency * 1e9, swing, current)
+            for vctrl, frequency, swing, current in zip((0.0, 0.3, 0.6, 0.9, 1.2), frequencies, swings, currents)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_and_highest_in_either_order(order):
+    frequencies = [7.61, 7.57, 7.52, 7.31, 6.93][::order]
+    swings = [1.4, 1.3, 1.25, 1.1, 0.95][::order]
+    currents = [1.52e-3, 1.55e-3, 1.58e-3, 1.66e-3, 1.63e-3][::order]
+    figures = measure.tune_figures(points(frequencies, swings, currents))
+    assert figures["f_low_ghz"] == pytest.approx(6.93)
+    assert figures["f_high_ghz"] == pytest.approx(7.61)
+    assert figures["swing_vpp"] == pytest.approx(0.95)
+    assert figures["idd_core_ma"] == pytest.approx(1.66)
+
+
+def test_tuning_gain_sign_and_value():
+    falling = measure.tune_figures(points([7.61, 7.57, 7.52, 7.31, 6.93]))
+    assert falling["kvco_ghz_per_v_01"] == pytest.approx(-0.04 / 0.3)
+    assert falling["kvco_ghz_per_v_34"] == pytest.approx(-0.38 / 0.3)
+    rising = measure.tune_figures(points([6.93, 7.31, 7.52, 7.57, 7.61]))
+    assert rising["kvco_ghz_per_v_01"] == pytest.approx(0.38 / 0.3)
+    assert [name for name in rising if name.startswith("kvco")] == [
+        "kvco_ghz_per_v_01", "kvco_ghz_per_v_12", "kvco_ghz_per_v_23", "kvco_ghz_per_v_34"]
+
+
+def test_a_dead_point_fails_every_row():
+    sweep = points([7.61, 7.57, 7.52, 7.31, 6.93])
+    sweep[4] = measure.TunePoint(1.2, 12, 0.002)
+    figures = measure.tune_figures(sweep)
+    assert figures["f_low_ghz"] > 7.09 and figures["idd_core_ma"] > 2.0
+    assert figures["f_high_ghz"] == 0 and figures["swing_vpp"] == 0
+    assert figures["f_ghz_4"] == 0 and "kvco_ghz_per_v_34" not in figures
+
+
+def test_itail_error_either_side_of_the_hand_value():
+    for static, inside in ((1.6 * 1.049, True), (1.6 * 1.051, False), (1.6 * 0.951, True), (1.6 * 0.949, False)):
+        assert (measure.itail_error(static, 1.6) <= 5.0) == inside
+
+
+def tune_folder(folder, frequencies=(7.61, 7.57, 7.52, 7.31, 6.93), amplitude=0.6, static=1.62):
+    folder.mkdir(exist_ok=True)
+    for index, frequency in enumerate(frequencies):
+        time, difference, supply = tank(frequency * 1e9, amplitude, seed=index)
+        np.savetxt(folder / f"tune{index}.txt", np.column_stack([time, difference, time, supply]))
+    (folder / "static.txt").write_text(f"idd_static_ma = {static:.10e}\n")
+    record = folder / "vco.json"
+    record.write_text(json.dumps({"static_ma": {"tt": 1.6, "ss": 1.5, "ff": 1.7}}))
+    return folder, record
+
+
+def printed(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def test_tune_command_line(tmp_path, capsys):
+    folder, record = tune_folder(tmp_path / "run")
+    assert measure.main(["tune", str(folder), "--corner", "tt", "--record", str(record)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["f_low_ghz"] == pytest.approx(6.93, rel=1e-3)
+    assert figures["f_high_ghz"] == pytest.approx(7.61, rel=1e-3)
+    assert figures["swing_vpp"] == pytest.approx(1.2, rel=1e-2)
+    assert figures["idd_core_ma"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["itail_err_pct"] == pytest.approx(1.25, abs=1e-3)
+
+
+def test_tune_command_line_names_a_dead_point(tmp_path, capsys):
+    folder, record = tune_folder(tmp_path / "run")
+    time = np.linspace(0, STOP, 30001)
+    np.savetxt(folder / "tune2.txt", np.column_stack([time, 1e-6 * np.sin(time * 1e11), time, time * 0 + 1e-4]))
+    assert measure.main(["tune", str(folder), "--corner", "tt", "--record", str(record)]) == 0
+    output = capsys.readouterr()
+    figures = printed(output.out)
+    assert figures["f_high_ghz"] == 0 and figures["swing_vpp"] == 0
+    assert figures["f_low_ghz"] >= 1000 and figures["idd_core_ma"] >= 1000
+    assert "point 2 (vctrl 0.6 V) does not oscillate" in output.err
+
+
+def garble(folder, record, case):
+    if case == "missing":
+        (folder / "tune3.txt").unlink()
+    elif case == "truncated":
+        rows = (folder / "tune3.txt").read_text().splitlines()
+        (folder / "tune3.txt").write_text("\n".join(rows[: len(rows) * 5 // 6]) + "\n")
+    elif case == "cut line":
+        (folder / "tune3.txt").write_text((folder / "tune3.txt").read_text() + "6.0e-08 0.1\n")
+    elif case == "text":
+        (folder / "tune3.txt").write_text((folder / "tune3.txt").read_text().replace("e-", "x-", 1))
+    elif case == "times disagree":
+        data = np.loadtxt(folder / "tune3.txt")
+        data[:, 2] *= 1.01
+        np.savetxt(folder / "tune3.txt", data)
+    elif case == "no static":
+        (folder / "static.txt").unlink()
+    elif case == "static text":
+        (folder / "static.txt").write_text("idd_static_ma = abc\n")
+    elif case == "static twice":
+        (folder / "static.txt").write_text("idd_static_ma = 1.6\nidd_static_ma = 1.7\n")
+    elif case == "static nan":
+        (folder / "static.txt").write_text("idd_static_ma = nan\n")
+    elif case == "no record":
+        record.unlink()
+    elif case == "record without table":
+        record.write_text('{"rp_ohm": 400}')
+    elif case == "record not json":
+        record.write_text("{")
+    elif case == "zero reference":
+        record.write_text('{"static_ma": {"tt": 0}}')
+
+
+@pytest.mark.parametrize("case", ["missing", "truncated", "cut line", "text", "times disagree", "no static",
+                                  "static text", "static twice", "static nan", "no record", "record without table",
+                                  "record not json", "zero reference"])
+def test_tune_missing_or_garbled_input_fails(tmp_path, capsys, case):
+    folder, record = tune_folder(tmp_path / "run")
+    garble(folder, record, case)
+    assert measure.main(["tune", str(folder), "--corner", "tt", "--record", str(record)]) == 2
+    assert capsys.readouterr().err.startswith("measure: ")
+
+
+def test_tune_needs_a_known_corner(tmp_path, monkeypatch):
+    folder, record = tune_folder(tmp_path / "run")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert measure.main(["tune", str(folder), "--record", str(record)]) == 2
+    assert measure.main(["tune", str(folder), "--corner", "sf", "--record", str(record)]) == 2
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert measure.main(["tune", str(folder), "--record", str(record)]) == 0
