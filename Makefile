@@ -9,6 +9,7 @@ all: size render layout tables rebuild signoff
 
 size:
 	$(PYTHON) -m duibias.sizing specs/bias.toml
+	$(PYTHON) -m duibias.sizing specs/vco.toml
 
 render:
 	$(PYTHON) -m duibias.render
@@ -27,6 +28,7 @@ tables:
 # fresh copies of the committed sizing record, netlist and benches, for signoff's rebuilt check
 rebuild:
 	$(PYTHON) -m duibias.sizing specs/bias.toml --output build/rebuilt/bias.json --work build/rebuilt/sizing
+	$(PYTHON) -m duibias.sizing specs/vco.toml --output build/rebuilt/vco.json --work build/rebuilt/sizing
 	$(PYTHON) -m duibias.render --netlists build/rebuilt/netlists --benches build/rebuilt/benches
 
 signoff:

@@ -1,0 +1,193 @@
+"""Tests of the VCO core sizing: its specification, resistors, static stack and band measurement."""
+
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from duibias import render, spice
+from duibias.sizing import core
+from duibias.sizing.common import ROOT, SpecError
+
+SPEC = core.read_spec()
+BIAS = render.load_sizing()
+SHIPPED = json.loads((ROOT / "netlists" / "vco.json").read_text())
+
+
+def changed(section, key, value):
+    spec = copy.deepcopy(SPEC)
+    spec[section][key] = value
+    return spec
+
+
+# specification
+
+def test_shipped_spec_is_valid():
+    core.check_spec(copy.deepcopy(SPEC))
+
+
+@pytest.mark.parametrize("section,key", [("band", "f_low_max_ghz"), ("core", "margin_min"), ("tail", "rt_ohm"),
+                                         ("allowance", "varactor_q")])
+def test_missing_field_is_named(section, key):
+    spec = copy.deepcopy(SPEC)
+    del spec[section][key]
+    with pytest.raises(SpecError, match=f"{section}.{key} is missing"):
+        core.check_spec(spec)
+
+
+def test_field_just_past_its_range_and_garbled():
+    core.check_spec(changed("core", "margin_min", 5.0))
+    with pytest.raises(SpecError, match="core.margin_min = 5.01"):
+        core.check_spec(changed("core", "margin_min", 5.01))
+    with pytest.raises(SpecError, match="must be a number"):
+        core.check_spec(changed("tail", "rt_ohm", "16 ohm"))
+
+
+def test_band_edges_in_order():
+    with pytest.raises(SpecError, match="must lie under"):
+        core.check_spec(changed("band", "f_low_max_ghz", 7.6))
+
+
+def test_command_line_names_a_missing_file(tmp_path, capsys):
+    from duibias.sizing.__main__ import main
+    assert main([str(tmp_path / "none.toml")]) == 2
+    assert "no such specification file" in capsys.readouterr().err
+
+
+# resistors, held to ngspice
+
+def test_rppd_piece_against_ngspice(tmp_path):
+    deck = "\n".join(["* rppd piece", spice.model_lines("tt", "wcs"), "I1 0 a 1m",
+                      "XR a 0 0 rppd w=10u l=2.195u", ".temp 125", ".control", "op", 'echo "va = $&v(a)"',
+                      ".endc", ".end", ""])
+    simulated = spice.values(spice.run(deck, tmp_path))["va"] / 1e-3
+    assert core.rppd_ohm(10.0, 2.195, "wcs", 125) == pytest.approx(simulated, rel=0.03)
+
+
+def test_rppd_length_refuses_less_than_its_heads():
+    with pytest.raises(SpecError, match="heads"):
+        core.rppd_length(0.5, 100.0)
+    assert core.rppd_ohm(0.5, core.rppd_length(0.5, 1000.0)) == pytest.approx(1000.0, rel=0.01)
+
+
+def test_tail_resistors_keep_the_ratio():
+    resistors = core.size_tail_resistors(SPEC, 55)
+    assert resistors["rr_ohm"] / resistors["rt_ohm"] == pytest.approx(55, rel=0.02)
+    assert resistors["rt_ohm"] == pytest.approx(SPEC["tail"]["rt_ohm"], rel=0.02)
+
+
+# static stack, the tail_current row's hand side
+
+def test_static_current_against_the_operating_point(tmp_path):
+    corner = core.CORNERS["tt"]
+    cells = "\n".join([(ROOT / "netlists" / "inductor2.spice").read_text(), render.bias_netlist(BIAS),
+                       *render.vco_netlists(SHIPPED).values()])
+    mos, res, vdd, temp = corner
+    deck = "\n".join(["* static point", spice.model_lines(mos, res, res), cells, f"Vdd vdd 0 {vdd}",
+                      f"Vdda vdda 0 {vdd}", f"Ven en 0 {vdd}", "Vctrl vctrl 0 0",
+                      *[f"Vo{index} ib{index} 0 {vdd - 0.5}" for index in range(4)],
+                      "Xdut vdd vdda 0 en vctrl outp outn ib0 ib1 ib2 ib3 vco_top", f".temp {temp}",
+                      ".control", "op", 'echo "idd = $&i(vdd)"', ".endc", ".end", ""])
+    simulated = -spice.values(spice.run(deck, tmp_path))["idd"]
+    hand = SHIPPED["static_ma"]["tt"] * 1e-3
+    print(f"static core current: hand {hand * 1e3:.3f} mA, ngspice {simulated * 1e3:.3f} mA")
+    assert hand == pytest.approx(simulated, rel=0.05)
+
+
+def test_static_current_falls_with_a_doubled_tail_resistor():
+    sizing = copy.deepcopy(SHIPPED)
+    point = core.Core(SPEC, sizing, core.CORNERS["tt"])
+    gate = SHIPPED["corners"]["tt"]["gate_v"]
+    normal = point.static_current(gate)
+    sizing["tail"]["rt"]["l_um"] = core.rppd_length(sizing["tail"]["rt"]["w_um"],
+                                                    2 * core.rppd_ohm(sizing["tail"]["rt"]["w_um"],
+                                                                      sizing["tail"]["rt"]["l_um"]))
+    assert point.static_current(gate) < 0.97 * normal
+
+
+def test_no_static_point_is_an_error():
+    point = core.Core(SPEC, copy.deepcopy(SHIPPED), core.CORNERS["ss"])
+    with pytest.raises(SpecError, match="no static point"):
+        point.static_current(0.0)
+
+
+# band measurement
+
+def sine(tmp_path, frequency, amplitude, cycles=200, points=40):
+    time = np.arange(cycles * points) / (frequency * points)
+    path = tmp_path / "band.txt"
+    np.savetxt(path, np.column_stack([time, amplitude * np.sin(2 * math.pi * frequency * time + 0.3)]))
+    return path
+
+
+def test_oscillation_reads_frequency_and_swing(tmp_path):
+    frequency, swing = core.oscillation(sine(tmp_path, 7.3e9, 0.6), 1e-9)
+    assert frequency == pytest.approx(7.3e9, rel=1e-3)
+    assert swing == pytest.approx(1.2, rel=0.01)
+
+
+@pytest.mark.parametrize("amplitude", [0.19, 0.0])
+def test_a_dead_core_is_an_error(tmp_path, amplitude):
+    with pytest.raises(SpecError, match="does not oscillate"):
+        core.oscillation(sine(tmp_path, 7.3e9, amplitude), 1e-9)
+
+
+def test_garbled_band_waveform_fails(tmp_path):
+    path = tmp_path / "band.txt"
+    path.write_text("0 0.1\nnot numbers\n")
+    with pytest.raises(ValueError):
+        core.oscillation(path, 0.0)
+
+
+# shipped record
+
+def test_record_meets_its_own_targets():
+    for name, figures in SHIPPED["corners"].items():
+        assert figures["margin"] >= SPEC["core"]["margin_min"], name
+    limit = SPEC["core"]["current_max_ma"] * (1 - SPEC["core"]["current_margin"])
+    assert SHIPPED["peak_static_ma"] <= limit
+    trimmed = SHIPPED["band_trim"][str(SHIPPED["varactor"]["fingers"])]
+    assert min(trimmed) >= 0
+
+
+# hand checks against transients
+
+def edge(tmp_path, name, vctrl, extra=()):
+    sizing = copy.deepcopy(SHIPPED)
+    sizing["rp_ohm_hand"] = SHIPPED["rp_ohm"]
+    folder = tmp_path / f"{name}_{vctrl:g}_{len(extra)}"
+    spice.run(core.band_deck(sizing, BIAS, core.CORNERS[name], vctrl, extra=extra), folder)
+    return folder / "band.txt"
+
+
+def test_frequency_from_l_and_c_against_a_transient_at_tt(tmp_path):
+    """The hand band at tt, with the pairs' capacitance at the static point, within 10 %."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as pool:
+        paths = list(pool.map(lambda vctrl: edge(tmp_path, "tt", vctrl), (0.0, 1.2)))
+    top, bottom = (core.oscillation(path, core.BAND_RUN["from_ns"] * 1e-9)[0] / 1e9 for path in paths)
+    hand = SHIPPED["corners"]["tt"]
+    print(f"tt band: hand {hand['f_low_ghz']:.3f} to {hand['f_high_ghz']:.3f} GHz, "
+          f"transient {bottom:.3f} to {top:.3f} GHz")
+    assert hand["f_high_ghz"] == pytest.approx(top, rel=0.10)
+    assert hand["f_low_ghz"] == pytest.approx(bottom, rel=0.10)
+
+
+def test_start_up_margin_against_the_resistance_that_stops_the_core(tmp_path):
+    """A tank resistor 20 % under the hand hold resistance kills the core at ss, 20 % over it does not."""
+    from concurrent.futures import ThreadPoolExecutor
+    hold = SHIPPED["hold_ohm"]["ss"]
+
+    def run(scale):
+        path = edge(tmp_path, "ss", 1.2, (f"Rhold outp outn {hold * scale:.1f}",))
+        try:
+            core.oscillation(path, core.BAND_RUN["from_ns"] * 1e-9)
+            return True
+        except SpecError:
+            return False
+
+    with ThreadPoolExecutor(2) as pool:
+        under, over = pool.map(run, (0.8, 1.2))
+    assert (under, over) == (False, True)
