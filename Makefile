@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/duibias.toml
 
-.PHONY: all size render layout tables rebuild checks signoff test pytest crossings states drift nqs nqs-tune clean
+.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings states drift nqs nqs-tune clean
 
 all: size render layout tables rebuild signoff
 
@@ -60,3 +60,7 @@ nqs-tune: render
 
 clean:
 	rm -rf build
+
+# tuning curves of the last signoff run, one PNG per corner
+plots:
+	$(PYTHON) -m duibias.plots build/signoff/duibias --out doc

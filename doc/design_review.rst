@@ -115,3 +115,33 @@ The plan's second round of review (findings 10 to 13) came with the change of th
 == ======================================================= ================================================================ ==========================================================
 
 The review also reported that it found no extra stable state because the CTAT branch cannot run without the PTAT loop. Our search (``python3 -m duibias.states``, see ``doc/bias.rst``) found one without the start-up leg. From a start with ``na`` charged and ``pg`` off, the CTAT branch runs at 3.3 to 4.7 uA for more than 20 us at ss, -40 degC and at ff, held by the charge on ``na``. With the leg in place every start at every searched corner ends at the operating point.
+
+The VCO operating point budget
+------------------------------
+
+The plan's third round (findings 14 to 19) reviewed the VCO's operating point budget, and the fourth round (findings 20 to 22) the tail output ``itail`` and the closing sizing. Finding 20 is in the table of the bias above. The VCO is sized and simulated on the schematic only, so the rows whose run needs the layout say so.
+
+== ======================================================= ================================================================ ==========================================================
+#  failing case                                            what we did                                                      test or run that covers it
+== ======================================================= ================================================================ ==========================================================
+14 A 1 um varactor cannot follow at 7 GHz, and the         Varactors of L = 0.25 um. The kit switches its RF card on with   ``make nqs-tune``, ``tune`` at tt with the RF card on the
+   signed-off benches use the quasi-static card.           ``rfmode=1``, which also adds gate and well resistance, and its  varactors outside CI (``doc/vco_tables.rst``, "Non-quasi-
+                                                           Q depends on how the fingers are grouped (10.7 at one finger per static varactors").
+                                                           device, 1.4 at 95). The sizing budgets a Q of 10.
+15 The core current at the crossing ff, 1.26 V, 125 degC   No replica footer. The sizing sets k from the static current at  ``tune.idd_core_ma`` at ff in ``signoff run``; the crossing
+   outgrows the budget once the bias drifts high.          that crossing with the bias 5.5 % high, held under 1.9 mA.       comes with the ``vco_top`` crossings.
+16 The low-end swing at ss does not survive the tank       The sizing takes the margin at the low end of the band with 2    The sizing record's margin per corner
+   wiring and the varactor loss.                           ohm of wiring, a varactor Q of 10 and the spiral's resistance at (``netlists/vco.json``); ``tune`` on the extracted netlist
+                                                           the corner's temperature.                                        comes with the layout.
+17 The spiral and wiring capacitance was 15 fF in the      The schematic carries 120 fF from each tank node to ground: the  ``tune`` at ss and ff in ``signoff run``; the hand check of
+   study against 60 fF in the budget.                      spiral model's own 23.3 fF and a wiring allowance for the rest.  f0 from L and C in ``tests/test_core.py``.
+18 ``tail_current`` compared the oscillating mean with a   The row compares the static operating point with the static hand ``tune.itail_err_pct`` at tt, ss and ff in ``signoff run``,
+   static hand value.                                      value and is set at 5 %.                                         and the static hand current against ngspice in
+                                                                                                                            ``tests/test_core.py``.
+19 The spiral and wiring resistance rises by a third at    ``inductor2`` and the wiring allowance carry the aluminium's     ``tests/test_tank.py`` (resistance at 125 degC against 27
+   125 degC and stopped the closing sizing at ss.          3.5e-3/K, and the sizing uses the hot resistance at ss.          degC); ``tune`` at ss in ``signoff run``.
+21 The band edges leave about 5 fF per node beyond the     The sizing trims the varactor on simulated band edges. The       ``tune`` on the extracted netlist comes with the layout.
+   budget.                                                 re-centring on the extracted tank comes with the layout.
+22 The doubled-R_T figures of the plan were stale.         The fault's two entries follow their run.                        The ``[[fault]]`` entries of the doubled R_T come with the
+                                                                                                                            startup bench.
+== ======================================================= ================================================================ ==========================================================

@@ -548,7 +548,6 @@ def trim_band(spec, sizing, bias, tank, folder, high_target, low_target, progres
         progress(f"sizing: no varactor meets both band edges with margin; the best misses by "
                  f"{-min(tried[count]) * 1e3:.0f} MHz")
     final = assemble(spec, sizing["pair"]["nmos"]["fingers"], count, sizing["tail"]["k"], tank)
-    final["hand_varactor_fingers"] = sizing["hand_varactor_fingers"]
     final["band_trim"] = {str(key): [round(value[0], 4), round(value[1], 4)] for key, value in sorted(tried.items())}
     return final
 

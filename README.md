@@ -1,6 +1,6 @@
 # duibias
 
-duibias sizes, draws and signs off the bias generators and LC oscillators of duty-cycled radios on IHP SG13G2 with its 1.2 V devices. Between bursts the oscillator and its bias are switched off, and they must be back on frequency within a few hundred nanoseconds of the enable edge. The first cell is `bias`, a PTAT plus CTAT current reference with its own start-up leg, four mirrored 20 uA branches and a PTAT tail output for the VCO. The VCO (`vco`, `vco_top`) follows.
+duibias sizes, draws and signs off the bias generators and LC oscillators of duty-cycled radios on IHP SG13G2 with its 1.2 V devices. Between bursts the oscillator and its bias are switched off, and they must be back on frequency within a few hundred nanoseconds of the enable edge. The first cell is `bias`, a PTAT plus CTAT current reference with its own start-up leg, four mirrored 20 uA branches and a PTAT tail output for the VCO. The VCO core (`vco`) and the block `vco_top` are sized and simulated at schematic level, and their layout follows.
 
 ## Set-up and use
 
@@ -8,7 +8,7 @@ Two commands do everything on a fresh machine with the chip tools installed:
 
 | command | what it does |
 |---|---|
-| `make` | sizes the bias cell from `specs/bias.toml`, renders its netlist and testbenches, draws its layout, rebuilds the gm/ID, varactor and MIM tables and the generated views, and runs `signoff run signoff/duibias.toml` |
+| `make` | sizes the bias cell from `specs/bias.toml` and the VCO core from `specs/vco.toml`, renders its netlist and testbenches, draws its layout, rebuilds the gm/ID, varactor and MIM tables and the generated views, and runs `signoff run signoff/duibias.toml` |
 | `make test` | renders and draws, rebuilds the tables and generated views, runs pytest, then `signoff run signoff/duibias.toml` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, calls `make test` and prints `signoff/pending`.
@@ -27,8 +27,10 @@ The project needs these tools on PATH: ngspice 45, KLayout with its Python modul
 | `tests/` | pytest, with `tests/faults/` for the deliberate test bugs |
 | `doc/` | design notes, the design review and the study results |
 
-Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make rebuild` and `make pytest`. The studies outside sign-off are `make crossings`, `make states` (the search for extra stable states of the bias, about ten minutes on four cores), `make drift` (the drift study table) and `make nqs` (the varactor on the kit's RF card, see `doc/vco_tables.rst`). The layout goes to `build/gds/bias.gds`, with a picture of it in `build/gds/bias.png`, and neither is committed. `make layout` also draws `primitives`, a test cell with one of each device generator (MOS, rppd, rsil, both taps, a via stack up to TopMetal2 and a mirror row), which signoff holds to `netlists/primitives.spice` in DRC and LVS.
+Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make rebuild` and `make pytest`. The studies outside sign-off are `make crossings`, `make states` (the search for extra stable states of the bias, about ten minutes on four cores), `make drift` (the drift study table), `make nqs` and `make nqs-tune` (the varactor and the whole tune bench on the kit's RF card, see `doc/vco_tables.rst`) and `make plots` (the tuning curves of the last signoff run into `doc/`). The layout goes to `build/gds/bias.gds`, with a picture of it in `build/gds/bias.png`, and neither is committed. `make layout` also draws `primitives`, a test cell with one of each device generator (MOS, rppd, rsil, both taps, a via stack up to TopMetal2 and a mirror row), which signoff holds to `netlists/primitives.spice` in DRC and LVS.
 
 ## State
 
-The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets every bias row at tt, ss and ff: `bias_drift` (7.4 % at worst against 15 %), `branch_ratio` (0.74 %), and the project's rows `bias_settle` (67 ns at worst), `bias_final` and `bias_retrigger` (50 ns at worst). With `en` low it draws 9.7 nA at ss, under the 10 nA of its stretch row. `doc/bias.rst` gives the figures and the run that made them. The VCO is not built yet. `signoff/pending` lists every open item with its reason.
+The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets every bias row at tt, ss and ff: `bias_drift` (7.4 % at worst against 15 %), `branch_ratio` (0.74 %), and the project's rows `bias_settle` (67 ns at worst), `bias_final` and `bias_retrigger` (50 ns at worst). With `en` low it draws 9.7 nA at ss, under the 10 nA of its stretch row. `doc/bias.rst` gives the figures and the run that made them.
+
+The VCO core is sized by `python3 -m duibias.sizing specs/vco.toml` and measured on the `vco_top` schematic by the `tune` bench, with an allowance for the tank wiring in place of extraction. `doc/vco.rst` gives the figures. Its layout, the start-up and power-down benches and phase noise are not built yet. `signoff/pending` lists every open item with its reason.
