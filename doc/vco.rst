@@ -84,3 +84,86 @@ terminal Q at 7.3 GHz            13.8
 The terminal figures are what the tank sees across LA and LB with ``sub`` grounded. The end capacitors, in series across the spiral, put its self-resonance near 45 GHz and raise the terminal L by 2.7 %.
 
 ``tests/test_tank.py`` runs the rendered netlist alone in ngspice, driven by an AC current from LA to LB with ``sub`` grounded. At 7.3 GHz it must give the Python model's terminal L and Q within 5 %, and today they agree to better than 1 ppm. A spiral drawn for 4.9 % more inductance fails that check. Two runs at 1 MHz hold the netlist's resistance at 125 degC to 1 + 3.5e-3 x 98 times its value at 27 degC (review finding 19). The same file checks Mohan's expression against the hand value above, the diameter solver in both directions, the skin depth and the specification's fields.
+
+Core
+----
+
+The NMOS pair M1, M2 and the PMOS pair M3, M4 run at minimum length in 2 um fingers, with the PMOS twice as wide. Both pairs carry the core current, so the tank sees a negative resistance of -2/(gm1 + gm3). The NMOS sources meet at node ``s``, which the tail holds. The two varactors (XVP, XVN) have their gate on a tank node, drain and source on ``vctrl`` and the n-well on ``vdd``. No MIM capacitor is placed, because the pairs, the varactors and the 120 fF per node of spiral and wiring take the whole capacitance budget.
+
+====================== ==============================================================
+quantity               shipped value (``netlists/vco.json``)
+====================== ==============================================================
+inductance             1.060 nH, Q 14.2 at 7.3 GHz and 27 degC
+NMOS pair              64 um each, 32 fingers of 2 um, L = 0.13 um
+PMOS pair              128 um each, 64 fingers of 2 um, L = 0.13 um
+varactor, each side    180 um, 90 fingers of 2 um, L = 0.25 um
+tail                   k = 55, M_T 220 um and M_R 4 um at L = 0.5 um
+R_T                    16.0 ohm, four rppd pieces of 10 by 2.195 um in parallel
+R_R                    880 ohm, one rppd piece of 0.5 by 1.44 um
+footer M_E             200 um in 5 um fingers, L = 0.13 um
+====================== ==============================================================
+
+Until the core is drawn, the schematic ``vco`` carries the layout allowance of the budget: 1 ohm of wiring in series with each end of the spiral (2 ohm in all, with the aluminium's 3.5e-3/K) and 96.7 fF from each tank node to ground, which with the spiral's own 23.3 fF makes 120 fF per node. These ideal elements must go when the extracted netlist takes over.
+
+Start-up margin
+---------------
+
+The pairs are sized for the small-signal margin (gm1 + gm3)/2 Rp at the low end of the band (``vctrl`` = 1.2 V), where Rp is lowest. Rp holds the spiral's series resistance at the corner's temperature, the 2 ohm of wiring and a varactor Q of 10. gm comes from the gm/ID tables at the static point, with each pair device at V_GS = V_DS. The sizing starts at 20 fingers and adds two until every locked corner reaches the specification's margin.
+
+The budget asks for 1.5 at every corner. With the varactor allowance and the current that k leaves, ss reaches only 1.17 (tt 1.80, ff 2.56), so ``specs/vco.toml`` asks for 1.1. Without the varactor loss the same pairs give 1.44 at ss. The case is listed as ``misses:vco_margin_budget``. The quasi-static card the benches use has a varactor Q in the thousands, so the signed-off figures do not see this loss. The run on the kit's RF card in the varactor notes does.
+
+The hand margin is held to simulation in ``tests/test_core.py``. From the margin, the sizing derives the differential resistance that, placed across the tank, stops the core at ss (551 ohm). A transient with a resistor 20 % under it must die and one 20 % over it must oscillate.
+
+Tail
+----
+
+The static hand current solves the stack at the symmetric point: each pair device at V_GS = V_DS for half the current, M_T below them with R_T and the footer in its source, and the M_T gate at the voltage that ``itail`` sets on M_R and R_R. ``itail`` comes from an ngspice operating point of the bias cell with M_R and R_R as its load at each corner, because a held output reads about 3 % high (review finding 12). The gm/ID tables now reach down to 0.05 V drain-source, since M_T sits at 0.10 V at ss.
+
+k is set from the peak: the static current at ff, 1.26 V and 125 degC with the bias 5.5 % high must stay under 2.0 mA less 5 %. That gives k = 55 and 1.98 mA. The budget's k = 85 draws 2.7 mA there.
+
+=========== ============== ============== ====================
+corner      ``itail``      static, hand   static, ngspice
+=========== ============== ============== ====================
+tt          22.47 uA       1.017 mA       1.011 mA
+ss          25.56 uA       0.952 mA       0.929 mA
+ff          21.03 uA       1.041 mA       1.028 mA
+=========== ============== ============== ====================
+
+The resistor tail for the tail study of the next release is sized to the same static current at tt: 169 ohm.
+
+Tuning
+------
+
+The hand band uses the pairs' capacitance at the static point and the varactor averaged over the swing. It comes out 8 to 10 % low against the transients, because the pairs' capacitance while switching is less than at the balanced point. The band edges leave a few fF per node, so the sizing trims the varactor on simulated band edges: a 40 ns transient at ff with ``vctrl`` at 0 for the top and one at every corner with ``vctrl`` at 1.2 V for the bottom, with secant steps until both edges have about the same slack. The hand value of 54 fingers became 90.
+
+Sign-off figures
+----------------
+
+The figures below are from ``signoff run signoff/duibias.toml`` on this tree before it was committed, on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff therefore reports each row as met on the schematic and keeps it open in ``signoff/pending``. ``make plots`` draws the tuning curves from the same run.
+
+=================== ========= ========= ========= ===================
+figure              tt        ss        ff        row
+=================== ========= ========= ========= ===================
+f_low_ghz           7.023     6.870     6.974     at most 7.09 GHz
+f_high_ghz          7.750     7.863     7.568     at least 7.52 GHz
+swing_vpp           1.399     1.096     1.529     at least 0.8 Vpp
+idd_core_ma         1.145     1.229     1.133     at most 2.0 mA
+itail_err_pct       0.56      2.45      1.32      at most 5 %
+=================== ========= ========= ========= ===================
+
+The thinnest margins are the band edges: the top at ff has 48 MHz to spare and the bottom at tt 67 MHz, about 4 fF per node either way. The tuning range at tt is 7.023 to 7.750 GHz. The swing at ss is 1.10 Vpp against the row's 0.8 Vpp. The core draws less than the budget's 1.65 mA, because k is held down by the peak crossing.
+
+.. image:: tuning_tt.png
+.. image:: tuning_ss.png
+.. image:: tuning_ff.png
+
+The tuning is flat below 0.6 V and steep between 0.9 and 1.2 V, where the varactors invert. A PLL designer should take the gain of each segment from the table below.
+
+======================== ======== ======== ========
+segment of ``vctrl``     tt       ss       ff
+======================== ======== ======== ========
+0 to 0.3 V (GHz/V)       -0.135   -0.125   -0.139
+0.3 to 0.6 V             -0.135   -0.122   -0.147
+0.6 to 0.9 V             -0.326   -0.594   -0.236
+0.9 to 1.2 V             -1.829   -2.468   -1.459
+======================== ======== ======== ========

@@ -157,7 +157,7 @@ def test_record_meets_its_own_targets():
 def edge(tmp_path, name, vctrl, extra=()):
     sizing = copy.deepcopy(SHIPPED)
     sizing["rp_ohm_hand"] = SHIPPED["rp_ohm"]
-    folder = tmp_path / f"{name}_{vctrl:g}_{len(extra)}"
+    folder = tmp_path / "_".join([name, f"{vctrl:g}", *(line.split()[-1] for line in extra)])
     spice.run(core.band_deck(sizing, BIAS, core.CORNERS[name], vctrl, extra=extra), folder)
     return folder / "band.txt"
 
@@ -176,14 +176,18 @@ def test_frequency_from_l_and_c_against_a_transient_at_tt(tmp_path):
 
 
 def test_start_up_margin_against_the_resistance_that_stops_the_core(tmp_path):
-    """A tank resistor 20 % under the hand hold resistance kills the core at ss, 20 % over it does not."""
+    """A tank resistor 20 % under the hand hold resistance kills the core at ss, 20 % over it does not.
+
+    Just over the hold resistance the core settles at a small swing, so any
+    swing over 0.1 Vpp counts, far above the noise the source drives.
+    """
     from concurrent.futures import ThreadPoolExecutor
     hold = SHIPPED["hold_ohm"]["ss"]
 
     def run(scale):
         path = edge(tmp_path, "ss", 1.2, (f"Rhold outp outn {hold * scale:.1f}",))
         try:
-            core.oscillation(path, core.BAND_RUN["from_ns"] * 1e-9)
+            core.oscillation(path, core.BAND_RUN["from_ns"] * 1e-9, floor=0.1)
             return True
         except SpecError:
             return False
@@ -191,3 +195,12 @@ def test_start_up_margin_against_the_resistance_that_stops_the_core(tmp_path):
     with ThreadPoolExecutor(2) as pool:
         under, over = pool.map(run, (0.8, 1.2))
     assert (under, over) == (False, True)
+
+
+def test_a_lower_floor_takes_a_small_swing(tmp_path):
+    path = sine(tmp_path, 7.0e9, 0.06)
+    with pytest.raises(SpecError):
+        core.oscillation(path, 1e-9)
+    assert core.oscillation(path, 1e-9, floor=0.1)[1] == pytest.approx(0.12, rel=0.01)
+    with pytest.raises(SpecError):
+        core.oscillation(path, 1e-9, floor=0.13)

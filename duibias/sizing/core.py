@@ -177,7 +177,7 @@ class Core:
             vn, vp = self.pair_voltages(current)
             source = self.vdd - vn - vp
             bottom = current * rt + self.footer_drop(current)
-            if source - bottom < 0.05:
+            if source - bottom < 0.05 or gate - bottom <= 0:
                 return -current
             drive = self.nmos.current(tail["mt_w_um"], tail["l_um"], gate - bottom, source - bottom, self.temp)
             return drive - current
@@ -415,19 +415,20 @@ def size_vco(spec, bias, work, progress=print, trim=True):
     low_target = band["f_low_max_ghz"] - band["edge_margin_ghz"]
     pair_fingers, varactor_fingers = int(core["fingers_start"]), int(spec["varactor"]["fingers_start"])
 
-    # tail ratio from the static current where it peaks
+    # k from the static current where it peaks, then pairs for the margin, then the varactor; again
+    # while the pairs push the peak over its limit or the trimmed varactor takes the margin back
     k = int(tail["k_max"])
-    while peak_current(spec, assemble(spec, pair_fingers, varactor_fingers, k, tank), reference) > limit:
-        k -= 1
-        if k < 2:
-            raise SpecError(f"tail: even k = 2 draws more than {limit * 1e3:.2f} mA at ff, 1.26 V, 125 degC")
-    progress(f"sizing: k = {k} holds the static core current at ff, 1.26 V, 125 degC with the bias "
-             f"{tail['bias_high'] * 100:.1f} % high under {limit * 1e3:.2f} mA")
-
-    # pairs, then varactor, again while the trimmed varactor takes the margin back under its target
     hand_fingers = None
-    for attempt in range(4):
+    for attempt in range(6):
+        while peak_current(spec, assemble(spec, pair_fingers, varactor_fingers, k, tank), reference) > limit:
+            k -= 1
+            if k < 2:
+                raise SpecError(f"tail: even k = 2 draws more than {limit * 1e3:.2f} mA at ff, 1.26 V, 125 degC")
+        progress(f"sizing: k = {k} holds the static core current at ff, 1.26 V, 125 degC with the bias "
+                 f"{tail['bias_high'] * 100:.1f} % high under {limit * 1e3:.2f} mA")
         pair_fingers = size_pairs(spec, tank, reference, pair_fingers, varactor_fingers, k, progress)
+        if peak_current(spec, assemble(spec, pair_fingers, varactor_fingers, k, tank), reference) > limit:
+            continue
         if hand_fingers is None:
             hand_fingers = hand_varactor(spec, tank, reference, pair_fingers, varactor_fingers, k,
                                          high_target, low_target, progress)
@@ -437,14 +438,16 @@ def size_vco(spec, bias, work, progress=print, trim=True):
             sizing = trim_band(spec, sizing, bias, tank, Path(work) / f"band{attempt}", high_target, low_target,
                                progress)
         sizing["hand_varactor_fingers"] = hand_fingers
+        varactor_fingers = sizing["varactor"]["fingers"]
         margins = {name: corner_figures(spec, sizing, tank, reference, name, corner, (1.2,))["margin"]
                    for name, corner in CORNERS.items()}
-        if min(margins.values()) >= core["margin_min"]:
+        peak = peak_current(spec, sizing, reference)
+        if min(margins.values()) >= core["margin_min"] and peak <= limit:
             break
-        progress(f"sizing: the trimmed varactor leaves a margin of {min(margins.values()):.3f}; pairs again")
-        varactor_fingers = sizing["varactor"]["fingers"]
+        progress(f"sizing: after the trim the margin is {min(margins.values()):.3f} and the peak "
+                 f"{peak * 1e3:.3f} mA; again")
     else:
-        raise SpecError("core: pairs and varactor do not settle on a margin over core.margin_min in four rounds")
+        raise SpecError("core: k, pairs and varactor do not settle on the margin and the peak current in six rounds")
     sizing["corners"] = {name: corner_figures(spec, sizing, tank, reference, name, corner)
                          for name, corner in CORNERS.items()}
     sizing["static_ma"] = {name: value["static_ma"] for name, value in sizing["corners"].items()}
@@ -481,14 +484,17 @@ def band_deck(sizing, bias, corner, vctrl, run=BAND_RUN, extra=()):
         "let vd = v(outp) - v(outn)", "wrdata band.txt vd", ".endc", ".end", ""])
 
 
-def oscillation(path, start):
-    """Frequency (Hz) and peak-to-peak swing after `start` seconds, from rising zero crossings."""
+def oscillation(path, start, floor=0.4):
+    """Frequency (Hz) and peak-to-peak swing after `start` seconds, from rising zero crossings.
+
+    A swing under `floor` (Vpp) counts as no oscillation.
+    """
     data = np.loadtxt(path)
     time, voltage = data[:, 0], data[:, 1]
     keep = time >= start
     time, voltage = time[keep], voltage[keep]
     rising = np.nonzero((voltage[:-1] < 0) & (voltage[1:] >= 0))[0]
-    if rising.size < 20 or voltage.max() - voltage.min() < 0.4:
+    if rising.size < 20 or voltage.max() - voltage.min() < floor:
         raise SpecError(f"band: the core in {Path(path).parent} does not oscillate")
     crossings = time[rising] - voltage[rising] * (time[rising + 1] - time[rising]) / (voltage[rising + 1] - voltage[rising])
     return (crossings.size - 1) / (crossings[-1] - crossings[0]), voltage.max() - voltage.min()
