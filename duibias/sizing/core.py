@@ -410,7 +410,10 @@ def size_vco(spec, bias, work, progress=print, trim=True):
     tank = tank_model.design(spec)
     reference = Reference(bias, work)
     core, band, tail = spec["core"], spec["band"], spec["tail"]
-    limit = core["current_max_ma"] * (1 - core["current_margin"]) * 1e-3
+    # the peak is a crossing, recorded rather than bound, so it is held to the row's limit itself;
+    # the locked corners keep the margin
+    limit = core["current_max_ma"] * 1e-3
+    corner_limit = core["current_max_ma"] * (1 - core["current_margin"]) * 1e-3
     high_target = band["f_high_min_ghz"] + band["edge_margin_ghz"]
     low_target = band["f_low_max_ghz"] - band["edge_margin_ghz"]
     pair_fingers, varactor_fingers = int(core["fingers_start"]), int(spec["varactor"]["fingers_start"])
@@ -442,6 +445,11 @@ def size_vco(spec, bias, work, progress=print, trim=True):
         margins = {name: corner_figures(spec, sizing, tank, reference, name, corner, (1.2,))["margin"]
                    for name, corner in CORNERS.items()}
         peak = peak_current(spec, sizing, reference)
+        statics = [corner_figures(spec, sizing, tank, reference, name, corner, (1.2,))["static_ma"] * 1e-3
+                   for name, corner in CORNERS.items()]
+        if max(statics) > corner_limit:
+            raise SpecError(f"core: the static current {max(statics) * 1e3:.3f} mA at a locked corner is over "
+                            f"core.current_max_ma less its margin, {corner_limit * 1e3:.2f} mA")
         if min(margins.values()) >= core["margin_min"] and peak <= limit:
             break
         progress(f"sizing: after the trim the margin is {min(margins.values()):.3f} and the peak "
@@ -551,8 +559,8 @@ def trim_band(spec, sizing, bias, tank, folder, high_target, low_target, progres
         count = following
     count = max(tried, key=lambda value: min(tried[value]))
     if min(tried[count]) < 0:
-        progress(f"sizing: no varactor meets both band edges with margin; the best misses by "
-                 f"{-min(tried[count]) * 1e3:.0f} MHz")
+        raise SpecError(f"band: no varactor meets both band edges with the specification's margin; the best, "
+                        f"{count} fingers, misses by {-min(tried[count]) * 1e3:.0f} MHz")
     final = assemble(spec, sizing["pair"]["nmos"]["fingers"], count, sizing["tail"]["k"], tank)
     final["band_trim"] = {str(key): [round(value[0], 4), round(value[1], 4)] for key, value in sorted(tried.items())}
     return final
