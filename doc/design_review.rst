@@ -124,12 +124,12 @@ The plan's third round (findings 14 to 19) reviewed the VCO's operating point bu
 == ======================================================= ================================================================ ==========================================================
 #  failing case                                            what we did                                                      test or run that covers it
 == ======================================================= ================================================================ ==========================================================
-14 A 1 um varactor cannot follow at 7 GHz, and the         Varactors of L = 0.25 um. The kit switches its RF card on with   ``make nqs-tune``, ``tune`` at tt with the RF card on the
-   signed-off benches use the quasi-static card.           ``rfmode=1``, which also adds gate and well resistance, and its  varactors outside CI (``doc/vco_tables.rst``, "Non-quasi-
-                                                           Q depends on how the fingers are grouped (10.7 at one finger per static varactors").
-                                                           device, 1.4 at 95). The sizing budgets a Q of 10.
+14 A 1 um varactor cannot follow at 7 GHz, and the         Varactors of L = 0.25 um. The kit switches its RF card on with   ``make nqs-tune`` and the same at ss and ff, outside CI: no
+   signed-off benches use the quasi-static card.           ``rfmode=1``, which also adds gate and well resistance, and its  oscillation at ss with ``vctrl`` 1.2 V and 7.474 GHz at the
+                                                           Q depends on how the fingers are grouped (10.7 at one finger per top at ff (``doc/vco_tables.rst``), listed as
+                                                           device, 1.4 at 95). The sizing budgets a Q of 10.                ``misses:vco_rf_varactor``.
 15 The core current at the crossing ff, 1.26 V, 125 degC   No replica footer. The sizing sets k from the static current at  ``tune.idd_core_ma`` at ff in ``signoff run``; the crossing
-   outgrows the budget once the bias drifts high.          that crossing with the bias 5.5 % high, held under 1.9 mA.       comes with the ``vco_top`` crossings.
+   outgrows the budget once the bias drifts high.          that crossing with the bias 5.5 % high, held under 2.0 mA.           comes with the ``vco_top`` crossings.
 16 The low-end swing at ss does not survive the tank       The sizing takes the margin at the low end of the band with 2    The sizing record's margin per corner
    wiring and the varactor loss.                           ohm of wiring, a varactor Q of 10 and the spiral's resistance at (``netlists/vco.json``); ``tune`` on the extracted netlist
                                                            the corner's temperature.                                        comes with the layout.

@@ -110,7 +110,7 @@ Start-up margin
 
 The pairs are sized for the small-signal margin (gm1 + gm3)/2 Rp at the low end of the band (``vctrl`` = 1.2 V), where Rp is lowest. Rp holds the spiral's series resistance at the corner's temperature, the 2 ohm of wiring and a varactor Q of 10. gm comes from the gm/ID tables at the static point, with each pair device at V_GS = V_DS. The sizing starts at 20 fingers and adds two until every locked corner reaches the specification's margin.
 
-The budget asks for 1.5 at every corner. With the varactor allowance and the current that k leaves, ss reaches only 1.17 (tt 1.80, ff 2.56), so ``specs/vco.toml`` asks for 1.1. Without the varactor loss the same pairs give 1.44 at ss. The case is listed as ``misses:vco_margin_budget``. The quasi-static card the benches use has a varactor Q in the thousands, so the signed-off figures do not see this loss. The run on the kit's RF card in the varactor notes does.
+The budget asks for 1.5 at every corner. With the varactor allowance and the current that k leaves, ss reaches only 1.17 (tt 1.80, ff 2.56), so ``specs/vco.toml`` asks for 1.1. Without the varactor loss the same pairs give 1.44 at ss. The case is listed as ``misses:vco_margin_budget``. The quasi-static card the benches use has a varactor Q in the thousands, so the signed-off figures do not see this loss. The run on the kit's RF card in the varactor notes does, and there the core stops at ss with ``vctrl`` at 1.2 V (listed as ``misses:vco_rf_varactor``).
 
 The hand margin is held to simulation in ``tests/test_core.py``. From the margin, the sizing derives the differential resistance that, placed across the tank, stops the core at ss (551 ohm). A transient with a resistor 20 % under it must die and one 20 % over it must oscillate.
 
@@ -119,7 +119,7 @@ Tail
 
 The static hand current solves the stack at the symmetric point: each pair device at V_GS = V_DS for half the current, M_T below them with R_T and the footer in its source, and the M_T gate at the voltage that ``itail`` sets on M_R and R_R. ``itail`` comes from an ngspice operating point of the bias cell with M_R and R_R as its load at each corner, because a held output reads about 3 % high (review finding 12). The gm/ID tables now reach down to 0.05 V drain-source, since M_T sits at 0.10 V at ss.
 
-k is set from the peak: the static current at ff, 1.26 V and 125 degC with the bias 5.5 % high must stay under 2.0 mA less 5 %. That gives k = 55 and 1.98 mA. The budget's k = 85 draws 2.7 mA there.
+k is set from the peak: the static current at ff, 1.26 V and 125 degC with the bias 5.5 % high must stay under the row's 2.0 mA. That crossing is recorded rather than bound, so it gets no margin, while the locked corners must stay 5 % under the row. That gives k = 55 and 1.98 mA at the peak. The budget's k = 85 draws 2.7 mA there, and it is the lever for the ss current on the RF varactor card. Because wider pairs need less voltage and raise the peak, the sizing checks k again after the pairs and the varactor are sized.
 
 =========== ============== ============== ====================
 corner      ``itail``      static, hand   static, ngspice

@@ -3,7 +3,7 @@ Varactor and MIM capacitor tables
 
 The VCO tank is tuned by PMOS varactors in inversion mode. Each is an sg13_lv_pmos with drain and
 source on ``vctrl``, the gate on a tank node and the n-well on ``vdd``. When ``vctrl`` rises above the
-gate by more than about |V_tp| a hole channel forms under the gate, the capacitance roughly triples and
+gate by more than about the threshold (V_tp), a hole channel forms under the gate, the capacitance roughly triples and
 the frequency falls. The sizing reads the varactor's gate capacitance and Q from tables instead of
 simulating it, in the same way as it reads the gm/ID tables. A second, smaller table holds the
 per-area and per-perimeter capacitance of cap_cmim.
@@ -187,44 +187,37 @@ runs
    signoff sim build/nqs/tune.toml tune --schematic --corner tt --out build/sim_tune_nqs_tt
 
 The deck, the post script and the seed are those of ``signoff sim signoff/duibias.toml tune
---schematic --corner tt``, and both runs take about 190 s on one core. The figures below come from
-the working VCO sizing record (varactors of 190 by 0.25 um) and must be taken again once it is
-final.
+--schematic``, and each run takes about 190 s on one core. The figures below are from the shipped
+sizing record (pairs of 64 and 128 um, varactors of 180 by 0.25 um, k = 55), with the same command
+run once at each corner (``--corner ss`` and ``--corner ff`` in place of tt), beside the signed-off
+quasi-static figures of the same record.
 
-=====  ==============  ==============  ===========  ============
-vctrl  QS GHz, Vpp     RF GHz, Vpp     shift GHz    swing change
-=====  ==============  ==============  ===========  ============
-0      7.685, 1.97     7.560, 1.72     -0.126       -12.5 %
-0.3    7.645, 1.96     7.510, 1.71     -0.135       -12.5 %
-0.6    7.605, 1.95     7.461, 1.70     -0.144       -12.5 %
-0.9    7.393, 1.84     7.350, 1.58     -0.043       -14.1 %
-1.2    6.874, 1.72     6.752, 1.32     -0.122       -23.2 %
-=====  ==============  ==============  ===========  ============
+=====  ======================  ======================  ======================
+vctrl  tt, QS / RF (GHz)       ss, QS / RF (GHz)       ff, QS / RF (GHz)
+=====  ======================  ======================  ======================
+0      7.750 / 7.611           7.863 / 7.669           7.568 / 7.474
+0.3    7.710 / 7.562           7.825 / 7.623           7.527 / 7.423
+0.6    7.669 / 7.512           7.788 / 7.578           7.483 / 7.369
+0.9    7.571 / 7.455           7.610 / 7.450           7.412 / 7.317
+1.2    7.023 / 6.740           6.870 / no oscillation  6.974 / 6.944
+=====  ======================  ======================  ======================
 
-==============================  ==========  ==========
-figure                          QS card     RF card
-==============================  ==========  ==========
-``f_low_ghz``                   6.874       6.752
-``f_high_ghz``                  7.685       7.560
-``swing_vpp``                   1.723       1.323
-``idd_core_ma``                 1.677       1.693
-tuning gain, 0 to 0.6 V         -0.13       -0.16 GHz/V
-tuning gain, 0.6 to 0.9 V       -0.70       -0.37 GHz/V
-tuning gain, 0.9 to 1.2 V       -1.73       -1.99 GHz/V
-==============================  ==========  ==========
+==============================  ==========  ==========  ==========
+smallest swing (Vpp)            tt          ss          ff
+==============================  ==========  ==========  ==========
+quasi-static card               1.399       1.096       1.529
+RF card                         0.829       none        1.165
+==============================  ==========  ==========  ==========
 
-The whole band moves down by about 0.12 GHz (1.6 to 1.8 %), because the RF card at 5 fingers per
-device holds more capacitance than the quasi-static card (0.631 against 0.542 pF at ``vctrl`` 1.2 V
-in the table above). This is far from the 1 um case of the design review, where the low end moved
-up from 6.69 to 7.54 GHz, so the 0.25 um channel does follow the tank. The steep part of the curve
-moves as well. The shift at 0.9 V is only a third of that at the other points, which halves the
-gain of the 0.6 to 0.9 V segment.
+The band moves down by 0.1 to 0.2 GHz on the RF card, because at 5 fingers per device it holds more
+capacitance than the quasi-static card (0.631 against 0.542 pF at ``vctrl`` 1.2 V in the table
+above). That is far from the 1 um case of the design review, where the low end moved up from 6.69
+to 7.54 GHz, so the 0.25 um channel does follow the tank.
 
-The swing is 12.5 % lower at the top of the band and 23 % lower at ``vctrl`` 1.2 V, where the
-varactor is inverted and lossiest. The budget assumed 6.5 % at tt. The swing row still holds with
-room at tt (1.32 against 0.8 Vpp). We have not run ss or ff on the RF card.
-
-Note that the top of the band is where this matters. On the RF card it sits 0.04 GHz above the
-7.52 GHz row at tt, and the quasi-static run of the same record already gives only 7.488 GHz at ff.
-The band must therefore be centred with the RF card's shift of about 0.12 GHz in mind, and not on
-the quasi-static figures alone.
+The loss is what matters. On the RF card the core does not oscillate at ss with ``vctrl`` at 1.2 V,
+the smallest swing at tt falls to 0.83 Vpp against the 0.8 Vpp row, and the top of the band at ff
+falls to 7.474 GHz, under the 7.52 GHz row. The signed-off benches use the quasi-static card and
+cannot see any of this. The sizing budgets a varactor Q of 10 and gives a margin of 1.17 at ss by
+hand, which the RF card's gate and well resistance evidently undercut at the full swing. The
+levers are the ss current (k is held down by the peak core current at ff, 1.26 V, 125 degC) and
+the varactor's grouping into short devices. The case is listed as ``misses:vco_rf_varactor``.
