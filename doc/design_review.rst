@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work and again each time it changed. The first review is the plan's own design review. By its account, three reviewers each hunted one kind of failure (typical operation, limits and mode changes, budgets) with hand numbers and short ngspice runs on ideal tanks. We have not rerun those cases. The second review arrived as a list of cases after the bias had been sized. It was a reading of the plan and the specification, and nothing in it was simulated. The tables below keep each case in our words, what we did about it, and the test or run that covers it. Where that test does not exist yet, the row says so.
+The plan records four review rounds, the first before any design work. The first review is the plan's own design review. By its account, three reviewers each hunted one kind of failure (typical operation, limits and mode changes, budgets) with hand numbers and short ngspice runs on ideal tanks. We have not rerun those cases. The second review arrived as a list of cases after the bias had been sized. It was a reading of the plan and the specification, and nothing in it was simulated. The tables below keep each case in our words, what we did about it, and the test or run that covers it. Where that test does not exist yet, the row says so.
 
 First review
 ------------

@@ -117,7 +117,7 @@ The hand margin is held to simulation in ``tests/test_core.py``. From the margin
 Tail
 ----
 
-The static hand current solves the stack at the symmetric point: each pair device at V_GS = V_DS for half the current, M_T below them with R_T and the footer in its source, and the M_T gate at the voltage that ``itail`` sets on M_R and R_R. ``itail`` comes from an ngspice operating point of the bias cell with M_R and R_R as its load at each corner, because a held output reads about 3 % high (review finding 12). The gm/ID tables now reach down to 0.05 V drain-source, since M_T sits at 0.10 V at ss.
+The static hand current solves the stack at the symmetric point: each pair device at V_GS = V_DS for half the current, M_T below them with R_T and the footer in its source, and the M_T gate at the voltage that ``itail`` sets on M_R and R_R. ``itail`` comes from an ngspice operating point of the bias cell with M_R and R_R as its load at each corner, because a held output reads about 3 % high (review finding 12). The gm/ID tables now reach down to 0.05 V drain-source, since the hand stack puts M_T at 0.10 V drain-source at ss.
 
 k is set from the peak: the static current at ff, 1.26 V and 125 degC with the bias 5.5 % high must stay under the row's 2.0 mA. That crossing is recorded rather than bound, so it gets no margin, while the locked corners must stay 5 % under the row. That gives k = 55 and 1.98 mA at the peak. The budget's k = 85 draws 2.7 mA there, and it is the lever for the ss current on the RF varactor card. Because wider pairs need less voltage and raise the peak, the sizing checks k again after the pairs and the varactor are sized.
 

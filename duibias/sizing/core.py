@@ -116,7 +116,7 @@ def string_ohm(piece, res, temp, parallel):
 
 # tail reference current with M_R as the bias cell's load
 
-def itail_deck(bias, corner, sizing, scale=1.0):
+def itail_deck(bias, corner, sizing):
     mos, res, vdd, temp = corner
     tail = sizing["tail"]
     rr = "\n".join(
@@ -254,25 +254,6 @@ def tank_at(spec, sizing, tank, core, current, vctrl, corner_name):
 
 
 # the sizing
-
-def evaluate(spec, sizing, tank, bias, work, corners=None):
-    """Static current, margin, band and swing at each locked corner."""
-    figures = {}
-    for name, corner in (corners or CORNERS).items():
-        core = Core(spec, sizing, corner)
-        reference, gate = loaded_itail(bias, corner, sizing, Path(work) / f"itail_{name}")
-        current = core.static_current(gate)
-        low = tank_at(spec, sizing, tank, core, current, 1.2, name if name in CORNERS else "ff")
-        high = tank_at(spec, sizing, tank, core, current, 0.0, name if name in CORNERS else "ff")
-        figures[name] = {"itail_ua": reference * 1e6, "gate_v": gate, "static_ma": current * 1e3,
-                         "margin": low["margin"], "rp_ohm": low["rp_ohm"], "swing_vpp": low["swing_vpp"],
-                         "f_low_ghz": low["f_ghz"], "f_high_ghz": high["f_ghz"]}
-    return figures
-
-
-def fingers(width, finger):
-    return max(1, int(math.ceil(width / finger - 1e-9)))
-
 
 def assemble(spec, pair_fingers, varactor_fingers, k, tank):
     core, tail, var = spec["core"], spec["tail"], spec["varactor"]
