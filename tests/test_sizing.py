@@ -274,6 +274,12 @@ def test_spice_errors_are_raised(tmp_path):
         spice.run("* broken\nX1 a b nokit_device\n.op\n.end\n", tmp_path)
 
 
+def test_spice_runs_one_thread(tmp_path):
+    output = spice.run("* threads\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"threads = $num_threads\"\n.endc\n.end\n",
+                       tmp_path)
+    assert spice.values(output)["threads"] == 1
+
+
 def test_retrigger_post_measures_from_the_rendered_edge():
     config = tomllib.loads((ROOT / "signoff" / "duibias.toml").read_text())
     bench = next(entry for entry in config["bench"] if entry["name"] == "bias_retrigger")
