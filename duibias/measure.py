@@ -255,6 +255,76 @@ def measure_tune(folder, corner, record, settings):
     return figures
 
 
+# start-up from the enable edge
+
+def read_startup_waveform(path, stop):
+    """Time and v(outp)-v(outn) of one start-up point, checked to reach `stop` seconds."""
+    time, difference = read_waveform(path)
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: the run ends at {time[-1] * 1e9:g} ns, before {stop * 1e9:g} ns")
+    return time, difference
+
+
+def cycle_amplitudes(time, difference, start):
+    """Start time and amplitude (half the peak-to-peak) of every whole cycle after `start`."""
+    crossings = rising_crossings(time, difference, start)
+    if crossings.size < 2:
+        return crossings[:0], crossings[:0]
+    edges = np.searchsorted(time, crossings)
+    highs = np.maximum.reduceat(difference, edges)[:-1]
+    lows = np.minimum.reduceat(difference, edges)[:-1]
+    return crossings[:-1], (highs - lows) / 2
+
+
+def settle_from_edge(time, difference, edge, hold=40e-9, band=0.1, floor=0.4, cycles=100):
+    """Seconds from `edge` to the start of the final stretch of cycles within `band` of the settled amplitude.
+
+    The settled amplitude is the mean over the cycles of the last `hold`. With
+    fewer than `cycles` of them, or a settled amplitude under `floor` volts, the
+    core never started and the whole run after the edge is returned. The entry
+    into the band is interpolated between the last cycle outside it and the
+    first inside, so a shift of the envelope by part of a cycle still shows.
+    """
+    if not time[0] <= edge < time[-1]:
+        raise MeasureError(f"edge at {edge * 1e9:g} ns lies outside the run")
+    length = time[-1] - edge
+    starts, amplitudes = cycle_amplitudes(time, difference, edge)
+    last = starts >= time[-1] - hold
+    if np.count_nonzero(last) < cycles:
+        return length
+    settled = float(np.mean(amplitudes[last]))
+    if settled < floor:
+        return length
+
+    outside = np.abs(amplitudes / settled - 1) > band
+    if not outside.any():
+        return float(starts[0] - edge)
+    index = np.nonzero(outside)[0][-1]
+    if index + 1 >= len(starts):
+        return length
+    before, after = amplitudes[index], amplitudes[index + 1]
+    limit = settled * (1 + band if before > settled else 1 - band)
+    fraction = (limit - before) / (after - before)
+    return float(starts[index] + fraction * (starts[index + 1] - starts[index]) - edge)
+
+
+def measure_startup(folder, settings):
+    """t_settle_ns of each vctrl point and the worst of them, with dead points named on stderr."""
+    folder = Path(folder)
+    edge = settings["edge_ns"] * 1e-9
+    run = settings["run_ns"] * 1e-9
+    figures = {}
+    for index, vctrl in enumerate(settings["vctrl"]):
+        time, difference = read_startup_waveform(folder / f"startup{index}.txt", edge + run)
+        seconds = min(settle_from_edge(time, difference, edge), run)
+        if seconds >= run * (1 - 1e-6):
+            print(f"measure: point {index} (vctrl {vctrl:g} V) has not settled {settings['run_ns']:g} ns after "
+                  f"the enable edge", file=sys.stderr)
+        figures[f"t_settle_ns_{index}"] = seconds * 1e9
+    figures["t_settle_ns"] = max(figures.values())
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duibias.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -272,9 +342,13 @@ def main(argv=None):
     tune.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                       help="locked corner of the static reference (default: $SIGNOFF_CORNER)")
     tune.add_argument("--record", default=None, help="VCO sizing record with static_ma (default: netlists/vco.json)")
+    startup = commands.add_parser("startup", help="print t_settle_ns of a startup bench folder")
+    startup.add_argument("folder")
     args = parser.parse_args(argv)
     if args.command == "tune":
         return _tune(args)
+    if args.command == "startup":
+        return _startup(args)
     try:
         if args.edge_ns is None or args.typical_ua is None:
             from duibias import render
@@ -307,6 +381,19 @@ def _tune(args):
         return 2
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    return 0
+
+
+def _startup(args):
+    from duibias import render
+
+    try:
+        figures = measure_startup(args.folder, render.STARTUP)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
     return 0
 
 

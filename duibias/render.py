@@ -23,6 +23,9 @@ SETTLE = {"edge_ns": 20, "stop_ns": 320, "points": 3200}
 TUNE = {"vctrl": (0.0, 0.3, 0.6, 0.9, 1.2), "settle_ns": 40, "stop_ns": 60, "step_ps": 2, "cycles": 100,
         "noise_ps": 10}
 RETRIGGER = {"on_ns": 20, "off_ns": 220, "edge_ns": 222, "stop_ns": 522, "points": 5220}
+# en rises 10 ns into each point and the run goes on for 400 ns after it
+STARTUP = {"vctrl": (0.0, 0.6, 1.2), "edge_ns": 10, "run_ns": 400, "step_ps": 2, "noise_ps": 10, "noise_scale": 1.0}
+PD = {"vctrl": (0.0, 0.6, 1.2)}
 
 
 def environment():
@@ -59,10 +62,17 @@ def vco_netlists(vco, allowance=True):
             "vco_top.spice": templates.get_template("vco_top.spice.j2").render()}
 
 
+def startup_bench(vco, **changes):
+    """The startup deck, with some of its settings changed for the hand check."""
+    return environment().get_template("bench_startup.sp.j2").render(sizing=vco, **dict(STARTUP, **changes))
+
+
 def vco_benches(vco):
     """Deck text of each VCO bench, by file name."""
     templates = environment()
-    return {"tune.sp": templates.get_template("bench_tune.sp.j2").render(sizing=vco, **TUNE)}
+    return {"tune.sp": templates.get_template("bench_tune.sp.j2").render(sizing=vco, **TUNE),
+            "startup.sp": startup_bench(vco),
+            "pd.sp": templates.get_template("bench_pd.sp.j2").render(**PD)}
 
 
 def benches(sizing):

@@ -317,3 +317,149 @@ def test_tune_needs_a_known_corner(tmp_path, monkeypatch):
     assert measure.main(["tune", str(folder), "--corner", "sf", "--record", str(record)]) == 2
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     assert measure.main(["tune", str(folder), "--record", str(record)]) == 0
+
+
+# start-up from the enable edge
+
+ON = 10e-9
+RUN = 400e-9
+CARRIER = 7e9
+
+
+def startup_wave(envelope, frequency=CARRIER, seed=0):
+    """Differential sine under `envelope` on a jittered grid of 2 to 5 ps, over the whole run."""
+    steps = np.random.default_rng(seed).uniform(2e-12, 5e-12, int((ON + RUN) / 2e-12))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = np.append(time[time < ON + RUN], ON + RUN)
+    return time, envelope(time) * np.sin(2 * np.pi * frequency * (time - ON))
+
+
+def growth(delay, tau, final=0.6):
+    return lambda t: np.where(t < ON + delay, 0.0, final * (1 - np.exp(-np.maximum(t - ON - delay, 0) / tau)))
+
+
+def steps(*pieces, final=0.6):
+    """Piecewise constant amplitude; each piece is (end time after the edge, fraction of final), ends on a cycle."""
+    def envelope(t):
+        shape = np.full_like(t, final)
+        for end, fraction in reversed(pieces):
+            boundary = ON + round(end * CARRIER) / CARRIER
+            shape = np.where(t < boundary, fraction * final, shape)
+        return shape
+    return envelope
+
+
+def test_startup_normal_run_at_its_hand_value():
+    # exp(-t/tau) falls to the 10 % band tau ln 10 after the delay
+    time, difference = startup_wave(growth(30e-9, 8e-9))
+    expected = 30e-9 + 8e-9 * np.log(10)
+    assert measure.settle_from_edge(time, difference, ON) == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_startup_late_run_is_later_by_its_delay():
+    time, early = startup_wave(growth(30e-9, 8e-9))
+    _, late = startup_wave(growth(230e-9, 8e-9))
+    shift = measure.settle_from_edge(time, late, ON) - measure.settle_from_edge(time, early, ON)
+    assert shift == pytest.approx(200e-9, abs=0.2e-9)
+
+
+def test_startup_still_growing_in_the_last_forty_ns_reports_the_run():
+    time, difference = startup_wave(growth(340e-9, 20e-9))
+    assert measure.settle_from_edge(time, difference, ON) == pytest.approx(RUN)
+
+
+def test_startup_dead_run_reports_the_run():
+    time = np.linspace(0, ON + RUN, 200001)
+    noise = 1e-4 * np.random.default_rng(2).standard_normal(time.size)
+    assert measure.settle_from_edge(time, noise, ON) == pytest.approx(RUN)
+
+
+def test_startup_amplitude_floor_both_sides():
+    time, low = startup_wave(growth(30e-9, 8e-9, final=0.396))
+    _, high = startup_wave(growth(30e-9, 8e-9, final=0.404))
+    assert measure.settle_from_edge(time, low, ON) == pytest.approx(RUN)
+    assert measure.settle_from_edge(time, high, ON) < 60e-9
+
+
+def test_startup_too_few_cycles_in_the_last_forty_ns_is_dead():
+    # 2.45 GHz puts 98 whole cycles in the last 40 ns, 2.55 GHz 102
+    time, slow = startup_wave(growth(30e-9, 8e-9), frequency=2.45e9)
+    _, fast = startup_wave(growth(30e-9, 8e-9), frequency=2.55e9)
+    assert measure.settle_from_edge(time, slow, ON) == pytest.approx(RUN)
+    assert measure.settle_from_edge(time, fast, ON) < 60e-9
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_startup_band_edge_just_outside_then_just_inside(side):
+    # 11 % off until 100 ns, 9 % off until 150 ns, then settled
+    time, difference = startup_wave(steps((100e-9, 1 + 0.11 * side), (150e-9, 1 + 0.09 * side)))
+    assert measure.settle_from_edge(time, difference, ON) == pytest.approx(100e-9, abs=1 / CARRIER)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_startup_band_edge_just_inside_then_just_outside(side):
+    # 9 % off until 100 ns, 11 % off until 150 ns, then settled
+    time, difference = startup_wave(steps((100e-9, 1 + 0.09 * side), (150e-9, 1 + 0.11 * side)))
+    assert measure.settle_from_edge(time, difference, ON) == pytest.approx(150e-9, abs=1 / CARRIER)
+
+
+def test_startup_edge_outside_the_run_fails():
+    time, difference = startup_wave(growth(30e-9, 8e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_from_edge(time, difference, ON + RUN + 1e-9)
+
+
+def startup_folder(folder, delays=(30e-9, 60e-9, 45e-9)):
+    folder.mkdir(exist_ok=True)
+    for index, delay in enumerate(delays):
+        time, difference = startup_wave(growth(delay, 8e-9), seed=index)
+        np.savetxt(folder / f"startup{index}.txt", np.column_stack([time, difference]))
+    return folder
+
+
+def test_startup_command_line_prints_the_worst_point(tmp_path, capsys):
+    folder = startup_folder(tmp_path / "run")
+    assert measure.main(["startup", str(folder)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["t_settle_ns"] == pytest.approx(60 + 8 * np.log(10), abs=0.2)
+    assert figures["t_settle_ns"] == max(figures[f"t_settle_ns_{index}"] for index in range(3))
+
+
+def test_startup_command_line_names_a_dead_point(tmp_path, capsys):
+    folder = startup_folder(tmp_path / "run")
+    time = np.linspace(0, ON + RUN, 100001)
+    np.savetxt(folder / "startup1.txt", np.column_stack([time, 1e-4 * np.sin(time * 4e10)]))
+    assert measure.main(["startup", str(folder)]) == 0
+    output = capsys.readouterr()
+    assert printed(output.out)["t_settle_ns"] == pytest.approx(400)
+    assert "point 1 (vctrl 0.6 V) has not settled" in output.err
+
+
+def garble_startup(folder, case):
+    path = folder / "startup1.txt"
+    if case == "missing":
+        path.unlink()
+    elif case == "empty":
+        path.write_text("")
+    elif case == "truncated":
+        rows = path.read_text().splitlines()
+        path.write_text("\n".join(rows[: len(rows) // 2]) + "\n")
+    elif case == "text":
+        path.write_text(path.read_text().replace("e-", "x-", 1))
+    elif case == "one column":
+        path.write_text("".join(line.split()[0] + "\n" for line in path.read_text().splitlines()))
+    elif case == "nan":
+        rows = path.read_text().splitlines()
+        rows[len(rows) // 2] = rows[len(rows) // 2].split()[0] + " nan"
+        path.write_text("\n".join(rows) + "\n")
+    elif case == "backwards":
+        rows = path.read_text().splitlines()
+        path.write_text("\n".join(rows[::-1]) + "\n")
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "truncated", "text", "one column", "nan", "backwards"])
+def test_startup_missing_or_garbled_waveform_fails(tmp_path, capsys, case):
+    folder = startup_folder(tmp_path / "run")
+    garble_startup(folder, case)
+    assert measure.main(["startup", str(folder)]) == 2
+    assert capsys.readouterr().err.startswith("measure: ")
