@@ -3,11 +3,12 @@
 import copy
 import json
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
-from duibias import render, spice
+from duibias import measure, render, spice
 from duibias.sizing import core
 from duibias.sizing.common import ROOT, SpecError
 
@@ -205,3 +206,64 @@ def test_a_lower_floor_takes_a_small_swing(tmp_path):
     assert core.oscillation(path, 1e-9, floor=0.1)[1] == pytest.approx(0.12, rel=0.01)
     with pytest.raises(SpecError):
         core.oscillation(path, 1e-9, floor=0.13)
+
+
+# start-up delay from half the noise current
+
+def startup_settle(folder, scale):
+    """t_settle (s) of the startup bench at tt with vctrl at 1.2 V, 100 ns after the edge, the noise scaled."""
+    mos, res, vdd, temp = core.CORNERS["tt"]
+    title, _, body = render.startup_bench(SHIPPED, vctrl=(1.2,), run_ns=100, noise_scale=scale).partition("\n")
+    cells = "\n".join([(ROOT / "netlists" / "inductor2.spice").read_text(), render.bias_netlist(BIAS),
+                       *render.vco_netlists(SHIPPED).values()])
+    deck = "\n".join([title, spice.model_lines(mos, res, res), f".temp {temp}", f".param vdd={vdd}", cells, body])
+    run = folder / f"noise_{scale:g}"
+    spice.run(deck, run)
+    time, difference = measure.read_waveform(run / "startup0.txt")
+    return measure.settle_from_edge(time, difference, render.STARTUP["edge_ns"] * 1e-9)
+
+
+@pytest.fixture(scope="module")
+def half_noise_delay(tmp_path_factory):
+    from concurrent.futures import ThreadPoolExecutor
+    folder = tmp_path_factory.mktemp("startup")
+    with ThreadPoolExecutor(2) as pool:
+        full, half = pool.map(lambda scale: startup_settle(folder, scale), (1.0, 0.5))
+    tau, parts = core.growth_constant(SPEC, SHIPPED, "tt", 1.2)
+    print(f"start-up at tt, vctrl 1.2 V: t_settle {full * 1e9:.3f} ns, {half * 1e9:.3f} ns with half the noise; "
+          f"C_diff {parts['c_diff_ff']:.0f} fF, Rp {parts['rp_ohm']:.0f} ohm, margin {parts['margin']:.2f}, "
+          f"C_diff/G {tau * 1e12:.0f} ps")
+    return half - full, tau
+
+
+# The amplitude grows as exp(t G / 2 C_diff), so half the seed current costs
+# 2 C_diff/G ln 2. The first test keeps the plan's tau = C_diff/G and fails by that factor.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="C_diff/G is the energy's time constant, and the delay is about twice tau ln 2 "
+                          "(misses:startup_hand_tau)")
+def test_half_the_noise_delays_start_up_by_tau_ln_2(half_noise_delay):
+    delay, tau = half_noise_delay
+    print(f"delay {delay * 1e12:.0f} ps against tau ln 2 = {tau * math.log(2) * 1e12:.0f} ps")
+    assert delay == pytest.approx(tau * math.log(2), rel=0.3)
+
+
+def test_half_the_noise_delays_start_up_by_the_envelope_constant(half_noise_delay):
+    delay, tau = half_noise_delay
+    print(f"delay {delay * 1e12:.0f} ps against 2 tau ln 2 = {2 * tau * math.log(2) * 1e12:.0f} ps")
+    assert delay == pytest.approx(2 * tau * math.log(2), rel=0.3)
+
+
+# planted fault
+
+def test_doubled_tail_patch_doubles_every_segment(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "vco.json").write_text((ROOT / "netlists" / "vco.json").read_text())
+    patch = ROOT / "tests" / "faults" / "tail_resistor_doubled.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    planted = json.loads((tmp_path / "netlists" / "vco.json").read_text())["tail"]["rt"]
+    shipped = SHIPPED["tail"]["rt"]
+    assert planted["count"] == shipped["count"] and planted["w_um"] == shipped["w_um"]
+    for res, temp in (("typ", 27), ("wcs", 125), ("bcs", -40)):
+        ratio = core.rppd_ohm(planted["w_um"], planted["l_um"], res, temp) / core.rppd_ohm(
+            shipped["w_um"], shipped["l_um"], res, temp)
+        assert ratio == pytest.approx(2.0, rel=0.015), res

@@ -227,8 +227,12 @@ def varactor_mean(table, node, amplitude, vctrl, width_um):
     return float(np.mean(table.capacitance(gate, vctrl, width_um)))
 
 
-def tank_at(spec, sizing, tank, core, current, vctrl, corner_name):
-    """Frequency, differential Rp, margin and swing estimate at one vctrl."""
+def tank_at(spec, sizing, tank, core, current, vctrl, corner_name, rounds=6):
+    """Frequency, differential Rp, margin and swing estimate at one vctrl.
+
+    One round leaves the varactor at the static node voltage, which is the
+    small-signal tank that the start-up sees.
+    """
     allowance = spec["allowance"]
     table = varactor.load(corner_name)
     inductance = tank.inductance
@@ -239,7 +243,7 @@ def tank_at(spec, sizing, tank, core, current, vctrl, corner_name):
     mim = sizing["mim"]["count"] * sizing["mim"].get("c_ff", 0.0) * 1e-15
 
     amplitude = 0.0
-    for _ in range(6):
+    for _ in range(rounds):
         c_var = varactor_mean(table, node_v, amplitude, vctrl, sizing["varactor"]["w_um"])
         capacitance = (fixed_node + c_var) / 2 + between_c + mim
         omega = 1 / math.sqrt(inductance * capacitance)
@@ -335,6 +339,27 @@ def hold_resistance(spec, sizing, tank, reference, name, corner):
     if spare <= 0:
         raise SpecError(f"core: no start-up margin at {name} without an added resistor")
     return 1 / spare
+
+
+def growth_constant(spec, sizing, name, vctrl):
+    """C_diff / ((gm1 + gm3)/2 - 1/Rp) of the small-signal tank at a locked corner (s), and its parts.
+
+    The M_T gate comes from the sizing record, so no simulation is needed. The
+    varactor allowance is left out as in hold_resistance, because the benches
+    use the quasi-static card.
+    """
+    tank = tank_model.design(spec)
+    point = Core(spec, sizing, CORNERS[name])
+    current = point.static_current(sizing["corners"][name]["gate_v"])
+    quasi_static = json.loads(json.dumps(spec))
+    quasi_static["allowance"]["varactor_q"] = 1e6
+    small = tank_at(quasi_static, sizing, tank, point, current, vctrl, name, rounds=1)
+    capacitance = small["c_diff_ff"] * 1e-15
+    spare = (small["margin"] - 1) / small["rp_ohm"]
+    if spare <= 0:
+        raise SpecError(f"core: no start-up margin at {name} and vctrl {vctrl:g} V")
+    return capacitance / spare, {"c_diff_ff": small["c_diff_ff"], "rp_ohm": small["rp_ohm"],
+                                 "margin": small["margin"], "f_ghz": small["f_ghz"]}
 
 
 def peak_current(spec, sizing, reference):
