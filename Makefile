@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/duibias.toml
 
-.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings states drift nqs nqs-tune clean
+.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings vco-crossings states drift nqs nqs-tune clean
 
 all: size render layout tables rebuild signoff
 
@@ -41,6 +41,10 @@ test: render layout tables rebuild pytest signoff
 
 crossings:
 	$(PYTHON) -m duibias.crossings
+
+# tune and startup of vco_top at every crossing, about half an hour on three cores
+vco-crossings:
+	$(PYTHON) -m duibias.vco_crossings
 
 # studies outside sign-off: stable states (about half an hour on four cores) and the drift table
 states:

@@ -1,6 +1,6 @@
 import pytest
 
-from duibias import crossings
+from duibias import crossings, vco_crossings
 
 CORNER = crossings.CROSSINGS[0]
 
@@ -40,3 +40,59 @@ def test_extracted_netlist_must_exist(monkeypatch, tmp_path):
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
     with pytest.raises(FileNotFoundError):
         crossings.netlist_text(extracted=True)
+
+
+# vco_top
+
+
+def vco_figures(**changes):
+    figures = {"f_low_ghz": 6.95, "f_high_ghz": 7.61, "swing_vpp": 1.1, "idd_core_ma": 1.6, "static_ma": 1.2,
+               "t_settle_ns": 60.0, "settle_ns": 55.0, "dead": []}
+    figures.update(changes)
+    return figures
+
+
+@pytest.mark.parametrize("name,inside,outside", [("f_low_ghz", 7.089, 7.091), ("f_high_ghz", 7.521, 7.519),
+                                                 ("swing_vpp", 0.801, 0.799), ("idd_core_ma", 1.999, 2.001),
+                                                 ("t_settle_ns", 249.9, 250.1), ("settle_ns", 99.9, 100.1)])
+def test_vco_limits_just_past_each_side(name, inside, outside):
+    text, misses = vco_crossings.report([(CORNER, vco_figures(**{name: inside}))])
+    assert misses == [] and "meets" in text
+    text, misses = vco_crossings.report([(CORNER, vco_figures(**{name: outside}))])
+    assert [found for _, found, _ in misses] == [name] and f"``{name}``" in text
+
+
+def test_vco_dead_core_is_named_with_its_bias():
+    dead = vco_figures(f_low_ghz=1000.0, f_high_ghz=0.0, swing_vpp=0.0, idd_core_ma=1000.0, t_settle_ns=400.0,
+                       dead=[1.2])
+    text, misses = vco_crossings.report([(CORNER, dead)])
+    assert "does not oscillate at ``vctrl`` 1.2 V" in text and "``t_settle_ns`` is 400.000" in text
+    assert sorted(name for _, name, _ in misses) == ["f_high_ghz", "f_low_ghz", "idd_core_ma", "swing_vpp",
+                                                     "t_settle_ns"]
+    assert "55.0" in text
+
+
+def test_vco_missing_figure_fails():
+    figures = vco_figures()
+    del figures["t_settle_ns"]
+    with pytest.raises(KeyError):
+        vco_crossings.report([(CORNER, figures)])
+
+
+def test_vco_table_is_valid_rst():
+    docutils = pytest.importorskip("docutils.core")
+    text, _ = vco_crossings.report([(crossing, vco_figures(dead=[0.0, 1.2] * (index == 0)))
+                                    for index, crossing in enumerate(crossings.CROSSINGS)])
+    docutils.publish_string(text, writer_name="null", settings_overrides={"halt_level": 2, "report_level": 2})
+
+
+def test_each_section_keeps_the_other(tmp_path):
+    path = tmp_path / "crossings.rst"
+    path.write_text("Crossing corners\n================\n\nIntro.\n")
+    crossings.write_section(path, "The bias cell", "bias one\n")
+    crossings.write_section(path, vco_crossings.HEADING, "vco one\n")
+    crossings.write_section(path, "The bias cell", "bias two\n")
+    text = path.read_text()
+    assert text.startswith("Crossing corners\n") and "Intro." in text
+    assert "bias two" in text and "bias one" not in text and "vco one" in text
+    assert text.index("bias two") < text.index("vco one")
