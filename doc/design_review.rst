@@ -13,25 +13,42 @@ First review
    resonates at 6.8 GHz, below the band.                   tuning rows  comes from the capacitance budget (0.75 nH).      ``benches:tune``, ``study:hand_checks``).
 2  R_T in the drain of M_T gives it 60 mV more drive than  blocks       R_T moves into the source of M_T.                 None yet. Tail hand check and ``tune`` at ff are pending
    M_R, so the core draws up to 2.9 mA.                    core_current                                                   with the VCO.
-3  Doubling R_T only takes the ss swing from 1.44 to       blocks the   The swing fault stays as an expected miss, and a  None yet. Both ``[[fault]]`` entries come with the VCO.
-   1.15 Vpp, far above 0.8 Vpp.                            faults check second entry holds it against ``tail_current``.
-4  A kick at the enable edge dies in 0.4 ns, long before   minor        A trrandom current of 4kT/Rp across the tank for  None yet. The ``startup`` bench is pending.
-   the tail current arrives.                                            the whole run.
-5  ``t_settle_ns`` had no amplitude floor, so a dead core  blocks the   A dead or too short run prints the run length.    The same rule is in our ``bias_settle`` measurement: a
-   could pass.                                             faults check                                                   final current under half the typical value prints the
-                                                                                                                          run length (``tests/test_measure.py``, dead, late and
-                                                                                                                          normal runs). The start-up fault relies on it and is
-                                                                                                                          caught at 300 ns. The VCO's own measure is pending.
-6  With ``en`` low, a 150 um M_T leaks 30 nA at ss and     costs the    A wide enable footer M_E in series.               None yet. The ``pd`` bench is pending.
-   125 degC.                                               powerdown
-                                                           row
+3  Doubling R_T only takes the ss swing from 1.44 to       blocks the   The swing fault stays as an expected miss, and a  Both ``[[fault]]`` entries of
+   1.15 Vpp, far above 0.8 Vpp.                            faults check second entry holds it against ``tail_current``.   ``tail_resistor_doubled.patch``, run on the schematic. The
+                                                                                                                          patch leaves 1.23 / 0.81 / 1.41 Vpp at tt / ss / ff (1.38
+                                                                                                                          / 1.03 / 1.52 Vpp without it), so the swing entry survives
+                                                                                                                          and is listed (``misses:tail_resistor_doubled_swing``).
+                                                                                                                          ``tail_current`` catches it at 14.4 / 11.5 / 16.5 %.
+4  A kick at the enable edge dies in 0.4 ns, long before   minor        A trrandom current of 4kT/Rp across the tank for  The ``startup`` and ``tune`` benches.
+   the tail current arrives.                                            the whole run.                                    ``tests/test_core.py`` halves the noise current at tt with
+                                                                                                                          ``vctrl`` at 1.2 V, which delays ``t_settle_ns`` by 231 ps
+                                                                                                                          against 235 ps for 2 C_diff/G ln 2. The plan's C_diff/G
+                                                                                                                          ln 2 (118 ps) is kept as an expected failure and listed
+                                                                                                                          (``misses:startup_hand_tau``).
+5  ``t_settle_ns`` had no amplitude floor, so a dead core  blocks the   A dead or too short run prints the run length.    ``tests/test_measure.py`` holds the start-up measure to
+   could pass.                                             faults check                                                   dead, late and normal runs, to the 10 % band from either
+                                                                                                                          side, to the 0.4 V floor and the 100-cycle count, and to
+                                                                                                                          missing or garbled waveforms. The fault entry
+                                                                                                                          ``startup_leg_removed_vco`` reads 266 / 187 / 358 ns at tt
+                                                                                                                          / ss / ff on the schematic, so ``spec:startup`` catches it
+                                                                                                                          at tt and ff.
+6  With ``en`` low, a 150 um M_T leaks 30 nA at ss and     costs the    A wide enable footer M_E in series.               ``pd`` of ``vco_top`` on the schematic, worst over
+   125 degC.                                               powerdown                                                      ``vctrl``: 4.1 / 117.9 / 3.1 nA at tt / ss / ff. At ss
+                                                           row                                                            87 nA leaves ``vdd`` through the varactors into ``vctrl``,
+                                                                                                                          so the stretch row is missed and listed
+                                                                                                                          (``misses:vco_powerdown_ss``).
 7  The kit's LVS deck writes M cards and an L card that    blocks       Our own klayout.db writer with X calls.           None yet. Applies to ``vco`` and ``vco_top`` only. ``bias``
    ngspice rejects.                                        vco sign-off                                                   is extracted by signoff's own route.
 8  A single 60 um finger carries a quarter of the current  blocks every The tables and the generators use one finger      ``tests/test_gmid.py`` holds a table point to a drawn
    of the same width in 5 um fingers.                      row          width. For the bias that is 2 um.                 4-finger device within 5 % and shows a single 8 um finger
                                                                                                                           outside it.
-9  At ss, 1.14 V and -40 degC the core is not expected to  a crossing   Run it, record it and list it if it fails.        ``doc/crossings.rst`` covers the bias. The VCO crossings
-   start.                                                                                                                 are pending (``study:crossings``).
+9  At ss, 1.14 V and -40 degC the core is not expected to  a crossing   Run it, record it and list it if it fails.        ``doc/crossings.rst`` holds the bias and, from
+   start.                                                                                                                 ``python3 -m duibias.vco_crossings``, ``tune`` and
+                                                                                                                          ``startup`` of ``vco_top`` on the schematic. The core
+                                                                                                                          starts at every crossing (45.7 ns at worst, at ss, 1.14 V,
+                                                                                                                          -40 degC, with 0.33 mA static) and meets every row, with
+                                                                                                                          the least room at ff, 1.26 V, 125 degC (1.90 mA, top edge
+                                                                                                                          7.533 GHz).
 == ======================================================= ============ ================================================= ==========================================================
 
 Second review
@@ -97,7 +114,7 @@ The plan's second round of review (findings 10 to 13) came with the change of th
 #  failing case                                            what we did                                                      test or run that covers it
 == ======================================================= ================================================================ ==========================================================
 10 With ``en`` low the study cell leaks 286 nA at ss and   A PMOS header MH between ``vdda`` and the mirror sources, and    ``bias_pd`` at tt, ss and ff in ``signoff run``
-   125 degC through M2 and M6 from the gate line.          the switches MF and MF6 in the drains of M2 and M6, so every     (0.96, 9.67 and 0.76 nA on the extracted netlist). ``pd`` of ``vco_top`` comes with the VCO.
+   125 degC through M2 and M6 from the gate line.          the switches MF and MF6 in the drains of M2 and M6, so every     (0.96, 9.67 and 0.76 nA on the extracted netlist). ``pd`` of ``vco_top``: first review, row 6.
                                                            leakage path has two off devices in series.
 11 Output units of 12 + 24 um2 at L = 1 um give a ratio    Units sized for 0.75 % at ff and -40 degC with both groups of    ``mirror`` at 40 samples in ``signoff run``
    sigma of 0.87 % at ff.                                  each output counted: L = 2 um, hand estimate 0.51 %.             (0.74 % at tt on the extracted netlist), and the 300-sample runs at ss and ff in
@@ -107,7 +124,7 @@ The plan's second round of review (findings 10 to 13) came with the change of th
                                                            so the case is listed, and the VCO tail hand value must take     (``misses:bias_output_compliance``). The VCO part,
                                                            ``itail`` with its real load.                                    ``tune.itail_err_pct``, comes with the VCO.
 13 Under trapezoidal integration the current into a        Every bias settling bench holds its outputs at a fixed voltage   ``bias_settle`` and ``bias_retrigger``. The ``startup``
-   capacitive output chatters by 1.7 %.                    (0.5 V below ``vdda``) and reads the current in the source.      bench of ``vco_top`` comes with the VCO.
+   capacitive output chatters by 1.7 %.                    (0.5 V below ``vdda``) and reads the current in the source.      bench of ``vco_top`` reads the tank voltage under gear.
 20 The PTAT loop moves with the resistor corner, so a      ``itail`` mirrors the PTAT loop alone. Relative to tt at 27      ``tests/test_sizing.py`` holds the sizing record's
    half-PTAT ``itail`` is flat across the locked corners   degC it is 0.78 and 1.35 at tt (-40 and 125 degC), 1.14 at ss,   ``itail`` table to a fresh simulation. ``tune`` on
    and the VCO misses ``tune_high`` at ff.                 0.93 at ff and 1.60 at ff, 1.26 V, 125 degC, as the review       ``vco_top`` with the real bias comes with the VCO.
