@@ -42,7 +42,7 @@ test: render layout tables rebuild pytest signoff
 crossings:
 	$(PYTHON) -m duibias.crossings
 
-# tune and startup of vco_top at every crossing, about half an hour on three cores
+# tune and startup of vco_top at every crossing: 25 runs, about 10 minutes with --jobs 7, three at a time by default
 vco-crossings:
 	$(PYTHON) -m duibias.vco_crossings
 

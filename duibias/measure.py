@@ -308,14 +308,23 @@ def settle_from_edge(time, difference, edge, hold=40e-9, band=0.1, floor=0.4, cy
     return float(starts[index] + fraction * (starts[index + 1] - starts[index]) - edge)
 
 
-def measure_startup(folder, settings):
-    """t_settle_ns of each vctrl point and the worst of them, with dead points named on stderr."""
-    folder = Path(folder)
+def startup_paths(folder, settings):
+    """The waveform files of a startup run that wrote every point into one folder."""
+    return [Path(folder) / f"startup{index}.txt" for index in range(len(settings["vctrl"]))]
+
+
+def measure_startup(paths, settings):
+    """t_settle_ns of each vctrl point and the worst of them, with dead points named on stderr.
+
+    `paths` holds one waveform file for each vctrl point of `settings`, in order.
+    """
+    if len(paths) != len(settings["vctrl"]):
+        raise MeasureError(f"{len(paths)} startup waveforms for {len(settings['vctrl'])} vctrl points")
     edge = settings["edge_ns"] * 1e-9
     run = settings["run_ns"] * 1e-9
     figures = {}
-    for index, vctrl in enumerate(settings["vctrl"]):
-        time, difference = read_startup_waveform(folder / f"startup{index}.txt", edge + run)
+    for index, (vctrl, path) in enumerate(zip(settings["vctrl"], paths)):
+        time, difference = read_startup_waveform(path, edge + run)
         seconds = min(settle_from_edge(time, difference, edge), run)
         if seconds >= run * (1 - 1e-6):
             print(f"measure: point {index} (vctrl {vctrl:g} V) has not settled {settings['run_ns']:g} ns after "
@@ -370,6 +379,12 @@ def main(argv=None):
     return 0
 
 
+def print_figures(figures, digits):
+    """Print each figure as signoff reads it, "name = number"."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}f}")
+
+
 def _tune(args):
     from duibias import render
 
@@ -379,8 +394,7 @@ def _tune(args):
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(figures, 4)
     return 0
 
 
@@ -388,12 +402,11 @@ def _startup(args):
     from duibias import render
 
     try:
-        figures = measure_startup(args.folder, render.STARTUP)
+        figures = measure_startup(startup_paths(args.folder, render.STARTUP), render.STARTUP)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+    print_figures(figures, 3)
     return 0
 
 

@@ -62,16 +62,19 @@ def vco_netlists(vco, allowance=True):
             "vco_top.spice": templates.get_template("vco_top.spice.j2").render()}
 
 
-def startup_bench(vco, **changes):
-    """The startup deck, with some of its settings changed for the hand check."""
-    return environment().get_template("bench_startup.sp.j2").render(sizing=vco, **dict(STARTUP, **changes))
+def startup_bench(vco, first=0, **changes):
+    """The startup deck, with some of its settings changed; `first` numbers its waveform files."""
+    return environment().get_template("bench_startup.sp.j2").render(sizing=vco, first=first,
+                                                                     **dict(STARTUP, **changes))
 
 
 def vco_benches(vco):
     """Deck text of each VCO bench, by file name."""
     templates = environment()
     return {"tune.sp": templates.get_template("bench_tune.sp.j2").render(sizing=vco, **TUNE),
-            "startup.sp": startup_bench(vco),
+            # one deck for each vctrl point, so that the startup command runs them side by side
+            **{f"startup{index}.sp": startup_bench(vco, first=index, vctrl=(vctrl,))
+               for index, vctrl in enumerate(STARTUP["vctrl"])},
             "pd.sp": templates.get_template("bench_pd.sp.j2").render(**PD)}
 
 

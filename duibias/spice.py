@@ -35,7 +35,7 @@ def run(deck, folder, timeout_points=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice starts two OpenMP threads unless told otherwise, whatever OMP_NUM_THREADS says
-    if "\n.control\n" in deck and "num_threads" not in deck:
+    if "\n.control\n" in deck and "set num_threads" not in deck:
         deck = deck.replace("\n.control\n", "\n.control\nset num_threads=1\n", 1)
     shutil.copyfile(pdk_root() / PDK / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)

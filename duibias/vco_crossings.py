@@ -55,9 +55,12 @@ def run_job(job, netlist, work):
     if bench == "tune":
         spice.run(deck(render.vco_benches(vco)["tune.sp"], netlist, crossing), folder)
         return job, tune_figures(folder)
-    if bench == "startup":
-        spice.run(deck(render.startup_bench(vco), netlist, crossing), folder)
-        return job, measure.measure_startup(folder, render.STARTUP)
+    if bench.startswith("startup"):
+        # one deck for each vctrl point, as in sign-off; the points are measured together once all have run
+        index = int(bench.removeprefix("startup"))
+        vctrl = render.STARTUP["vctrl"][index]
+        spice.run(deck(render.startup_bench(vco, first=index, vctrl=(vctrl,)), netlist, crossing), folder)
+        return job, {"startup_paths": {index: folder / f"startup{index}.txt"}}
     sizing = render.load_sizing()
     text = render.benches(sizing)["bias_settle.sp"]
     spice.run(deck(text, render.bias_netlist(sizing), crossing), folder)
@@ -120,7 +123,7 @@ def report(results):
         notes.append(f"- ``{crossing.name}``: " + "; ".join(parts) + ".")
     lines += [rule, ""]
     if notes:
-        lines += ["Misses at the crossings:", ""] + notes + [""]
+        lines += ["Misses at the crossings, each listed in ``signoff/pending``:", ""] + notes + [""]
     return "\n".join(lines), misses
 
 
@@ -132,7 +135,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # the long startup runs go first, so the pool ends together
-    jobs = [(crossing, bench) for bench in ("startup", "tune", "bias_settle") for crossing in CROSSINGS]
+    points = [f"startup{index}" for index in range(len(render.STARTUP["vctrl"]))]
+    jobs = [(crossing, bench) for bench in (*points, "tune", "bias_settle") for crossing in CROSSINGS]
     try:
         netlist = cells()
         with ThreadPoolExecutor(args.jobs) as pool:
@@ -141,9 +145,19 @@ def main(argv=None):
         print(f"vco_crossings: {error}", file=sys.stderr)
         return 2
 
-    figures = {crossing.name: {} for crossing in CROSSINGS}
+    figures = {crossing.name: {"startup_paths": {}} for crossing in CROSSINGS}
     for (crossing, _), found in done:
+        paths = found.pop("startup_paths", {})
+        figures[crossing.name]["startup_paths"].update(paths)
         figures[crossing.name].update(found)
+    try:
+        for crossing in CROSSINGS:
+            paths = figures[crossing.name].pop("startup_paths")
+            figures[crossing.name].update(
+                measure.measure_startup([paths[index] for index in sorted(paths)], render.STARTUP))
+    except measure.MeasureError as error:
+        print(f"vco_crossings: {error}", file=sys.stderr)
+        return 2
     text, misses = report([(crossing, figures[crossing.name]) for crossing in CROSSINGS])
     write_section(Path(args.out), HEADING, text)
     print(text)

@@ -236,10 +236,12 @@ def half_noise_delay(tmp_path_factory):
     return half - full, tau
 
 
-# The amplitude grows as exp(t G / 2 C_diff), so half the seed current costs
-# 2 C_diff/G ln 2. The first test keeps the plan's tau = C_diff/G and fails by that factor.
+# The amplitude grows as exp(t G / 2 C_diff), so its growth time constant is
+# 2 C_diff/G and half the seed current costs 2 C_diff/G ln 2. The first test was
+# written with tau = C_diff/G, the stored energy's time constant, and fails by
+# that factor; it stays as a listed miss.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="C_diff/G is the energy's time constant, and the delay is about twice tau ln 2 "
+                   reason="C_diff/G is the energy's time constant, and the delay is about twice C_diff/G ln 2 "
                           "(misses:startup_hand_tau)")
 def test_half_the_noise_delays_start_up_by_tau_ln_2(half_noise_delay):
     delay, tau = half_noise_delay

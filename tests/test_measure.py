@@ -425,6 +425,13 @@ def test_startup_command_line_prints_the_worst_point(tmp_path, capsys):
     assert figures["t_settle_ns"] == max(figures[f"t_settle_ns_{index}"] for index in range(3))
 
 
+@pytest.mark.parametrize("delays", [(60e-9, 30e-9, 45e-9), (30e-9, 45e-9, 60e-9)])
+def test_startup_worst_point_in_either_order(tmp_path, capsys, delays):
+    folder = startup_folder(tmp_path / "run", delays)
+    assert measure.main(["startup", str(folder)]) == 0
+    assert printed(capsys.readouterr().out)["t_settle_ns"] == pytest.approx(60 + 8 * np.log(10), abs=0.2)
+
+
 def test_startup_command_line_names_a_dead_point(tmp_path, capsys):
     folder = startup_folder(tmp_path / "run")
     time = np.linspace(0, ON + RUN, 100001)
