@@ -9,46 +9,55 @@ First review
 == ======================================================= ============ ================================================= ==========================================================
 #  failing case                                            severity     fix, or reason for none                           test or run that covers it
 == ======================================================= ============ ================================================= ==========================================================
-1  Pairs sized for current add 0.37 pF, so a 1.5 nH tank   blocks the   The pairs are sized for start-up margin and L     None yet. The VCO is not built (pending ``sizing:pair``,
-   resonates at 6.8 GHz, below the band.                   tuning rows  comes from the capacitance budget (0.75 nH).      ``benches:tune``, ``study:hand_checks``).
-2  R_T in the drain of M_T gives it 60 mV more drive than  blocks       R_T moves into the source of M_T.                 None yet. Tail hand check and ``tune`` at ff are pending
-   M_R, so the core draws up to 2.9 mA.                    core_current                                                   with the VCO.
-3  Doubling R_T only takes the ss swing from 1.44 to       blocks the   The swing fault stays as an expected miss, and a  Both ``[[fault]]`` entries of
-   1.15 Vpp, far above 0.8 Vpp.                            faults check second entry holds it against ``tail_current``.   ``tail_resistor_doubled.patch``, run on the schematic. The
-                                                                                                                          patch leaves 1.23 / 0.81 / 1.41 Vpp at tt / ss / ff (1.38
-                                                                                                                          / 1.03 / 1.52 Vpp without it), so the swing entry survives
-                                                                                                                          and is listed (``misses:tail_resistor_doubled_swing``).
-                                                                                                                          ``tail_current`` catches it at 14.4 / 11.5 / 16.5 %.
+1  Pairs sized for current add 0.37 pF, so a 1.5 nH tank   blocks the   The pairs are sized for start-up margin and L     ``tune`` on the ``vco_top`` schematic at tt, ss and ff
+   resonates at 6.8 GHz, below the band.                   tuning rows  comes from the capacitance budget (0.75 nH).      (VCO core notes, "Sign-off figures"): the band is 6.870 to
+                                                                                                                          7.863 GHz with 1.06 nH. ``tests/test_core.py`` holds the
+                                                                                                                          hand margin to a transient.
+2  R_T in the drain of M_T gives it 60 mV more drive than  blocks       R_T moves into the source of M_T.                 The project's ``tail_current`` row: the static core
+   M_R, so the core draws up to 2.9 mA.                    core_current                                                   current is within 0.56 / 2.45 / 1.32 % of the hand value
+                                                                                                                          at tt / ss / ff on the schematic, and ``idd_core_ma`` is
+                                                                                                                          at most 1.229 mA.
+3  Doubling R_T only takes the ss swing from 1.44 to 1.15  blocks the   The swing fault stays as an expected miss, and a  Both ``[[fault]]`` entries of
+   Vpp, far above 0.8 Vpp.                                 faults check second entry holds it against ``tail_current``.   ``tail_resistor_doubled.patch`` in ``signoff run``, on the
+                                                                                                                          schematic. The patch leaves 1.258 / 0.886 / 1.417 Vpp at
+                                                                                                                          tt / ss / ff (1.399 / 1.096 / 1.529 Vpp without it), so
+                                                                                                                          the swing entry survives and is listed
+                                                                                                                          (``misses:tail_resistor_doubled_swing``). ``tail_current``
+                                                                                                                          catches it at 14.8 / 12.5 / 16.6 %.
 4  A kick at the enable edge dies in 0.4 ns, long before   minor        A trrandom current of 4kT/Rp across the tank for  The ``startup`` and ``tune`` benches.
    the tail current arrives.                                            the whole run.                                    ``tests/test_core.py`` halves the noise current at tt with
-                                                                                                                          ``vctrl`` at 1.2 V, which delays ``t_settle_ns`` by 231 ps
-                                                                                                                          against 235 ps for 2 C_diff/G ln 2. The plan's C_diff/G
-                                                                                                                          ln 2 (118 ps) is kept as an expected failure and listed
-                                                                                                                          (``misses:startup_hand_tau``).
-5  ``t_settle_ns`` had no amplitude floor, so a dead core  blocks the   A dead or too short run prints the run length.    ``tests/test_measure.py`` holds the start-up measure to
-   could pass.                                             faults check                                                   dead, late and normal runs, to the 10 % band from either
-                                                                                                                          side, to the 0.4 V floor and the 100-cycle count, and to
-                                                                                                                          missing or garbled waveforms. The fault entry
-                                                                                                                          ``startup_leg_removed_vco`` reads 266 / 187 / 358 ns at tt
-                                                                                                                          / ss / ff on the schematic, so ``spec:startup`` catches it
-                                                                                                                          at tt and ff.
-6  With ``en`` low, a 150 um M_T leaks 30 nA at ss and     costs the    A wide enable footer M_E in series.               ``pd`` of ``vco_top`` on the schematic, worst over
-   125 degC.                                               powerdown                                                      ``vctrl``: 4.1 / 117.9 / 3.1 nA at tt / ss / ff. At ss
-                                                           row                                                            87 nA leaves ``vdd`` through the varactors into ``vctrl``,
-                                                                                                                          so the stretch row is missed and listed
+                                                                                                                          ``vctrl`` at 1.2 V, which delays ``t_settle_ns`` by 216 ps
+                                                                                                                          against 217 ps for tau ln 2 with the amplitude's growth
+                                                                                                                          constant tau = 2 C_diff/G. A first version with tau =
+                                                                                                                          C_diff/G (108 ps) is kept as an expected failure and
+                                                                                                                          listed (``misses:startup_hand_tau``).
+5  ``t_settle_ns`` had no amplitude floor, so a dead core  blocks the   A dead or too short run prints the run length.    ``tests/test_measure.py`` and ``tests/test_startup.py``
+   could pass.                                             faults check                                                   hold the start-up measure to dead, late and normal runs,
+                                                                                                                          to the 10 % band from either side, to the 0.4 V floor and
+                                                                                                                          the 100-cycle count, and to missing or garbled waveforms.
+                                                                                                                          The fault entry ``startup_leg_removed_vco`` reads 265 /
+                                                                                                                          184 / 358 ns at tt / ss / ff on the schematic, so
+                                                                                                                          ``spec:startup`` catches it at tt and ff.
+6  With ``en`` low, a 150 um M_T leaks 30 nA at ss and 125 costs the    A wide enable footer M_E in series.               ``pd`` of ``vco_top`` on the schematic, worst over
+   degC.                                                   powerdown                                                      ``vctrl``: 4.0 / 108.4 / 3.0 nA at tt / ss / ff. At ss
+                                                           row                                                            77.6 nA leaves ``vdd`` through the varactor wells into
+                                                                                                                          ``vctrl`` and 20.6 nA passes the tail stack, so the
+                                                                                                                          stretch row is missed and listed
                                                                                                                           (``misses:vco_powerdown_ss``).
-7  The kit's LVS deck writes M cards and an L card that    blocks       Our own klayout.db writer with X calls.           None yet. Applies to ``vco`` and ``vco_top`` only. ``bias``
-   ngspice rejects.                                        vco sign-off                                                   is extracted by signoff's own route.
+7  The kit's LVS deck writes M cards and an L card that    blocks vco   Our own klayout.db writer with X calls.           None yet. Applies to ``vco`` and ``vco_top`` only.
+   ngspice rejects.                                        sign-off                                                       ``bias`` is extracted by signoff's own route.
 8  A single 60 um finger carries a quarter of the current  blocks every The tables and the generators use one finger      ``tests/test_gmid.py`` holds a table point to a drawn
    of the same width in 5 um fingers.                      row          width. For the bias that is 2 um.                 4-finger device within 5 % and shows a single 8 um finger
                                                                                                                           outside it.
-9  At ss, 1.14 V and -40 degC the core is not expected to  a crossing   Run it, record it and list it if it fails.        ``doc/crossings.rst`` holds the bias and, from
-   start.                                                                                                                 ``python3 -m duibias.vco_crossings``, ``tune`` and
-                                                                                                                          ``startup`` of ``vco_top`` on the schematic. The core
-                                                                                                                          starts at every crossing (45.7 ns at worst, at ss, 1.14 V,
-                                                                                                                          -40 degC, with 0.33 mA static) and meets every row, with
-                                                                                                                          the least room at ff, 1.26 V, 125 degC (1.90 mA, top edge
-                                                                                                                          7.533 GHz).
+9  At ss, 1.14 V and -40 degC the core is not expected to  a crossing   Run it, record it and list it if it fails.        ``doc/crossings.rst`` holds the bias and, from ``python3
+   start.                                                                                                                 -m duibias.vco_crossings``, ``tune`` and ``startup`` of
+                                                                                                                          ``vco_top`` on the schematic. The core starts at every
+                                                                                                                          crossing and every ``vctrl`` point (43.5 ns at worst, at
+                                                                                                                          ss, 1.14 V, -40 degC, with 0.34 mA static) and draws 1.910
+                                                                                                                          mA at most (ff, 1.26 V, 125 degC). The band misses by 15
+                                                                                                                          MHz at the bottom at ss, 1.14 V, -40 degC and by 17 and 31
+                                                                                                                          MHz at the top at ff, 125 degC; these are listed
+                                                                                                                          (``misses:vco_crossing_band``).
 == ======================================================= ============ ================================================= ==========================================================
 
 Second review

@@ -90,7 +90,7 @@ Core
 
 The NMOS pair M1, M2 and the PMOS pair M3, M4 run at minimum length in 2 um fingers, with the PMOS twice as wide. Both pairs carry the core current, so the tank sees a negative resistance of -2/(gm1 + gm3). The NMOS sources meet at node ``s``, which the tail holds. The two varactors (XVP, XVN) have their gate on a tank node, drain and source on ``vctrl`` and the n-well on ``vdd``. No MIM capacitor is placed, because the pairs, the varactors and the 120 fF per node of spiral and wiring take the whole capacitance budget.
 
-====================== =======================================================
+====================== ==============================================================
 quantity               shipped value (``netlists/vco.json``)
 ====================== ==============================================================
 inductance             1.060 nH, Q 14.2 at 7.3 GHz and 27 degC
@@ -167,76 +167,81 @@ segment of ``vctrl``     tt       ss       ff
 0.6 to 0.9 V             -0.326   -0.594   -0.236
 0.9 to 1.2 V             -1.829   -2.468   -1.459
 ======================== ======== ======== ========
-=======
+
 Start-up and power-down
 -----------------------
 
 Start-up bench
 ~~~~~~~~~~~~~~
 
-``benches/startup.sp`` solves the operating point of ``vco_top`` with ``en`` low and then raises ``en`` at 10 ns. The run goes on for 400 ns after the edge, once for each of ``vctrl`` = 0, 0.6 and 1.2 V, and writes ``v(outp) - v(outn)`` to ``startup0.txt`` to ``startup2.txt``. A symmetric core never leaves its balanced point in a noiseless simulation, and a kick at the edge rings down in about 0.4 ns, long before the tail current arrives. We therefore drive the tank's own thermal current, 4kT/Rp with Rp from the sizing record, across ``outp`` and ``outn`` for the whole run as a trrandom source. The deck sets ``.option seed=11``, because trrandom repeats only with a seed in the deck. Integration is gear with steps of at most 2 ps, as in ``tune``. A trial with 10 ps steps ran nearly twice as fast but gave a 3.4 % smaller settled amplitude at tt, so we kept 2 ps.
+The ``startup`` bench is three decks, ``benches/startup0.sp`` to ``startup2.sp``, one for each of ``vctrl`` = 0, 0.6 and 1.2 V. Each solves the operating point of ``vco_top`` with ``en`` low, raises ``en`` at 10 ns and runs for 400 ns after the edge, writing ``v(outp) - v(outn)``. A symmetric core never leaves its balanced point in a noiseless simulation, and a kick at the edge rings down in about 0.4 ns, long before the tail current arrives. The decks therefore drive the tank's own thermal current, 4kT/Rp with Rp from the sizing record, across ``outp`` and ``outn`` for the whole run as a trrandom source with a new value every 10 ps. Each deck sets ``.option seed=11``, because trrandom repeats only with a seed in the deck. Integration is gear with steps of at most 2 ps, as in ``tune``.
 
-``python3 -m duibias.measure startup $SIGNOFF_DIR`` reads the three waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside, so a shift of the envelope by part of a cycle still shows. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 400 ns so that a dead core fails the row. The script prints every point and the worst of them as ``t_settle_ns``, and a missing or garbled waveform makes it exit with an error.
+signoff runs the bench as a command, ``python3 -m duibias.startup``, once for each corner. It includes signoff's header (models, temperature, supply) and netlist in each deck and runs the three decks side by side, each in its own folder on one thread, so a corner takes about 3.5 minutes instead of the 10.5 minutes of one deck holding the three points in turn. A missing header, netlist or deck, or an ngspice error, ends it with a non-zero exit. It then measures the three waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 400 ns so that a dead core fails the row. The command prints every point and the worst of them as ``t_settle_ns``. A missing or garbled waveform makes it exit with an error. ``python3 -m duibias.measure startup FOLDER`` measures a folder in which one deck wrote all three waveforms, as the crossings study does.
 
-On the schematic (``signoff sim signoff/duibias.toml startup --schematic --corner X``) the core settles well inside the 250 ns row. The growth from the noise floor to full amplitude takes a few nanoseconds, and the rest of the time passes before the tail current is large enough for the core to start.
+The figures below are from ``signoff run signoff/duibias.toml`` on this tree before it was committed, on the ``vco_top`` schematic. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds, and at tt and ff the amplitude overshoots by up to 11 % while the bias settles, which sets ``t_settle_ns`` there.
 
 ======  =========  ===========  ===========  ========  ==================
 corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V  worst ns  amplitude at 1.2 V
 ======  =========  ===========  ===========  ========  ==================
-tt      18.7       18.8         20.6         20.6      0.69 V
-ss      25.2       25.4         31.1         31.1      0.51 V
-ff      25.8       26.1         24.7         26.1      0.76 V
+tt      18.68      18.77        20.10        20.10     0.70 V
+ss      25.08      25.25        31.61        31.61     0.55 V
+ff      25.67      25.94        24.32        25.94     0.76 V
 ======  =========  ===========  ===========  ========  ==================
 
-Each corner took about 700 s on one core, with three corners running side by side.
+A single deck that runs the three points in turn continues the trrandom sequence from one point to the next, so its second and third points see other noise. That run (``signoff sim ... startup --schematic``) gave 18.70 and 20.42 ns at tt and 29.49 ns at ss for the last point. The step was tried once more at tt with ``vctrl`` at 1.2 V: 3 ps steps gave 20.40 ns against 20.42 ns and ran 20 % faster, while 4 ps steps delayed the growth by almost 10 ns (29.89 ns), so the 2 ps steps stay.
 
 Growth time constant
 ~~~~~~~~~~~~~~~~~~~~
 
-Once the pairs' negative conductance exceeds the tank's, the amplitude grows as exp(t G / 2 C_diff), with G = (gm1 + gm3)/2 - 1/Rp. Halving the seed current therefore delays the settling by 2 C_diff/G ln 2. ``tests/test_core.py`` checks this at tt with ``vctrl`` at 1.2 V, with two 100 ns runs that differ only in the noise current. ``core.growth_constant`` takes C_diff, Rp and the margin of the small-signal tank from the sizing record (quasi-static varactors, at the static point).
+Once the pairs' negative conductance exceeds the tank's, the amplitude grows as exp(t G / 2 C_diff), with G = (gm1 + gm3)/2 - 1/Rp, so the amplitude's growth time constant is 2 C_diff/G. Halving the seed current therefore delays the settling by 2 C_diff/G ln 2. ``tests/test_core.py`` checks this at tt with ``vctrl`` at 1.2 V, with two 100 ns runs that differ only in the noise current. ``core.growth_constant`` takes C_diff, Rp and the margin of the small-signal tank from the sizing record (quasi-static varactors, at the static point). The figures are from ``python3 -m pytest -s tests/test_core.py -k noise`` on this tree.
 
 ==============================================  =====================
 quantity                                        value
 ==============================================  =====================
-C_diff, Rp and margin from the sizing record    624 fF, 313 ohm, 2.15
-C_diff/G                                        170 ps
-t_settle, full and half noise current           20.696 and 20.927 ns
-delay                                           231 ps
-2 C_diff/G ln 2                                 235 ps
-C_diff/G ln 2                                   118 ps
+C_diff, Rp and margin from the sizing record    613 fF, 318 ohm, 2.25
+C_diff/G                                        157 ps
+t_settle, full and half noise current           20.384 and 20.599 ns
+delay                                           216 ps
+2 C_diff/G ln 2                                 217 ps
+C_diff/G ln 2                                   108 ps
 ==============================================  =====================
 
-The plan states the check with tau = C_diff/G, which is the time constant of the stored energy, and that version misses by a factor of two. It stays in the test file as an expected failure and is listed in ``signoff/pending``.
+The first version of the test took tau as C_diff/G, which is the time constant of the stored energy, and missed by a factor of two. It stays in the test file as an expected failure and is listed in ``signoff/pending``.
+
+Crossings
+~~~~~~~~~
+
+``python3 -m duibias.vco_crossings`` runs ``tune`` and the three ``startup`` decks at every crossing of the plan, on the schematic, and writes the table of the crossing notes. The core starts at every crossing and every ``vctrl`` point, within 43.5 ns at worst (ss, 1.14 V, -40 degC, ``vctrl`` 1.2 V), and draws 1.910 mA at most (ff, 1.26 V, 125 degC), under the 2.0 mA row. The band does not hold there. At ss, 1.14 V and -40 degC the bottom edge is 7.105 GHz, 15 MHz over the row, and at ff and 125 degC the top edge is 7.503 GHz at 1.14 V and 7.489 GHz at 1.26 V, 17 and 31 MHz under it. Against the locked corners, cooling ss moves its bottom edge up by 235 MHz (from 6.870 GHz) and heating ff moves its top edge down by 79 MHz (from 7.568 GHz), while the locked corners leave 48 to 67 MHz at the edges. Covering the crossings would need more tuning range, which the capacitance budget does not have, so the misses are listed rather than mended.
 
 Power-down
 ~~~~~~~~~~
 
-``benches/pd.sp`` holds ``en`` low and prints the current of ``vdd`` and ``vdda`` together at each of the three ``vctrl`` points, and each value is judged by the stretch row of 10 nA. The varactor channels sit on ``vctrl`` and their wells on ``vdd``, so part of the off current leaves through the ``vctrl`` source.
+``benches/pd.sp`` holds ``en`` low and prints the current of ``vdd`` and ``vdda`` together at each of the three ``vctrl`` points, and each value is judged by the stretch row of 10 nA. The figures are from the same signoff run.
 
 ======  =========  ===========  ===========
 corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V
 ======  =========  ===========  ===========
-tt      4.1 nA     3.5 nA       3.3 nA
-ss      117.9 nA   73.4 nA      20.3 nA
-ff      3.1 nA     2.0 nA       1.6 nA
+tt      4.03 nA    3.50 nA      3.32 nA
+ss      108.41 nA  68.75 nA     21.47 nA
+ff      2.98 nA    2.00 nA      1.65 nA
 ======  =========  ===========  ===========
 
-At ss with ``vctrl`` at 0 V, 87 nA of the 108 nA from ``vdd`` flows through the varactors into ``vctrl``, and 20 nA passes the tail stack. With two off devices in series the node between M_T and the footer still rises to 0.13 V, and the wide footer (200 um at 0.13 um) passes that current with its gate at ``vss``. The bias draws the other 10 nA, from ``vdda``. The row is missed at ss and listed.
+An operating point of the same deck with each source read on its own splits the ss figure at ``vctrl`` 0 V. Of the 98.3 nA from ``vdd``, 77.6 nA leaves through ``vctrl``: the varactors' p+ drains and sources sit on ``vctrl`` and their n-well on ``vdd``, so each well junction is reverse biased by the whole supply at 125 degC. The other 20.6 nA passes the tail stack. With M_T and the footer both off, the node between them rises to 0.13 V, and the 200 um footer at 0.13 um passes that current with its gate at ``vss``. The bias draws 10.2 nA from ``vdda``. The stretch row is missed at ss and listed. Even with ``vctrl`` at 1.2 V the tail and the bias alone exceed it. A switched well for the varactors and a longer footer would change the plan's core, so they are left for a design review.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-Two faults of the plan are held against the VCO rows, each by two ``[[fault]]`` entries. ``tests/faults/tail_resistor_doubled.patch`` lengthens every R_T segment in ``netlists/vco.json`` until its resistance doubles with the heads counted (``tests/test_core.py`` checks the ratio at all three resistor corners), and leaves the sizing record's static current as it was. ``tests/faults/startup_leg_removed.patch`` takes the injector out of the bias, as for ``bias_settle``. We ran both on patched copies of the tree with ``signoff sim ... --schematic``.
+Two faults of the plan are held against the VCO rows, each by two ``[[fault]]`` entries. ``tests/faults/tail_resistor_doubled.patch`` lengthens every R_T segment in ``netlists/vco.json`` until its resistance doubles with the heads counted (``tests/test_core.py`` checks the ratio at all three resistor corners), and leaves the sizing record's static current as it was. ``tests/faults/startup_leg_removed.patch`` takes the injector out of the bias, as for ``bias_settle``. The figures are from the fault runs of the same signoff run, on patched copies of the tree and the ``vco_top`` schematic.
 
 =======================  ========================  ==============  ==============  ==============
 fault                    row                       tt              ss              ff
 =======================  ========================  ==============  ==============  ==============
-none                     ``swing``                 1.380 Vpp       1.026 Vpp       1.523 Vpp
-R_T doubled              ``swing``                 1.234 Vpp       0.806 Vpp       1.409 Vpp
-none                     ``tail_current``          0.4 %           1.7 %           1.3 %
-R_T doubled              ``tail_current``          14.4 %          11.5 %          16.5 %
-none                     ``startup``               20.6 ns         31.1 ns         26.1 ns
-start-up leg removed     ``startup``               266.2 ns        186.6 ns        358.2 ns
+none                     ``swing``                 1.399 Vpp       1.096 Vpp       1.529 Vpp
+R_T doubled              ``swing``                 1.258 Vpp       0.886 Vpp       1.417 Vpp
+none                     ``tail_current``          0.56 %          2.45 %          1.32 %
+R_T doubled              ``tail_current``          14.78 %         12.52 %         16.64 %
+none                     ``startup``               20.10 ns        31.61 ns        25.94 ns
+start-up leg removed     ``startup``               265.36 ns       184.10 ns       358.08 ns
 =======================  ========================  ==============  ==============  ==============
 
-The doubled R_T lowers the static core current by 14, 10 and 16 % at tt, ss and ff, and the ss swing by a fifth, which leaves it 6 mV over the 0.8 Vpp row. The swing entry therefore survives at every corner and is listed, while ``tail_current`` catches the fault everywhere. Without its start-up leg the bias still starts from leakage, fastest at ss, so ``startup`` catches that fault at tt and ff but not at ss.
+The doubled R_T lowers the ss swing by a fifth, not the third the plan expected, which leaves it 86 mV over the 0.8 Vpp row. The swing entry therefore survives at every corner and is listed, while ``tail_current`` catches the fault everywhere. Without its start-up leg the bias still starts from leakage, fastest at ss where it is hot, so ``startup`` catches that fault at tt and ff but not at ss. ``bias_settle`` catches it at every corner.
