@@ -175,4 +175,4 @@ Crossings
 
 The drift misses at the two crossings where MOS and resistor move together: 20.6 % at ss with bcs resistors and 17.0 % at ff with wcs resistors. There the CTAT part's threshold moves with the resistor instead of against it, so nothing cancels the resistor corner. The plan's study saw the same (22.5 % and 17.8 %), and the cases are recorded and listed as misses in ``signoff/pending`` but not binding. The drift figures of the other three crossings repeat the locked corners' (ss_cold 4.53 % against ss 4.53 %, ff_hot_high 7.43 % against ff 7.43 %), because the drift sweep covers every temperature anyway, so they are a second simulation of the sign-off figures.
 
-A first run of the crossings read 300 ns of settling at ss, 1.14 V and -40 degC, although the final current was right. The source current of the held output alternated from one time point to the next between 19.0 and 20.0 uA under trapezoidal integration. We take the wiring capacitance on the extracted output to be the cause, but did not separate it. The settling benches now integrate with Gear, and the same crossing settles in 57 ns.
+A first run of the crossings read 300 ns of settling at ss, 1.14 V and -40 degC, although the final current was right. The source current of the held output alternated from one time point to the next between 19.0 and 20.0 uA under trapezoidal integration. On the schematic, the same deck without Gear alternates by only 0.14 uA (19.41 to 19.55 uA) and settles in 45.7 ns (a one-off run of the crossings' deck outside the tree), so the extracted netlist brings the chatter. We take the wiring capacitance on the extracted output to be the cause, but did not find which extracted element it is. The settling benches now integrate with Gear, and the same crossing settles in 57 ns.

@@ -117,7 +117,7 @@ The hand margin is held to simulation in ``tests/test_core.py``. From the margin
 Tail
 ----
 
-The static hand current solves the stack at the symmetric point: each pair device at V_GS = V_DS for half the current, M_T below them with R_T and the footer in its source, and the M_T gate at the voltage that ``itail`` sets on M_R and R_R. ``itail`` comes from an ngspice operating point of the bias cell with M_R and R_R as its load at each corner, because a held output reads about 3 % high (review finding 12). The gm/ID tables now reach down to 0.05 V drain-source, since the hand stack puts M_T at 0.10 V drain-source at ss.
+The static hand current solves the stack at the symmetric point: each pair device at V_GS = V_DS for half the current, M_T below them with R_T and the footer in its source, and the M_T gate at the voltage that ``itail`` sets on M_R and R_R. ``itail`` comes from an ngspice operating point of the bias cell with M_R and R_R as its load at each corner, because review finding 12 showed that an output's current depends on its voltage. The bias record's operating points, with every output held 0.5 V below ``vdda``, read 1.1, 0.9 and 1.5 % under the loaded values at tt, ss and ff (``itail_ua`` of the two sizing records). The gm/ID tables now reach down to 0.05 V drain-source, since the hand stack puts M_T at 0.10 V drain-source at ss.
 
 k is set from the peak: the static current at ff, 1.26 V and 125 degC with the bias 5.5 % high must stay under the row's 2.0 mA. That crossing is recorded rather than bound, so it gets no margin, while the locked corners must stay 5 % under the row. That gives k = 55 and 1.98 mA at the peak. The budget's k = 85 draws 2.7 mA there, and it is the lever for the ss current on the RF varactor card. Because wider pairs need less voltage and raise the peak, the sizing checks k again after the pairs and the varactor are sized.
 
@@ -176,7 +176,7 @@ Start-up bench
 
 The ``startup`` bench is three decks, ``benches/startup0.sp`` to ``startup2.sp``, one for each of ``vctrl`` = 0, 0.6 and 1.2 V. Each solves the operating point of ``vco_top`` with ``en`` low, raises ``en`` at 10 ns and runs for 400 ns after the edge, writing ``v(outp) - v(outn)``. A symmetric core never leaves its balanced point in a noiseless simulation, and a kick at the edge rings down in about 0.4 ns, long before the tail current arrives. The decks therefore drive the tank's own thermal current, 4kT/Rp with Rp from the sizing record, across ``outp`` and ``outn`` for the whole run as a trrandom source with a new value every 10 ps. Each deck sets ``.option seed=11``, because trrandom repeats only with a seed in the deck. Integration is gear with steps of at most 2 ps, as in ``tune``.
 
-signoff runs the bench as a command, ``python3 -m duibias.startup``, once for each corner. It includes signoff's header (models, temperature, supply) and netlist in each deck and runs the three decks side by side, each in its own folder on one thread, so a corner takes about 3.5 minutes instead of the 10.5 minutes of one deck holding the three points in turn. A missing header, netlist or deck, or an ngspice error, ends it with a non-zero exit. It then measures the three waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 400 ns so that a dead core fails the row. The command prints every point and the worst of them as ``t_settle_ns``. A missing or garbled waveform makes it exit with an error. ``python3 -m duibias.measure startup FOLDER`` measures a folder in which one deck wrote all three waveforms, as the crossings study does.
+signoff runs the bench as a command, ``python3 -m duibias.startup``, once for each corner. It includes signoff's header (models, temperature, supply) and netlist in each deck and runs the three decks side by side, each in its own folder on one thread, so a corner takes about a third as long as one deck holding the three points in turn (``signoff sim signoff/duibias.toml startup --schematic --corner tt``: 3 min 14 s with the three decks, 10 min 35 s with the single deck before this change). A missing header, netlist or deck, or an ngspice error, ends it with a non-zero exit. It then measures the three waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 400 ns so that a dead core fails the row. The command prints every point and the worst of them as ``t_settle_ns``. A missing or garbled waveform makes it exit with an error. The crossings study renders the same three decks and measures them with the same function.
 
 The figures below are from ``signoff run signoff/duibias.toml`` on this tree before it was committed, on the ``vco_top`` schematic. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds, and at tt and ff the amplitude overshoots by up to 11 % while the bias settles, which sets ``t_settle_ns`` there.
 
@@ -188,7 +188,7 @@ ss      25.08      25.25        31.61        31.61     0.55 V
 ff      25.67      25.94        24.32        25.94     0.76 V
 ======  =========  ===========  ===========  ========  ==================
 
-A single deck that runs the three points in turn continues the trrandom sequence from one point to the next, so its second and third points see other noise. That run (``signoff sim ... startup --schematic``) gave 18.70 and 20.42 ns at tt and 29.49 ns at ss for the last point. The step was tried once more at tt with ``vctrl`` at 1.2 V: 3 ps steps gave 20.40 ns against 20.42 ns and ran 20 % faster, while 4 ps steps delayed the growth by almost 10 ns (29.89 ns), so the 2 ps steps stay.
+The single deck that the bench was before this change ran the three points in turn and continued the trrandom sequence from one point to the next, so its second and third points saw other noise. Its ``signoff sim ... startup --schematic`` runs gave 18.70 and 20.42 ns at tt and 29.49 ns at ss for the last two points. The step was tried by a one-off script outside the tree, which rendered the tt deck with ``vctrl`` at 1.2 V at other steps: 3 ps steps gave 20.40 ns against 20.42 ns and ran in 168 s (a 2 ps point takes about 210 s), while 4 ps steps ran in 68 s but delayed the growth by almost 10 ns (29.89 ns), so the 2 ps steps stay.
 
 Growth time constant
 ~~~~~~~~~~~~~~~~~~~~
@@ -226,7 +226,7 @@ ss      108.41 nA  68.75 nA     21.47 nA
 ff      2.98 nA    2.00 nA      1.65 nA
 ======  =========  ===========  ===========
 
-An operating point of the same deck with each source read on its own splits the ss figure at ``vctrl`` 0 V. Of the 98.3 nA from ``vdd``, 77.6 nA leaves through ``vctrl``: the varactors' p+ drains and sources sit on ``vctrl`` and their n-well on ``vdd``, so each well junction is reverse biased by the whole supply at 125 degC. The other 20.6 nA passes the tail stack. With M_T and the footer both off, the node between them rises to 0.13 V, and the 200 um footer at 0.13 um passes that current with its gate at ``vss``. The bias draws 10.2 nA from ``vdda``. The stretch row is missed at ss and listed. Even with ``vctrl`` at 1.2 V the tail and the bias alone exceed it. A switched well for the varactors and a longer footer would change the plan's core, so they are left for a design review.
+A one-off script outside the tree ran the ``pd`` deck with each source and the tail nodes printed on their own, which splits the ss figure at ``vctrl`` 0 V. Of the 98.3 nA from ``vdd``, 77.6 nA leaves through ``vctrl``: the varactors' p+ drains and sources sit on ``vctrl`` and their n-well on ``vdd``, so each well junction is reverse biased by the whole supply at 125 degC. The other 20.6 nA passes the tail stack. With M_T and the footer both off, the node between them rises to 0.13 V, and the 200 um footer at 0.13 um passes that current with its gate at ``vss``. The bias draws 10.2 nA from ``vdda``. The stretch row is missed at ss and listed. Even with ``vctrl`` at 1.2 V the tail and the bias alone exceed it. A switched well for the varactors and a longer footer would change the plan's core, so they are left for a design review.
 
 Planted faults
 ~~~~~~~~~~~~~~

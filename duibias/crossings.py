@@ -8,6 +8,7 @@ hot-fast or cold-slow shows up here.
 
 import argparse
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +17,35 @@ from duibias import measure, render, spice
 from duibias.sizing import bias as bias_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = {"drift_pct": 15.0, "settle_ns": 100.0, "final_err_pct": 2.0, "retrigger_ns": 100.0}
+SPEC_FILES = ("signoff/duibias.limits.toml", "signoff/duibias.toml")
+
+
+def row_limit(figure, root=ROOT):
+    """("max" or "min", limit) of the row that judges `figure` (BENCH.NAME) in the sign-off files."""
+    for name in SPEC_FILES:
+        for row in tomllib.loads((root / name).read_text()).get("spec", []):
+            if row.get("figure") != figure:
+                continue
+            sides = [side for side in ("max", "min") if side in row]
+            if len(sides) != 1:
+                raise ValueError(f"{name}: the row of {figure} has {len(sides)} bounds, the crossings need one")
+            return sides[0], float(row[sides[0]])
+    raise KeyError(f"no row of {' or '.join(SPEC_FILES)} judges {figure}")
+
+
+def maxima(figures):
+    """The limit of each figure, by its name here, from rows that must all be maxima."""
+    limits = {}
+    for name, figure in figures.items():
+        side, limits[name] = row_limit(figure)
+        if side != "max":
+            raise ValueError(f"the row of {figure} is a minimum; the bias crossings judge maxima only")
+    return limits
+
+
+# every bias figure at the crossings is judged by the row of its sign-off figure
+LIMITS = maxima({"drift_pct": "bias.drift_pct", "settle_ns": "bias_settle.settle_ns",
+                 "final_err_pct": "bias_settle.final_err_pct", "retrigger_ns": "bias_retrigger.settle_ns"})
 
 
 @dataclass(frozen=True)
@@ -46,10 +75,11 @@ def netlist_text(extracted):
     return render.bias_netlist(render.load_sizing()), "schematic"
 
 
-def deck(bench_text, cells, crossing):
+def deck(bench_text, cells, crossing, capacitors=False):
+    """The bench with the crossing's models, temperature and supply; the capacitor corner follows the resistors."""
     title, _, body = bench_text.partition("\n")
-    header = [title, spice.model_lines(crossing.mos, crossing.res), f".temp {crossing.temp}",
-              f".param vdd={crossing.vdd}", cells]
+    models = spice.model_lines(crossing.mos, crossing.res, crossing.res if capacitors else None)
+    header = [title, models, f".temp {crossing.temp}", f".param vdd={crossing.vdd}", cells]
     return "\n".join(header) + "\n" + body
 
 

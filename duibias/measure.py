@@ -308,11 +308,6 @@ def settle_from_edge(time, difference, edge, hold=40e-9, band=0.1, floor=0.4, cy
     return float(starts[index] + fraction * (starts[index + 1] - starts[index]) - edge)
 
 
-def startup_paths(folder, settings):
-    """The waveform files of a startup run that wrote every point into one folder."""
-    return [Path(folder) / f"startup{index}.txt" for index in range(len(settings["vctrl"]))]
-
-
 def measure_startup(paths, settings):
     """t_settle_ns of each vctrl point and the worst of them, with dead points named on stderr.
 
@@ -351,13 +346,9 @@ def main(argv=None):
     tune.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                       help="locked corner of the static reference (default: $SIGNOFF_CORNER)")
     tune.add_argument("--record", default=None, help="VCO sizing record with static_ma (default: netlists/vco.json)")
-    startup = commands.add_parser("startup", help="print t_settle_ns of a startup bench folder")
-    startup.add_argument("folder")
     args = parser.parse_args(argv)
     if args.command == "tune":
         return _tune(args)
-    if args.command == "startup":
-        return _startup(args)
     try:
         if args.edge_ns is None or args.typical_ua is None:
             from duibias import render
@@ -395,18 +386,6 @@ def _tune(args):
         print(f"measure: {error}", file=sys.stderr)
         return 2
     print_figures(figures, 4)
-    return 0
-
-
-def _startup(args):
-    from duibias import render
-
-    try:
-        figures = measure_startup(startup_paths(args.folder, render.STARTUP), render.STARTUP)
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 2
-    print_figures(figures, 3)
     return 0
 
 

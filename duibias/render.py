@@ -62,10 +62,11 @@ def vco_netlists(vco, allowance=True):
             "vco_top.spice": templates.get_template("vco_top.spice.j2").render()}
 
 
-def startup_bench(vco, first=0, **changes):
-    """The startup deck, with some of its settings changed; `first` numbers its waveform files."""
-    return environment().get_template("bench_startup.sp.j2").render(sizing=vco, first=first,
-                                                                     **dict(STARTUP, **changes))
+def startup_bench(vco, index, **changes):
+    """The startup deck of vctrl point `index`, which writes startup<index>.txt; `changes` override STARTUP."""
+    settings = dict(STARTUP, **changes)
+    return environment().get_template("bench_startup.sp.j2").render(
+        sizing=vco, index=index, **dict(settings, vctrl=settings["vctrl"][index]))
 
 
 def vco_benches(vco):
@@ -73,8 +74,7 @@ def vco_benches(vco):
     templates = environment()
     return {"tune.sp": templates.get_template("bench_tune.sp.j2").render(sizing=vco, **TUNE),
             # one deck for each vctrl point, so that the startup command runs them side by side
-            **{f"startup{index}.sp": startup_bench(vco, first=index, vctrl=(vctrl,))
-               for index, vctrl in enumerate(STARTUP["vctrl"])},
+            **{f"startup{index}.sp": startup_bench(vco, index) for index in range(len(STARTUP["vctrl"]))},
             "pd.sp": templates.get_template("bench_pd.sp.j2").render(**PD)}
 
 

@@ -10,12 +10,15 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from duibias import measure, render, spice
+from duibias import crossings, measure, render, spice
 from duibias.crossings import CROSSINGS, write_section
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = {"f_low_ghz": ("max", 7.09), "f_high_ghz": ("min", 7.52), "swing_vpp": ("min", 0.8),
-          "idd_core_ma": ("max", 2.0), "t_settle_ns": ("max", 250.0), "settle_ns": ("max", 100.0)}
+# each figure is judged by the row of its sign-off figure, as (side, limit)
+LIMITS = {name: crossings.row_limit(figure) for name, figure in {
+    "f_low_ghz": "tune.f_low_ghz", "f_high_ghz": "tune.f_high_ghz", "swing_vpp": "tune.swing_vpp",
+    "idd_core_ma": "tune.idd_core_ma", "t_settle_ns": "startup.t_settle_ns",
+    "settle_ns": "bias_settle.settle_ns"}.items()}
 HEADING = "vco_top"
 
 
@@ -24,14 +27,6 @@ def cells():
     vco = render.load_sizing(render.VCO_SIZING)
     return "\n".join([(ROOT / "netlists" / "inductor2.spice").read_text(), render.bias_netlist(bias),
                       *render.vco_netlists(vco).values()])
-
-
-def deck(bench_text, netlist, crossing):
-    # the capacitors follow the resistors at every crossing
-    title, _, body = bench_text.partition("\n")
-    header = [title, spice.model_lines(crossing.mos, crossing.res, crossing.res), f".temp {crossing.temp}",
-              f".param vdd={crossing.vdd}", netlist]
-    return "\n".join(header) + "\n" + body
 
 
 def tune_figures(folder):
@@ -53,20 +48,18 @@ def run_job(job, netlist, work):
     folder = work / crossing.name / bench
     vco = render.load_sizing(render.VCO_SIZING)
     if bench == "tune":
-        spice.run(deck(render.vco_benches(vco)["tune.sp"], netlist, crossing), folder)
+        spice.run(crossings.deck(render.vco_benches(vco)["tune.sp"], netlist, crossing, capacitors=True), folder)
         return job, tune_figures(folder)
     if bench.startswith("startup"):
         # one deck for each vctrl point, as in sign-off; the points are measured together once all have run
         index = int(bench.removeprefix("startup"))
-        vctrl = render.STARTUP["vctrl"][index]
-        spice.run(deck(render.startup_bench(vco, first=index, vctrl=(vctrl,)), netlist, crossing), folder)
+        spice.run(crossings.deck(render.startup_bench(vco, index), netlist, crossing, capacitors=True), folder)
         return job, {"startup_paths": {index: folder / f"startup{index}.txt"}}
     sizing = render.load_sizing()
-    text = render.benches(sizing)["bias_settle.sp"]
-    spice.run(deck(text, render.bias_netlist(sizing), crossing), folder)
-    time, current = measure.read_waveform(folder / "settle.txt")
-    seconds = measure.settle_time(time, current, render.SETTLE["edge_ns"] * 1e-9, sizing["ib_typ_ua"] * 1e-6)
-    return job, {"settle_ns": seconds * 1e9}
+    *_, settle_ns = crossings.settle(render.benches(sizing)["bias_settle.sp"], render.bias_netlist(sizing),
+                                     crossing, folder, "settle.txt", render.SETTLE["edge_ns"],
+                                     sizing["ib_typ_ua"] * 1e-6)
+    return job, {"settle_ns": settle_ns}
 
 
 def misses_of(figures):
@@ -162,8 +155,7 @@ def main(argv=None):
     write_section(Path(args.out), HEADING, text)
     print(text)
     for crossing, name, value in misses:
-        shown = "" if value is None else f" = {value:.3f}"
-        print(f"vco_crossings: miss: {crossing.name} {name}{shown}")
+        print(f"vco_crossings: miss: {crossing.name} {name} = {value:.3f}")
     return 0
 
 

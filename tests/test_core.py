@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from duibias import measure, render, spice
+from duibias import crossings, measure, render, spice, vco_crossings
 from duibias.sizing import core
 from duibias.sizing.common import ROOT, SpecError
 
@@ -212,14 +212,12 @@ def test_a_lower_floor_takes_a_small_swing(tmp_path):
 
 def startup_settle(folder, scale):
     """t_settle (s) of the startup bench at tt with vctrl at 1.2 V, 100 ns after the edge, the noise scaled."""
-    mos, res, vdd, temp = core.CORNERS["tt"]
-    title, _, body = render.startup_bench(SHIPPED, vctrl=(1.2,), run_ns=100, noise_scale=scale).partition("\n")
-    cells = "\n".join([(ROOT / "netlists" / "inductor2.spice").read_text(), render.bias_netlist(BIAS),
-                       *render.vco_netlists(SHIPPED).values()])
-    deck = "\n".join([title, spice.model_lines(mos, res, res), f".temp {temp}", f".param vdd={vdd}", cells, body])
+    index = render.STARTUP["vctrl"].index(1.2)
+    typical = crossings.Crossing("tt", *core.CORNERS["tt"])
+    text = render.startup_bench(SHIPPED, index, run_ns=100, noise_scale=scale)
     run = folder / f"noise_{scale:g}"
-    spice.run(deck, run)
-    time, difference = measure.read_waveform(run / "startup0.txt")
+    spice.run(crossings.deck(text, vco_crossings.cells(), typical, capacitors=True), run)
+    time, difference = measure.read_waveform(run / f"startup{index}.txt")
     return measure.settle_from_edge(time, difference, render.STARTUP["edge_ns"] * 1e-9)
 
 

@@ -96,3 +96,42 @@ def test_each_section_keeps_the_other(tmp_path):
     assert text.startswith("Crossing corners\n") and "Intro." in text
     assert "bias two" in text and "bias one" not in text and "vco one" in text
     assert text.index("bias two") < text.index("vco one")
+
+
+# limits from the sign-off files
+
+def test_limits_come_from_the_locked_and_project_rows():
+    assert crossings.row_limit("tune.f_low_ghz") == ("max", 7.09)
+    assert crossings.row_limit("tune.swing_vpp") == ("min", 0.8)
+    assert crossings.row_limit("bias_retrigger.settle_ns") == ("max", 100.0)
+    assert vco_crossings.LIMITS["t_settle_ns"] == ("max", 250.0)
+    assert crossings.LIMITS == {"drift_pct": 15.0, "settle_ns": 100.0, "final_err_pct": 2.0, "retrigger_ns": 100.0}
+
+
+def fake_spec_files(root, rows):
+    (root / "signoff").mkdir()
+    (root / "signoff" / "duibias.limits.toml").write_text(rows)
+    (root / "signoff" / "duibias.toml").write_text("")
+    return root
+
+
+def test_an_unjudged_figure_fails(tmp_path):
+    root = fake_spec_files(tmp_path, '[[spec]]\nname = "a"\nfigure = "tune.f_low_ghz"\nmax = 7.09\n')
+    with pytest.raises(KeyError, match="tune.f_high_ghz"):
+        crossings.row_limit("tune.f_high_ghz", root)
+
+
+def test_a_row_with_two_bounds_fails(tmp_path):
+    root = fake_spec_files(tmp_path, '[[spec]]\nname = "a"\nfigure = "tune.f_low_ghz"\nmax = 7.09\nmin = 6.0\n')
+    with pytest.raises(ValueError, match="2 bounds"):
+        crossings.row_limit("tune.f_low_ghz", root)
+
+
+def test_missing_spec_files_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        crossings.row_limit("tune.f_low_ghz", tmp_path)
+
+
+def test_bias_crossings_refuse_a_minimum():
+    with pytest.raises(ValueError, match="minimum"):
+        crossings.maxima({"swing_vpp": "tune.swing_vpp"})

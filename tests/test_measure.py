@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from duibias import measure
+from duibias import measure, render
 
 EDGE = 20e-9
 TYPICAL = 20e-6
@@ -410,36 +410,39 @@ def test_startup_edge_outside_the_run_fails():
 
 
 def startup_folder(folder, delays=(30e-9, 60e-9, 45e-9)):
+    """One waveform file for each vctrl point, in order."""
     folder.mkdir(exist_ok=True)
+    paths = []
     for index, delay in enumerate(delays):
         time, difference = startup_wave(growth(delay, 8e-9), seed=index)
-        np.savetxt(folder / f"startup{index}.txt", np.column_stack([time, difference]))
-    return folder
+        paths.append(folder / f"startup{index}.txt")
+        np.savetxt(paths[-1], np.column_stack([time, difference]))
+    return paths
 
 
-def test_startup_command_line_prints_the_worst_point(tmp_path, capsys):
-    folder = startup_folder(tmp_path / "run")
-    assert measure.main(["startup", str(folder)]) == 0
-    figures = printed(capsys.readouterr().out)
+def test_startup_prints_each_point_and_the_worst(tmp_path):
+    figures = measure.measure_startup(startup_folder(tmp_path / "run"), render.STARTUP)
     assert figures["t_settle_ns"] == pytest.approx(60 + 8 * np.log(10), abs=0.2)
     assert figures["t_settle_ns"] == max(figures[f"t_settle_ns_{index}"] for index in range(3))
 
 
 @pytest.mark.parametrize("delays", [(60e-9, 30e-9, 45e-9), (30e-9, 45e-9, 60e-9)])
-def test_startup_worst_point_in_either_order(tmp_path, capsys, delays):
-    folder = startup_folder(tmp_path / "run", delays)
-    assert measure.main(["startup", str(folder)]) == 0
-    assert printed(capsys.readouterr().out)["t_settle_ns"] == pytest.approx(60 + 8 * np.log(10), abs=0.2)
+def test_startup_worst_point_in_either_order(tmp_path, delays):
+    figures = measure.measure_startup(startup_folder(tmp_path / "run", delays), render.STARTUP)
+    assert figures["t_settle_ns"] == pytest.approx(60 + 8 * np.log(10), abs=0.2)
 
 
-def test_startup_command_line_names_a_dead_point(tmp_path, capsys):
-    folder = startup_folder(tmp_path / "run")
+def test_startup_names_a_dead_point(tmp_path, capsys):
+    paths = startup_folder(tmp_path / "run")
     time = np.linspace(0, ON + RUN, 100001)
-    np.savetxt(folder / "startup1.txt", np.column_stack([time, 1e-4 * np.sin(time * 4e10)]))
-    assert measure.main(["startup", str(folder)]) == 0
-    output = capsys.readouterr()
-    assert printed(output.out)["t_settle_ns"] == pytest.approx(400)
-    assert "point 1 (vctrl 0.6 V) has not settled" in output.err
+    np.savetxt(paths[1], np.column_stack([time, 1e-4 * np.sin(time * 4e10)]))
+    assert measure.measure_startup(paths, render.STARTUP)["t_settle_ns"] == pytest.approx(400)
+    assert "point 1 (vctrl 0.6 V) has not settled" in capsys.readouterr().err
+
+
+def test_startup_needs_one_waveform_for_each_point(tmp_path):
+    with pytest.raises(measure.MeasureError, match="2 startup waveforms for 3 vctrl points"):
+        measure.measure_startup(startup_folder(tmp_path / "run")[:2], render.STARTUP)
 
 
 def garble_startup(folder, case):
@@ -465,8 +468,8 @@ def garble_startup(folder, case):
 
 
 @pytest.mark.parametrize("case", ["missing", "empty", "truncated", "text", "one column", "nan", "backwards"])
-def test_startup_missing_or_garbled_waveform_fails(tmp_path, capsys, case):
-    folder = startup_folder(tmp_path / "run")
-    garble_startup(folder, case)
-    assert measure.main(["startup", str(folder)]) == 2
-    assert capsys.readouterr().err.startswith("measure: ")
+def test_startup_missing_or_garbled_waveform_fails(tmp_path, case):
+    paths = startup_folder(tmp_path / "run")
+    garble_startup(paths[1].parent, case)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_startup(paths, render.STARTUP)

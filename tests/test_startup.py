@@ -121,4 +121,4 @@ def test_committed_decks_hold_one_point_each():
     for index, vctrl in enumerate(render.STARTUP["vctrl"]):
         text = decks[f"startup{index}.sp"]
         assert text.count("\ntran ") == 1 and f"wrdata startup{index}.txt" in text
-        assert f"alter vctrl dc = {vctrl:g}\n" in text
+        assert f"\nVctrl vctrl 0 {vctrl:g}\n" in text

@@ -323,6 +323,13 @@ def corner_figures(spec, sizing, tank, reference, name, corner, vctrls=(1.2, 0.0
             "f_high_ghz": round(points[min(vctrls)]["f_ghz"], 4)}
 
 
+def quasi_static(spec):
+    """A copy of the specification without the varactor loss allowance, as the benches' quasi-static card."""
+    copy = json.loads(json.dumps(spec))
+    copy["allowance"]["varactor_q"] = 1e6
+    return copy
+
+
 def hold_resistance(spec, sizing, tank, reference, name, corner):
     """Differential resistance across the tank at which the core stops starting, at the low end.
 
@@ -332,9 +339,7 @@ def hold_resistance(spec, sizing, tank, reference, name, corner):
     """
     point = Core(spec, sizing, corner)
     current = point.static_current(reference.at(name, corner, sizing)[1])
-    quasi_static = json.loads(json.dumps(spec))
-    quasi_static["allowance"]["varactor_q"] = 1e6
-    rp = tank_at(quasi_static, sizing, tank, point, current, 1.2, name)["rp_ohm"]
+    rp = tank_at(quasi_static(spec), sizing, tank, point, current, 1.2, name)["rp_ohm"]
     spare = point.pair_gm(current) / 2 - 1 / rp
     if spare <= 0:
         raise SpecError(f"core: no start-up margin at {name} without an added resistor")
@@ -351,9 +356,7 @@ def growth_constant(spec, sizing, name, vctrl):
     tank = tank_model.design(spec)
     point = Core(spec, sizing, CORNERS[name])
     current = point.static_current(sizing["corners"][name]["gate_v"])
-    quasi_static = json.loads(json.dumps(spec))
-    quasi_static["allowance"]["varactor_q"] = 1e6
-    small = tank_at(quasi_static, sizing, tank, point, current, vctrl, name, rounds=1)
+    small = tank_at(quasi_static(spec), sizing, tank, point, current, vctrl, name, rounds=1)
     capacitance = small["c_diff_ff"] * 1e-15
     spare = (small["margin"] - 1) / small["rp_ohm"]
     if spare <= 0:
