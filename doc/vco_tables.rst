@@ -8,7 +8,12 @@ the frequency falls. The sizing reads the varactor's gate capacitance and Q from
 simulating it, in the same way as it reads the gm/ID tables. A second, smaller table holds the
 per-area and per-perimeter capacitance of cap_cmim.
 
-Both are written by ``python3 -m duibias.varactor build --out duibias/tables`` (about 2 s on two
+There are two varactor tables for each corner. ``varactor_<corner>.py`` holds the card that goes with a plain
+sg13_lv_pmos, which the signed-off benches use and which describes the capacitance of the drawn device.
+``varactor_rf_<corner>.py`` holds the kit's RF card (``rfmode=1``), which also describes the loss of the
+channel, the gate and the well. The sizing takes the capacitance from the first and the Q from the second.
+
+All of them are written by ``python3 -m duibias.varactor build --out duibias/tables`` (about 3 s on four
 cores) and committed beside the generator. ``make tables`` writes fresh copies into ``build/tables``
 and signoff holds them equal to the committed ones.
 
@@ -16,13 +21,14 @@ Varactor sweep
 --------------
 
 Every point of the grid is its own device in one deck, so one small-signal ``.ac`` run at 7.3 GHz per
-corner gives the whole table. The gate carries the AC source, while ``vctrl`` and the well are ideal
-DC sources and therefore AC ground, as they are in the tank. The capacitance is the parallel value
+corner and card gives the whole table. The gate carries the AC source, while ``vctrl`` and the well are
+ideal DC sources and therefore AC ground, as they are in the tank. The capacitance is the parallel value
 Im(Y)/w of the gate admittance and Q is Im(Y)/Re(Y).
 
 =================  ==============================================================
-device             sg13_lv_pmos, kit quasi-static card (rfmode=0), L = 0.25 um
-drawn as           95 fingers of 2 um (190 um, the budget's size), stored per um
+device             sg13_lv_pmos, L = 0.25 um, ``pre_layout=1``
+cards              quasi-static (rfmode=0) and RF (rfmode=1)
+drawn as           96 fingers of 2 um in devices of two fingers (``w=4u ng=2 m=48``), stored per um
 gate voltage       0 to 1.2 V in 0.1 V steps
 ``vctrl``          0 to 1.2 V in 0.1 V steps
 frequency          7.3 GHz
@@ -37,30 +43,95 @@ ff      ff    1.26 V     -40
 ======  ====  =========  ======
 
 The kit's minimum length for lv devices is 0.13 um, so 0.25 um is a choice of the design (see the
-comparison below), not a rule. The finger count matters a little, because the kit's fringe term is
-divided by the number of fingers. One 2 um finger gives 3.2 fF/um where ten give 3.0 fF/um in full
-inversion, while 60 and 95 fingers agree within 0.2 %. A varactor of only a few fingers should
-therefore be checked against a direct run.
+comparison below), not a rule. The grouping matters, because the kit's fringe term is divided by the
+number of fingers of a device. Two-finger devices hold 3.5 % more capacitance in full inversion than one
+95-finger device (2.953 against 2.854 fF/um at tt, gate 0.6 V, ``vctrl`` 1.2 V) and about 10 % more at
+``vctrl`` 0, so the tuning ratio C(1.2 V)/C(0) at that gate voltage falls from 2.80 to 2.65. The tables
+are taken at the grouping the layout draws.
 
 The values below are taken at a gate voltage of 0.6 V, about the tank's common mode, and give C in
-fF per um of width and Q.
+fF per um of width on the quasi-static card, the same on the RF card, and the RF card's Q.
 
-======  ===========  ===========  ===========  ===========  =================
-corner  vctrl 0      vctrl 0.6    vctrl 0.9    vctrl 1.2    190 um, 0 / 1.2 V
-======  ===========  ===========  ===========  ===========  =================
-tt      1.018, 7146  1.120, 6494  1.206, 6030  2.854, 2548  0.193 / 0.542 pF
-ss      1.002, 7256  1.087, 6690  1.288, 5645  2.699, 2694  0.190 / 0.513 pF
-ff      1.039, 6995  1.161, 6262  1.231, 5907  3.036, 2394  0.197 / 0.577 pF
-======  ===========  ===========  ===========  ===========  =================
+======  ===================  ===================  ===================  ===================  =================
+corner  vctrl 0              vctrl 0.6            vctrl 0.9            vctrl 1.2            180 um, 0 / 1.2 V
+======  ===================  ===================  ===================  ===================  =================
+tt      1.116, 1.561, 21.5   1.219, 1.688, 22.6   1.305, 1.768, 17.9   2.953, 3.924, 9.4    0.201 / 0.532 pF
+ss      1.101, 1.542, 20.7   1.186, 1.647, 21.6   1.387, 1.811, 11.1   2.798, 3.720, 9.2    0.198 / 0.504 pF
+ff      1.138, 1.588, 21.7   1.260, 1.739, 22.9   1.330, 1.811, 20.3   3.135, 4.176, 10.3   0.205 / 0.564 pF
+======  ===================  ===================  ===================  ===================  =================
 
-Note that the quasi-static card gives a Q of 2,300 to 7,300 over the whole grid, so the table's Q
-is not a loss budget. The budget takes the varactor's loss from the comparison with the kit's RF
-card below.
+The quasi-static card gives a Q of 2,300 to 6,600 over the whole grid, so its Q is no loss budget. The
+RF card's capacitance is 33 % (full inversion) to 40 % (``vctrl`` 0) above it at every corner, because
+the RF card also carries the capacitance geometry of the kit's RF device (0.476 um more width per
+finger for capacitance, and 34 nm more length below three fingers). The drawn device does not have that
+extra capacitance, so the sizing and the ``tune_rf`` bench take only the Q from the RF card.
+
+With ``vctrl`` at 1.2 V the RF card's Q is lowest where the gate sits 0.4 to 0.5 V below ``vctrl``,
+just above the threshold, where the channel has formed but carries little charge:
+
+======  =====  =====  =====  =====  =====  =====  =====  =====
+corner  0.0 V  0.4 V  0.5 V  0.6 V  0.7 V  0.8 V  1.0 V  1.2 V
+======  =====  =====  =====  =====  =====  =====  =====  =====
+tt      20.0   14.3   12.0   9.4    6.6    5.0    18.1   16.8
+ss      18.6   13.3   11.3   9.2    6.9    5.3    13.4   15.1
+ff      21.5   15.7   13.3   10.3   7.0    4.8    19.5   17.7
+======  =====  =====  =====  =====  =====  =====  =====  =====
+
+The columns are the gate voltage. Above 0.8 V the channel is gone and the loss is that of the
+depletion capacitance's well path.
+
+Grouping
+~~~~~~~~
+
+The layout draws the varactor of each side as devices of two 2 um fingers, each device on its own
+diffusion with its gate contacted at both ends, the devices of ``outp`` and ``outn`` interleaved.
+The kit's cards assume gate contacts at both ends (``ngcon=2``). We chose two fingers because
+the RF card lumps a gate resistance (``rgo`` 22 ohm) and a well resistance into every device, so
+large devices lose Q (1.4 at 95 fingers, 3.8 at 19, 9.1 at 5 in the check below), while two fingers
+share one drain strip between them and keep the array's area near that of one long device. Of the
+small groupings the RF card puts two fingers lowest in Q (9.38 against 10.72 at one and 9.75 at four
+fingers, tt, gate 0.6 V, ``vctrl`` 1.2 V), because of its extra length below three fingers, so the
+tables and the margin take the pessimistic one. Two-finger groups are also what the design review's
+figures were taken with.
+
+Channel loss by hand
+~~~~~~~~~~~~~~~~~~~~
+
+A varactor whose source and drain are both on ``vctrl`` feeds its inverted channel from both ends.
+The channel is a distributed RC line, and seen from its two ends its series resistance is a twelfth
+of the end-to-end resistance L/(W mu C'ox V_ov). With the gate capacitance W L C'ox this gives::
+
+    Q = 12 mu V_ov / (omega L^2)
+
+For L = 0.25 um at 7.3 GHz the denominator is 2.87e-3 m2/s. We take V_ov = V_SG - |V_tp| from the
+card's own threshold at the point, and the effective mobility from the channel's conductance at zero
+drain voltage G = W mu C'ox V_ov / L and its gate capacitance C = W L C'ox, so mu = G L^2 / (C V_ov).
+
+=====================================================  ================
+tt, gate 0.6 V, ``vctrl`` 1.2 V, one 2-finger device   value
+=====================================================  ================
+|V_tp| from the card                                   0.386 V
+V_ov                                                   0.214 V
+G at 10 mV drain-source, quasi-static card             0.279 mS
+C_gg, quasi-static card                                8.04 fF
+mu                                                     101 cm2/Vs
+Q by hand                                              9.08
+RF card at 7.3 GHz                                     9.38
+=====================================================  ================
+
+The hand value is 3 % under the RF card's. ``tests/test_varactor.py`` holds the two within 30 %
+(``python3 -m pytest -s tests/test_varactor.py -k channel`` printed the figures above). Note that C_gg
+is the channel's own capacitance. The whole device holds 0.53 pF for 180 um where the channel holds
+0.36 pF, and the rest (overlap and fringe) is fed directly from source and drain without loss, which
+would raise the device's Q by that ratio. The RF card's gate and well resistance take about as much
+back, so the channel formula alone predicts the card's Q at this point. At ss the mobility is lower
+and the Q falls only to 9.2, because the threshold falls too.
 
 Reading the tables
 ------------------
 
-``varactor.load(corner)`` returns the table of ``tt``, ``ss`` or ``ff``. Its ``capacitance(v_gate,
+``varactor.load(corner)`` returns the quasi-static table of ``tt``, ``ss`` or ``ff``, and
+``varactor.load(corner, card="rf")`` the RF card's. Its ``capacitance(v_gate,
 v_ctrl, width_um)`` gives the gate capacitance in F and ``quality(v_gate, v_ctrl)`` gives Q. Both
 interpolate bilinearly between grid points, Q as 1/Q. Scalars give a float and
 arrays give an array. A voltage outside 0 to 1.2 V raises ``ValueError``, and a missing or garbled
@@ -71,8 +142,9 @@ table file raises ``FileNotFoundError`` or ``ValueError`` with the file named.
    from duibias import varactor
 
    table = varactor.load("tt")
-   table.capacitance(0.6, 1.2, 190)   # 5.42e-13 F
-   table.quality(0.6, 1.2)            # 2548
+   table.capacitance(0.6, 1.2, 180)   # 5.32e-13 F
+   table.quality(0.6, 1.2)            # 2463
+   varactor.load("tt", card="rf").quality(0.6, 1.2)   # 9.38
    mim = varactor.cmim("ss")          # or "wcs"
    mim.per_area, mim.per_perimeter    # 1.651e-15 F/um2, 4.001e-17 F/um
    mim.capacitance(20, 20)            # w and l in um, 6.64e-13 F
@@ -151,73 +223,16 @@ We read three things from this:
   10.7, 9.1, 4.8 and 1.4 for 1, 5, 19 and 95 fingers per device. The budget's Q of about 10 holds
   only with about five fingers or fewer per device.
 
-The tune bench is run once with the RF card on the varactors. ``varactor.instance`` renders the
-line, and with ``nqs=True`` it needs the grouping, because the result depends on it:
+``varactor.instance`` renders a varactor line at the drawn grouping, and with ``nqs=True`` on the
+RF card. ``devices`` replaces the whole count by a multiplier, which need not be whole, for a device
+scaled to another card's capacitance:
 
 .. code-block:: python
 
-   varactor.instance("XVP", "outp", "vctrl", "vdd", 190)
-   # XVP vctrl outp vctrl vdd sg13_lv_pmos w=190u l=0.25u ng=95 m=1
-   varactor.instance("XVP", "outp", "vctrl", "vdd", 190, nqs=True, fingers_per_device=5)
-   # XVP vctrl outp vctrl vdd sg13_lv_pmos w=10u l=0.25u ng=5 m=19 rfmode=1
+   varactor.instance("XVP", "outp", "vctrl", "vdd", 180)
+   # XVP vctrl outp vctrl vdd sg13_lv_pmos w=4u l=0.25u ng=2 m=45 pre_layout=1
+   varactor.instance("XVP", "outp", "vctrl", "vdd", 180, nqs=True, devices=34.25)
+   # XVP vctrl outp vctrl vdd sg13_lv_pmos w=4u l=0.25u ng=2 m=34.25 pre_layout=1 rfmode=1
 
-We suggest grouping the fingers as LVS extracts them from the drawn varactor. Until the layout exists,
-5 fingers per device is the grouping that matches the budget's Q, and a single 95-finger device is
-the pessimistic bound.
-
-Non-quasi-static varactors
---------------------------
-
-The signed-off ``tune`` bench uses the quasi-static card. We run it once more at tt, outside CI,
-with both varactors on the RF card and 5 fingers per device, the grouping that matches the budget's
-Q. The command is
-
-.. code-block:: sh
-
-   make nqs-tune
-
-It renders the netlists and calls ``python3 -m duibias.varactor rf-tune``, which rewrites the two
-varactor lines of ``netlists/vco.spice`` with ``varactor.instance(..., nqs=True,
-fingers_per_device=5)`` into ``build/nqs/vco.spice`` (``w=10u l=0.25u ng=5 m=19 rfmode=1``) and
-writes ``build/nqs/tune.toml``, a signoff file that points the ``vco`` cell at that netlist. It then
-runs
-
-.. code-block:: sh
-
-   signoff sim build/nqs/tune.toml tune --schematic --corner tt --out build/sim_tune_nqs_tt
-
-The deck, the post script and the seed are those of ``signoff sim signoff/duibias.toml tune
---schematic``, and each run takes about 190 s on one core. The figures below are from the shipped
-sizing record (pairs of 64 and 128 um, varactors of 180 by 0.25 um, k = 55), with the same command
-run once at each corner (``--corner ss`` and ``--corner ff`` in place of tt), beside the signed-off
-quasi-static figures of the same record.
-
-=====  ======================  ======================  ======================
-vctrl  tt, QS / RF (GHz)       ss, QS / RF (GHz)       ff, QS / RF (GHz)
-=====  ======================  ======================  ======================
-0      7.750 / 7.611           7.863 / 7.669           7.568 / 7.474
-0.3    7.710 / 7.562           7.825 / 7.623           7.527 / 7.423
-0.6    7.669 / 7.512           7.788 / 7.578           7.483 / 7.369
-0.9    7.571 / 7.455           7.610 / 7.450           7.412 / 7.317
-1.2    7.023 / 6.740           6.870 / no oscillation  6.974 / 6.944
-=====  ======================  ======================  ======================
-
-==============================  ==========  ==========  ==========
-smallest swing (Vpp)            tt          ss          ff
-==============================  ==========  ==========  ==========
-quasi-static card               1.399       1.096       1.529
-RF card                         0.829       none        1.165
-==============================  ==========  ==========  ==========
-
-The band moves down by 0.1 to 0.2 GHz on the RF card, because at 5 fingers per device it holds more
-capacitance than the quasi-static card (0.631 against 0.542 pF at ``vctrl`` 1.2 V in the table
-above). That is far from the 1 um case of the design review, where the low end moved up from 6.69
-to 7.54 GHz, so the 0.25 um channel does follow the tank.
-
-The loss is what matters. On the RF card the core does not oscillate at ss with ``vctrl`` at 1.2 V,
-the smallest swing at tt falls to 0.83 Vpp against the 0.8 Vpp row, and the top of the band at ff
-falls to 7.474 GHz, under the 7.52 GHz row. The signed-off benches use the quasi-static card and
-cannot see any of this. The sizing budgets a varactor Q of 10 and gives a margin of 1.17 at ss by
-hand, which the RF card's gate and well resistance evidently undercut at the full swing. The
-levers are the ss current (k is held down by the peak core current at ff, 1.26 V, 125 degC) and
-the varactor's grouping into short devices. The case is listed as ``misses:vco_rf_varactor``.
+The ``tune_rf`` bench runs the tuning sweep with the varactors on the RF card at the drawn grouping,
+scaled to the quasi-static card's capacitance (see the VCO core notes, "Varactor loss").

@@ -63,7 +63,7 @@ def sweep_deck(device, corner, temp):
     for index, length in enumerate(LENGTHS):
         lines += [
             f"vd{index} d{index} 0 {sign * VDS[0]:g}",
-            f"x{index} d{index} g 0 0 {model} w={_length_label(FINGER_WIDTH)} l={_length_label(length)} ng=1",
+            f"x{index} d{index} g 0 0 {model} w={_length_label(FINGER_WIDTH)} l={_length_label(length)} ng=1 pre_layout=1",
         ]
 
     lines += [".control", "set filetype=binary", "set num_threads=1"]

@@ -32,7 +32,10 @@ CAP_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 FREQUENCY = 7.3e9
 LENGTH_UM = 0.25
 FINGER_WIDTH_UM = 2.0
-SWEEP_FINGERS = 95
+# fingers of one drawn device, each group with its own diffusion and its gate contacted at both ends
+GROUP_FINGERS = 2
+SWEEP_FINGERS = 96
+CARDS = ("qs", "rf")
 V_GATE = tuple(round(0.1 * step, 1) for step in range(13))
 V_CTRL = V_GATE
 
@@ -48,12 +51,14 @@ AXIS_TOLERANCE = 1e-9
 
 # instance lines
 
-def instance(name, gate, control, well, width_um, *, length_um=LENGTH_UM, nqs=False, fingers_per_device=None):
+def instance(name, gate, control, well, width_um, *, length_um=LENGTH_UM, nqs=False,
+             fingers_per_device=GROUP_FINGERS, devices=None, pre_layout=1):
     """One varactor as an X line: drain and source on control, gate on gate, n-well on well.
 
-    The width is drawn as fingers of 2 um. With nqs the kit's rf card is used (rfmode=1). That card
-    lumps a gate and well access resistance into every device, so its loss depends on how the fingers
-    are grouped, and the caller must say how many fingers one device holds.
+    The width is drawn as fingers of 2 um in devices of fingers_per_device, repeated with m. With
+    nqs the kit's rf card is used (rfmode=1), which lumps a gate and well access resistance into
+    every device, so its loss depends on the grouping. `devices` replaces the whole count by a
+    multiplier that need not be whole, for a device scaled to another card's capacitance.
     """
     if not str(name).lower().startswith("x"):
         raise ValueError(f"instance name {name!r} must start with X, because {DEVICE} is a subcircuit")
@@ -63,17 +68,20 @@ def instance(name, gate, control, well, width_um, *, length_um=LENGTH_UM, nqs=Fa
     fingers = round(fingers)
     if length_um <= 0:
         raise ValueError(f"length {length_um} um must be positive")
-
     if fingers_per_device is None:
-        if nqs:
-            raise ValueError("the rf card needs fingers_per_device, because its access resistance is per device")
         fingers_per_device = fingers
     if fingers_per_device < 1 or fingers % fingers_per_device:
         raise ValueError(f"{fingers} fingers do not split into devices of {fingers_per_device}")
-    devices = fingers // fingers_per_device
+    if devices is None:
+        devices = fingers // fingers_per_device
+    elif not (math.isfinite(devices) and devices > 0):
+        raise ValueError(f"devices={devices!r} must be a positive number")
+    if pre_layout not in (0, 1):
+        raise ValueError(f"pre_layout={pre_layout!r} must be 0 or 1")
 
     text = (f"{name} {control} {gate} {control} {well} {DEVICE} "
-            f"w={_um(fingers_per_device * FINGER_WIDTH_UM)} l={_um(length_um)} ng={fingers_per_device} m={devices}")
+            f"w={_um(fingers_per_device * FINGER_WIDTH_UM)} l={_um(length_um)} ng={fingers_per_device} "
+            f"m={devices:.6g} pre_layout={pre_layout}")
     if nqs:
         text += " rfmode=1"
     return text
@@ -83,11 +91,41 @@ def _um(value):
     return f"{value:.6g}u"
 
 
+# channel loss by hand
+
+def channel_q(mobility, overdrive, length_um, frequency=FREQUENCY):
+    """Q of an inversion channel fed from both ends: 12 mu V_ov / (omega L^2).
+
+    The channel is a distributed RC line open at its middle, whose series
+    resistance seen from the ends is a twelfth of the end-to-end resistance.
+    mobility in m2/Vs, overdrive in V.
+    """
+    for name, value in (("mobility", mobility), ("overdrive", overdrive), ("length_um", length_um),
+                        ("frequency", frequency)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name}={value!r} must be a positive number")
+    return 12 * mobility * overdrive / (2 * math.pi * frequency * (length_um * 1e-6) ** 2)
+
+
+def channel_mobility(conductance, capacitance, overdrive, length_um):
+    """Effective mobility (m2/Vs) from a channel's conductance at zero drain voltage and its gate capacitance.
+
+    G = W mu C'ox V_ov / L and C = W L C'ox, so mu = G L^2 / (C V_ov).
+    """
+    for name, value in (("conductance", conductance), ("capacitance", capacitance), ("overdrive", overdrive),
+                        ("length_um", length_um)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name}={value!r} must be a positive number")
+    return conductance * (length_um * 1e-6) ** 2 / (capacitance * overdrive)
+
+
 # sweep decks
 
-def varactor_deck(corner):
+def varactor_deck(corner, card="qs"):
+    _card(card)
     lines = [
-        f"* varactor C-V sweep of {DEVICE}, mos_{corner}, {TEMPERATURES[corner]} degC, {FREQUENCY / 1e9:g} GHz",
+        f"* varactor C-V sweep of {DEVICE}, {card} card, mos_{corner}, {TEMPERATURES[corner]} degC, "
+        f"{FREQUENCY / 1e9:g} GHz, {GROUP_FINGERS} fingers a device",
         spice.model_lines(mos=corner, res=CAP_CORNERS[corner]),
         f".temp {TEMPERATURES[corner]}",
         f"vwell well 0 {SUPPLIES[corner]}",
@@ -100,7 +138,7 @@ def varactor_deck(corner):
         for gate_index, v_gate in enumerate(V_GATE):
             point = f"{ctrl_index}_{gate_index}"
             lines.append(f"vg{point} g{point} 0 dc {v_gate:g} ac 1")
-            lines.append(instance(f"x{point}", f"g{point}", f"c{ctrl_index}", "well", width))
+            lines.append(instance(f"x{point}", f"g{point}", f"c{ctrl_index}", "well", width, nqs=card == "rf"))
 
     lines += [".control", "set num_threads=1", "set numdgt=10", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
     for ctrl_index in range(len(V_CTRL)):
@@ -137,10 +175,20 @@ def _printed(found, name, folder):
     return found[name]
 
 
-def sweep_varactor(corner, work_dir=WORK_DIR):
-    """Capacitance per um of width and Q on the V_CTRL by V_GATE grid."""
-    folder = Path(work_dir) / f"varactor_{corner}"
-    found = spice.values(spice.run(varactor_deck(corner), folder))
+def _card(card):
+    if card not in CARDS:
+        raise ValueError(f"card={card!r} is not one of {', '.join(CARDS)}")
+    return card
+
+
+def table_name(corner, card="qs"):
+    return f"varactor_{corner}.py" if _card(card) == "qs" else f"varactor_rf_{corner}.py"
+
+
+def sweep_varactor(corner, work_dir=WORK_DIR, card="qs"):
+    """Capacitance per um of width and Q on the V_CTRL by V_GATE grid, on one card."""
+    folder = Path(work_dir) / f"varactor_{card}_{corner}"
+    found = spice.values(spice.run(varactor_deck(corner, card), folder))
 
     omega = 2 * math.pi * FREQUENCY
     width = SWEEP_FINGERS * FINGER_WIDTH_UM
@@ -183,7 +231,8 @@ def _axis(values):
     return "(" + ", ".join(f"{value:g}" for value in values) + ")"
 
 
-def render_varactor(corner, capacitance, quality):
+def render_varactor(corner, capacitance, quality, card="qs"):
+    _card(card)
     capacitance, quality = np.asarray(capacitance, dtype=float), np.asarray(quality, dtype=float)
     shape = (len(V_CTRL), len(V_GATE))
     if capacitance.shape != shape or quality.shape != shape:
@@ -192,6 +241,7 @@ def render_varactor(corner, capacitance, quality):
     lines = [
         HEADER.rstrip("\n"),
         f"DEVICE = {DEVICE!r}",
+        f"CARD = {card!r}",
         f"CORNER = {corner!r}",
         f"TEMPERATURE = {TEMPERATURES[corner]}",
         f"SUPPLY = {SUPPLIES[corner]}",
@@ -199,6 +249,7 @@ def render_varactor(corner, capacitance, quality):
         f"LENGTH_UM = {LENGTH_UM:g}",
         f"FINGER_WIDTH_UM = {FINGER_WIDTH_UM:g}",
         f"FINGERS = {SWEEP_FINGERS}",
+        f"GROUP_FINGERS = {GROUP_FINGERS}",
         f"V_GATE = {_axis(V_GATE)}",
         f"V_CTRL = {_axis(V_CTRL)}",
         "UNITS = {'capacitance': 'F/um', 'quality': '1'}",
@@ -241,16 +292,17 @@ def render_cmim(values):
 def build(out_dir, jobs=2, work_dir=WORK_DIR):
     out_dir = Path(out_dir)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        varactors = {corner: pool.submit(sweep_varactor, corner, work_dir) for corner in CORNERS}
+        varactors = {(corner, card): pool.submit(sweep_varactor, corner, work_dir, card)
+                     for corner in CORNERS for card in CARDS}
         mims = {corner: pool.submit(sweep_cmim, corner, work_dir) for corner in CORNERS}
-        varactors = {corner: job.result() for corner, job in varactors.items()}
+        varactors = {key: job.result() for key, job in varactors.items()}
         mims = {corner: job.result() for corner, job in mims.items()}
 
     out_dir.mkdir(parents=True, exist_ok=True)
-    for corner, (capacitance, quality) in varactors.items():
-        path = out_dir / f"varactor_{corner}.py"
-        path.write_text(render_varactor(corner, capacitance, quality))
-        VaractorTable(path, corner)
+    for (corner, card), (capacitance, quality) in varactors.items():
+        path = out_dir / table_name(corner, card)
+        path.write_text(render_varactor(corner, capacitance, quality, card))
+        VaractorTable(path, corner, card)
     path = out_dir / "cmim.py"
     path.write_text(render_cmim(mims))
     _read_cmim(path)
@@ -288,8 +340,8 @@ def _numbers(path, name, value, shape=None):
     return array
 
 
-VARACTOR_FIELDS = ("DEVICE", "CORNER", "TEMPERATURE", "SUPPLY", "FREQUENCY", "LENGTH_UM", "FINGER_WIDTH_UM",
-                   "FINGERS", "V_GATE", "V_CTRL", "UNITS", "DATA")
+VARACTOR_FIELDS = ("DEVICE", "CARD", "CORNER", "TEMPERATURE", "SUPPLY", "FREQUENCY", "LENGTH_UM", "FINGER_WIDTH_UM",
+                   "FINGERS", "GROUP_FINGERS", "V_GATE", "V_CTRL", "UNITS", "DATA")
 
 
 class VaractorTable:
@@ -299,12 +351,15 @@ class VaractorTable:
     quasi-static card does not swamp a lossier neighbour.
     """
 
-    def __init__(self, path, corner):
+    def __init__(self, path, corner, card="qs"):
         fields = _read_module(path, VARACTOR_FIELDS)
         self.path = Path(path)
-        if fields["DEVICE"] != DEVICE or fields["CORNER"] != corner:
-            raise ValueError(f"garbled table {path}: holds {fields['DEVICE']} {fields['CORNER']}, not {DEVICE} {corner}")
+        if (fields["DEVICE"], fields["CORNER"], fields["CARD"]) != (DEVICE, corner, card):
+            raise ValueError(f"garbled table {path}: holds {fields['DEVICE']} {fields['CORNER']} on the "
+                             f"{fields['CARD']} card, not {DEVICE} {corner} on the {card} card")
         self.corner = corner
+        self.card = card
+        self.group_fingers = int(_numbers(path, "GROUP_FINGERS", fields["GROUP_FINGERS"]))
         self.temperature = float(_numbers(path, "TEMPERATURE", fields["TEMPERATURE"]))
         self.supply = float(_numbers(path, "SUPPLY", fields["SUPPLY"]))
         self.frequency = float(_numbers(path, "FREQUENCY", fields["FREQUENCY"]))
@@ -409,17 +464,18 @@ def _table_file(directory, name):
     return path
 
 
-def load(corner, directory=None):
+def load(corner, directory=None, card="qs"):
+    """The table of one corner on the signed-off card (qs) or the kit's rf card, at the drawn grouping."""
     if corner not in CORNERS:
         raise ValueError(f"corner={corner!r} is not one of {', '.join(CORNERS)}")
     if directory is None:
-        return _load_shipped(corner)
-    return VaractorTable(_table_file(directory, f"varactor_{corner}.py"), corner)
+        return _load_shipped(corner, card)
+    return VaractorTable(_table_file(directory, table_name(corner, card)), corner, card)
 
 
 @lru_cache(maxsize=None)
-def _load_shipped(corner):
-    return VaractorTable(_table_file(TABLE_DIR, f"varactor_{corner}.py"), corner)
+def _load_shipped(corner, card):
+    return VaractorTable(_table_file(TABLE_DIR, table_name(corner, card)), corner, card)
 
 
 def cmim(corner, directory=None):

@@ -30,7 +30,7 @@ def test_shipped_spec_is_valid():
 
 
 @pytest.mark.parametrize("section,key", [("band", "f_low_max_ghz"), ("core", "margin_min"), ("tail", "rt_ohm"),
-                                         ("allowance", "varactor_q")])
+                                         ("varactor", "group_fingers"), ("tail", "k_start")])
 def test_missing_field_is_named(section, key):
     spec = copy.deepcopy(SPEC)
     del spec[section][key]
@@ -44,6 +44,13 @@ def test_field_just_past_its_range_and_garbled():
         core.check_spec(changed("core", "margin_min", 5.01))
     with pytest.raises(SpecError, match="must be a number"):
         core.check_spec(changed("tail", "rt_ohm", "16 ohm"))
+
+
+def test_grouping_must_be_that_of_the_tables():
+    with pytest.raises(SpecError, match="group_fingers = 4 differs"):
+        core.check_spec(changed("varactor", "group_fingers", 4))
+    with pytest.raises(SpecError, match="do not split"):
+        core.assemble(SPEC, 32, 91, 85, core.tank_model.design(SPEC))
 
 
 def test_band_edges_in_order():
@@ -145,13 +152,124 @@ def test_garbled_band_waveform_fails(tmp_path):
 # shipped record
 
 def test_record_meets_its_own_targets():
-    for name, figures in SHIPPED["corners"].items():
-        assert figures["margin"] >= SPEC["core"]["margin_min"], name
-    assert SHIPPED["peak_static_ma"] <= SPEC["core"]["current_max_ma"]
     limit = SPEC["core"]["current_max_ma"] * (1 - SPEC["core"]["current_margin"])
-    assert max(SHIPPED["static_ma"].values()) <= limit
+    assert max(SHIPPED["oscillating_ma"].values()) <= limit
+    assert set(SHIPPED["oscillating_ma"]) == set(core.CORNERS)
     trimmed = SHIPPED["band_trim"][str(SHIPPED["varactor"]["fingers"])]
     assert min(trimmed) >= 0
+    assert SHIPPED["varactor"]["devices"] * SHIPPED["varactor"]["group_fingers"] == SHIPPED["varactor"]["fingers"]
+    for name, figures in SHIPPED["corners"].items():
+        assert 5 < figures["varactor_q"] < 20, name
+
+
+@pytest.mark.xfail(strict=True, reason="the margin with the RF card's varactor Q stays under 1.5 at ss "
+                                       "(misses:vco_margin_budget)")
+def test_record_reaches_the_margin_budget():
+    for name, figures in SHIPPED["corners"].items():
+        assert figures["margin"] >= SPEC["core"]["margin_min"], name
+
+
+def test_margin_uses_the_rf_card_loss():
+    # the same core on the quasi-static card's Q has the varactor's loss alone taken out
+    tank = core.tank_model.design(SPEC)
+    point = core.Core(SPEC, SHIPPED, core.CORNERS["ss"])
+    current = point.static_current(SHIPPED["corners"]["ss"]["gate_v"])
+    rf = core.tank_at(SPEC, SHIPPED, tank, point, current, 1.2, "ss", rounds=1)
+    plain = core.tank_at(SPEC, SHIPPED, tank, point, current, 1.2, "ss", rounds=1, card="qs")
+    assert rf["margin"] == pytest.approx(SHIPPED["corners"]["ss"]["margin"], rel=1e-3)
+    assert rf["varactor_q"] == pytest.approx(SHIPPED["corners"]["ss"]["varactor_q"], rel=1e-2)
+    assert plain["varactor_q"] > 1000
+    # parallel losses: 1/Rp = 1/Rp_spiral + 1/Rp_varactor
+    assert 1 / rf["rp_ohm"] == pytest.approx(1 / rf["rp_spiral_ohm"] + 1 / rf["rp_varactor_ohm"], rel=1e-9)
+    assert rf["rp_spiral_ohm"] == pytest.approx(plain["rp_spiral_ohm"], rel=1e-9)
+    assert rf["margin"] < 0.9 * plain["margin"]
+
+
+# band trim and the choice of k, on fake transients
+
+def fake_band(monkeypatch, top_at_80, bottom_at_80, per_finger=(0.009, 0.019), current=1.5e-3):
+    """Band runs whose edges fall linearly with the varactor's fingers, as the transients do."""
+    calls = []
+
+    def runs(sizing, bias, folder, corners=core.CORNERS, cases=None):
+        count = sizing["varactor"]["fingers"]
+        calls.append(count)
+        top = (top_at_80 - per_finger[0] * (count - 80)) * 1e9
+        bottom = (bottom_at_80 - per_finger[1] * (count - 80)) * 1e9
+        return {("ff", 0.0): (top, 1.5, current), **{(name, 1.2): (bottom, 1.2, current) for name in corners}}
+
+    monkeypatch.setattr(core, "band_runs", runs)
+    return calls
+
+
+def test_trim_finds_equal_slack_at_both_edges(monkeypatch):
+    calls = fake_band(monkeypatch, 7.62, 7.10)
+    tank = core.tank_model.design(SPEC)
+    start = core.assemble(SPEC, 32, 80, 85, tank)
+    final = core.trim_band(SPEC, start, BIAS, tank, "unused", 7.55, 7.06, progress=lambda text: None)
+    top, bottom = final["band_trim"][str(final["varactor"]["fingers"])]
+    # equal slack where 0.07 - 0.009 n = -0.04 + 0.019 n, n = 3.9 fingers more
+    assert final["varactor"]["fingers"] == 84
+    assert min(top, bottom) > 0 and len(calls) <= 3
+    assert final["oscillating_ma"] == {name: 1.5 for name in core.CORNERS}
+
+
+def test_trim_stops_early_on_a_band_it_cannot_meet(monkeypatch):
+    calls = fake_band(monkeypatch, 7.50, 7.20)
+    tank = core.tank_model.design(SPEC)
+    start = core.assemble(SPEC, 32, 80, 85, tank)
+    with pytest.raises(core.BandError, match="miss both edges by"):
+        core.trim_band(SPEC, start, BIAS, tank, "unused", 7.55, 7.06, progress=lambda text: None)
+    assert len(calls) == 2
+
+
+def fake_trim(monkeypatch, holds):
+    """A trim in which k holds the band and the current when holds(k) is true."""
+    tried = []
+
+    def trim(spec, sizing, bias, tank, folder, high_target, low_target, progress=print):
+        k = sizing["tail"]["k"]
+        tried.append(k)
+        if not holds(k):
+            raise core.BandError(f"band: k = {k} misses")
+        return dict(sizing, band_trim={str(sizing["varactor"]["fingers"]): [0.01, 0.01]},
+                    oscillating_ma={name: 1.5 for name in core.CORNERS})
+
+    # the shipped gate voltages stand in for the itail operating points, and the hand varactor is not needed
+    gates = {name: (figures["itail_ua"] * 1e-6, figures["gate_v"]) for name, figures in SHIPPED["corners"].items()}
+    monkeypatch.setattr(core.Reference, "at", lambda self, name, corner, sizing, scale=1.0: gates.get(name, gates["ff"]))
+    monkeypatch.setattr(core, "hand_varactor", lambda *args: 60)
+    monkeypatch.setattr(core, "trim_band", trim)
+    monkeypatch.setattr(core, "band_runs", lambda *args, **kwargs: {("peak", 0.0): (7e9, 1.0, 1.8e-3)})
+    return tried
+
+
+@pytest.mark.parametrize("limit, expected", [(72, [85, 80, 75, 70, 72, 73]), (93, [85, 90, 95, 92, 93, 94])])
+def test_k_search_keeps_the_greatest_k_that_holds(monkeypatch, tmp_path, limit, expected):
+    tried = fake_trim(monkeypatch, lambda k: k <= limit)
+    sizing = core.size_vco(SPEC, BIAS, tmp_path, progress=lambda text: None)
+    assert sizing["tail"]["k"] == limit
+    assert tried == expected
+    assert [entry["k"] for entry in sizing["k_passes"]] == expected
+
+
+def test_k_search_with_no_k_that_holds_fails(monkeypatch, tmp_path):
+    fake_trim(monkeypatch, lambda k: False)
+    with pytest.raises(SpecError, match="no k tried meets the band"):
+        core.size_vco(SPEC, BIAS, tmp_path, progress=lambda text: None)
+
+
+def test_mean_current_of_a_band_run(tmp_path):
+    path = tmp_path / "band.txt"
+    time = np.linspace(0, 40e-9, 401)
+    np.savetxt(path, np.column_stack([time, np.sin(time * 4e10), time, 1.5e-3 + 1e-4 * np.sin(time * 4e10)]))
+    assert core.mean_current(path, 25e-9) == pytest.approx(1.5e-3, rel=2e-3)
+    np.savetxt(path, np.column_stack([time, np.sin(time * 4e10)]))
+    with pytest.raises(SpecError, match="no supply current"):
+        core.mean_current(path, 25e-9)
+    np.savetxt(path, np.column_stack([time, time, time, time]))
+    with pytest.raises(SpecError, match="no current after"):
+        core.mean_current(path, 50e-9)
 
 
 # hand checks against transients

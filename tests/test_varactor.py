@@ -50,10 +50,10 @@ def test_interpolation_against_hand_values(tmp_path):
 
 
 def test_interpolation_on_the_shipped_table():
-    # halfway between four grid points of varactor_tt.py: (2.833 + 2.946 + 2.597 + 2.854) / 4 fF/um
+    # halfway between four grid points of varactor_tt.py: (2.932 + 2.696 + 3.045 + 2.953) / 4 fF/um
     table = varactor.load("tt")
-    assert table.capacitance(0.55, 1.15, 1) == pytest.approx(2.8075e-15, rel=1e-6)
-    assert table.capacitance(0.55, 1.15, 190) == pytest.approx(533.4e-15, rel=1e-3)
+    assert table.capacitance(0.55, 1.15, 1) == pytest.approx(2.9065e-15, rel=1e-6)
+    assert table.capacitance(0.55, 1.15, 180) == pytest.approx(523.17e-15, rel=1e-3)
 
 
 @pytest.mark.parametrize("v_gate, v_ctrl, axis", [
@@ -100,6 +100,8 @@ def _garble(text, kind):
         return re.sub(r"('capacitance': \[\n\s+\[)", r"\1-", text, count=1)
     if kind == "other corner":
         return text.replace("CORNER = 'tt'", "CORNER = 'ss'")
+    if kind == "other card":
+        return text.replace("CARD = 'qs'", "CARD = 'rf'")
     if kind == "code":
         return text + "import os\n"
     if kind == "no quality":
@@ -110,7 +112,8 @@ def _garble(text, kind):
 
 
 @pytest.mark.parametrize("kind", [
-    "truncated", "short row", "word", "negative capacitance", "other corner", "code", "no quality", "unsorted axis",
+    "truncated", "short row", "word", "negative capacitance", "other corner", "other card", "code", "no quality",
+    "unsorted axis",
 ])
 def test_garbled_table(tmp_path, kind):
     path = write_fake(tmp_path)
@@ -140,9 +143,10 @@ def test_garbled_cmim(tmp_path, kind):
 
 # shipped tables
 
-def test_shipped_tables():
+@pytest.mark.parametrize("card", varactor.CARDS)
+def test_shipped_tables(card):
     for corner in varactor.CORNERS:
-        table = varactor.load(corner)
+        table = varactor.load(corner, card=card)
         assert table.path.read_text().splitlines()[0] == varactor.HEADER.rstrip("\n")
         assert list(table.v_gate) == pytest.approx(varactor.V_GATE)
         assert list(table.v_ctrl) == pytest.approx(varactor.V_CTRL)
@@ -172,49 +176,111 @@ def test_capacitance_rises_with_vctrl(corner):
 
 # direct simulation
 
-HAND_DECK = """* varactor hand check, 120 um of sg13_lv_pmos at L = 0.25 um in 60 fingers
+HAND_DECK = """* varactor hand check, 120 um of sg13_lv_pmos at L = 0.25 um in 2-finger devices
 .lib cornerMOSlv.lib mos_{mos}
 .temp {temperature}
 vwell well 0 {supply}
 vctrl ctrl 0 {v_ctrl}
 vgate gate 0 dc {v_gate} ac 1
-xvar ctrl gate ctrl well sg13_lv_pmos w=120u l=0.25u ng=60
+xvar ctrl gate ctrl well sg13_lv_pmos w=4u l=0.25u ng=2 m=30 pre_layout=1 {rf}
 .control
 ac lin 1 7.3g 7.3g
 let cgate = imag(-i(vgate)) / (2 * pi * 7.3e9)
-print cgate
+let qgate = imag(-i(vgate)) / real(-i(vgate))
+print cgate qgate
 .endc
 .end
 """
 
 
+@pytest.mark.parametrize("card", varactor.CARDS)
 @pytest.mark.parametrize("corner, v_gate, v_ctrl", [("tt", 0.6, 1.2), ("ss", 0.3, 0.9), ("ff", 0.6, 0.0)])
-def test_table_against_direct_simulation(corner, v_gate, v_ctrl):
+def test_table_against_direct_simulation(corner, v_gate, v_ctrl, card):
     deck = HAND_DECK.format(mos=corner, temperature=varactor.TEMPERATURES[corner], supply=varactor.SUPPLIES[corner],
-                            v_gate=v_gate, v_ctrl=v_ctrl)
-    found = spice.values(spice.run(deck, RUN_DIR / corner))
-    table = varactor.load(corner)
+                            v_gate=v_gate, v_ctrl=v_ctrl, rf="rfmode=1" if card == "rf" else "")
+    found = spice.values(spice.run(deck, RUN_DIR / f"{card}_{corner}"))
+    table = varactor.load(corner, card=card)
     assert table.capacitance(v_gate, v_ctrl, 120) == pytest.approx(found["cgate"], rel=0.02)
+    if card == "rf":
+        assert table.quality(v_gate, v_ctrl) == pytest.approx(found["qgate"], rel=0.05)
+
+
+def test_rf_table_holds_the_extra_capacitance_and_the_loss():
+    # the rf card's capacitance geometry adds about a third at the drawn 2 um fingers, and its Q is tens, not thousands
+    for corner in varactor.CORNERS:
+        plain, rf = varactor.load(corner), varactor.load(corner, card="rf")
+        assert rf.capacitance(0.6, 1.2, 1) / plain.capacitance(0.6, 1.2, 1) == pytest.approx(1.33, abs=0.05)
+        assert 5 < rf.quality(0.6, 1.2) < 15 < 1000 < plain.quality(0.6, 1.2)
+        assert rf.group_fingers == plain.group_fingers == varactor.GROUP_FINGERS
+
+
+# channel loss by hand
+
+CHANNEL_DECK = """* varactor channel: conductance at 10 mV and gate capacitance on the plain card, Q on the rf card
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+vwell well 0 1.2
+vsource source 0 1.2
+vdrain drain 0 1.19
+vbias bias 0 0.6
+xchannel drain bias source well sg13_lv_pmos w=4u l=0.25u ng=2 m=1 pre_layout=1
+vgate gate 0 dc 0.6 ac 1
+xrf source gate source well sg13_lv_pmos w=4u l=0.25u ng=2 m=1 pre_layout=1 rfmode=1
+.control
+op
+let gch = abs(i(vdrain)) / 0.01
+let cch = @n.xchannel.nsg13_lv_pmos[cgg]
+let vth = @n.xchannel.nsg13_lv_pmos[vth]
+print gch cch vth
+ac lin 1 7.3g 7.3g
+let qrf = imag(-i(vgate)) / real(-i(vgate))
+print qrf
+.endc
+.end
+"""
+
+
+def test_channel_q_by_hand():
+    # 100 cm2/Vs at 0.2 V of overdrive, L = 0.25 um, 7.3 GHz: 12 x 0.01 x 0.2 / (4.587e10 x 6.25e-14)
+    assert varactor.channel_q(0.01, 0.2, 0.25) == pytest.approx(8.372, rel=1e-3)
+    assert varactor.channel_q(0.01, 0.2, 0.5) == pytest.approx(8.372 / 4, rel=1e-3)
+    assert varactor.channel_mobility(2.8e-4, 8e-15, 0.2, 0.25) == pytest.approx(0.0109375, rel=1e-6)
+    for arguments in ((0, 0.2, 0.25), (0.01, -0.1, 0.25), (0.01, 0.2, float("nan"))):
+        with pytest.raises(ValueError, match="positive"):
+            varactor.channel_q(*arguments)
+
+
+def test_channel_q_against_the_rf_card():
+    # tt, gate at 0.6 V, vctrl at 1.2 V, one drawn group of two fingers
+    found = spice.values(spice.run(CHANNEL_DECK, RUN_DIR / "channel"))
+    overdrive = 0.6 - found["vth"]
+    mobility = varactor.channel_mobility(found["gch"], found["cch"], overdrive, varactor.LENGTH_UM)
+    hand = varactor.channel_q(mobility, overdrive, varactor.LENGTH_UM)
+    print(f"\nV_ov {overdrive:.3f} V, mu {mobility * 1e4:.0f} cm2/Vs, hand Q {hand:.2f}, rf card Q {found['qrf']:.2f}")
+    assert 0.1 < overdrive < 0.3 and 0.005 < mobility < 0.02
+    assert hand == pytest.approx(found["qrf"], rel=0.3)
 
 
 # instance lines
 
 def test_instance_lines():
-    plain = varactor.instance("XVP", "outp", "vctrl", "vdd", 190)
-    assert plain == "XVP vctrl outp vctrl vdd sg13_lv_pmos w=190u l=0.25u ng=95 m=1"
+    plain = varactor.instance("XVP", "outp", "vctrl", "vdd", 180)
+    assert plain == "XVP vctrl outp vctrl vdd sg13_lv_pmos w=4u l=0.25u ng=2 m=45 pre_layout=1"
 
-    rf = varactor.instance("XVP", "outp", "vctrl", "vdd", 190, nqs=True, fingers_per_device=5)
-    assert rf == "XVP vctrl outp vctrl vdd sg13_lv_pmos w=10u l=0.25u ng=5 m=19 rfmode=1"
+    rf = varactor.instance("XVP", "outp", "vctrl", "vdd", 180, nqs=True, devices=34.25)
+    assert rf == "XVP vctrl outp vctrl vdd sg13_lv_pmos w=4u l=0.25u ng=2 m=34.25 pre_layout=1 rfmode=1"
 
-    assert varactor.instance("xv", "g", "c", "b", 4, length_um=1).endswith("w=4u l=1u ng=2 m=1")
+    whole = varactor.instance("xv", "g", "c", "b", 190, length_um=1, fingers_per_device=None, pre_layout=0)
+    assert whole.endswith("w=190u l=1u ng=95 m=1 pre_layout=0")
 
 
 @pytest.mark.parametrize("arguments, options, message", [
     (("MVP", "outp", "vctrl", "vdd", 190), {}, "start with X"),
     (("XVP", "outp", "vctrl", "vdd", 191), {}, "whole number"),
     (("XVP", "outp", "vctrl", "vdd", 0), {}, "whole number"),
-    (("XVP", "outp", "vctrl", "vdd", 190), {"nqs": True}, "fingers_per_device"),
-    (("XVP", "outp", "vctrl", "vdd", 190), {"nqs": True, "fingers_per_device": 4}, "split"),
+    (("XVP", "outp", "vctrl", "vdd", 190), {"fingers_per_device": 4}, "split"),
+    (("XVP", "outp", "vctrl", "vdd", 180), {"devices": 0}, "positive"),
+    (("XVP", "outp", "vctrl", "vdd", 180), {"pre_layout": 2}, "pre_layout"),
 ])
 def test_instance_refuses(arguments, options, message):
     with pytest.raises(ValueError, match=message):

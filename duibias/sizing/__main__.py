@@ -30,8 +30,9 @@ def size_vco(args):
     result = core.size_vco(spec, render.load_sizing(args.bias), Path(args.work) / "vco")
     corners = result["corners"]
     summary = (f"pairs {result['pair']['nmos']['w_um']:g} and {result['pair']['pmos']['w_um']:g} um, varactor "
-               f"{result['varactor']['w_um']:g} um, k = {result['tail']['k']}, static "
-               + ", ".join(f"{name} {value['static_ma']:.3f} mA" for name, value in corners.items()))
+               f"{result['varactor']['w_um']:g} um, k = {result['tail']['k']}, margin "
+               + ", ".join(f"{name} {value['margin']:.2f}" for name, value in corners.items())
+               + ", oscillating " + ", ".join(f"{name} {value:.3f} mA" for name, value in result["oscillating_ma"].items()))
     return result, summary
 
 

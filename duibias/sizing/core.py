@@ -1,9 +1,10 @@
 """The VCO core: static stack, start-up margin, band and tail, from the tables and the tank model.
 
 The pairs are sized for the start-up margin (gm1 + gm3)/2 Rp at the low end of
-the band, where Rp is lowest, with the losses the layout will add. The varactor
-then spans the band at every locked corner, and the tail is a degenerated
-mirror whose ratio k holds the core current where it peaks.
+the band, where Rp is lowest, with the losses the layout will add and the
+varactor's Q on the kit's RF card. The varactor then spans the band at every
+locked corner, and the tail is a degenerated mirror whose ratio k is set at the
+locked corners.
 """
 
 import json
@@ -40,8 +41,8 @@ FIELDS = tank_model.FIELDS + [
     Field("core", "fingers_start", 2, 400, whole=True),
     Field("allowance", "wire_ohm", 0.0, 20.0, "ohm"),
     Field("allowance", "node_ff", 0.0, 500.0, "fF"),
-    Field("allowance", "varactor_q", 2.0, 1000.0),
     Field("varactor", "l_um", 0.13, 1.0, "um"),
+    Field("varactor", "group_fingers", 1, 20, whole=True),
     Field("varactor", "finger_w_um", 0.5, 5.0, "um"),
     Field("varactor", "fingers_start", 2, 400, whole=True),
     Field("tail", "l_um", 0.13, 2.0, "um"),
@@ -55,6 +56,8 @@ FIELDS = tank_model.FIELDS + [
     Field("tail", "footer_finger_um", 0.5, 5.0, "um"),
     Field("tail", "bias_high", 0.0, 0.2),
     Field("tail", "k_max", 2, 400, whole=True),
+    Field("tail", "k_start", 2, 400, whole=True),
+    Field("tail", "k_step", 1, 100, whole=True),
 ]
 
 
@@ -67,6 +70,9 @@ def read_spec(path=DEFAULT_SPEC):
 def check_spec(spec, where="specification"):
     check_fields(spec, FIELDS, where)
     band = spec["band"]
+    if spec["varactor"]["group_fingers"] != varactor.GROUP_FINGERS:
+        raise SpecError(f"{where}: varactor.group_fingers = {spec['varactor']['group_fingers']} differs from the "
+                        f"{varactor.GROUP_FINGERS} fingers a device of the varactor tables")
     if band["f_low_max_ghz"] >= band["f_high_min_ghz"]:
         raise SpecError(f"{where}: band.f_low_max_ghz = {band['f_low_max_ghz']} must lie under "
                         f"band.f_high_min_ghz = {band['f_high_min_ghz']}")
@@ -128,7 +134,7 @@ def itail_deck(bias, corner, sizing):
         *[f"Vo{index} ib{index} 0 {vdd - 0.5}" for index in range(bias["branches"])],
         f"Xbias vdda 0 en {' '.join(f'ib{index}' for index in range(bias['branches']))} itail bias",
         "Vsense itail iref 0",
-        f"XMR iref iref r 0 sg13_lv_nmos w={tail['mr_w_um']}u l={tail['l_um']}u ng={tail['mr_fingers']}", rr,
+        f"XMR iref iref r 0 sg13_lv_nmos w={tail['mr_w_um']}u l={tail['l_um']}u ng={tail['mr_fingers']} pre_layout=1", rr,
         f".temp {temp}", ".control", "op", 'echo "itail = $&i(vsense)"', 'echo "vref = $&v(iref)"',
         ".endc", ".end", ""])
 
@@ -220,21 +226,32 @@ class Core:
 
 # tank at one corner
 
-def varactor_mean(table, node, amplitude, vctrl, width_um):
-    """Varactor capacitance averaged over a sinusoidal swing of the tank node (large-signal)."""
+def varactor_mean(table, node, amplitude, vctrl, width_um, loss=None):
+    """Varactor capacitance averaged over a sinusoidal swing of the tank node (large-signal).
+
+    With a loss table it also gives the mean parallel conductance omega C / Q, the
+    capacitance from `table` and the Q from `loss`.
+    """
     phases = np.linspace(0, 2 * math.pi, 64, endpoint=False)
     gate = np.clip(node + amplitude * np.sin(phases), 0.0, 1.2)
-    return float(np.mean(table.capacitance(gate, vctrl, width_um)))
+    capacitance = np.asarray(table.capacitance(gate, vctrl, width_um))
+    if loss is None:
+        return float(np.mean(capacitance))
+    omega = 2 * math.pi * table.frequency
+    return float(np.mean(capacitance)), float(np.mean(omega * capacitance / np.asarray(loss.quality(gate, vctrl))))
 
 
-def tank_at(spec, sizing, tank, core, current, vctrl, corner_name, rounds=6):
+def tank_at(spec, sizing, tank, core, current, vctrl, corner_name, rounds=6, card="rf"):
     """Frequency, differential Rp, margin and swing estimate at one vctrl.
 
-    One round leaves the varactor at the static node voltage, which is the
-    small-signal tank that the start-up sees.
+    The varactor's capacitance is the signed-off card's and its Q that of `card`:
+    the kit's RF card at the drawn grouping for the design, the quasi-static card
+    for what the signed-off benches see. One round leaves the varactor at the
+    static node voltage, which is the small-signal tank that the start-up sees.
     """
     allowance = spec["allowance"]
     table = varactor.load(corner_name)
+    loss = varactor.load(corner_name, card=card)
     inductance = tank.inductance
     node_c, between_c = core.pair_capacitance(current)
     node_v = core.node_voltage(current)
@@ -244,23 +261,28 @@ def tank_at(spec, sizing, tank, core, current, vctrl, corner_name, rounds=6):
 
     amplitude = 0.0
     for _ in range(rounds):
-        c_var = varactor_mean(table, node_v, amplitude, vctrl, sizing["varactor"]["w_um"])
+        c_var, g_var = varactor_mean(table, node_v, amplitude, vctrl, sizing["varactor"]["w_um"], loss)
         capacitance = (fixed_node + c_var) / 2 + between_c + mim
         omega = 1 / math.sqrt(inductance * capacitance)
         series = tank.resistance(core.temp) + allowance["wire_ohm"] * tank_model.temperature_scale(core.temp, tank.tc1)
         rp_spiral = (omega * inductance) ** 2 / series
-        rp_varactor = 2 * allowance["varactor_q"] / (omega * c_var)
+        # the table's conductance is at its own frequency, and a channel's loss goes as omega^2
+        g_var *= (omega / (2 * math.pi * table.frequency)) ** 2
+        rp_varactor = 2 / g_var
         rp = 1 / (1 / rp_spiral + 1 / rp_varactor)
         swing = min(2 * 4 / math.pi * current * rp, 2 * core.vdd)
         amplitude = swing / 4
     return {"f_ghz": omega / 2 / math.pi / 1e9, "rp_ohm": rp, "margin": gm / 2 * rp, "swing_vpp": swing,
-            "c_diff_ff": capacitance * 1e15, "c_varactor_ff": c_var * 1e15}
+            "c_diff_ff": capacitance * 1e15, "c_varactor_ff": c_var * 1e15,
+            "varactor_q": omega * c_var / g_var, "rp_spiral_ohm": rp_spiral, "rp_varactor_ohm": rp_varactor}
 
 
 # the sizing
 
 def assemble(spec, pair_fingers, varactor_fingers, k, tank):
     core, tail, var = spec["core"], spec["tail"], spec["varactor"]
+    if varactor_fingers % var["group_fingers"]:
+        raise SpecError(f"varactor: {varactor_fingers} fingers do not split into devices of {var['group_fingers']}")
     finger = core["finger_w_um"]
     pmos_fingers = int(round(pair_fingers * core["pmos_ratio"]))
     sizing = {
@@ -271,7 +293,9 @@ def assemble(spec, pair_fingers, varactor_fingers, k, tank):
         "pair": {"nmos": {"w_um": snap(pair_fingers * finger), "l_um": core["l_um"], "fingers": pair_fingers},
                  "pmos": {"w_um": snap(pmos_fingers * finger), "l_um": core["l_um"], "fingers": pmos_fingers}},
         "varactor": {"w_um": snap(varactor_fingers * var["finger_w_um"]), "l_um": var["l_um"],
-                     "fingers": varactor_fingers},
+                     "fingers": varactor_fingers, "group_fingers": int(var["group_fingers"]),
+                     "device_w_um": snap(var["group_fingers"] * var["finger_w_um"]),
+                     "devices": varactor_fingers // int(var["group_fingers"])},
         "mim": {"count": 0},
         "tail": {"k": k, "l_um": tail["l_um"], "mr_fingers": int(tail["mr_fingers"]),
                  "mr_w_um": snap(tail["mr_fingers"] * tail["finger_w_um"]),
@@ -311,35 +335,32 @@ class Reference:
 
 
 def corner_figures(spec, sizing, tank, reference, name, corner, vctrls=(1.2, 0.0)):
+    """Hand figures of one corner: the start-up margin of the small-signal tank at the low end, with the
+    varactor's Q on the RF card, and the band and swing of the large-signal tank."""
     core = Core(spec, sizing, corner)
     current_ref, gate = reference.at(name, corner, sizing)
     current = core.static_current(gate)
     table_corner = name if name in CORNERS else corner[0]
     points = {v: tank_at(spec, sizing, tank, core, current, v, table_corner) for v in vctrls}
+    small = tank_at(spec, sizing, tank, core, current, max(vctrls), table_corner, rounds=1)
     low = points[max(vctrls)]
     return {"itail_ua": round(current_ref * 1e6, 3), "gate_v": round(gate, 4), "static_ma": round(current * 1e3, 4),
-            "margin": round(low["margin"], 3), "rp_ohm": round(low["rp_ohm"], 1),
+            "margin": round(small["margin"], 3), "rp_ohm": round(small["rp_ohm"], 1),
+            "varactor_q": round(small["varactor_q"], 2), "rp_spiral_ohm": round(small["rp_spiral_ohm"], 1),
             "swing_vpp": round(low["swing_vpp"], 3), "f_low_ghz": round(low["f_ghz"], 4),
             "f_high_ghz": round(points[min(vctrls)]["f_ghz"], 4)}
-
-
-def quasi_static(spec):
-    """A copy of the specification without the varactor loss allowance, as the benches' quasi-static card."""
-    copy = json.loads(json.dumps(spec))
-    copy["allowance"]["varactor_q"] = 1e6
-    return copy
 
 
 def hold_resistance(spec, sizing, tank, reference, name, corner):
     """Differential resistance across the tank at which the core stops starting, at the low end.
 
-    The benches use the quasi-static varactor card, so this leaves the
-    varactor allowance out: the pairs' (gm1 + gm3)/2 must exceed the tank's
-    own conductance plus that of the added resistor.
+    The benches use the quasi-static varactor card, so this takes the
+    varactor's Q from that card: the pairs' (gm1 + gm3)/2 must exceed the
+    tank's own conductance plus that of the added resistor.
     """
     point = Core(spec, sizing, corner)
     current = point.static_current(reference.at(name, corner, sizing)[1])
-    rp = tank_at(quasi_static(spec), sizing, tank, point, current, 1.2, name)["rp_ohm"]
+    rp = tank_at(spec, sizing, tank, point, current, 1.2, name, rounds=1, card="qs")["rp_ohm"]
     spare = point.pair_gm(current) / 2 - 1 / rp
     if spare <= 0:
         raise SpecError(f"core: no start-up margin at {name} without an added resistor")
@@ -350,13 +371,13 @@ def growth_constant(spec, sizing, name, vctrl):
     """C_diff / ((gm1 + gm3)/2 - 1/Rp) of the small-signal tank at a locked corner (s), and its parts.
 
     The M_T gate comes from the sizing record, so no simulation is needed. The
-    varactor allowance is left out as in hold_resistance, because the benches
-    use the quasi-static card.
+    varactor's Q is the quasi-static card's, as in hold_resistance, because the
+    startup bench uses that card.
     """
     tank = tank_model.design(spec)
     point = Core(spec, sizing, CORNERS[name])
     current = point.static_current(sizing["corners"][name]["gate_v"])
-    small = tank_at(quasi_static(spec), sizing, tank, point, current, vctrl, name, rounds=1)
+    small = tank_at(spec, sizing, tank, point, current, vctrl, name, rounds=1, card="qs")
     capacitance = small["c_diff_ff"] * 1e-15
     spare = (small["margin"] - 1) / small["rp_ohm"]
     if spare <= 0:
@@ -373,34 +394,39 @@ def peak_current(spec, sizing, reference):
 
 
 def size_pairs(spec, tank, reference, pair_fingers, varactor_fingers, k, progress):
-    """Fewest pair fingers, from pair_fingers up, for the margin at the low end at every corner."""
+    """Fewest pair fingers, from pair_fingers up, for the margin at the low end at every corner.
+
+    The pairs are the largest part of the tank's capacitance, so fingers_max is
+    the band's limit. Where the margin is still short there, the sizing keeps
+    fingers_max and says by how much, and the record carries the shortfall.
+    """
     core = spec["core"]
     while True:
         sizing = assemble(spec, pair_fingers, varactor_fingers, k, tank)
         margins = {name: corner_figures(spec, sizing, tank, reference, name, corner, (1.2,))["margin"]
                    for name, corner in CORNERS.items()}
-        if min(margins.values()) >= core["margin_min"]:
+        if min(margins.values()) >= core["margin_min"] or pair_fingers + 2 > core["fingers_max"]:
             break
         pair_fingers += 2
-        if pair_fingers > core["fingers_max"]:
-            worst = min(margins, key=margins.get)
-            raise SpecError(f"core: (gm1 + gm3)/2 Rp = {margins[worst]:.2f} at {worst} stays "
-                            f"{core['margin_min'] - margins[worst]:.2f} under core.margin_min with "
-                            f"{core['fingers_max']} fingers")
-    progress(f"sizing: pairs of {pair_fingers} and {int(round(pair_fingers * core['pmos_ratio']))} fingers, margin "
-             + ", ".join(f"{name} {value:.2f}" for name, value in margins.items()))
+    worst = min(margins, key=margins.get)
+    progress(f"sizing: pairs of {pair_fingers} and {int(round(pair_fingers * core['pmos_ratio']))} fingers at k = {k}, "
+             "margin " + ", ".join(f"{name} {value:.2f}" for name, value in margins.items()))
+    if margins[worst] < core["margin_min"]:
+        progress(f"sizing: the margin at {worst} stays {core['margin_min'] - margins[worst]:.2f} under "
+                 f"core.margin_min with core.fingers_max = {core['fingers_max']} fingers")
     return pair_fingers
 
 
 def hand_varactor(spec, tank, reference, pair_fingers, varactor_fingers, k, high_target, low_target, progress):
     """Varactor fingers with the most band slack at both edges by the hand tank model."""
     sizing = assemble(spec, pair_fingers, varactor_fingers, k, tank)
+    group = int(spec["varactor"]["group_fingers"])
     statics = {}
     for name, corner in CORNERS.items():
         point = Core(spec, sizing, corner)
         statics[name] = (point, point.static_current(reference.at(name, corner, sizing)[1]))
     best = None
-    for count in range(10, 3 * varactor_fingers, 2):
+    for count in range(5 * group, 3 * varactor_fingers, group):
         trial = assemble(spec, pair_fingers, count, k, tank)
         top, bottom = math.inf, math.inf
         for name, (point, current) in statics.items():
@@ -413,62 +439,95 @@ def hand_varactor(spec, tank, reference, pair_fingers, varactor_fingers, k, high
     return best[1]
 
 
+def static_currents(spec, sizing, reference):
+    """Hand static core current at each locked corner (A)."""
+    return {name: Core(spec, sizing, corner).static_current(reference.at(name, corner, sizing)[1])
+            for name, corner in CORNERS.items()}
+
+
 def size_vco(spec, bias, work, progress=print, trim=True):
-    """The whole core by hand equations and tables, the band trimmed by transients; returns the sizing record."""
+    """The whole core by hand equations and tables, k and the band set by transients; returns the sizing record.
+
+    Each pass sizes the pairs for the margin at one k, trims the varactor on
+    transients and reads the oscillating core current of every locked corner
+    from the same runs. A k holds when the band can be met and the current stays
+    under the row less its margin. More current raises the margin at ss, and it
+    also lowers the top of the band at ff, where the larger swing holds the
+    varactors deeper in inversion. The passes step k from tail.k_start by
+    tail.k_step and then halve the step between the greatest k that held and the
+    least that did not, and the greatest that held is kept.
+    """
     check_spec(spec)
     tank = tank_model.design(spec)
     reference = Reference(bias, work)
     core, band, tail = spec["core"], spec["band"], spec["tail"]
-    # the peak is a crossing, recorded rather than bound, so it is held to the row's limit itself;
-    # the locked corners keep the margin
-    limit = core["current_max_ma"] * 1e-3
     corner_limit = core["current_max_ma"] * (1 - core["current_margin"]) * 1e-3
     high_target = band["f_high_min_ghz"] + band["edge_margin_ghz"]
     low_target = band["f_low_max_ghz"] - band["edge_margin_ghz"]
-    pair_fingers, varactor_fingers = int(core["fingers_start"]), int(spec["varactor"]["fingers_start"])
+    varactor_fingers = int(spec["varactor"]["fingers_start"])
 
-    # k from the static current where it peaks, then pairs for the margin, then the varactor; again
-    # while the pairs push the peak over its limit or the trimmed varactor takes the margin back
-    k = int(tail["k_max"])
+    k, step = int(tail["k_start"]), int(tail["k_step"])
+    feasible, infeasible, passes = {}, {}, []
     hand_fingers = None
-    for attempt in range(6):
-        while peak_current(spec, assemble(spec, pair_fingers, varactor_fingers, k, tank), reference) > limit:
-            k -= 1
-            if k < 2:
-                raise SpecError(f"tail: even k = 2 draws more than {limit * 1e3:.2f} mA at ff, 1.26 V, 125 degC")
-        progress(f"sizing: k = {k} holds the static core current at ff, 1.26 V, 125 degC with the bias "
-                 f"{tail['bias_high'] * 100:.1f} % high under {limit * 1e3:.2f} mA")
-        pair_fingers = size_pairs(spec, tank, reference, pair_fingers, varactor_fingers, k, progress)
-        if peak_current(spec, assemble(spec, pair_fingers, varactor_fingers, k, tank), reference) > limit:
-            continue
+    for attempt in range(8):
+        pair_fingers = size_pairs(spec, tank, reference, int(core["fingers_start"]), varactor_fingers, k, progress)
         if hand_fingers is None:
             hand_fingers = hand_varactor(spec, tank, reference, pair_fingers, varactor_fingers, k,
                                          high_target, low_target, progress)
-            varactor_fingers = hand_fingers
         sizing = assemble(spec, pair_fingers, varactor_fingers, k, tank)
-        if trim:
+        if not trim:
+            break
+        record = {"k": k, "pair_fingers": pair_fingers}
+        try:
             sizing = trim_band(spec, sizing, bias, tank, Path(work) / f"band{attempt}", high_target, low_target,
                                progress)
-        sizing["hand_varactor_fingers"] = hand_fingers
-        varactor_fingers = sizing["varactor"]["fingers"]
-        margins = {name: corner_figures(spec, sizing, tank, reference, name, corner, (1.2,))["margin"]
-                   for name, corner in CORNERS.items()}
-        peak = peak_current(spec, sizing, reference)
-        statics = [corner_figures(spec, sizing, tank, reference, name, corner, (1.2,))["static_ma"] * 1e-3
-                   for name, corner in CORNERS.items()]
-        if max(statics) > corner_limit:
-            raise SpecError(f"core: the static current {max(statics) * 1e3:.3f} mA at a locked corner is over "
-                            f"core.current_max_ma less its margin, {corner_limit * 1e3:.2f} mA")
-        if min(margins.values()) >= core["margin_min"] and peak <= limit:
+        except BandError as error:
+            infeasible[k] = str(error)
+            record["band"] = str(error)
+            progress(f"sizing: pass {attempt}: k = {k} does not hold the band")
+        else:
+            varactor_fingers = sizing["varactor"]["fingers"]
+            record.update(varactor_fingers=varactor_fingers, oscillating_ma=sizing["oscillating_ma"])
+            worst = max(sizing["oscillating_ma"], key=sizing["oscillating_ma"].get)
+            progress(f"sizing: pass {attempt}: k = {k}, oscillating core current " +
+                     ", ".join(f"{name} {value:.3f} mA" for name, value in sizing["oscillating_ma"].items()))
+            if sizing["oscillating_ma"][worst] * 1e-3 > corner_limit:
+                infeasible[k] = f"{sizing['oscillating_ma'][worst]:.3f} mA oscillating at {worst}"
+            else:
+                feasible[k] = sizing
+        passes.append(record)
+
+        # step out until both sides are known, then halve
+        low, high = max(feasible, default=None), min(infeasible, default=None)
+        if low is None:
+            following = high - step
+        elif high is None:
+            following = min(low + step, int(tail["k_max"]))
+        else:
+            if high - low <= 1:
+                break
+            following = (low + high) // 2
+        if following < 2 or following in feasible or following in infeasible:
             break
-        progress(f"sizing: after the trim the margin is {min(margins.values()):.3f} and the peak "
-                 f"{peak * 1e3:.3f} mA; again")
-    else:
-        raise SpecError("core: k, pairs and varactor do not settle on the margin and the peak current in six rounds")
+        k = following
+    if trim:
+        if not feasible:
+            raise SpecError("core: no k tried meets the band and the current: "
+                            + "; ".join(f"k = {key}: {reason}" for key, reason in sorted(infeasible.items())))
+        sizing = feasible[max(feasible)]
+        sizing["k_passes"] = passes
+    sizing["hand_varactor_fingers"] = hand_fingers
     sizing["corners"] = {name: corner_figures(spec, sizing, tank, reference, name, corner)
                          for name, corner in CORNERS.items()}
+    margins = {name: value["margin"] for name, value in sizing["corners"].items()}
+    sizing["margin_target"] = core["margin_min"]
+    sizing["margin_shortfall"] = round(max(0.0, core["margin_min"] - min(margins.values())), 3)
     sizing["static_ma"] = {name: value["static_ma"] for name, value in sizing["corners"].items()}
     sizing["peak_static_ma"] = round(peak_current(spec, sizing, reference) * 1e3, 4)
+    if trim:
+        runs = band_runs(dict(sizing, rp_ohm_hand=300.0), bias, Path(work) / "peak", {"peak": PEAK},
+                         [("peak", 0.0), ("peak", 1.2)])
+        sizing["peak_oscillating_ma"] = round(max(run[2] for run in runs.values()) * 1e3, 4)
     sizing["rp_ohm"] = sizing["corners"]["tt"]["rp_ohm"]
     sizing["hold_ohm"] = {name: round(hold_resistance(spec, sizing, tank, reference, name, corner), 1)
                           for name, corner in CORNERS.items()}
@@ -480,6 +539,10 @@ def size_vco(spec, bias, work, progress=print, trim=True):
 
 
 # band trim by transients
+
+class BandError(SpecError):
+    """No varactor meets both band edges at this k and pair width."""
+
 
 BAND_RUN = {"step_ps": 2, "stop_ns": 40, "from_ns": 25}
 
@@ -497,8 +560,9 @@ def band_deck(sizing, bias, corner, vctrl, run=BAND_RUN, extra=()):
         *[f"Vo{index} ib{index} 0 {vdd - 0.5}" for index in range(bias["branches"])],
         f"Inoise outp outn dc 0 trrandom(2 {run['step_ps']}p 0 {sigma:.4g} 0)",
         f"Xdut vdd vdda 0 en vctrl outp outn {' '.join(f'ib{index}' for index in range(bias['branches']))} vco_top",
-        *extra, f".temp {temp}", ".option seed=11", ".control", f"tran {run['step_ps']}p {run['stop_ns']}n 0 {run['step_ps']}p",
-        "let vd = v(outp) - v(outn)", "wrdata band.txt vd", ".endc", ".end", ""])
+        *extra, f".temp {temp}", ".option seed=11", ".option method=gear", ".control",
+        f"tran {run['step_ps']}p {run['stop_ns']}n 0 {run['step_ps']}p",
+        "let vd = v(outp) - v(outn)", "let idd = -i(vdd)", "wrdata band.txt vd idd", ".endc", ".end", ""])
 
 
 def oscillation(path, start, floor=0.4):
@@ -517,38 +581,61 @@ def oscillation(path, start, floor=0.4):
     return (crossings.size - 1) / (crossings[-1] - crossings[0]), voltage.max() - voltage.min()
 
 
-def band_edges(sizing, bias, folder):
-    """Top edge (ff, vctrl 0) and bottom edges (every corner, vctrl 1.2) in GHz, by transients."""
+def mean_current(path, start):
+    """Mean core supply current (A) after `start` seconds, from the band run's fourth column."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 4:
+        raise SpecError(f"band: {path} holds no supply current column")
+    keep = data[:, 0] >= start
+    time, current = data[keep, 0], data[keep, 3]
+    if time.size < 2 or not np.all(np.isfinite(current)):
+        raise SpecError(f"band: {path} holds no current after {start * 1e9:g} ns")
+    return float(np.trapezoid(current, time) / (time[-1] - time[0]))
+
+
+def band_runs(sizing, bias, folder, corners=CORNERS, cases=None):
+    """Frequency (Hz), swing and mean core current of each (corner, vctrl) case, by transients.
+
+    By default the top of the band at ff, where it is lowest, and the bottom at every corner.
+    """
     from concurrent.futures import ThreadPoolExecutor
 
-    cases = [("ff", 0.0)] + [(name, 1.2) for name in CORNERS]
+    if cases is None:
+        cases = [("ff", 0.0)] + [(name, 1.2) for name in corners]
 
     def one(case):
         name, vctrl = case
         run = Path(folder) / f"{name}_{vctrl:g}"
-        spice.run(band_deck(sizing, bias, CORNERS[name], vctrl), run)
-        return oscillation(run / "band.txt", BAND_RUN["from_ns"] * 1e-9)[0] / 1e9
+        spice.run(band_deck(sizing, bias, corners[name], vctrl), run)
+        start = BAND_RUN["from_ns"] * 1e-9
+        return (*oscillation(run / "band.txt", start), mean_current(run / "band.txt", start))
 
     with ThreadPoolExecutor(len(cases)) as pool:
-        values = list(pool.map(one, cases))
-    return values[0], max(values[1:])
+        return dict(zip(cases, pool.map(one, cases)))
 
 
 def trim_band(spec, sizing, bias, tank, folder, high_target, low_target, progress=print):
     """Move the varactor until the simulated band has equal slack at both edges.
 
     The hand capacitance of the pairs is taken at the static point, and the
-    band edges leave only a few fF per node, so the last step is simulated.
+    band edges leave only a few fF per node, so the last step is simulated. The
+    same runs give the oscillating core current of each corner. Both edges move
+    about linearly with the varactor, so after two steps the lines tell whether
+    any count can meet both, and a band that cannot be met stops early.
     """
     sizing = json.loads(json.dumps(sizing))
-    sizing["rp_ohm_hand"] = 300.0
-    tried = {}
+    group = int(spec["varactor"]["group_fingers"])
+    tried, currents = {}, {}
     count = sizing["varactor"]["fingers"]
     for step in range(5):
         trial = assemble(spec, sizing["pair"]["nmos"]["fingers"], count, sizing["tail"]["k"], tank)
         trial["rp_ohm_hand"] = 300.0
-        top, bottom = band_edges(trial, bias, Path(folder) / f"step{step}")
+        runs = band_runs(trial, bias, Path(folder) / f"step{step}")
+        top = runs[("ff", 0.0)][0] / 1e9
+        bottom = max(runs[(name, 1.2)][0] for name in CORNERS) / 1e9
         tried[count] = (top - high_target, low_target - bottom)
+        currents[count] = {name: round(max(run[2] for case, run in runs.items() if case[0] == name) * 1e3, 4)
+                           for name in CORNERS}
         progress(f"sizing: band trim step {step}: varactor {count} fingers, top {top:.3f} GHz at ff, "
                  f"bottom {bottom:.3f} GHz at worst")
         # secant on the difference of the two slacks, which falls as the varactor grows
@@ -557,21 +644,33 @@ def trim_band(spec, sizing, bias, tank, folder, high_target, low_target, progres
             break
         if len(tried) >= 2:
             (count_a, slack_a), (count_b, slack_b) = list(tried.items())[-2:]
-            slope = ((slack_b[0] - slack_b[1]) - (slack_a[0] - slack_a[1])) / (count_b - count_a) if count_b != count_a else -0.02
+            if count_b == count_a:
+                break
+            top_slope = (slack_b[0] - slack_a[0]) / (count_b - count_a)
+            bottom_slope = (slack_b[1] - slack_a[1]) / (count_b - count_a)
+            slope = top_slope - bottom_slope
+            if slope >= 0:
+                break
+            even = count_b - (slack_b[0] - slack_b[1]) / slope
+            best = slack_b[0] + top_slope * (even - count_b)
+            if best < -0.005:
+                raise BandError(f"band: at k = {sizing['tail']['k']} the best varactor, about {even:.0f} fingers, "
+                                f"would miss both edges by {-best * 1e3:.0f} MHz")
         else:
-            # each finger moves the two edges' slack difference by about 20 MHz
-            slope = -0.02
-        following = int(round(count - difference / slope))
-        following = max(2, min(following, 3 * count))
+            # each finger moves the two edges' slack difference by about 25 MHz
+            slope = -0.025
+        following = group * int(round((count - difference / slope) / group))
+        following = max(group, min(following, 3 * count))
         if following == count or following in tried:
             break
         count = following
     count = max(tried, key=lambda value: min(tried[value]))
     if min(tried[count]) < 0:
-        raise SpecError(f"band: no varactor meets both band edges with the specification's margin; the best, "
+        raise BandError(f"band: no varactor meets both band edges with the specification's margin; the best, "
                         f"{count} fingers, misses by {-min(tried[count]) * 1e3:.0f} MHz")
     final = assemble(spec, sizing["pair"]["nmos"]["fingers"], count, sizing["tail"]["k"], tank)
     final["band_trim"] = {str(key): [round(value[0], 4), round(value[1], 4)] for key, value in sorted(tried.items())}
+    final["oscillating_ma"] = currents[count]
     return final
 
 
