@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/duibias.toml
 
-.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings vco-crossings states drift nqs nqs-tune clean
+.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings vco-crossings prelayout states drift nqs nqs-tune clean
 
 all: size render layout tables rebuild signoff
 
@@ -45,6 +45,10 @@ crossings:
 # tune and startup of vco_top at every crossing: 25 runs, about 10 minutes with --jobs 7, three at a time by default
 vco-crossings:
 	$(PYTHON) -m duibias.vco_crossings
+
+# tune of vco_top at the locked corners with pre_layout 1 and 0 on the pairs and varactors: 6 runs, three at a time
+prelayout:
+	$(PYTHON) -m duibias.prelayout
 
 # studies outside sign-off: stable states (about half an hour on four cores) and the drift table
 states:
