@@ -245,3 +245,33 @@ start-up leg removed     ``startup``               265.36 ns       184.10 ns    
 =======================  ========================  ==============  ==============  ==============
 
 The doubled R_T lowers the ss swing by a fifth, not the third the plan expected, which leaves it 86 mV over the 0.8 Vpp row. The swing entry therefore survives at every corner and is listed, while ``tail_current`` catches the fault everywhere. Without its start-up leg the bias still starts from leakage, fastest at ss where it is hot, so ``startup`` catches that fault at tt and ff but not at ss. ``bias_settle`` catches it at every corner.
+
+Pre-layout capacitance
+----------------------
+
+The kit's MOS cards carry a ``pre_layout`` switch, 1 by default, which stands in for the layout's capacitance. On the quasi-static cards that the benches use it lengthens the gate's capacitance length (``dlq``) and its overlap (``lov``) in ``sg13g2_moslv_parm.lib``. The schematic keeps it at 1. An extracted netlist sets it to 0 with the drawn ``as``, ``ad``, ``ps`` and ``pd``, and takes that capacitance from the extraction instead. We switch it off on the pairs (``XM1`` to ``XM4``) and the varactors (``XVP``, ``XVN``) of ``vco`` for a first guess of the band that the extracted core will show.
+
+The figures were made by ``python3 -m duibias.prelayout`` (``make prelayout``) on commit 7762c39. It renders ``tune`` from ``netlists/vco.json`` and runs it on the ``vco_top`` schematic at the locked corners, with models, temperature and supply put in front as in the crossings study. The two runs of a corner differ only in the six ``pre_layout=0`` words. The last column judges the four figures against the locked rows (``f_low_ghz`` at most 7.09 GHz, ``f_high_ghz`` at least 7.52 GHz, ``swing_vpp`` at least 0.8 Vpp, ``idd_core_ma`` at most 2 mA).
+
+======  ==========  =======  =======  =====  ======  =====
+corner  pre_layout  f low    f high   swing  I core  rows
+                    GHz      GHz      Vpp    mA
+======  ==========  =======  =======  =====  ======  =====
+tt      1           7.022    7.750    1.40   1.145   meets
+tt      0           8.038    8.952    1.62   1.136   miss
+ss      1           6.870    7.862    1.10   1.229   meets
+ss      0           7.962    9.085    1.45   1.223   miss
+ff      1           6.974    7.568    1.53   1.133   meets
+ff      0           7.980    8.744    1.68   1.121   miss
+======  ==========  =======  =======  =====  ======  =====
+
+The change from pre_layout 1 to 0 is given below, together with the change of capacitance from each tank node to ground that the same frequency step takes with the spiral's 1.06 nH. Both runs keep the layout allowance of 96.68 fF on each node, so the extracted band should sit near the pre_layout 0 run, moved by what the extraction adds beyond that allowance.
+
+======  ======  ======  =====  ======  =============  ==============
+corner  f low   f high  swing  I core  node C, f low  node C, f high
+        MHz     MHz     mVpp   uA      fF             fF
+======  ======  ======  =====  ======  =============  ==============
+tt      +1016   +1202   +216   -9      -229.5         -199.3
+ss      +1092   +1223   +352   -6      -258.8         -194.1
+ff      +1006   +1176   +155   -12     -232.0         -209.3
+======  ======  ======  =====  ======  =============  ==============
