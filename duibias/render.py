@@ -69,12 +69,26 @@ def startup_bench(vco, index, **changes):
         sizing=vco, index=index, **dict(settings, vctrl=settings["vctrl"][index]))
 
 
+def tune_rf_bench(vco, index=None):
+    """The tune_rf deck of vctrl point `index`, or with None the reference point at the top of the sweep.
+
+    Deck tune_rf<index>.sp writes tune_rf<index>.txt and tune_rf_ref.sp writes tune_rf_ref.txt.
+    """
+    reference = index is None
+    vctrl = TUNE["vctrl"][-1 if reference else index]
+    name = "tune_rf_ref" if reference else f"tune_rf{index}"
+    return environment().get_template("bench_tune_rf.sp.j2").render(
+        sizing=vco, index=index, name=name, reference=reference, **dict(TUNE, vctrl=vctrl))
+
+
 def vco_benches(vco):
     """Deck text of each VCO bench, by file name."""
     templates = environment()
     return {"tune.sp": templates.get_template("bench_tune.sp.j2").render(sizing=vco, **TUNE),
             # one deck for each vctrl point, so that the startup command runs them side by side
             **{f"startup{index}.sp": startup_bench(vco, index) for index in range(len(STARTUP["vctrl"]))},
+            **{f"tune_rf{index}.sp": tune_rf_bench(vco, index) for index in range(len(TUNE["vctrl"]))},
+            "tune_rf_ref.sp": tune_rf_bench(vco),
             "pd.sp": templates.get_template("bench_pd.sp.j2").render(**PD)}
 
 
