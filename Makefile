@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/duibias.toml
 
-.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings vco-crossings states drift nqs nqs-tune clean
+.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings vco-crossings states drift nqs clean
 
 all: size render layout tables rebuild signoff
 
@@ -56,11 +56,6 @@ drift:
 # the varactor on the kit's RF card against the quasi-static one, quoted in doc/vco_tables.rst
 nqs:
 	$(PYTHON) -m duibias.varactor nqs
-
-# the tune bench at tt with the varactors on the RF card, 5 fingers a device, about 3 minutes
-nqs-tune: render
-	$(PYTHON) -m duibias.varactor rf-tune --out build/nqs
-	$(SIGNOFF) sim build/nqs/tune.toml tune --schematic --corner tt --out build/sim_tune_nqs_tt
 
 clean:
 	rm -rf build

@@ -2,12 +2,9 @@
 
 import argparse
 import ast
-import json
 import math
-import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import lru_cache
@@ -500,63 +497,6 @@ def study_report(rows):
     return "\n".join(lines)
 
 
-# tune bench on the rf card
-
-RF_FINGERS_PER_DEVICE = 5
-RF_FOLDER = ROOT / "build" / "nqs"
-RF_CONFIG = "signoff/duibias.toml"
-VARACTOR_LINE = re.compile(r"(?m)^(XV[PN]) (\S+) (\S+) (\S+) (\S+) " + DEVICE + r" w=([\d.]+)u l=([\d.]+)u ng=\d+[^\n]*$")
-
-
-def rf_netlist(text, fingers_per_device=RF_FINGERS_PER_DEVICE):
-    """The rendered vco netlist with both varactors on the kit's rf card."""
-
-    def swap(match):
-        name, drain, gate, source, well, width, length = match.groups()
-        if drain != source:
-            raise ValueError(f"varactor {name} has drain {drain} and source {source}, not both on vctrl")
-        return instance(name, gate, drain, well, float(width), length_um=float(length), nqs=True,
-                        fingers_per_device=fingers_per_device)
-
-    text, count = VARACTOR_LINE.subn(swap, text)
-    if count != 2:
-        raise ValueError(f"found {count} varactor lines in the vco netlist, expected XVP and XVN")
-    return text
-
-
-def rf_config(netlist, config=RF_CONFIG):
-    """A signoff configuration that runs the project's tune bench with `netlist` as the vco schematic."""
-    project = tomllib.loads((ROOT / config).read_text())
-    bench = next((entry for entry in project.get("bench", []) if entry.get("name") == "tune"), None)
-    if bench is None:
-        raise ValueError(f"{config} has no tune bench")
-
-    lines = ["# tune with the varactors on the kit's rf card, written by python3 -m duibias.varactor rf-tune",
-             f"include = {json.dumps(project['include'])}", 'name = "duibias-rf"', "",
-             "[library]", f"schematic = {json.dumps(project['library']['schematic'])}", "",
-             "[spice]", f"include = {json.dumps(project['spice']['include'])}"]
-    for name in ("bias", "vco", "vco_top"):
-        lines += ["", "[[cell]]", f'name = "{name}"', 'layout = ""']
-        if name == "vco":
-            lines.append(f"schematic = {json.dumps(str(netlist))}")
-    lines += ["", "[[bench]]"] + [f"{key} = {json.dumps(bench[key])}" for key in ("name", "deck", "post", "cell")]
-    return "\n".join(lines) + "\n"
-
-
-def write_rf_tune(folder=RF_FOLDER, fingers_per_device=RF_FINGERS_PER_DEVICE):
-    """Write the rf netlist and its configuration; return the configuration's path."""
-    folder = Path(folder)
-    source = ROOT / "netlists" / "vco.spice"
-    if not source.is_file():
-        raise FileNotFoundError(f"{source}: no vco netlist; run python3 -m duibias.render first")
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "vco.spice"
-    netlist.write_text(rf_netlist(source.read_text(), fingers_per_device))
-    config = folder / "tune.toml"
-    config.write_text(rf_config(netlist.resolve().relative_to(ROOT) if netlist.resolve().is_relative_to(ROOT) else netlist))
-    return config
-
-
 # command line
 
 def main(argv=None):
@@ -568,9 +508,6 @@ def main(argv=None):
     builder.add_argument("--work", type=Path, default=WORK_DIR, help="folder for the ngspice runs")
     comparison = commands.add_parser("nqs", help="compare the quasi-static card with the rf card at tt")
     comparison.add_argument("--work", type=Path, default=WORK_DIR, help="folder for the ngspice run")
-    rf_tune = commands.add_parser("rf-tune", help="write the vco netlist on the rf card and a signoff file for its tune run")
-    rf_tune.add_argument("--out", type=Path, default=RF_FOLDER)
-    rf_tune.add_argument("--fingers-per-device", type=int, default=RF_FINGERS_PER_DEVICE)
     arguments = parser.parse_args(argv)
 
     start = time.perf_counter()
@@ -579,9 +516,6 @@ def main(argv=None):
             parser.error("--jobs must be at least 1")
         build(arguments.out, jobs=arguments.jobs, work_dir=arguments.work)
         print(f"wrote {len(CORNERS) + 1} tables to {arguments.out} in {time.perf_counter() - start:.1f} s")
-    elif arguments.command == "rf-tune":
-        config = write_rf_tune(arguments.out, arguments.fingers_per_device)
-        print(f"wrote {config}; run it with signoff sim {config} tune --schematic --corner tt")
     else:
         print(study_report(study(arguments.work)))
         print(f"ran in {time.perf_counter() - start:.1f} s")

@@ -222,33 +222,6 @@ def test_instance_refuses(arguments, options, message):
 
 
 
-# tune on the rf card
-
-VCO_LINES = """XL la lb vss inductor2 w=14u s=2.1u d=127.955u nr_r=2
-XVP vctrl outp vctrl vdd sg13_lv_pmos w=190u l=0.25u ng=95
-XVN vctrl outn vctrl vdd sg13_lv_pmos w=190u l=0.25u ng=95
-XM3 outp outn vdd vdd sg13_lv_pmos w=120u l=0.13u ng=60
-"""
-
-
-def test_rf_netlist_swaps_both_varactors_only():
-    lines = varactor.rf_netlist(VCO_LINES).splitlines()
-    assert lines[1] == "XVP vctrl outp vctrl vdd sg13_lv_pmos w=10u l=0.25u ng=5 m=19 rfmode=1"
-    assert lines[2] == "XVN vctrl outn vctrl vdd sg13_lv_pmos w=10u l=0.25u ng=5 m=19 rfmode=1"
-    assert lines[0] == VCO_LINES.splitlines()[0] and lines[3] == VCO_LINES.splitlines()[3]
-
-
-@pytest.mark.parametrize("text", [VCO_LINES.replace("XVN", "XCN"), VCO_LINES.replace("XVP vctrl outp vctrl", "XVP vctrl outp vdd")])
-def test_rf_netlist_refuses(text):
-    with pytest.raises(ValueError):
-        varactor.rf_netlist(text)
-
-
-def test_rf_config_runs_the_project_tune_bench():
-    text = varactor.rf_config("build/nqs/vco.spice")
-    assert 'schematic = "build/nqs/vco.spice"' in text
-    assert 'deck = "benches/tune.sp"' in text and "measure tune" in text
-
 # cap_cmim
 
 def _kit_nominal():
