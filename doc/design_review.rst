@@ -150,10 +150,11 @@ The plan's third round (findings 14 to 19) reviewed the VCO's operating point bu
 == ======================================================= ================================================================ ==========================================================
 #  failing case                                            what we did                                                      test or run that covers it
 == ======================================================= ================================================================ ==========================================================
-14 A 1 um varactor cannot follow at 7 GHz, and the         Varactors of L = 0.25 um. The kit switches its RF card on with   ``make nqs-tune`` and the same at ss and ff, outside CI: no
-   signed-off benches use the quasi-static card.           ``rfmode=1``, which also adds gate and well resistance, and its  oscillation at ss with ``vctrl`` 1.2 V and 7.474 GHz at the
-                                                           Q depends on how the fingers are grouped (10.7 at one finger per top at ff (``doc/vco_tables.rst``), listed as
-                                                           device, 1.4 at 95). The sizing budgets a Q of 10.                ``misses:vco_rf_varactor``.
+14 A 1 um varactor cannot follow at 7 GHz, and the         Varactors of L = 0.25 um. The kit switches its RF card on with   ``rf_swing`` on the ``tune_rf`` bench at every corner: no
+   signed-off benches use the quasi-static card.           ``rfmode=1``, which also adds gate and well resistance, and its  oscillation at ss with ``vctrl`` 1.2 V, and at ff the low
+                                                           Q depends on how the fingers are grouped (10.7 at one finger per end lies 2.57 % above the signed-off card's, outside the
+                                                           device, 1.4 at 95). The sizing budgets a Q of 10.                bench's 1 % band (``doc/vco_tables.rst``), listed as
+                                                                                                                            ``misses:vco_rf_varactor``.
 15 The core current at the crossing ff, 1.26 V, 125 degC   No replica footer. The sizing sets k from the static current at  ``tune.idd_core_ma`` at ff in ``signoff run``; the crossing
    outgrows the budget once the bias drifts high.          that crossing with the bias 5.5 % high, held under 2.0 mA.           comes with the ``vco_top`` crossings.
 16 The low-end swing at ss does not survive the tank       The sizing takes the margin at the low end of the band with 2    The sizing record's margin per corner

@@ -110,7 +110,7 @@ Start-up margin
 
 The pairs are sized for the small-signal margin (gm1 + gm3)/2 Rp at the low end of the band (``vctrl`` = 1.2 V), where Rp is lowest. Rp holds the spiral's series resistance at the corner's temperature, the 2 ohm of wiring and a varactor Q of 10. gm comes from the gm/ID tables at the static point, with each pair device at V_GS = V_DS. The sizing starts at 20 fingers and adds two until every locked corner reaches the specification's margin.
 
-The budget asks for 1.5 at every corner. With the varactor allowance and the current that k leaves, ss reaches only 1.17 (tt 1.80, ff 2.56), so ``specs/vco.toml`` asks for 1.1. Without the varactor loss the same pairs give 1.44 at ss. The case is listed as ``misses:vco_margin_budget``. The quasi-static card the benches use has a varactor Q in the thousands, so the signed-off figures do not see this loss. The run on the kit's RF card in the varactor notes does, and there the core stops at ss with ``vctrl`` at 1.2 V (listed as ``misses:vco_rf_varactor``).
+The budget asks for 1.5 at every corner. With the varactor allowance and the current that k leaves, ss reaches only 1.17 (tt 1.80, ff 2.56), so ``specs/vco.toml`` asks for 1.1. Without the varactor loss the same pairs give 1.44 at ss. The case is listed as ``misses:vco_margin_budget``. The quasi-static card of the ``tune`` bench has a varactor Q in the thousands, so its figures do not see this loss. The ``tune_rf`` bench puts the varactors on the kit's RF card, and there the core stops at ss with ``vctrl`` at 1.2 V (varactor notes, listed as ``misses:vco_rf_varactor``).
 
 The hand margin is held to simulation in ``tests/test_core.py``. From the margin, the sizing derives the differential resistance that, placed across the tank, stops the core at ss (551 ohm). A transient with a resistor 20 % under it must die and one 20 % over it must oscillate.
 

@@ -151,8 +151,8 @@ We read three things from this:
   10.7, 9.1, 4.8 and 1.4 for 1, 5, 19 and 95 fingers per device. The budget's Q of about 10 holds
   only with about five fingers or fewer per device.
 
-The tune bench is run once with the RF card on the varactors. ``varactor.instance`` renders the
-line, and with ``nqs=True`` it needs the grouping, because the result depends on it:
+``varactor.instance`` renders a varactor line, and with ``nqs=True`` it needs the grouping, because
+the result depends on it:
 
 .. code-block:: python
 
@@ -168,56 +168,63 @@ the pessimistic bound.
 Non-quasi-static varactors
 --------------------------
 
-The signed-off ``tune`` bench uses the quasi-static card. We run it once more at tt, outside CI,
-with both varactors on the RF card and 5 fingers per device, the grouping that matches the budget's
-Q. The command is
+The signed-off ``tune`` bench uses the quasi-static card. The ``tune_rf`` bench runs the same sweep
+with both varactors on the RF card at every corner, and the ``rf_swing`` row holds its smallest
+swing to 0.8 Vpp. Its command, ``python3 -m duibias.tune_rf``, takes these steps at each corner:
 
-.. code-block:: sh
+1. It finds XVP and XVN by instance name in the netlist that signoff hands it, so it follows the
+   extracted netlist once the core is drawn. It refuses a netlist without exactly one of each, a
+   varactor whose drain and source are on different nets, and a line without a plain ``m=``.
+2. It scales m of each varactor. The RF card describes the kit's RF device, which holds more
+   capacitance than the drawn one, so without the scaling the bench would add capacitance as well
+   as loss. One ``.ac`` run at 10 MHz places a group on the signed-off card and groups on the RF
+   card at m from 0.5 to 1.2, with the gate at 0.6 V, vctrl at 1.2 V and the well on the corner's
+   supply, and the factor is interpolated where the two capacitances are equal. w, l and ng stay as
+   drawn, and m scales C and loss together, so the group keeps its Q. The factor is printed as
+   ``scale_xvp`` and ``scale_xvn``.
+3. It runs the five vctrl points on the rewritten netlist (``benches/tune_rf0.sp`` to
+   ``tune_rf4.sp``) and a reference point at vctrl 1.2 V on the unchanged netlist
+   (``benches/tune_rf_ref.sp``), each as its own ngspice process, three at a time. The transient,
+   noise source, seed and integration are those of ``benches/tune.sp``.
+4. It measures every point as the ``tune`` post script does and prints the same figures, with the
+   reference's frequency as ``f_low_ref_ghz``. When every point oscillates, the lowest frequency must
+   lie within 1 % of the reference, or the command fails, because the scaling has then not held
+   the capacitance. A point that does not oscillate gives ``swing_vpp = 0``, and the band is not
+   compared.
 
-   make nqs-tune
+The committed ``netlists/vco.spice`` still holds each varactor as one device of 90 fingers with no
+``m=``, which the command refuses. The figures below come from
+``signoff sim signoff/duibias.toml tune_rf --schematic --corner tt`` (and ``ss`` and ``ff``) on the
+shipped sizing record, with the two varactor lines rendered as 45 groups of two fingers
+(``w=4.0u l=0.25u ng=2 m=45 pre_layout=1``, the same 180 um). Each corner took about 285 s of CPU
+time and under 2 minutes on three cores.
 
-It renders the netlists and calls ``python3 -m duibias.varactor rf-tune``, which rewrites the two
-varactor lines of ``netlists/vco.spice`` with ``varactor.instance(..., nqs=True,
-fingers_per_device=5)`` into ``build/nqs/vco.spice`` (``w=10u l=0.25u ng=5 m=19 rfmode=1``) and
-writes ``build/nqs/tune.toml``, a signoff file that points the ``vco`` cell at that netlist. It then
-runs
+=============================  ==========  ============  ==========
+vctrl (V)                      tt (GHz)    ss (GHz)      ff (GHz)
+=============================  ==========  ============  ==========
+0                              7.680       7.768         7.519
+0.3                            7.644       7.734         7.481
+0.6                            7.607       7.701         7.441
+0.9                            7.562       7.601         7.402
+1.2                            7.022       none          7.095
+1.2, signed-off card           6.962       6.799         6.917
+=============================  ==========  ============  ==========
 
-.. code-block:: sh
+=============================  ==========  ============  ==========
+figure                         tt          ss            ff
+=============================  ==========  ============  ==========
+scale factor on m              0.738       0.736         0.739
+smallest swing (Vpp)           0.992       0             1.281
+largest core current (mA)      1.148       none          1.142
+lowest against reference       +0.85 %     not compared  +2.57 %
+=============================  ==========  ============  ==========
 
-   signoff sim build/nqs/tune.toml tune --schematic --corner tt --out build/sim_tune_nqs_tt
-
-The deck, the post script and the seed are those of ``signoff sim signoff/duibias.toml tune
---schematic``, and each run takes about 190 s on one core. The figures below are from the shipped
-sizing record (pairs of 64 and 128 um, varactors of 180 by 0.25 um, k = 55), with the same command
-run once at each corner (``--corner ss`` and ``--corner ff`` in place of tt), beside the signed-off
-quasi-static figures of the same record.
-
-=====  ======================  ======================  ======================
-vctrl  tt, QS / RF (GHz)       ss, QS / RF (GHz)       ff, QS / RF (GHz)
-=====  ======================  ======================  ======================
-0      7.750 / 7.611           7.863 / 7.669           7.568 / 7.474
-0.3    7.710 / 7.562           7.825 / 7.623           7.527 / 7.423
-0.6    7.669 / 7.512           7.788 / 7.578           7.483 / 7.369
-0.9    7.571 / 7.455           7.610 / 7.450           7.412 / 7.317
-1.2    7.023 / 6.740           6.870 / no oscillation  6.974 / 6.944
-=====  ======================  ======================  ======================
-
-==============================  ==========  ==========  ==========
-smallest swing (Vpp)            tt          ss          ff
-==============================  ==========  ==========  ==========
-quasi-static card               1.399       1.096       1.529
-RF card                         0.829       none        1.165
-==============================  ==========  ==========  ==========
-
-The band moves down by 0.1 to 0.2 GHz on the RF card, because at 5 fingers per device it holds more
-capacitance than the quasi-static card (0.631 against 0.542 pF at ``vctrl`` 1.2 V in the table
-above). That is far from the 1 um case of the design review, where the low end moved up from 6.69
-to 7.54 GHz, so the 0.25 um channel does follow the tank.
-
-The loss is what matters. On the RF card the core does not oscillate at ss with ``vctrl`` at 1.2 V,
-the smallest swing at tt falls to 0.83 Vpp against the 0.8 Vpp row, and the top of the band at ff
-falls to 7.474 GHz, under the 7.52 GHz row. The signed-off benches use the quasi-static card and
-cannot see any of this. The sizing budgets a varactor Q of 10 and gives a margin of 1.17 at ss by
-hand, which the RF card's gate and well resistance evidently undercut at the full swing. The
-levers are the ss current (k is held down by the peak core current at ff, 1.26 V, 125 degC) and
-the varactor's grouping into short devices. The case is listed as ``misses:vco_rf_varactor``.
+The RF card holds about 35 % more capacitance than the drawn group at the bias of the scaling, so m
+falls to about 0.74 of the drawn value at every corner. At tt the sweep meets ``rf_swing`` with
+0.99 Vpp and its low end lies 0.85 % above the reference. At ss the core does not oscillate at vctrl
+1.2 V (0.27 V differential amplitude after 40 ns), where the signed-off card gives 6.80 GHz, so the
+row fails. At ff the low end lies 2.57 % above the reference, so the command fails and the row is
+not measured. One candidate cause is the shape of the two cards' C-V curves. The low end of the
+band sits on the steep part of the tuning curve (-1.0 to -1.8 GHz/V between vctrl 0.9 and 1.2 V),
+where a match at one bias need not hold over the whole swing. We have not checked this yet. The
+case is listed as ``misses:vco_rf_varactor``.
