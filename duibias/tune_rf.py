@@ -30,7 +30,9 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
             "a": 1e-18}
 
 LOW_FREQUENCY = 10e6
-GATE_V = 0.6
+# the gate swings about the tank's common mode, so the capacitances are matched as means over a
+# sinusoid of 0.5 V around 0.6 V rather than at one bias, where the steep C-V edge is seen at one point
+GATE_PHASES = tuple(round(0.6 + 0.5 * math.sin(2 * math.pi * step / 8), 4) for step in range(8))
 CONTROL_V = 1.2
 SCALES = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 BAND = 0.01
@@ -148,7 +150,8 @@ def rf_netlist(text, scales):
 # capacitance scaling
 
 def capacitance_deck(varactors, header):
-    """One group of each varactor on the signed-off card and on the RF card at every scale of SCALES."""
+    """One group of each varactor on the signed-off card and on the RF card at every scale of SCALES,
+    at every gate voltage of GATE_PHASES."""
     lines = [f"* tune_rf varactor groups at {LOW_FREQUENCY / 1e6:g} MHz, signed-off card against the RF card",
              f'.include "{header}"',
              "vwell well 0 {vdd}",
@@ -157,10 +160,11 @@ def capacitance_deck(varactors, header):
     for kind in KINDS:
         group = varactors[kind].group()
         for scale in (None, *SCALES):
-            index = len(cases)
             card = "m=1" if scale is None else f"m={scale:g} rfmode=1"
-            lines += [f"vg{index} g{index} 0 dc {GATE_V:g} ac 1", f"xg{index} ctl g{index} ctl well {group} {card}"]
-            cases.append((kind, scale))
+            for gate in sorted(set(GATE_PHASES)):
+                index = len(cases)
+                lines += [f"vg{index} g{index} 0 dc {gate:g} ac 1", f"xg{index} ctl g{index} ctl well {group} {card}"]
+                cases.append((kind, scale, gate))
 
     lines += [".control", "set numdgt=10", f"ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}"]
     for index in range(len(cases)):
@@ -182,7 +186,8 @@ def scale_factor(target, capacitances):
 
 
 def capacitance_scales(varactors, header, folder):
-    """The factor on m of each varactor that gives its RF group the signed-off group's capacitance."""
+    """The factor on m of each varactor that gives its RF group the signed-off group's capacitance,
+    both averaged over the gate's swing."""
     deck, cases = capacitance_deck(varactors, header)
     found = spice.values(spice.run(deck, folder))
     capacitance = {}
@@ -191,8 +196,11 @@ def capacitance_scales(varactors, header, folder):
         if name not in found:
             raise RunError(f"{folder}: ngspice printed no {name}")
         capacitance[case] = found[name]
-    return {kind: scale_factor(capacitance[kind, None], [capacitance[kind, scale] for scale in SCALES])
-            for kind in KINDS}
+
+    def mean(kind, scale):
+        return float(np.mean([capacitance[kind, scale, gate] for gate in GATE_PHASES]))
+
+    return {kind: scale_factor(mean(kind, None), [mean(kind, scale) for scale in SCALES]) for kind in KINDS}
 
 
 # sweep

@@ -70,19 +70,25 @@ def test_scaled_rf_group_holds_the_signed_off_capacitance(tmp_path):
     scales = tune_rf.capacitance_scales(tune_rf.find_varactors(VCO), header, RUN_DIR / "scale")
     assert 0.5 < scales["XVP"] < 1 and scales["XVN"] == scales["XVP"]
 
-    # both whole varactors side by side, m=45 on the signed-off card against m=45 scale on the RF card
+    # both whole varactors side by side at each gate voltage of the swing, m=45 on the signed-off card
+    # against m=45 times the scale on the RF card, averaged over the swing
     rf = varactor_lines(tune_rf.rf_netlist(VCO, scales))[0].split(maxsplit=5)[5]
-    deck = "\n".join([
-        "* scaled RF varactor against the signed-off one at 10 MHz",
-        f'.include "{header}"',
-        "vwell well 0 1.2", "vctl ctl 0 1.2",
-        "vgq gq 0 dc 0.6 ac 1", f"xq ctl gq ctl well {XVP.split(maxsplit=5)[5]}",
-        "vgr gr 0 dc 0.6 ac 1", f"xr ctl gr ctl well {rf}",
-        ".control", "set numdgt=10", "ac lin 1 10e6 10e6",
-        "let cq = imag(-i(vgq)) / (2 * pi * 10e6)", "let cr = imag(-i(vgr)) / (2 * pi * 10e6)",
-        "print cq", "print cr", ".endc", ".end", ""])
-    found = spice.values(spice.run(deck, RUN_DIR / "direct"))
-    assert "rfmode=1" in rf and found["cr"] == pytest.approx(found["cq"], rel=0.01)
+    lines = ["* scaled RF varactor against the signed-off one at 10 MHz", f'.include "{header}"',
+             "vwell well 0 1.2", "vctl ctl 0 1.2"]
+    for index, gate in enumerate(tune_rf.GATE_PHASES):
+        lines += [f"vgq{index} gq{index} 0 dc {gate} ac 1", f"xq{index} ctl gq{index} ctl well {XVP.split(maxsplit=5)[5]}",
+                  f"vgr{index} gr{index} 0 dc {gate} ac 1", f"xr{index} ctl gr{index} ctl well {rf}"]
+    lines += [".control", "set numdgt=10", "ac lin 1 10e6 10e6"]
+    for index in range(len(tune_rf.GATE_PHASES)):
+        lines += [f"let cq{index} = imag(-i(vgq{index})) / (2 * pi * 10e6)",
+                  f"let cr{index} = imag(-i(vgr{index})) / (2 * pi * 10e6)", f"print cq{index} cr{index}"]
+    found = spice.values(spice.run("\n".join(lines + [".endc", ".end", ""]), RUN_DIR / "direct"))
+    count = len(tune_rf.GATE_PHASES)
+    signed_off = sum(found[f"cq{index}"] for index in range(count)) / count
+    scaled = sum(found[f"cr{index}"] for index in range(count)) / count
+    assert "rfmode=1" in rf and scaled == pytest.approx(signed_off, rel=0.01)
+    # a match at 0.6 V alone would be another factor
+    assert abs(found["cr0"] / found["cq0"] - 1) > 0.001
 
 
 @pytest.mark.parametrize("target", [0.4e-15, 1.3e-15])
