@@ -28,7 +28,7 @@ Im(Y)/w of the gate admittance and Q is Im(Y)/Re(Y).
 =================  ==============================================================
 device             sg13_lv_pmos, L = 0.25 um, ``pre_layout=1``
 cards              quasi-static (rfmode=0) and RF (rfmode=1)
-drawn as           96 fingers of 2 um in devices of two fingers (``w=4u ng=2 m=48``), stored per um
+drawn as           96 fingers of 2 um in devices of three fingers (``w=6u ng=3 m=32``), stored per um
 gate voltage       0 to 1.2 V in 0.1 V steps
 ``vctrl``          0 to 1.2 V in 0.1 V steps
 frequency          7.3 GHz
@@ -44,10 +44,10 @@ ff      ff    1.26 V     -40
 
 The kit's minimum length for lv devices is 0.13 um, so 0.25 um is a choice of the design (see the
 comparison below), not a rule. The grouping matters, because the kit's fringe term is divided by the
-number of fingers of a device. Two-finger devices hold 3.5 % more capacitance in full inversion than one
-95-finger device (2.953 against 2.854 fF/um at tt, gate 0.6 V, ``vctrl`` 1.2 V) and about 10 % more at
-``vctrl`` 0, so the tuning ratio C(1.2 V)/C(0) at that gate voltage falls from 2.80 to 2.65. The tables
-are taken at the grouping the layout draws.
+number of fingers of a device. Three-finger devices hold 2.3 % more capacitance in full inversion than
+one 95-finger device (2.919 against 2.854 fF/um at tt, gate 0.6 V, ``vctrl`` 1.2 V) and about 6 % more
+at ``vctrl`` 0, so the tuning ratio C(1.2 V)/C(0) at that gate voltage falls from 2.80 to 2.70. The
+tables are taken at the grouping the layout draws.
 
 The values below are taken at a gate voltage of 0.6 V, about the tank's common mode, and give C in
 fF per um of width on the quasi-static card, the same on the RF card, and the RF card's Q.
@@ -55,16 +55,16 @@ fF per um of width on the quasi-static card, the same on the RF card, and the RF
 ======  ===================  ===================  ===================  ===================  =================
 corner  vctrl 0              vctrl 0.6            vctrl 0.9            vctrl 1.2            180 um, 0 / 1.2 V
 ======  ===================  ===================  ===================  ===================  =================
-tt      1.116, 1.561, 21.5   1.219, 1.688, 22.6   1.305, 1.768, 17.9   2.953, 3.924, 9.4    0.201 / 0.532 pF
-ss      1.101, 1.542, 20.7   1.186, 1.647, 21.6   1.387, 1.811, 11.1   2.798, 3.720, 9.2    0.198 / 0.504 pF
-ff      1.138, 1.588, 21.7   1.260, 1.739, 22.9   1.330, 1.811, 20.3   3.135, 4.176, 10.3   0.205 / 0.564 pF
+tt      1.083, 1.386, 18.4   1.185, 1.513, 19.4   1.271, 1.592, 16.1   2.919, 3.406, 10.6   0.195 / 0.525 pF
+ss      1.067, 1.366, 17.7   1.152, 1.470, 18.6   1.354, 1.628, 10.7   2.764, 3.227, 10.4   0.192 / 0.498 pF
+ff      1.104, 1.413, 18.6   1.226, 1.564, 19.7   1.296, 1.635, 18.0   3.101, 3.621, 11.5   0.199 / 0.558 pF
 ======  ===================  ===================  ===================  ===================  =================
 
 The quasi-static card gives a Q of 2,300 to 6,600 over the whole grid, so its Q is no loss budget. The
-RF card's capacitance is 33 % (full inversion) to 40 % (``vctrl`` 0) above it at every corner, because
+RF card's capacitance is 17 % (full inversion) to 28 % (``vctrl`` 0) above it at every corner, because
 the RF card also carries the capacitance geometry of the kit's RF device (0.476 um more width per
-finger for capacitance, and 34 nm more length below three fingers). The drawn device does not have that
-extra capacitance, so the sizing and the ``tune_rf`` bench take only the Q from the RF card.
+finger for capacitance). The drawn device does not have that extra capacitance, so the sizing and the
+``tune_rf`` bench take only the Q from the RF card.
 
 With ``vctrl`` at 1.2 V the RF card's Q is lowest where the gate sits 0.4 to 0.5 V below ``vctrl``,
 just above the threshold, where the channel has formed but carries little charge:
@@ -72,9 +72,9 @@ just above the threshold, where the channel has formed but carries little charge
 ======  =====  =====  =====  =====  =====  =====  =====  =====
 corner  0.0 V  0.4 V  0.5 V  0.6 V  0.7 V  0.8 V  1.0 V  1.2 V
 ======  =====  =====  =====  =====  =====  =====  =====  =====
-tt      20.0   14.3   12.0   9.4    6.6    5.0    18.1   16.8
-ss      18.6   13.3   11.3   9.2    6.9    5.3    13.4   15.1
-ff      21.5   15.7   13.3   10.3   7.0    4.8    19.5   17.7
+tt      20.4   15.4   13.2   10.6   7.6    5.6    15.8   14.6
+ss      19.3   14.5   12.6   10.4   7.9    6.0    12.3   13.0
+ff      21.4   16.6   14.4   11.5   8.1    5.4    16.9   15.3
 ======  =====  =====  =====  =====  =====  =====  =====  =====
 
 The columns are the gate voltage. Above 0.8 V the channel is gone and the loss is that of the
@@ -83,16 +83,26 @@ depletion capacitance's well path.
 Grouping
 ~~~~~~~~
 
-The layout draws the varactor of each side as devices of two 2 um fingers, each device on its own
+The layout draws the varactor of each side as devices of three 2 um fingers, each device on its own
 diffusion with its gate contacted at both ends, the devices of ``outp`` and ``outn`` interleaved.
-The kit's cards assume gate contacts at both ends (``ngcon=2``). We chose two fingers because
-the RF card lumps a gate resistance (``rgo`` 22 ohm) and a well resistance into every device, so
-large devices lose Q (1.4 at 95 fingers, 3.8 at 19, 9.1 at 5 in the check below), while two fingers
-share one drain strip between them and keep the array's area near that of one long device. Of the
-small groupings the RF card puts two fingers lowest in Q (9.38 against 10.72 at one and 9.75 at four
-fingers, tt, gate 0.6 V, ``vctrl`` 1.2 V), because of its extra length below three fingers, so the
-tables and the margin take the pessimistic one. Two-finger groups are also what the design review's
-figures were taken with.
+The kit's cards assume gate contacts at both ends (``ngcon=2``). The grouping sets both the loss and
+the tuning range, as a run of 96 fingers at tt shows (gate 0.6 V, RF card's Q at 7.3 GHz):
+
+=========================  =====  =====  =====  =====  =====  =====  =====
+fingers a device           1      2      3      4      5      6      8
+=========================  =====  =====  =====  =====  =====  =====  =====
+Q at ``vctrl`` 1.2 V       10.7   9.4    10.6   9.8    9.1    8.5    7.6
+Q at ``vctrl`` 0           44.4   21.5   18.4   13.9   11.2   9.5    7.4
+C(1.2 V) / C(0), QS card   2.51   2.65   2.70   2.72   2.74   2.75   2.77
+=========================  =====  =====  =====  =====  =====  =====  =====
+
+Large devices lose Q, because the RF card lumps a gate resistance (``rgo`` 22 ohm) and a well
+resistance into every device. Small devices lose tuning range, because the card's fringe term is
+divided among fewer fingers. We chose three fingers. It keeps the Q at the low end of the band, where
+the swing is smallest and the start-up margin is taken, within 1 % of a single finger, and the tuning
+ratio within 1 % of four fingers. Two fingers would cost both, because the RF card adds 34 nm of
+capacitance length below three fingers, and the band has no capacitance to spare (the VCO core notes,
+"Tuning").
 
 Channel loss by hand
 ~~~~~~~~~~~~~~~~~~~~
@@ -108,24 +118,24 @@ card's own threshold at the point, and the effective mobility from the channel's
 drain voltage G = W mu C'ox V_ov / L and its gate capacitance C = W L C'ox, so mu = G L^2 / (C V_ov).
 
 =====================================================  ================
-tt, gate 0.6 V, ``vctrl`` 1.2 V, one 2-finger device   value
+tt, gate 0.6 V, ``vctrl`` 1.2 V, one 3-finger device   value
 =====================================================  ================
-|V_tp| from the card                                   0.386 V
+V_tp from the card                                     0.386 V
 V_ov                                                   0.214 V
-G at 10 mV drain-source, quasi-static card             0.279 mS
-C_gg, quasi-static card                                8.04 fF
+G at 10 mV drain-source, quasi-static card             0.419 mS
+C_gg, quasi-static card                                12.06 fF
 mu                                                     101 cm2/Vs
 Q by hand                                              9.08
-RF card at 7.3 GHz                                     9.38
+RF card at 7.3 GHz                                     10.57
 =====================================================  ================
 
-The hand value is 3 % under the RF card's. ``tests/test_varactor.py`` holds the two within 30 %
+The hand value is 14 % under the RF card's. ``tests/test_varactor.py`` holds the two within 30 %
 (``python3 -m pytest -s tests/test_varactor.py -k channel`` printed the figures above). Note that C_gg
 is the channel's own capacitance. The whole device holds 0.53 pF for 180 um where the channel holds
 0.36 pF, and the rest (overlap and fringe) is fed directly from source and drain without loss, which
-would raise the device's Q by that ratio. The RF card's gate and well resistance take about as much
-back, so the channel formula alone predicts the card's Q at this point. At ss the mobility is lower
-and the Q falls only to 9.2, because the threshold falls too.
+would raise the device's Q by that ratio. The RF card's gate and well resistance take most of that
+back, so the channel formula alone comes close to the card's Q at this point. At ss the mobility is
+lower and the Q falls only to 10.4, because the threshold falls too.
 
 Reading the tables
 ------------------
@@ -144,7 +154,7 @@ table file raises ``FileNotFoundError`` or ``ValueError`` with the file named.
    table = varactor.load("tt")
    table.capacitance(0.6, 1.2, 180)   # 5.32e-13 F
    table.quality(0.6, 1.2)            # 2463
-   varactor.load("tt", card="rf").quality(0.6, 1.2)   # 9.38
+   varactor.load("tt", card="rf").quality(0.6, 1.2)   # 10.57
    mim = varactor.cmim("ss")          # or "wcs"
    mim.per_area, mim.per_perimeter    # 1.651e-15 F/um2, 4.001e-17 F/um
    mim.capacitance(20, 20)            # w and l in um, 6.64e-13 F
@@ -230,9 +240,9 @@ scaled to another card's capacitance:
 .. code-block:: python
 
    varactor.instance("XVP", "outp", "vctrl", "vdd", 180)
-   # XVP vctrl outp vctrl vdd sg13_lv_pmos w=4u l=0.25u ng=2 m=45 pre_layout=1
-   varactor.instance("XVP", "outp", "vctrl", "vdd", 180, nqs=True, devices=34.25)
-   # XVP vctrl outp vctrl vdd sg13_lv_pmos w=4u l=0.25u ng=2 m=34.25 pre_layout=1 rfmode=1
+   # XVP vctrl outp vctrl vdd sg13_lv_pmos w=6u l=0.25u ng=3 m=30 pre_layout=1
+   varactor.instance("XVP", "outp", "vctrl", "vdd", 180, nqs=True, devices=25.75)
+   # XVP vctrl outp vctrl vdd sg13_lv_pmos w=6u l=0.25u ng=3 m=25.75 pre_layout=1 rfmode=1
 
 The ``tune_rf`` bench runs the tuning sweep with the varactors on the RF card at the drawn grouping,
 scaled to the quasi-static card's capacitance (see the VCO core notes, "Varactor loss").

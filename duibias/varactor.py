@@ -30,7 +30,7 @@ FREQUENCY = 7.3e9
 LENGTH_UM = 0.25
 FINGER_WIDTH_UM = 2.0
 # fingers of one drawn device, each group with its own diffusion and its gate contacted at both ends
-GROUP_FINGERS = 2
+GROUP_FINGERS = 3
 SWEEP_FINGERS = 96
 CARDS = ("qs", "rf")
 V_GATE = tuple(round(0.1 * step, 1) for step in range(13))

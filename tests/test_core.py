@@ -49,8 +49,12 @@ def test_field_just_past_its_range_and_garbled():
 def test_grouping_must_be_that_of_the_tables():
     with pytest.raises(SpecError, match="group_fingers = 4 differs"):
         core.check_spec(changed("varactor", "group_fingers", 4))
-    with pytest.raises(SpecError, match="do not split"):
-        core.assemble(SPEC, 32, 91, 85, core.tank_model.design(SPEC))
+    # whole groups of three, the finger width moved to give the width
+    size = core.varactor_size(SPEC, 165.2)
+    assert (size["devices"], size["fingers"], size["finger_w_um"]) == (28, 84, 1.965)
+    assert size["w_um"] == pytest.approx(165.06) and size["device_w_um"] == pytest.approx(5.895)
+    with pytest.raises(SpecError, match="must be positive"):
+        core.varactor_size(SPEC, 0.0)
 
 
 def test_band_edges_in_order():
@@ -155,7 +159,7 @@ def test_record_meets_its_own_targets():
     limit = SPEC["core"]["current_max_ma"] * (1 - SPEC["core"]["current_margin"])
     assert max(SHIPPED["oscillating_ma"].values()) <= limit
     assert set(SHIPPED["oscillating_ma"]) == set(core.CORNERS)
-    trimmed = SHIPPED["band_trim"][str(SHIPPED["varactor"]["fingers"])]
+    trimmed = SHIPPED["band_trim"][f"{SHIPPED['varactor']['w_um']:g}"]
     assert min(trimmed) >= 0
     assert SHIPPED["varactor"]["devices"] * SHIPPED["varactor"]["group_fingers"] == SHIPPED["varactor"]["fingers"]
     for name, figures in SHIPPED["corners"].items():
@@ -187,15 +191,15 @@ def test_margin_uses_the_rf_card_loss():
 
 # band trim and the choice of k, on fake transients
 
-def fake_band(monkeypatch, top_at_80, bottom_at_80, per_finger=(0.009, 0.019), current=1.5e-3):
-    """Band runs whose edges fall linearly with the varactor's fingers, as the transients do."""
+def fake_band(monkeypatch, top_at_160, bottom_at_160, per_um=(0.0045, 0.0095), current=1.5e-3):
+    """Band runs whose edges fall linearly with the varactor's width, as the transients do."""
     calls = []
 
     def runs(sizing, bias, folder, corners=core.CORNERS, cases=None):
-        count = sizing["varactor"]["fingers"]
-        calls.append(count)
-        top = (top_at_80 - per_finger[0] * (count - 80)) * 1e9
-        bottom = (bottom_at_80 - per_finger[1] * (count - 80)) * 1e9
+        width = sizing["varactor"]["w_um"]
+        calls.append(width)
+        top = (top_at_160 - per_um[0] * (width - 160)) * 1e9
+        bottom = (bottom_at_160 - per_um[1] * (width - 160)) * 1e9
         return {("ff", 0.0): (top, 1.5, current), **{(name, 1.2): (bottom, 1.2, current) for name in corners}}
 
     monkeypatch.setattr(core, "band_runs", runs)
@@ -205,19 +209,20 @@ def fake_band(monkeypatch, top_at_80, bottom_at_80, per_finger=(0.009, 0.019), c
 def test_trim_finds_equal_slack_at_both_edges(monkeypatch):
     calls = fake_band(monkeypatch, 7.62, 7.10)
     tank = core.tank_model.design(SPEC)
-    start = core.assemble(SPEC, 32, 80, 85, tank)
+    start = core.assemble(SPEC, 32, 160, 85, tank)
     final = core.trim_band(SPEC, start, BIAS, tank, "unused", 7.55, 7.06, progress=lambda text: None)
-    top, bottom = final["band_trim"][str(final["varactor"]["fingers"])]
-    # equal slack where 0.07 - 0.009 n = -0.04 + 0.019 n, n = 3.9 fingers more
-    assert final["varactor"]["fingers"] == 84
-    assert min(top, bottom) > 0 and len(calls) <= 3
+    top, bottom = final["band_trim"][f"{final['varactor']['w_um']:g}"]
+    # equal slack where 0.07 - 0.0045 x = -0.04 + 0.0095 x, x = 7.86 um more
+    assert final["varactor"]["w_um"] == pytest.approx(167.86, abs=0.2)
+    assert min(top, bottom) > 0.03 and len(calls) <= 3
     assert final["oscillating_ma"] == {name: 1.5 for name in core.CORNERS}
 
 
 def test_trim_stops_early_on_a_band_it_cannot_meet(monkeypatch):
-    calls = fake_band(monkeypatch, 7.50, 7.20)
+    # the first secant step undershoots, so the second sees the lines and stops
+    calls = fake_band(monkeypatch, 7.50, 7.20, per_um=(0.009, 0.019))
     tank = core.tank_model.design(SPEC)
-    start = core.assemble(SPEC, 32, 80, 85, tank)
+    start = core.assemble(SPEC, 32, 160, 85, tank)
     with pytest.raises(core.BandError, match="miss both edges by"):
         core.trim_band(SPEC, start, BIAS, tank, "unused", 7.55, 7.06, progress=lambda text: None)
     assert len(calls) == 2
@@ -232,19 +237,19 @@ def fake_trim(monkeypatch, holds):
         tried.append(k)
         if not holds(k):
             raise core.BandError(f"band: k = {k} misses")
-        return dict(sizing, band_trim={str(sizing["varactor"]["fingers"]): [0.01, 0.01]},
+        return dict(sizing, band_trim={f"{sizing['varactor']['w_um']:g}": [0.01, 0.01]},
                     oscillating_ma={name: 1.5 for name in core.CORNERS})
 
     # the shipped gate voltages stand in for the itail operating points, and the hand varactor is not needed
     gates = {name: (figures["itail_ua"] * 1e-6, figures["gate_v"]) for name, figures in SHIPPED["corners"].items()}
     monkeypatch.setattr(core.Reference, "at", lambda self, name, corner, sizing, scale=1.0: gates.get(name, gates["ff"]))
-    monkeypatch.setattr(core, "hand_varactor", lambda *args: 60)
+    monkeypatch.setattr(core, "hand_varactor", lambda *args: 120.0)
     monkeypatch.setattr(core, "trim_band", trim)
     monkeypatch.setattr(core, "band_runs", lambda *args, **kwargs: {("peak", 0.0): (7e9, 1.0, 1.8e-3)})
     return tried
 
 
-@pytest.mark.parametrize("limit, expected", [(72, [85, 80, 75, 70, 72, 73]), (93, [85, 90, 95, 92, 93, 94])])
+@pytest.mark.parametrize("limit, expected", [(55, [62, 57, 52, 54, 55, 56]), (68, [62, 67, 72, 69, 68])])
 def test_k_search_keeps_the_greatest_k_that_holds(monkeypatch, tmp_path, limit, expected):
     tried = fake_trim(monkeypatch, lambda k: k <= limit)
     sizing = core.size_vco(SPEC, BIAS, tmp_path, progress=lambda text: None)

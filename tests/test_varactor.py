@@ -50,10 +50,10 @@ def test_interpolation_against_hand_values(tmp_path):
 
 
 def test_interpolation_on_the_shipped_table():
-    # halfway between four grid points of varactor_tt.py: (2.932 + 2.696 + 3.045 + 2.953) / 4 fF/um
+    # halfway between four grid points of varactor_tt.py: (2.899 + 2.662 + 3.011 + 2.919) / 4 fF/um
     table = varactor.load("tt")
-    assert table.capacitance(0.55, 1.15, 1) == pytest.approx(2.9065e-15, rel=1e-6)
-    assert table.capacitance(0.55, 1.15, 180) == pytest.approx(523.17e-15, rel=1e-3)
+    assert table.capacitance(0.55, 1.15, 1) == pytest.approx(2.87275e-15, rel=1e-6)
+    assert table.capacitance(0.55, 1.15, 180) == pytest.approx(517.10e-15, rel=1e-3)
 
 
 @pytest.mark.parametrize("v_gate, v_ctrl, axis", [
@@ -176,13 +176,13 @@ def test_capacitance_rises_with_vctrl(corner):
 
 # direct simulation
 
-HAND_DECK = """* varactor hand check, 120 um of sg13_lv_pmos at L = 0.25 um in 2-finger devices
+HAND_DECK = """* varactor hand check, 120 um of sg13_lv_pmos at L = 0.25 um in 3-finger devices
 .lib cornerMOSlv.lib mos_{mos}
 .temp {temperature}
 vwell well 0 {supply}
 vctrl ctrl 0 {v_ctrl}
 vgate gate 0 dc {v_gate} ac 1
-xvar ctrl gate ctrl well sg13_lv_pmos w=4u l=0.25u ng=2 m=30 pre_layout=1 {rf}
+xvar ctrl gate ctrl well sg13_lv_pmos w=6u l=0.25u ng=3 m=20 pre_layout=1 {rf}
 .control
 ac lin 1 7.3g 7.3g
 let cgate = imag(-i(vgate)) / (2 * pi * 7.3e9)
@@ -206,10 +206,10 @@ def test_table_against_direct_simulation(corner, v_gate, v_ctrl, card):
 
 
 def test_rf_table_holds_the_extra_capacitance_and_the_loss():
-    # the rf card's capacitance geometry adds about a third at the drawn 2 um fingers, and its Q is tens, not thousands
+    # the rf card's capacitance geometry adds a sixth at the drawn 2 um fingers, and its Q is tens, not thousands
     for corner in varactor.CORNERS:
         plain, rf = varactor.load(corner), varactor.load(corner, card="rf")
-        assert rf.capacitance(0.6, 1.2, 1) / plain.capacitance(0.6, 1.2, 1) == pytest.approx(1.33, abs=0.05)
+        assert rf.capacitance(0.6, 1.2, 1) / plain.capacitance(0.6, 1.2, 1) == pytest.approx(1.17, abs=0.03)
         assert 5 < rf.quality(0.6, 1.2) < 15 < 1000 < plain.quality(0.6, 1.2)
         assert rf.group_fingers == plain.group_fingers == varactor.GROUP_FINGERS
 
@@ -223,9 +223,9 @@ vwell well 0 1.2
 vsource source 0 1.2
 vdrain drain 0 1.19
 vbias bias 0 0.6
-xchannel drain bias source well sg13_lv_pmos w=4u l=0.25u ng=2 m=1 pre_layout=1
+xchannel drain bias source well sg13_lv_pmos w=6u l=0.25u ng=3 m=1 pre_layout=1
 vgate gate 0 dc 0.6 ac 1
-xrf source gate source well sg13_lv_pmos w=4u l=0.25u ng=2 m=1 pre_layout=1 rfmode=1
+xrf source gate source well sg13_lv_pmos w=6u l=0.25u ng=3 m=1 pre_layout=1 rfmode=1
 .control
 op
 let gch = abs(i(vdrain)) / 0.01
@@ -251,12 +251,13 @@ def test_channel_q_by_hand():
 
 
 def test_channel_q_against_the_rf_card():
-    # tt, gate at 0.6 V, vctrl at 1.2 V, one drawn group of two fingers
+    # tt, gate at 0.6 V, vctrl at 1.2 V, one drawn group of three fingers
     found = spice.values(spice.run(CHANNEL_DECK, RUN_DIR / "channel"))
     overdrive = 0.6 - found["vth"]
     mobility = varactor.channel_mobility(found["gch"], found["cch"], overdrive, varactor.LENGTH_UM)
     hand = varactor.channel_q(mobility, overdrive, varactor.LENGTH_UM)
-    print(f"\nV_ov {overdrive:.3f} V, mu {mobility * 1e4:.0f} cm2/Vs, hand Q {hand:.2f}, rf card Q {found['qrf']:.2f}")
+    print(f"\nG {found['gch'] * 1e3:.3f} mS, C {found['cch'] * 1e15:.2f} fF, V_ov {overdrive:.3f} V, "
+          f"mu {mobility * 1e4:.0f} cm2/Vs, hand Q {hand:.2f}, rf card Q {found['qrf']:.2f}")
     assert 0.1 < overdrive < 0.3 and 0.005 < mobility < 0.02
     assert hand == pytest.approx(found["qrf"], rel=0.3)
 
@@ -265,10 +266,10 @@ def test_channel_q_against_the_rf_card():
 
 def test_instance_lines():
     plain = varactor.instance("XVP", "outp", "vctrl", "vdd", 180)
-    assert plain == "XVP vctrl outp vctrl vdd sg13_lv_pmos w=4u l=0.25u ng=2 m=45 pre_layout=1"
+    assert plain == "XVP vctrl outp vctrl vdd sg13_lv_pmos w=6u l=0.25u ng=3 m=30 pre_layout=1"
 
-    rf = varactor.instance("XVP", "outp", "vctrl", "vdd", 180, nqs=True, devices=34.25)
-    assert rf == "XVP vctrl outp vctrl vdd sg13_lv_pmos w=4u l=0.25u ng=2 m=34.25 pre_layout=1 rfmode=1"
+    rf = varactor.instance("XVP", "outp", "vctrl", "vdd", 180, nqs=True, devices=25.75)
+    assert rf == "XVP vctrl outp vctrl vdd sg13_lv_pmos w=6u l=0.25u ng=3 m=25.75 pre_layout=1 rfmode=1"
 
     whole = varactor.instance("xv", "g", "c", "b", 190, length_um=1, fingers_per_device=None, pre_layout=0)
     assert whole.endswith("w=190u l=1u ng=95 m=1 pre_layout=0")
@@ -278,7 +279,7 @@ def test_instance_lines():
     (("MVP", "outp", "vctrl", "vdd", 190), {}, "start with X"),
     (("XVP", "outp", "vctrl", "vdd", 191), {}, "whole number"),
     (("XVP", "outp", "vctrl", "vdd", 0), {}, "whole number"),
-    (("XVP", "outp", "vctrl", "vdd", 190), {"fingers_per_device": 4}, "split"),
+    (("XVP", "outp", "vctrl", "vdd", 190), {}, "split"),
     (("XVP", "outp", "vctrl", "vdd", 180), {"devices": 0}, "positive"),
     (("XVP", "outp", "vctrl", "vdd", 180), {"pre_layout": 2}, "pre_layout"),
 ])

@@ -44,7 +44,7 @@ FIELDS = tank_model.FIELDS + [
     Field("varactor", "l_um", 0.13, 1.0, "um"),
     Field("varactor", "group_fingers", 1, 20, whole=True),
     Field("varactor", "finger_w_um", 0.5, 5.0, "um"),
-    Field("varactor", "fingers_start", 2, 400, whole=True),
+    Field("varactor", "w_start_um", 10.0, 1000.0, "um"),
     Field("tail", "l_um", 0.13, 2.0, "um"),
     Field("tail", "finger_w_um", 0.5, 5.0, "um"),
     Field("tail", "mr_fingers", 1, 20, whole=True),
@@ -279,10 +279,25 @@ def tank_at(spec, sizing, tank, core, current, vctrl, corner_name, rounds=6, car
 
 # the sizing
 
-def assemble(spec, pair_fingers, varactor_fingers, k, tank):
-    core, tail, var = spec["core"], spec["tail"], spec["varactor"]
-    if varactor_fingers % var["group_fingers"]:
-        raise SpecError(f"varactor: {varactor_fingers} fingers do not split into devices of {var['group_fingers']}")
+def varactor_size(spec, width_um):
+    """Devices and finger width of a varactor of about width_um per side.
+
+    The devices are whole groups of group_fingers, and the finger width moves
+    a little from its nominal value to give the width, because one group moves
+    the band edges by more than their margin.
+    """
+    var = spec["varactor"]
+    group = int(var["group_fingers"])
+    if not (math.isfinite(width_um) and width_um > 0):
+        raise SpecError(f"varactor: width {width_um!r} um must be positive")
+    devices = max(1, round(width_um / (group * var["finger_w_um"])))
+    finger = snap(width_um / (devices * group))
+    return {"w_um": snap(devices * group * finger), "l_um": var["l_um"], "fingers": devices * group,
+            "finger_w_um": finger, "group_fingers": group, "device_w_um": snap(group * finger), "devices": devices}
+
+
+def assemble(spec, pair_fingers, varactor_w, k, tank):
+    core, tail = spec["core"], spec["tail"]
     finger = core["finger_w_um"]
     pmos_fingers = int(round(pair_fingers * core["pmos_ratio"]))
     sizing = {
@@ -292,10 +307,7 @@ def assemble(spec, pair_fingers, varactor_fingers, k, tank):
                  "wire_ff": round(spec["allowance"]["node_ff"] - tank.capacitance * 1e15 / 2, 2)},
         "pair": {"nmos": {"w_um": snap(pair_fingers * finger), "l_um": core["l_um"], "fingers": pair_fingers},
                  "pmos": {"w_um": snap(pmos_fingers * finger), "l_um": core["l_um"], "fingers": pmos_fingers}},
-        "varactor": {"w_um": snap(varactor_fingers * var["finger_w_um"]), "l_um": var["l_um"],
-                     "fingers": varactor_fingers, "group_fingers": int(var["group_fingers"]),
-                     "device_w_um": snap(var["group_fingers"] * var["finger_w_um"]),
-                     "devices": varactor_fingers // int(var["group_fingers"])},
+        "varactor": varactor_size(spec, varactor_w),
         "mim": {"count": 0},
         "tail": {"k": k, "l_um": tail["l_um"], "mr_fingers": int(tail["mr_fingers"]),
                  "mr_w_um": snap(tail["mr_fingers"] * tail["finger_w_um"]),
@@ -393,7 +405,7 @@ def peak_current(spec, sizing, reference):
     return core.static_current(gate)
 
 
-def size_pairs(spec, tank, reference, pair_fingers, varactor_fingers, k, progress):
+def size_pairs(spec, tank, reference, pair_fingers, varactor_w, k, progress):
     """Fewest pair fingers, from pair_fingers up, for the margin at the low end at every corner.
 
     The pairs are the largest part of the tank's capacitance, so fingers_max is
@@ -402,7 +414,7 @@ def size_pairs(spec, tank, reference, pair_fingers, varactor_fingers, k, progres
     """
     core = spec["core"]
     while True:
-        sizing = assemble(spec, pair_fingers, varactor_fingers, k, tank)
+        sizing = assemble(spec, pair_fingers, varactor_w, k, tank)
         margins = {name: corner_figures(spec, sizing, tank, reference, name, corner, (1.2,))["margin"]
                    for name, corner in CORNERS.items()}
         if min(margins.values()) >= core["margin_min"] or pair_fingers + 2 > core["fingers_max"]:
@@ -417,25 +429,25 @@ def size_pairs(spec, tank, reference, pair_fingers, varactor_fingers, k, progres
     return pair_fingers
 
 
-def hand_varactor(spec, tank, reference, pair_fingers, varactor_fingers, k, high_target, low_target, progress):
-    """Varactor fingers with the most band slack at both edges by the hand tank model."""
-    sizing = assemble(spec, pair_fingers, varactor_fingers, k, tank)
-    group = int(spec["varactor"]["group_fingers"])
+def hand_varactor(spec, tank, reference, pair_fingers, varactor_w, k, high_target, low_target, progress):
+    """Varactor width with the most band slack at both edges by the hand tank model, in whole groups."""
+    sizing = assemble(spec, pair_fingers, varactor_w, k, tank)
+    step = spec["varactor"]["group_fingers"] * spec["varactor"]["finger_w_um"]
     statics = {}
     for name, corner in CORNERS.items():
         point = Core(spec, sizing, corner)
         statics[name] = (point, point.static_current(reference.at(name, corner, sizing)[1]))
     best = None
-    for count in range(5 * group, 3 * varactor_fingers, group):
-        trial = assemble(spec, pair_fingers, count, k, tank)
+    for groups in range(3, int(3 * varactor_w / step)):
+        trial = assemble(spec, pair_fingers, groups * step, k, tank)
         top, bottom = math.inf, math.inf
         for name, (point, current) in statics.items():
             point.sizing = trial
             top = min(top, tank_at(spec, trial, tank, point, current, 0.0, name)["f_ghz"] - high_target)
             bottom = min(bottom, low_target - tank_at(spec, trial, tank, point, current, 1.2, name)["f_ghz"])
         if best is None or min(top, bottom) > best[0]:
-            best = (min(top, bottom), count)
-    progress(f"sizing: varactor of {best[1]} fingers by hand, band slack {best[0] * 1e3:+.0f} MHz")
+            best = (min(top, bottom), trial["varactor"]["w_um"])
+    progress(f"sizing: varactor of {best[1]:g} um by hand, band slack {best[0] * 1e3:+.0f} MHz")
     return best[1]
 
 
@@ -464,17 +476,17 @@ def size_vco(spec, bias, work, progress=print, trim=True):
     corner_limit = core["current_max_ma"] * (1 - core["current_margin"]) * 1e-3
     high_target = band["f_high_min_ghz"] + band["edge_margin_ghz"]
     low_target = band["f_low_max_ghz"] - band["edge_margin_ghz"]
-    varactor_fingers = int(spec["varactor"]["fingers_start"])
+    varactor_w = float(spec["varactor"]["w_start_um"])
 
     k, step = int(tail["k_start"]), int(tail["k_step"])
     feasible, infeasible, passes = {}, {}, []
-    hand_fingers = None
+    hand_width = None
     for attempt in range(8):
-        pair_fingers = size_pairs(spec, tank, reference, int(core["fingers_start"]), varactor_fingers, k, progress)
-        if hand_fingers is None:
-            hand_fingers = hand_varactor(spec, tank, reference, pair_fingers, varactor_fingers, k,
-                                         high_target, low_target, progress)
-        sizing = assemble(spec, pair_fingers, varactor_fingers, k, tank)
+        pair_fingers = size_pairs(spec, tank, reference, int(core["fingers_start"]), varactor_w, k, progress)
+        if hand_width is None:
+            hand_width = hand_varactor(spec, tank, reference, pair_fingers, varactor_w, k,
+                                       high_target, low_target, progress)
+        sizing = assemble(spec, pair_fingers, varactor_w, k, tank)
         if not trim:
             break
         record = {"k": k, "pair_fingers": pair_fingers}
@@ -484,10 +496,10 @@ def size_vco(spec, bias, work, progress=print, trim=True):
         except BandError as error:
             infeasible[k] = str(error)
             record["band"] = str(error)
-            progress(f"sizing: pass {attempt}: k = {k} does not hold the band")
+            progress(f"sizing: pass {attempt}: k = {k} does not hold the band ({error})")
         else:
-            varactor_fingers = sizing["varactor"]["fingers"]
-            record.update(varactor_fingers=varactor_fingers, oscillating_ma=sizing["oscillating_ma"])
+            varactor_w = sizing["varactor"]["w_um"]
+            record.update(varactor_w_um=varactor_w, oscillating_ma=sizing["oscillating_ma"])
             worst = max(sizing["oscillating_ma"], key=sizing["oscillating_ma"].get)
             progress(f"sizing: pass {attempt}: k = {k}, oscillating core current " +
                      ", ".join(f"{name} {value:.3f} mA" for name, value in sizing["oscillating_ma"].items()))
@@ -516,7 +528,7 @@ def size_vco(spec, bias, work, progress=print, trim=True):
                             + "; ".join(f"k = {key}: {reason}" for key, reason in sorted(infeasible.items())))
         sizing = feasible[max(feasible)]
         sizing["k_passes"] = passes
-    sizing["hand_varactor_fingers"] = hand_fingers
+    sizing["hand_varactor_w_um"] = hand_width
     sizing["corners"] = {name: corner_figures(spec, sizing, tank, reference, name, corner)
                          for name, corner in CORNERS.items()}
     margins = {name: value["margin"] for name, value in sizing["corners"].items()}
@@ -621,56 +633,54 @@ def trim_band(spec, sizing, bias, tank, folder, high_target, low_target, progres
     band edges leave only a few fF per node, so the last step is simulated. The
     same runs give the oscillating core current of each corner. Both edges move
     about linearly with the varactor, so after two steps the lines tell whether
-    any count can meet both, and a band that cannot be met stops early.
+    any width can meet both, and a band that cannot be met stops early.
     """
     sizing = json.loads(json.dumps(sizing))
-    group = int(spec["varactor"]["group_fingers"])
     tried, currents = {}, {}
-    count = sizing["varactor"]["fingers"]
+    width = sizing["varactor"]["w_um"]
     for step in range(5):
-        trial = assemble(spec, sizing["pair"]["nmos"]["fingers"], count, sizing["tail"]["k"], tank)
+        trial = assemble(spec, sizing["pair"]["nmos"]["fingers"], width, sizing["tail"]["k"], tank)
         trial["rp_ohm_hand"] = 300.0
+        width = trial["varactor"]["w_um"]
         runs = band_runs(trial, bias, Path(folder) / f"step{step}")
         top = runs[("ff", 0.0)][0] / 1e9
         bottom = max(runs[(name, 1.2)][0] for name in CORNERS) / 1e9
-        tried[count] = (top - high_target, low_target - bottom)
-        currents[count] = {name: round(max(run[2] for case, run in runs.items() if case[0] == name) * 1e3, 4)
+        tried[width] = (top - high_target, low_target - bottom)
+        currents[width] = {name: round(max(run[2] for case, run in runs.items() if case[0] == name) * 1e3, 4)
                            for name in CORNERS}
-        progress(f"sizing: band trim step {step}: varactor {count} fingers, top {top:.3f} GHz at ff, "
+        progress(f"sizing: band trim step {step}: varactor {width:g} um, top {top:.3f} GHz at ff, "
                  f"bottom {bottom:.3f} GHz at worst")
         # secant on the difference of the two slacks, which falls as the varactor grows
-        difference = tried[count][0] - tried[count][1]
-        if abs(difference) < 0.02:
+        difference = tried[width][0] - tried[width][1]
+        if abs(difference) < 0.005:
             break
         if len(tried) >= 2:
-            (count_a, slack_a), (count_b, slack_b) = list(tried.items())[-2:]
-            if count_b == count_a:
-                break
-            top_slope = (slack_b[0] - slack_a[0]) / (count_b - count_a)
-            bottom_slope = (slack_b[1] - slack_a[1]) / (count_b - count_a)
+            (width_a, slack_a), (width_b, slack_b) = list(tried.items())[-2:]
+            top_slope = (slack_b[0] - slack_a[0]) / (width_b - width_a)
+            bottom_slope = (slack_b[1] - slack_a[1]) / (width_b - width_a)
             slope = top_slope - bottom_slope
             if slope >= 0:
                 break
-            even = count_b - (slack_b[0] - slack_b[1]) / slope
-            best = slack_b[0] + top_slope * (even - count_b)
-            if best < -0.005:
-                raise BandError(f"band: at k = {sizing['tail']['k']} the best varactor, about {even:.0f} fingers, "
+            even = width_b - (slack_b[0] - slack_b[1]) / slope
+            best = slack_b[0] + top_slope * (even - width_b)
+            if best < -0.002:
+                raise BandError(f"band: at k = {sizing['tail']['k']} the best varactor, about {even:.1f} um, "
                                 f"would miss both edges by {-best * 1e3:.0f} MHz")
         else:
-            # each finger moves the two edges' slack difference by about 25 MHz
-            slope = -0.025
-        following = group * int(round((count - difference / slope) / group))
-        following = max(group, min(following, 3 * count))
-        if following == count or following in tried:
+            # each um of varactor moves the two edges' slack difference by about 13 MHz
+            slope = -0.013
+        following = assemble(spec, sizing["pair"]["nmos"]["fingers"], width - difference / slope,
+                             sizing["tail"]["k"], tank)["varactor"]["w_um"]
+        if following in tried:
             break
-        count = following
-    count = max(tried, key=lambda value: min(tried[value]))
-    if min(tried[count]) < 0:
+        width = following
+    width = max(tried, key=lambda value: min(tried[value]))
+    if min(tried[width]) < 0:
         raise BandError(f"band: no varactor meets both band edges with the specification's margin; the best, "
-                        f"{count} fingers, misses by {-min(tried[count]) * 1e3:.0f} MHz")
-    final = assemble(spec, sizing["pair"]["nmos"]["fingers"], count, sizing["tail"]["k"], tank)
-    final["band_trim"] = {str(key): [round(value[0], 4), round(value[1], 4)] for key, value in sorted(tried.items())}
-    final["oscillating_ma"] = currents[count]
+                        f"{width:g} um, misses by {-min(tried[width]) * 1e3:.0f} MHz")
+    final = assemble(spec, sizing["pair"]["nmos"]["fingers"], width, sizing["tail"]["k"], tank)
+    final["band_trim"] = {f"{key:g}": [round(value[0], 4), round(value[1], 4)] for key, value in sorted(tried.items())}
+    final["oscillating_ma"] = currents[width]
     return final
 
 
