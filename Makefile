@@ -42,7 +42,7 @@ test: render layout tables rebuild pytest signoff
 crossings:
 	$(PYTHON) -m duibias.crossings
 
-# tune and startup of vco_top at every crossing: 25 runs, about 10 minutes with --jobs 7, three at a time by default
+# tune, tune_rf and startup of vco_top at every crossing: 60 runs, about 35 minutes three at a time
 vco-crossings:
 	$(PYTHON) -m duibias.vco_crossings
 

@@ -75,12 +75,16 @@ def netlist_text(extracted):
     return render.bias_netlist(render.load_sizing()), "schematic"
 
 
-def deck(bench_text, cells, crossing, capacitors=False):
-    """The bench with the crossing's models, temperature and supply; the capacitor corner follows the resistors."""
-    title, _, body = bench_text.partition("\n")
+def corner_lines(crossing, capacitors=False):
+    """Models, temperature and supply of the crossing; the capacitor corner follows the resistors."""
     models = spice.model_lines(crossing.mos, crossing.res, crossing.res if capacitors else None)
-    header = [title, models, f".temp {crossing.temp}", f".param vdd={crossing.vdd}", cells]
-    return "\n".join(header) + "\n" + body
+    return "\n".join([models, f".temp {crossing.temp}", f".param vdd={crossing.vdd}"])
+
+
+def deck(bench_text, cells, crossing, capacitors=False):
+    """The bench with the crossing's models, temperature and supply and the cells after its title line."""
+    title, _, body = bench_text.partition("\n")
+    return "\n".join([title, corner_lines(crossing, capacitors), cells]) + "\n" + body
 
 
 def settle(bench_text, cells, crossing, folder, waveform, edge_ns, typical):

@@ -1,6 +1,10 @@
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 import pytest
 
-from duibias import crossings, vco_crossings
+from duibias import crossings, render, spice, vco_crossings
 
 CORNER = crossings.CROSSINGS[0]
 
@@ -47,13 +51,15 @@ def test_extracted_netlist_must_exist(monkeypatch, tmp_path):
 
 def vco_figures(**changes):
     figures = {"f_low_ghz": 6.95, "f_high_ghz": 7.61, "swing_vpp": 1.1, "idd_core_ma": 1.6, "static_ma": 1.2,
-               "t_settle_ns": 60.0, "settle_ns": 55.0, "dead": []}
+               "t_settle_ns": 60.0, "settle_ns": 55.0, "dead": [], "rf_swing_vpp": 0.95, "rf_band": True,
+               "rf_band_pct": 0.42, "rf_dead": []}
     figures.update(changes)
     return figures
 
 
 @pytest.mark.parametrize("name,inside,outside", [("f_low_ghz", 7.089, 7.091), ("f_high_ghz", 7.521, 7.519),
                                                  ("swing_vpp", 0.801, 0.799), ("idd_core_ma", 1.999, 2.001),
+                                                 ("static_ma", 1.999, 2.001), ("rf_swing_vpp", 0.801, 0.799),
                                                  ("t_settle_ns", 249.9, 250.1), ("settle_ns", 99.9, 100.1)])
 def test_vco_limits_just_past_each_side(name, inside, outside):
     text, misses = vco_crossings.report([(CORNER, vco_figures(**{name: inside}))])
@@ -70,6 +76,48 @@ def test_vco_dead_core_is_named_with_its_bias():
     assert sorted(name for _, name, _ in misses) == ["f_high_ghz", "f_low_ghz", "idd_core_ma", "swing_vpp",
                                                      "t_settle_ns"]
     assert "55.0" in text
+
+
+def table_rows(text):
+    return {line.split()[0]: line for line in text.splitlines() if line.startswith(tuple(
+        crossing.name + " " for crossing in crossings.CROSSINGS))}
+
+
+@pytest.mark.parametrize("swing,result", [(0.801, "meets"), (0.799, "miss")])
+def test_vco_rf_swing_column_is_judged_by_its_row(swing, result):
+    text, misses = vco_crossings.report([(CORNER, vco_figures(rf_swing_vpp=swing))])
+    assert "RF swing" in text and "RF band" in text
+    line = table_rows(text)[CORNER.name]
+    assert line.split()[-5:] == [f"{swing:.2f}", "holds", "60.0", "55.0", result]
+    assert [name for _, name, _ in misses] == ([] if result == "meets" else ["rf_swing_vpp"])
+
+
+def test_vco_rf_band_that_fails_is_a_miss():
+    text, misses = vco_crossings.report([(CORNER, vco_figures(rf_band=False, rf_band_pct=2.57))])
+    assert table_rows(text)[CORNER.name].split()[-4:] == ["fails", "60.0", "55.0", "miss"]
+    assert [(name, value) for _, name, value in misses] == [("rf_band_pct", 2.57)]
+    assert "lies +2.57 % from the reference point's, outside 1 %" in text
+
+
+def test_vco_rf_dead_point_is_named():
+    text, misses = vco_crossings.report([(CORNER, vco_figures(rf_swing_vpp=0.0, rf_band=None, rf_band_pct=None,
+                                                              rf_dead=[1.2]))])
+    assert table_rows(text)[CORNER.name].split()[-5:-2] == ["dead", "dead", "60.0"]
+    assert "does not oscillate at ``vctrl`` 1.2 V in ``tune_rf``" in text and "rf_swing_vpp``" not in text
+    assert [name for _, name, _ in misses] == ["rf_swing_vpp"]
+
+
+def test_vco_peak_crossing_gives_both_core_currents():
+    peak = next(crossing for crossing in crossings.CROSSINGS if crossing.name == vco_crossings.PEAK)
+    assert (peak.mos, peak.res, peak.vdd, peak.temp) == ("ff", "bcs", 1.26, 125)
+    text, misses = vco_crossings.report([(CORNER, vco_figures()),
+                                         (peak, vco_figures(idd_core_ma=1.91, static_ma=2.004))])
+    flat = " ".join(text.split())
+    assert "draws 2.004 mA static and 1.910 mA at most while it oscillates" in flat
+    assert "over the 2.0 mA of ``core_current`` is listed as a ``misses:`` row" in flat
+    assert [(crossing.name, name) for crossing, name, _ in misses] == [(peak.name, "static_ma")]
+    text, _ = vco_crossings.report([(CORNER, vco_figures())])
+    assert "``misses:``" not in text
 
 
 def test_vco_missing_figure_fails():
@@ -105,6 +153,7 @@ def test_limits_come_from_the_locked_and_project_rows():
     assert crossings.row_limit("tune.swing_vpp") == ("min", 0.8)
     assert crossings.row_limit("bias_retrigger.settle_ns") == ("max", 100.0)
     assert vco_crossings.LIMITS["t_settle_ns"] == ("max", 250.0)
+    assert vco_crossings.LIMITS["rf_swing_vpp"] == ("min", 0.8)
     assert crossings.LIMITS == {"drift_pct": 15.0, "settle_ns": 100.0, "final_err_pct": 2.0, "retrigger_ns": 100.0}
 
 
@@ -135,3 +184,44 @@ def test_missing_spec_files_fail(tmp_path):
 def test_bias_crossings_refuse_a_minimum():
     with pytest.raises(ValueError, match="minimum"):
         crossings.maxima({"swing_vpp": "tune.swing_vpp"})
+
+
+# tune_rf figures and the job pool
+
+def waveform(path, ghz, amplitude=0.6):
+    time = np.arange(0, render.TUNE["stop_ns"] * 1e-9 + 1e-15, 5e-12)
+    difference = amplitude * np.sin(2 * np.pi * ghz * 1e9 * time)
+    np.savetxt(path, np.column_stack([time, difference, time, np.full_like(time, 1.2e-3)]))
+    return path
+
+
+@pytest.mark.parametrize("reference,band,offset", [(7.0, True, 0.0), (7.08, False, -1.13), (6.92, False, 1.16)])
+def test_rf_figures_judge_the_band(tmp_path, reference, band, offset):
+    paths = [waveform(tmp_path / f"{index}.txt", ghz) for index, ghz in enumerate((7.4, 7.3, 7.2, 7.1, 7.0))]
+    figures = vco_crossings.rf_figures([*paths, waveform(tmp_path / "ref.txt", reference)])
+    assert figures["rf_swing_vpp"] == pytest.approx(1.2, rel=1e-2) and figures["rf_dead"] == []
+    assert figures["rf_band"] is band and figures["rf_band_pct"] == pytest.approx(offset, abs=0.01)
+
+
+def test_rf_figures_name_a_dead_point(tmp_path):
+    paths = [waveform(tmp_path / f"{index}.txt", 7.0, 0.1 if index == 4 else 0.6) for index in range(6)]
+    figures = vco_crossings.rf_figures(paths)
+    assert figures["rf_dead"] == [1.2] and figures["rf_swing_vpp"] == 0 and figures["rf_band"] is None
+
+
+def test_first_error_is_raised_and_the_queue_cancelled():
+    ran = []
+
+    def job(name):
+        if name == "bad":
+            raise spice.SpiceError("ngspice failed in bad")
+        time.sleep(0.05)
+        ran.append(name)
+
+    with ThreadPoolExecutor(1) as pool:
+        failing = pool.submit(job, "bad")
+        queued = [pool.submit(job, str(index)) for index in range(20)]
+        # a cancelled job ahead of the failure in the list must not hide it
+        with pytest.raises(spice.SpiceError, match="in bad"):
+            vco_crossings.results([*queued, failing])
+    assert len(ran) < 3
