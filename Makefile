@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/duibias.toml
 
-.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings vco-crossings prelayout states drift nqs clean
+.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings vco-crossings prelayout spiral-q states drift nqs clean
 
 all: size render layout tables rebuild signoff
 
@@ -49,6 +49,11 @@ vco-crossings:
 # tune of vco_top at the locked corners with pre_layout 1 and 0 on the pairs and varactors: 6 runs, three at a time
 prelayout:
 	$(PYTHON) -m duibias.prelayout
+
+# the lowest stated Q of the spiral at which tune and tune_rf still meet their rows at the locked corners:
+# at most 8 steps of 24 runs, about 7 minutes a step three at a time
+spiral-q:
+	$(PYTHON) -m duibias.spiral_q
 
 # studies outside sign-off: stable states (about half an hour on four cores) and the drift table
 states:
