@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/duibias.toml
 
-.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings vco-crossings prelayout states drift nqs clean
+.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings vco-crossings prelayout spiral-q states drift nqs clean
 
 all: size render layout tables rebuild signoff
 
@@ -42,13 +42,18 @@ test: render layout tables rebuild pytest signoff
 crossings:
 	$(PYTHON) -m duibias.crossings
 
-# tune and startup of vco_top at every crossing: 25 runs, about 10 minutes with --jobs 7, three at a time by default
+# tune, tune_rf and startup of vco_top at every crossing: 60 runs, about 35 minutes three at a time
 vco-crossings:
 	$(PYTHON) -m duibias.vco_crossings
 
 # tune of vco_top at the locked corners with pre_layout 1 and 0 on the pairs and varactors: 6 runs, three at a time
 prelayout:
 	$(PYTHON) -m duibias.prelayout
+
+# the lowest stated Q of the spiral at which tune and tune_rf still meet their rows at the locked corners:
+# at most 8 steps of 24 runs, about 7 minutes a step three at a time
+spiral-q:
+	$(PYTHON) -m duibias.spiral_q
 
 # studies outside sign-off: stable states (about half an hour on four cores) and the drift table
 states:
