@@ -172,3 +172,50 @@ The plan's third round (findings 14 to 19) reviewed the VCO's operating point bu
 22 The doubled-R_T figures of the plan were stale.         The fault's two entries follow their run.                        The ``[[fault]]`` entries of the doubled R_T come with the
                                                                                                                             startup bench.
 == ======================================================= ================================================================ ==========================================================
+
+The fifth and sixth rounds
+--------------------------
+
+The plan's fifth round (findings 23 to 27) checked the shipped core against the kit's RF card and probed the route to its layout, and the sixth (findings 28 to 31) read the plan that followed. The core was resized for them at schematic level. Rows 26, 27, 29 and 31 concern the drawn and extracted core and name the issue that will cover them.
+
+== ======================================================= ================================================================ ==========================================================
+#  failing case                                            what we did                                                      test or run that covers it
+== ======================================================= ================================================================ ==========================================================
+23 The signed-off benches use the card that goes with a    The start-up margin takes the varactor's Q from the RF card's    rf_swing on tune_rf in signoff run at tt, ss and ff:
+   plain sg13_lv_pmos, whose varactor Q is in the          table at the drawn grouping (three fingers a device), at every   RF_SWINGS Vpp. tests/test_varactor.py holds the channel
+   thousands. On the kit's RF card the core with k = 55    corner (1.27 at ss by hand). The tune_rf bench runs the sweep    formula to the RF card within 30 % and each RF table to a
+   did not oscillate at ss with vctrl at 1.2 V.            with both varactors on the RF card, and the project's row        direct run. The sizing record's margin per corner.
+                                                           rf_swing holds its smallest swing to 0.8 Vpp. The channel
+                                                           formula Q = 12 mu V_ov / (omega L^2) gives 9.1 against the RF
+                                                           card's 10.6 at tt.
+24 k was held by the ff, 1.26 V, 125 degC crossing, which  k is searched at the locked corners. It is held by the top of    tune.idd_core_ma in signoff run; k_passes, peak_static_ma
+   no row binds, and the locked corners drew at most 1.23  the band at ff, which falls as the ff swing grows, not by the    and peak_oscillating_ma in netlists/vco.json;
+   mA.                                                     current (1.29 to 1.39 mA oscillating at k = 64). The crossing is tests/test_core.py on the k search;
+                                                           recorded: 2.27 mA static by hand with the bias 5.5 % high, 2.18  misses:vco_peak_crossing_current; the crossing in
+                                                           mA oscillating in a transient.                                   doc/crossings.rst.
+25 The kit's MOS cards default to pre_layout=1, and the    Every rendered netlist writes pre_layout on each kit MOS (1 on   python3 -m duibias.prelayout in doc/vco.rst, "Pre-layout
+   switch alone moves the band by about twenty times its   the schematic), and LVS of bias and primitives passes with it. A capacitance": the band moves up by about 1.0 GHz at the
+   margin.                                                 study outside CI switches it off on the pairs and varactors.     bottom and 1.2 GHz at the top. tune on the extracted
+                                                                                                                            netlist comes with the issue "VCO and vco_top layout".
+26 LVS hands the drawn w, s, d and nr_r to the same Mohan  Not built yet. The inductor model already holds R and L from the The Greenhouse sum over the drawn spiral comes with the
+   expression, so no run sees an error in L, and the leads drawn parameters.                                                issue "VCO layout generators"; the leads' inductance in
+   and crossing are left out.                                                                                               the extracted netlist with the issue "VCO and vco_top
+                                                                                                                            layout".
+27 The schematic's 2 ohm of tank wiring goes when the      The schematic keeps the allowance, and the margin and the band   The extracted wire resistance of the tank and core supply
+   extracted netlist takes over, which would raise the     trim carry it at the corner's temperature.                       comes with the issue "VCO and vco_top layout".
+   spiral branch's Rp by 58 % at ss.
+28 The RF card also carries the RF device's extra          tune_rf scales m of each varactor until its capacitance at 10    tune_rf in signoff run: scale factors and low-end offsets
+   capacitance, so tune_rf as first planned would fail a   MHz, averaged over a 0.5 V swing of the gate around 0.6 V with   RF_OFFSETS. tests/test_tune_rf.py holds the scaled
+   design that holds on silicon.                           vctrl at 1.2 V, equals the signed-off card's, and fails unless   varactor to a direct capacitance run within 1 %.
+                                                           its lowest frequency lies within 1 % of a reference point on the
+                                                           signed-off card. A match at 0.6 V alone left the ff low end 2.6
+                                                           % high.
+29 The kit's LVS deck takes the IND area out of the top    Not built yet. Until the core is drawn the schematic carries the The lone-spiral extraction test comes with the issue "VCO
+   metals, so klayout-pex never sees the winding, and the  winding's capacitance inside its 120 fF per node.                layout generators", the winding's capacitance in the
+   model holds no capacitance.                                                                                              extracted netlist with the issue "VCO and vco_top layout";
+                                                                                                                            misses:vco_spiral_capacitance_once.
+30 The CI budget's rows summed past the whole, and tune_rf tune_rf writes each varactor as one line with m= per group and   The CPU time of .ci/run and of each VCO bench per corner
+   as separate devices costs eight times the CPU.          runs its points side by side, three at a time.                   in the closing note.
+31 klayout-pex writes plain resistors, so the extracted    Not built yet. The schematic's allowance carries tc1 = 3.5e-3/K. The writer's wire resistor at 125 against 27 degC comes
+   wiring would stay at its 27 degC value at 125 degC.                                                                      with the issue "VCO and vco_top layout".
+== ======================================================= ================================================================ ==========================================================

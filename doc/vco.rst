@@ -88,7 +88,7 @@ The terminal figures are what the tank sees across LA and LB with ``sub`` ground
 Core
 ----
 
-The NMOS pair M1, M2 and the PMOS pair M3, M4 run at minimum length in 2 um fingers, with the PMOS twice as wide. Both pairs carry the core current, so the tank sees a negative resistance of -2/(gm1 + gm3). The NMOS sources meet at node ``s``, which the tail holds. The two varactors (XVP, XVN) have their gate on a tank node, drain and source on ``vctrl`` and the n-well on ``vdd``. No MIM capacitor is placed, because the pairs, the varactors and the 120 fF per node of spiral and wiring take the whole capacitance budget.
+The NMOS pair M1, M2 and the PMOS pair M3, M4 run at minimum length in 2 um fingers, with the PMOS twice as wide. Both pairs carry the core current, so the tank sees a negative resistance of -2/(gm1 + gm3). The NMOS sources meet at node ``s``, which the tail holds. The two varactors (XVP, XVN) have their gate on a tank node, drain and source on ``vctrl`` and the n-well on ``vdd``. Each is drawn as devices of three fingers, each device with its own diffusion and its gate contacted at both ends (see the varactor notes, "Grouping"). No MIM capacitor is placed, because the pairs, the varactors and the 120 fF per node of spiral and wiring take the whole capacitance budget.
 
 ====================== ==============================================================
 quantity               shipped value (``netlists/vco.json``)
@@ -96,45 +96,73 @@ quantity               shipped value (``netlists/vco.json``)
 inductance             1.060 nH, Q 14.2 at 7.3 GHz and 27 degC
 NMOS pair              64 um each, 32 fingers of 2 um, L = 0.13 um
 PMOS pair              128 um each, 64 fingers of 2 um, L = 0.13 um
-varactor, each side    180 um, 90 fingers of 2 um, L = 0.25 um
-tail                   k = 55, M_T 220 um and M_R 4 um at L = 0.5 um
+varactor, each side    163.2 um, 27 devices of three 2.015 um fingers, L = 0.25 um
+tail                   k = 64, M_T 256 um and M_R 4 um at L = 0.5 um
 R_T                    16.0 ohm, four rppd pieces of 10 by 2.195 um in parallel
-R_R                    880 ohm, one rppd piece of 0.5 by 1.44 um
+R_R                    1024 ohm, one rppd piece of 0.5 by 1.72 um
 footer M_E             200 um in 5 um fingers, L = 0.13 um
 ====================== ==============================================================
 
-Until the core is drawn, the schematic ``vco`` carries the layout allowance of the budget: 1 ohm of wiring in series with each end of the spiral (2 ohm in all, with the aluminium's 3.5e-3/K) and 96.7 fF from each tank node to ground, which with the spiral's own 23.3 fF makes 120 fF per node. These ideal elements must go when the extracted netlist takes over.
+Every kit MOS line of the rendered netlists carries ``pre_layout=1`` explicitly, the kit's default for a schematic. Until the core is drawn, the schematic ``vco`` carries the layout allowance of the budget: 1 ohm of wiring in series with each end of the spiral (2 ohm in all, with the aluminium's 3.5e-3/K) and 96.7 fF from each tank node to ground, which with the spiral's own 23.3 fF makes 120 fF per node. These ideal elements must go when the extracted netlist takes over.
 
 Start-up margin
 ---------------
 
-The pairs are sized for the small-signal margin (gm1 + gm3)/2 Rp at the low end of the band (``vctrl`` = 1.2 V), where Rp is lowest. Rp holds the spiral's series resistance at the corner's temperature, the 2 ohm of wiring and a varactor Q of 10. gm comes from the gm/ID tables at the static point, with each pair device at V_GS = V_DS. The sizing starts at 20 fingers and adds two until every locked corner reaches the specification's margin.
+The pairs are sized for the small-signal margin (gm1 + gm3)/2 Rp at the low end of the band (``vctrl`` = 1.2 V), where Rp is lowest. Rp holds the spiral's series resistance at the corner's temperature, the 2 ohm of wiring at the same temperature and the varactors' loss. The varactor's capacitance comes from the quasi-static table and its Q from the RF card's table at the drawn grouping, both at the static node voltage, and its parallel conductance omega C/Q is scaled to the tank's frequency as omega squared, as a channel's loss goes. gm comes from the gm/ID tables at the static point, with each pair device at V_GS = V_DS. The sizing starts at 20 fingers and adds two until every locked corner reaches the specification's margin or the pairs reach ``core.fingers_max``.
 
-The budget asks for 1.5 at every corner. With the varactor allowance and the current that k leaves, ss reaches only 1.17 (tt 1.80, ff 2.56), so ``specs/vco.toml`` asks for 1.1. Without the varactor loss the same pairs give 1.44 at ss. The case is listed as ``misses:vco_margin_budget``. The quasi-static card of the ``tune`` bench has a varactor Q in the thousands, so its figures do not see this loss. The ``tune_rf`` bench puts the varactors on the kit's RF card, and there the core stops at ss with ``vctrl`` at 1.2 V (varactor notes, listed as ``misses:vco_rf_varactor``).
+=====================================  ======  ======  ======
+low end, hand (``netlists/vco.json``)  tt      ss      ff
+=====================================  ======  ======  ======
+static core current                    1.154   1.015   1.197 mA
+varactor Q, RF card                    9.0     10.8    6.8
+Rp of the spiral and wiring            326     247     433 ohm
+Rp of the tank                         247     206     285 ohm
+margin (gm1 + gm3)/2 Rp                1.90    1.27    2.47
+=====================================  ======  ======  ======
 
-The hand margin is held to simulation in ``tests/test_core.py``. From the margin, the sizing derives the differential resistance that, placed across the tank, stops the core at ss (551 ohm). A transient with a resistor 20 % under it must die and one 20 % over it must oscillate.
+The budget asks for 1.5 at every corner, and ss reaches 1.27. The spiral's hot resistance is the larger part of the loss there, and the varactors take the tank's Rp from 247 to 206 ohm. Wider pairs raise the margin only slowly, because their capacitance lowers the frequency and with it the spiral's Rp, and they take the tuning range that the band needs, so ``core.fingers_max`` holds them at 32. More current raises it slowly too, and it pulls the top of the band down at ff (see "Tail" below). We made three attempts, each a run of ``python3 -m duibias.sizing`` on a copy of ``specs/vco.toml``:
+
+=====================================  =============================================================
+attempt                                figures
+=====================================  =============================================================
+1. k searched upward from 62 at pairs  ss margin 1.26 at k = 62 and 1.27 at k = 64, where the band
+   of 32 and 64 fingers (the shipped    holds. k = 65 misses the band's margin by 1 MHz and k = 67 by
+   search)                             3 MHz. The oscillating current is only 1.39 mA at ss.
+2. pairs of 36 and 72 fingers, k = 62  ss margin 1.30 by hand, but no varactor meets the band: at
+                                       131 um the top at ff is 7.436 GHz and the bottom 7.108 GHz,
+                                       against 7.55 and 7.06 GHz with the edge margin.
+3. spiral track 22 um instead of 14    stated Q 17.7 instead of 14.2. ss margin 1.40 at k = 62, where
+   (same 1.06 nH)                      the band misses by about 10 MHz, and 1.32 at k = 52, where it
+                                       holds. The run was stopped before k = 53 to 56 were tried.
+=====================================  =============================================================
+
+None reaches 1.5 with every row met. The third gains 0.05 at the cost of a larger spiral whose own capacitance (41.5 against 23.3 fF per end) was taken out of the wiring allowance, which flatters it, so the shipped core keeps the 14 um track. The case stays listed as ``misses:vco_margin_budget`` with the best figure, 1.27 at ss. The sign-off row that the margin protects is ``rf_swing`` (see "Varactor loss"), and it is met. The record carries the margin's target and shortfall (``margin_target``, ``margin_shortfall``), and ``tests/test_core.py`` holds the shortfall as an expected failure.
+
+The hand margin is held to simulation in ``tests/test_core.py``. From the margin on the quasi-static card, the sizing derives the differential resistance that, placed across the tank, stops the core at ss (464 ohm). A transient with a resistor 20 % under it must die and one 20 % over it must oscillate.
 
 Tail
 ----
 
-The static hand current solves the stack at the symmetric point: each pair device at V_GS = V_DS for half the current, M_T below them with R_T and the footer in its source, and the M_T gate at the voltage that ``itail`` sets on M_R and R_R. ``itail`` comes from an ngspice operating point of the bias cell with M_R and R_R as its load at each corner, because review finding 12 showed that an output's current depends on its voltage. The bias record's operating points, with every output held 0.5 V below ``vdda``, read 1.1, 0.9 and 1.5 % under the loaded values at tt, ss and ff (``itail_ua`` of the two sizing records). The gm/ID tables now reach down to 0.05 V drain-source, since the hand stack puts M_T at 0.10 V drain-source at ss.
+The static hand current solves the stack at the symmetric point: each pair device at V_GS = V_DS for half the current, M_T below them with R_T and the footer in its source, and the M_T gate at the voltage that ``itail`` sets on M_R and R_R. ``itail`` comes from an ngspice operating point of the bias cell with M_R and R_R as its load at each corner, because review finding 12 showed that an output's current depends on its voltage. The gm/ID tables reach down to 0.05 V drain-source, since the hand stack puts M_T at 0.10 V drain-source at ss.
 
-k is set from the peak: the static current at ff, 1.26 V and 125 degC with the bias 5.5 % high must stay under the row's 2.0 mA. That crossing is recorded rather than bound, so it gets no margin, while the locked corners must stay 5 % under the row. That gives k = 55 and 1.98 mA at the peak. The budget's k = 85 draws 2.7 mA there, and it is the lever for the ss current on the RF varactor card. Because wider pairs need less voltage and raise the peak, the sizing checks k again after the pairs and the varactor are sized.
+k is set at the locked corners. Each pass of the sizing sizes the pairs at one k, trims the varactor on transients (below) and reads the oscillating core current of every corner from the same runs. A k holds when some varactor meets both band edges with the specification's margin and the current stays 5 % under the 2.0 mA row. The passes step k from ``tail.k_start`` by ``tail.k_step`` and then halve the step between the greatest k that held and the least that did not. The band, not the current, sets k. A larger swing at ff holds the varactors deeper in inversion for more of the cycle, so the top of the band at ff falls as k grows, while the current at the locked corners is only 1.29 to 1.39 mA at k = 64. The search from 62 in steps of 5 took four passes (62, 67, 64, 65). The shipped specification starts at 64 in steps of 1, which reproduces the record in two passes.
 
-=========== ============== ============== ====================
-corner      ``itail``      static, hand   static, ngspice
-=========== ============== ============== ====================
-tt          22.47 uA       1.017 mA       1.011 mA
-ss          25.56 uA       0.952 mA       0.929 mA
-ff          21.03 uA       1.041 mA       1.028 mA
-=========== ============== ============== ====================
+The ff, 1.26 V, 125 degC crossing is recorded and binds nothing. With the bias 5.5 % high its static hand current is 2.27 mA, and a transient of the sizing with the bias cell in the deck reads 2.18 mA oscillating, the higher of ``vctrl`` 0 and 1.2 V (``peak_static_ma`` and ``peak_oscillating_ma``). Both pass the 2.0 mA row, so the crossing is listed as ``misses:vco_peak_crossing_current``.
 
-The resistor tail for the tail study of the next release is sized to the same static current at tt: 169 ohm.
+=========== ============== ============== ==================== =================
+corner      ``itail``      static, hand   static, ngspice      oscillating
+=========== ============== ============== ==================== =================
+tt          22.47 uA       1.154 mA       STATIC_TT mA         1.310 mA
+ss          25.56 uA       1.015 mA       STATIC_SS mA         1.392 mA
+ff          21.03 uA       1.197 mA       STATIC_FF mA         1.292 mA
+=========== ============== ============== ==================== =================
+
+The oscillating column is the mean supply current of the sizing's band transients, the higher of ``vctrl`` 0 and 1.2 V at ff and ``vctrl`` 1.2 V at tt and ss. The ngspice column is the operating point that the ``tune`` bench prints for ``tail_current``. The resistor tail for the tail study of the next release is sized to the same static current at tt: 133 ohm.
 
 Tuning
 ------
 
-The hand band uses the pairs' capacitance at the static point and the varactor averaged over the swing. It comes out 8 to 10 % low against the transients, because the pairs' capacitance while switching is less than at the balanced point. The band edges leave a few fF per node, so the sizing trims the varactor on simulated band edges: a 40 ns transient at ff with ``vctrl`` at 0 for the top and one at every corner with ``vctrl`` at 1.2 V for the bottom, with secant steps until both edges have about the same slack. The hand value of 54 fingers became 90.
+The hand band uses the pairs' capacitance at the static point and the varactor averaged over the swing. It comes out about 10 % low against the transients, because the pairs' capacitance while switching is less than at the balanced point. The band edges leave a few fF per node, so the sizing trims the varactor on simulated band edges: a 40 ns transient at ff with ``vctrl`` at 0 for the top and one at every corner with ``vctrl`` at 1.2 V for the bottom, with secant steps until both edges have the same slack within 5 MHz. One group of three fingers moves the edges by about 25 and 55 MHz, more than their 30 MHz margin, so the trim keeps whole groups and moves the finger width (2.015 um here). After two steps the two edges' lines also tell whether any width can meet both, and a band that cannot be met stops the pass. The hand value of 78 um became 163.2 um.
 
 Sign-off figures
 ----------------

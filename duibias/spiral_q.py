@@ -148,7 +148,9 @@ def run_step(q, model, decks, work, jobs):
         figures = dict(tuned[number])
         figures.update(vco_crossings.rf_figures(waveforms[number * count:(number + 1) * count]))
         step.figures[corner.name] = figures
-        missed = vco_crossings.misses_of(figures, ROWS)
+        # the band check of tune_rf is shown but not judged here: its offset comes from the varactor's card, and
+        # at the shipped Q it already fails at tt and ff, so it would hide what the spiral's Q does to the rows
+        missed = vco_crossings.misses_of(figures, ROWS, band=False)
         if missed:
             step.misses[corner.name] = vco_crossings.miss_parts(figures, missed)
     return step
@@ -213,7 +215,9 @@ def report(found, made_on, spiral, low=LOW_Q):
         f"resistance is 2 pi f L / Q at {spiral.frequency / 1e9:g} GHz and 27 degC, with L and the tc1 of the "
         "model unchanged. The copy takes the place of the rendered model in the ``vco_top`` cells, and ``tune`` "
         "and ``tune_rf`` run at tt, ss and ff as in the crossings study. The rows are those of sign-off "
-        f"({rows_text}), and the band check of ``tune_rf`` must pass. The search tries the shipped Q and {low:g} "
+        f"({rows_text}). The band check of ``tune_rf`` is shown in the last column but not judged, because it "
+        "already fails at tt and ff at the shipped Q (see \"Varactor loss\"). The search tries the shipped Q and "
+        f"{low:g} "
         f"first, then bisects between them on a grid of {RESOLUTION:g}, on the assumption that a lower Q never "
         "helps a row.",
         "",

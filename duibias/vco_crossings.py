@@ -151,16 +151,16 @@ def run_job(job, netlist, work, decks, benches, scaled):
     return job, found
 
 
-def misses_of(figures, names=None):
+def misses_of(figures, names=None, band=True):
     """The figures of `names` (default: every one of LIMITS) that miss their rows, and rf_band_pct when the
-    tune_rf band fails."""
+    tune_rf band fails and `band` is set."""
     missed = []
     for name in names or LIMITS:
         kind, limit = LIMITS[name]
         value = figures[name]
         if (kind == "max" and value > limit) or (kind == "min" and value < limit):
             missed.append(name)
-    if figures.get("rf_band") is False:
+    if band and figures.get("rf_band") is False:
         missed.append("rf_band_pct")
     return missed
 

@@ -252,7 +252,9 @@ def fake_trim(monkeypatch, holds):
 @pytest.mark.parametrize("limit, expected", [(55, [62, 57, 52, 54, 55, 56]), (68, [62, 67, 72, 69, 68])])
 def test_k_search_keeps_the_greatest_k_that_holds(monkeypatch, tmp_path, limit, expected):
     tried = fake_trim(monkeypatch, lambda k: k <= limit)
-    sizing = core.size_vco(SPEC, BIAS, tmp_path, progress=lambda text: None)
+    spec = copy.deepcopy(SPEC)
+    spec["tail"].update(k_start=62, k_step=5)
+    sizing = core.size_vco(spec, BIAS, tmp_path, progress=lambda text: None)
     assert sizing["tail"]["k"] == limit
     assert tried == expected
     assert [entry["k"] for entry in sizing["k_passes"]] == expected

@@ -92,6 +92,13 @@ def test_vco_rf_swing_column_is_judged_by_its_row(swing, result):
     assert [name for _, name, _ in misses] == ([] if result == "meets" else ["rf_swing_vpp"])
 
 
+def test_band_check_can_be_left_out_of_the_judgement():
+    failing = vco_figures(rf_band=False, rf_band_pct=2.57)
+    assert vco_crossings.misses_of(failing, ("rf_swing_vpp",)) == ["rf_band_pct"]
+    assert vco_crossings.misses_of(failing, ("rf_swing_vpp",), band=False) == []
+    assert vco_crossings.misses_of(vco_figures(rf_swing_vpp=0.79), ("rf_swing_vpp",), band=False) == ["rf_swing_vpp"]
+
+
 def test_vco_rf_band_that_fails_is_a_miss():
     text, misses = vco_crossings.report([(CORNER, vco_figures(rf_band=False, rf_band_pct=2.57))])
     assert table_rows(text)[CORNER.name].split()[-4:] == ["fails", "60.0", "55.0", "miss"]
