@@ -152,9 +152,9 @@ The ff, 1.26 V, 125 degC crossing is recorded and binds nothing. With the bias 5
 =========== ============== ============== ==================== =================
 corner      ``itail``      static, hand   static, ngspice      oscillating
 =========== ============== ============== ==================== =================
-tt          22.47 uA       1.154 mA       STATIC_TT mA         1.310 mA
-ss          25.56 uA       1.015 mA       STATIC_SS mA         1.392 mA
-ff          21.03 uA       1.197 mA       STATIC_FF mA         1.292 mA
+tt          22.47 uA       1.154 mA       1.147 mA             1.310 mA
+ss          25.56 uA       1.015 mA       1.006 mA             1.392 mA
+ff          21.03 uA       1.197 mA       1.179 mA             1.292 mA
 =========== ============== ============== ==================== =================
 
 The oscillating column is the mean supply current of the sizing's band transients, the higher of ``vctrl`` 0 and 1.2 V at ff and ``vctrl`` 1.2 V at tt and ss. The ngspice column is the operating point that the ``tune`` bench prints for ``tail_current``. The resistor tail for the tail study of the next release is sized to the same static current at tt: 133 ohm.
@@ -167,19 +167,19 @@ The hand band uses the pairs' capacitance at the static point and the varactor a
 Sign-off figures
 ----------------
 
-The figures below are from ``signoff run signoff/duibias.toml`` on this tree before it was committed, on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff therefore reports each row as met on the schematic and keeps it open in ``signoff/pending``. ``make plots`` draws the tuning curves from the same run.
+The figures below are from ``signoff run signoff/duibias.toml`` on commit b9a4795 (before the spiral-Q study's changes, which touch no design file), on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff therefore reports each row as met on the schematic and keeps it open in ``signoff/pending``. ``make plots`` draws the tuning curves from the same run.
 
 =================== ========= ========= ========= ===================
 figure              tt        ss        ff        row
 =================== ========= ========= ========= ===================
-f_low_ghz           7.023     6.870     6.974     at most 7.09 GHz
-f_high_ghz          7.750     7.863     7.568     at least 7.52 GHz
-swing_vpp           1.399     1.096     1.529     at least 0.8 Vpp
-idd_core_ma         1.145     1.229     1.133     at most 2.0 mA
-itail_err_pct       0.56      2.45      1.32      at most 5 %
+f_low_ghz           7.047     6.977     6.972     at most 7.09 GHz
+f_high_ghz          7.728     7.852     7.538     at least 7.52 GHz
+swing_vpp           1.531     1.300     1.636     at least 0.8 Vpp
+idd_core_ma         1.309     1.403     1.291     at most 2.0 mA
+itail_err_pct       0.60      0.94      1.52      at most 5 %
 =================== ========= ========= ========= ===================
 
-The thinnest margins are the band edges: the top at ff has 48 MHz to spare and the bottom at tt 67 MHz, about 4 fF per node either way. The tuning range at tt is 7.023 to 7.750 GHz. The swing at ss is 1.10 Vpp against the row's 0.8 Vpp. The core draws less than the budget's 1.65 mA, because k is held down by the peak crossing.
+The thinnest margins are the band edges: the top at ff has 18 MHz to spare and the bottom at tt 43 MHz, about 2 and 5 fF per node. The tuning range at tt is 7.047 to 7.728 GHz. The swing at ss is 1.30 Vpp against the row's 0.8 Vpp, up from 1.10 Vpp with k = 55. The core draws at most 1.40 mA, well under the 1.9 mA that the row's 5 % margin leaves, because the band holds k down.
 
 .. image:: tuning_tt.png
 .. image:: tuning_ss.png
@@ -190,11 +190,49 @@ The tuning is flat below 0.6 V and steep between 0.9 and 1.2 V, where the varact
 ======================== ======== ======== ========
 segment of ``vctrl``     tt       ss       ff
 ======================== ======== ======== ========
-0 to 0.3 V (GHz/V)       -0.135   -0.125   -0.139
-0.3 to 0.6 V             -0.135   -0.122   -0.147
-0.6 to 0.9 V             -0.326   -0.594   -0.236
-0.9 to 1.2 V             -1.829   -2.468   -1.459
+0 to 0.3 V (GHz/V)       -0.120   -0.111   -0.125
+0.3 to 0.6 V             -0.121   -0.110   -0.130
+0.6 to 0.9 V             -0.398   -0.665   -0.288
+0.9 to 1.2 V             -1.631   -2.030   -1.341
 ======================== ======== ======== ========
+
+Varactor loss
+-------------
+
+The ``tune`` bench keeps the card that goes with the drawn varactor, whose Q is in the thousands. The ``tune_rf`` bench runs the same sweep with both varactors on the kit's RF card, at the drawn grouping, and the project's row ``rf_swing`` holds its smallest swing to 0.8 Vpp. signoff runs it as the command ``python3 -m duibias.tune_rf`` once for each corner, with its header and the netlist it simulates, so the bench follows the extracted netlist once the core is drawn. The command:
+
+1. finds XVP and XVN by instance name and refuses a netlist without exactly one of each, a varactor whose drain and source are on different nets, and a line without a plain ``m=``;
+2. scales m of both varactors so that the RF card's capacitance at 10 MHz, averaged over the gate swinging 0.5 V about 0.6 V with ``vctrl`` at 1.2 V, equals the drawn card's, in one ``.ac`` run with the corner's models. The RF card carries the kit's RF device's extra capacitance (17 to 28 % at three 2 um fingers), which the drawn device does not have. m scales the capacitance and the loss together, so the group keeps its Q;
+3. runs the five points of the sweep on the rewritten netlist (``benches/tune_rf0.sp`` to ``tune_rf4.sp``) and a reference point at ``vctrl`` 1.2 V on the unchanged netlist (``benches/tune_rf_ref.sp``), three ngspice processes at a time on one thread each, with the transient, noise, seed and integration of ``tune``;
+4. prints the figures of ``tune`` and the reference frequency, and fails when the lowest frequency lies more than 1 % from the reference, because the scaling would then not hold the capacitance. A point that does not oscillate prints a swing of 0, which fails the row.
+
+The figures are from the same signoff run (``build/signoff/duibias/spec/tune_rf/<corner>/command.log``).
+
+=========================  ==========  ==========  ==========
+figure                     tt          ss          ff
+=========================  ==========  ==========  ==========
+f at ``vctrl`` 0 (GHz)     7.726       7.831       7.551
+f at ``vctrl`` 0.9         7.593       7.643       7.428
+f at ``vctrl`` 1.2         7.153       6.933       7.119
+reference at 1.2 V         7.047       6.977       6.972
+low end against reference  +1.51 %     -0.64 %     +2.10 %
+scale on m                 0.834       0.834       0.835
+smallest swing (Vpp)       1.271       0.902       1.443
+largest current (mA)       1.313       1.404       1.306
+=========================  ==========  ==========  ==========
+
+The core now oscillates on the RF card at every corner, at ss with 0.90 Vpp at the low end, where k = 55 gave none. The bench's own check fails at tt and ff, though, so signoff takes no ``rf_swing`` there, and the row stays open. The offset is not the scaling's. The scaled varactor holds the drawn card's capacitance at 10 MHz within 1 % (``tests/test_tune_rf.py``), and small-signal at 7 GHz the RF card holds only 1 to 5 % less than at 10 MHz, the most just above the threshold. It is the RF card's large-signal behaviour, where the channel forms and empties every cycle through its own resistance. Three one-off runs outside the tree of the ff point at ``vctrl`` 1.2 V show it:
+
+=========================================================  ==========  =========
+varactor on the RF card at ff, ``vctrl`` 1.2 V              f (GHz)     against
+=========================================================  ==========  =========
+scaled as shipped, m = 22.55 (0.835 of 27)                 7.119       +2.10 %
+m = 24.3, 7.8 % more than the drawn card's capacitance     7.041       +0.98 %
+unscaled, m = 27                                           6.924       -0.69 %
+drawn card (the reference)                                 6.972
+=========================================================  ==========  =========
+
+A scaling that met the 1 % check would put capacitance back that the drawn device does not have, so we keep the bench as it is and list the case (``misses:vco_rf_varactor``). The check was also tried with the capacitance matched at a gate voltage of 0.6 V alone, on the earlier sizing with two-finger groups, which gave +0.85 % at tt and +2.57 % at ff. The finding matters for the band. On silicon the low end may sit 1.5 to 2 % above what ``tune`` shows, more than the 43 MHz (0.6 %) that ``tune_low`` leaves at tt, and the band's re-centring on the extracted netlist must allow for it.
 
 Start-up and power-down
 -----------------------
