@@ -150,16 +150,18 @@ The plan's third round (findings 14 to 19) reviewed the VCO's operating point bu
 == ======================================================= ================================================================ ==========================================================
 #  failing case                                            what we did                                                      test or run that covers it
 == ======================================================= ================================================================ ==========================================================
-14 A 1 um varactor cannot follow at 7 GHz, and the         Varactors of L = 0.25 um. The kit switches its RF card on with   ``rf_swing`` on the ``tune_rf`` bench at every corner: no
-   signed-off benches use the quasi-static card.           ``rfmode=1``, which also adds gate and well resistance, and its  oscillation at ss with ``vctrl`` 1.2 V, and at ff the low
-                                                           Q depends on how the fingers are grouped (10.7 at one finger per end lies 2.57 % above the signed-off card's, outside the
-                                                           device, 1.4 at 95). The sizing budgets a Q of 10.                bench's 1 % band (``doc/vco_tables.rst``), listed as
-                                                                                                                            ``misses:vco_rf_varactor``.
-15 The core current at the crossing ff, 1.26 V, 125 degC   No replica footer. The sizing sets k from the static current at  ``tune.idd_core_ma`` at ff in ``signoff run``; the crossing
-   outgrows the budget once the bias drifts high.          that crossing with the bias 5.5 % high, held under 2.0 mA.           comes with the ``vco_top`` crossings.
-16 The low-end swing at ss does not survive the tank       The sizing takes the margin at the low end of the band with 2    The sizing record's margin per corner
-   wiring and the varactor loss.                           ohm of wiring, a varactor Q of 10 and the spiral's resistance at (``netlists/vco.json``); ``tune`` on the extracted netlist
-                                                           the corner's temperature.                                        comes with the layout.
+14 A 1 um varactor cannot follow at 7 GHz, and the         Varactors of L = 0.25 um, drawn as devices of three fingers, the tune_rf in signoff run at every corner: the core
+   signed-off benches use the quasi-static card.           grouping with the RF card's best Q at the low end of the band    oscillates with 1.271 / 0.902 / 1.443 Vpp at tt / ss / ff,
+                                                           among those that keep the tuning range (see the varactor notes,  and the bench's 1 % check of the low end fails at tt and
+                                                           "Grouping"). The sizing takes the varactor's Q from the RF       ff, listed as misses:vco_rf_varactor.
+                                                           card's table.
+15 The core current at the crossing ff, 1.26 V, 125 degC   No replica footer. k is now set at the locked corners (finding   tune.idd_core_ma at ff in signoff run (1.291 mA);
+   outgrows the budget once the bias drifts high.          24), and the crossing is recorded: 2.27 mA static by hand with   misses:vco_peak_crossing_current; the crossing in
+                                                           the bias 5.5 % high and 2.18 mA oscillating in a transient.      doc/crossings.rst.
+16 The low-end swing at ss does not survive the tank       The sizing takes the margin at the low end of the band with 2    The sizing record's margin per corner (netlists/vco.json,
+   wiring and the varactor loss.                           ohm of wiring and the spiral's resistance at the corner's        1.27 at ss, misses:vco_margin_budget); tune_rf in signoff
+                                                           temperature, and the varactor's Q from the RF card at the drawn  run; tune on the extracted netlist comes with the layout.
+                                                           grouping.
 17 The spiral and wiring capacitance was 15 fF in the      The schematic carries 120 fF from each tank node to ground: the  ``tune`` at ss and ff in ``signoff run``; the hand check of
    study against 60 fF in the budget.                      spiral model's own 23.3 fF and a wiring allowance for the rest.  f0 from L and C in ``tests/test_core.py``.
 18 ``tail_current`` compared the oscillating mean with a   The row compares the static operating point with the static hand ``tune.itail_err_pct`` at tt, ss and ff in ``signoff run``,

@@ -244,14 +244,14 @@ The ``startup`` bench is three decks, ``benches/startup0.sp`` to ``startup2.sp``
 
 signoff runs the bench as a command, ``python3 -m duibias.startup``, once for each corner. It includes signoff's header (models, temperature, supply) and netlist in each deck and runs the three decks side by side, each in its own folder on one thread, so a corner takes about a third as long as one deck holding the three points in turn (``signoff sim signoff/duibias.toml startup --schematic --corner tt``: 3 min 14 s with the three decks, 10 min 35 s with the single deck before this change). A missing header, netlist or deck, or an ngspice error, ends it with a non-zero exit. It then measures the three waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 400 ns so that a dead core fails the row. The command prints every point and the worst of them as ``t_settle_ns``. A missing or garbled waveform makes it exit with an error. The crossings study renders the same three decks and measures them with the same function.
 
-The figures below are from ``signoff run signoff/duibias.toml`` on this tree before it was committed, on the ``vco_top`` schematic. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds, and at tt and ff the amplitude overshoots by up to 11 % while the bias settles, which sets ``t_settle_ns`` there.
+The figures below are from ``signoff run signoff/duibias.toml`` on commit b9a4795, on the ``vco_top`` schematic. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds, and at tt and ff the amplitude overshoots by up to 11 % while the bias settles, which sets ``t_settle_ns`` there.
 
 ======  =========  ===========  ===========  ========  ==================
 corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V  worst ns  amplitude at 1.2 V
 ======  =========  ===========  ===========  ========  ==================
-tt      18.68      18.77        20.10        20.10     0.70 V
-ss      25.08      25.25        31.61        31.61     0.55 V
-ff      25.67      25.94        24.32        25.94     0.76 V
+tt      19.91      19.95        20.87        20.87     0.77 V
+ss      27.21      27.13        29.28        29.28     0.65 V
+ff      15.52      15.70        16.09        16.09     0.82 V
 ======  =========  ===========  ===========  ========  ==================
 
 The single deck that the bench was before this change ran the three points in turn and continued the trrandom sequence from one point to the next, so its second and third points saw other noise. Its ``signoff sim ... startup --schematic`` runs gave 18.70 and 20.42 ns at tt and 29.49 ns at ss for the last two points. The step was tried by a one-off script outside the tree, which rendered the tt deck with ``vctrl`` at 1.2 V at other steps: 3 ps steps gave 20.40 ns against 20.42 ns and ran in 168 s (a 2 ps point takes about 210 s), while 4 ps steps ran in 68 s but delayed the growth by almost 10 ns (29.89 ns), so the 2 ps steps stay.
@@ -287,12 +287,12 @@ Power-down
 ======  =========  ===========  ===========
 corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V
 ======  =========  ===========  ===========
-tt      4.03 nA    3.50 nA      3.32 nA
-ss      108.41 nA  68.75 nA     21.47 nA
-ff      2.98 nA    2.00 nA      1.65 nA
+tt      4.02 nA    3.53 nA      3.37 nA
+ss      101.46 nA  65.50 nA     22.62 nA
+ff      2.90 nA    2.02 nA      1.70 nA
 ======  =========  ===========  ===========
 
-A one-off script outside the tree ran the ``pd`` deck with each source and the tail nodes printed on their own, which splits the ss figure at ``vctrl`` 0 V. Of the 98.3 nA from ``vdd``, 77.6 nA leaves through ``vctrl``: the varactors' p+ drains and sources sit on ``vctrl`` and their n-well on ``vdd``, so each well junction is reverse biased by the whole supply at 125 degC. The other 20.6 nA passes the tail stack. With M_T and the footer both off, the node between them rises to 0.13 V, and the 200 um footer at 0.13 um passes that current with its gate at ``vss``. The bias draws 10.2 nA from ``vdda``. The stretch row is missed at ss and listed. Even with ``vctrl`` at 1.2 V the tail and the bias alone exceed it. A switched well for the varactors and a longer footer would change the plan's core, so they are left for a design review.
+On the earlier sizing (k = 55, varactors of 180 um as one device, 108.41 nA at ss and ``vctrl`` 0 V), a one-off script outside the tree ran the ``pd`` deck with each source and the tail nodes printed on their own, which splits the ss figure at ``vctrl`` 0 V. Of the 98.3 nA from ``vdd``, 77.6 nA leaves through ``vctrl``: the varactors' p+ drains and sources sit on ``vctrl`` and their n-well on ``vdd``, so each well junction is reverse biased by the whole supply at 125 degC. The other 20.6 nA passes the tail stack. With M_T and the footer both off, the node between them rises to 0.13 V, and the 200 um footer at 0.13 um passes that current with its gate at ``vss``. The bias draws 10.2 nA from ``vdda``. The stretch row is missed at ss and listed. Even with ``vctrl`` at 1.2 V the tail and the bias alone exceed it. A switched well for the varactors and a longer footer would change the plan's core, so they are left for a design review. The resized core reads 101.46 nA there, with 163 um of varactor and a 256 um M_T, and was not split again.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -302,15 +302,15 @@ Two faults of the plan are held against the VCO rows, each by two ``[[fault]]`` 
 =======================  ========================  ==============  ==============  ==============
 fault                    row                       tt              ss              ff
 =======================  ========================  ==============  ==============  ==============
-none                     ``swing``                 1.399 Vpp       1.096 Vpp       1.529 Vpp
-R_T doubled              ``swing``                 1.258 Vpp       0.886 Vpp       1.417 Vpp
-none                     ``tail_current``          0.56 %          2.45 %          1.32 %
-R_T doubled              ``tail_current``          14.78 %         12.52 %         16.64 %
-none                     ``startup``               20.10 ns        31.61 ns        25.94 ns
-start-up leg removed     ``startup``               265.36 ns       184.10 ns       358.08 ns
+none                     ``swing``                 1.531 Vpp       1.300 Vpp       1.636 Vpp
+R_T doubled              ``swing``                 1.385 Vpp       1.101 Vpp       1.511 Vpp
+none                     ``tail_current``          0.60 %          0.94 %          1.52 %
+R_T doubled              ``tail_current``          15.63 %         11.42 %         18.15 %
+none                     ``startup``               20.87 ns        29.28 ns        16.09 ns
+start-up leg removed     ``startup``               263.78 ns       178.58 ns       358.06 ns
 =======================  ========================  ==============  ==============  ==============
 
-The doubled R_T lowers the ss swing by a fifth, not the third the plan expected, which leaves it 86 mV over the 0.8 Vpp row. The swing entry therefore survives at every corner and is listed, while ``tail_current`` catches the fault everywhere. Without its start-up leg the bias still starts from leakage, fastest at ss where it is hot, so ``startup`` catches that fault at tt and ff but not at ss. ``bias_settle`` catches it at every corner.
+The doubled R_T lowers the ss swing by 15 %, not the third the plan expected, which leaves it 301 mV over the 0.8 Vpp row. The swing entry therefore survives at every corner and is listed, while ``tail_current`` catches the fault everywhere. Without its start-up leg the bias still starts from leakage, fastest at ss where it is hot, so ``startup`` catches that fault at tt and ff but not at ss. ``bias_settle`` catches it at every corner.
 
 Pre-layout capacitance
 ----------------------

@@ -113,7 +113,7 @@ of the end-to-end resistance L/(W mu C'ox V_ov). With the gate capacitance W L C
 
     Q = 12 mu V_ov / (omega L^2)
 
-For L = 0.25 um at 7.3 GHz the denominator is 2.87e-3 m2/s. We take V_ov = V_SG - |V_tp| from the
+For L = 0.25 um at 7.3 GHz the denominator is 2.87e-3 m2/s. We take V_ov = V_SG - V_tp, with V_tp the magnitude of the
 card's own threshold at the point, and the effective mobility from the channel's conductance at zero
 drain voltage G = W mu C'ox V_ov / L and its gate capacitance C = W L C'ox, so mu = G L^2 / (C V_ov).
 
