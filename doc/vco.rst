@@ -162,7 +162,7 @@ The oscillating column is the mean supply current of the sizing's band transient
 Tuning
 ------
 
-The hand band uses the pairs' capacitance at the static point and the varactor averaged over the swing. It comes out about 10 % low against the transients, because the pairs' capacitance while switching is less than at the balanced point. The band edges leave a few fF per node, so the sizing trims the varactor on simulated band edges: a 40 ns transient at ff with ``vctrl`` at 0 for the top and one at every corner with ``vctrl`` at 1.2 V for the bottom, with secant steps until both edges have the same slack within 5 MHz. One group of three fingers moves the edges by about 25 and 55 MHz, more than their 30 MHz margin, so the trim keeps whole groups and moves the finger width (2.015 um here). After two steps the two edges' lines also tell whether any width can meet both, and a band that cannot be met stops the pass. The hand value of 78 um became 163.2 um.
+The hand band uses the pairs' capacitance at the static point and the varactor averaged over the swing. It comes out about 10 % low against the transients, because the pairs' capacitance while switching is less than at the balanced point. The band edges leave a few fF per node, so the sizing trims the varactor on simulated band edges: a 40 ns transient at ff with ``vctrl`` at 0 for the top and one at every corner with ``vctrl`` at 1.2 V for the bottom, with secant steps until both edges have the same slack within 5 MHz. One group of three fingers moves the edges by about 25 and 55 MHz, more than their 30 MHz margin, so the trim keeps whole groups and moves the finger width (2.015 um here). After two steps the two edges' lines also tell whether any width can meet both, and a band that cannot be met stops the pass. The hand value of 78 um became 163.2 um. ``tests/test_core.py`` holds the hand band at tt to two such transients within 10 %. On commit a5d492b the hand gave 6.427 to 7.182 GHz against 7.058 to 7.743 GHz, 8.9 % and 7.2 % low, which is close to that tolerance.
 
 Sign-off figures
 ----------------
@@ -259,17 +259,17 @@ The single deck that the bench was before this change ran the three points in tu
 Growth time constant
 ~~~~~~~~~~~~~~~~~~~~
 
-Once the pairs' negative conductance exceeds the tank's, the amplitude grows as exp(t G / 2 C_diff), with G = (gm1 + gm3)/2 - 1/Rp, so the amplitude's growth time constant is 2 C_diff/G. Halving the seed current therefore delays the settling by 2 C_diff/G ln 2. ``tests/test_core.py`` checks this at tt with ``vctrl`` at 1.2 V, with two 100 ns runs that differ only in the noise current. ``core.growth_constant`` takes C_diff, Rp and the margin of the small-signal tank from the sizing record (quasi-static varactors, at the static point). The figures are from ``python3 -m pytest -s tests/test_core.py -k noise`` on this tree.
+Once the pairs' negative conductance exceeds the tank's, the amplitude grows as exp(t G / 2 C_diff), with G = (gm1 + gm3)/2 - 1/Rp, so the amplitude's growth time constant is 2 C_diff/G. Halving the seed current therefore delays the settling by 2 C_diff/G ln 2. ``tests/test_core.py`` checks this at tt with ``vctrl`` at 1.2 V, with two 100 ns runs that differ only in the noise current. ``core.growth_constant`` takes C_diff, Rp and the margin of the small-signal tank from the sizing record (quasi-static varactors, at the static point). The figures are from ``python3 -m pytest -s tests/test_core.py -k noise`` on commit a5d492b.
 
 ==============================================  =====================
 quantity                                        value
 ==============================================  =====================
-C_diff, Rp and margin from the sizing record    613 fF, 318 ohm, 2.25
-C_diff/G                                        157 ps
-t_settle, full and half noise current           20.384 and 20.599 ns
-delay                                           216 ps
-2 C_diff/G ln 2                                 217 ps
-C_diff/G ln 2                                   108 ps
+C_diff, Rp and margin from the sizing record    599 fF, 326 ohm, 2.51
+C_diff/G                                        129 ps
+t_settle, full and half noise current           20.985 and 21.173 ns
+delay                                           189 ps
+2 C_diff/G ln 2                                 179 ps
+C_diff/G ln 2                                   90 ps
 ==============================================  =====================
 
 The first version of the test took tau as C_diff/G, which is the time constant of the stored energy, and missed by a factor of two. It stays in the test file as an expected failure and is listed in ``signoff/pending``.
