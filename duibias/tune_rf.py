@@ -235,13 +235,20 @@ def read_point(path, vctrl, settings):
     return point
 
 
-def sweep_figures(paths, reference, settings=render.TUNE):
-    """Figures of the RF sweep and of the reference point, and whether every RF point oscillates."""
+def sweep_figures(paths, reference, settings=render.TUNE, required=True):
+    """Figures of the RF sweep and of the reference point, and whether every RF point oscillates.
+
+    A reference point that does not oscillate fails, unless it is not `required`, as in a study
+    where the signed-off card's own rows already fail; its frequency is then None.
+    """
     if len(paths) != len(settings["vctrl"]):
         raise measure.MeasureError(f"{len(paths)} tune_rf waveforms for {len(settings['vctrl'])} vctrl points")
     points = [read_point(path, vctrl, settings) for path, vctrl in zip(paths, settings["vctrl"])]
     figures = measure.tune_figures(points)
     top = read_point(reference, settings["vctrl"][-1], settings)
+    if not top.alive and not required:
+        figures["f_low_ref_ghz"] = None
+        return figures, all(point.alive for point in points)
     if not top.alive:
         raise measure.MeasureError("the reference point does not oscillate on the signed-off card, so the "
                                    "capacitance scaling can't be checked")

@@ -100,9 +100,9 @@ class RfBench:
 def rf_figures(waveforms):
     """The tune_rf figures, named rf_*, from the waveforms of RF_POINTS in order."""
     *paths, reference = waveforms
-    figures, alive = tune_rf.sweep_figures(paths, reference)
+    figures, alive = tune_rf.sweep_figures(paths, reference, required=False)
     band, offset = None, None
-    if alive:
+    if alive and figures["f_low_ref_ghz"] is not None:
         offset = (figures["f_low_ghz"] / figures["f_low_ref_ghz"] - 1) * 100
         try:
             tune_rf.check_band(figures["f_low_ghz"], figures["f_low_ref_ghz"])

@@ -216,6 +216,13 @@ def test_rf_figures_name_a_dead_point(tmp_path):
     assert figures["rf_dead"] == [1.2] and figures["rf_swing_vpp"] == 0 and figures["rf_band"] is None
 
 
+def test_rf_figures_of_a_dead_reference_leave_the_band_unjudged(tmp_path):
+    paths = [waveform(tmp_path / f"{index}.txt", 7.0, 0.1 if index == 5 else 0.6) for index in range(6)]
+    figures = vco_crossings.rf_figures(paths)
+    assert figures["rf_f_low_ref_ghz"] is None and figures["rf_band"] is None and figures["rf_band_pct"] is None
+    assert figures["rf_swing_vpp"] == pytest.approx(1.2, rel=1e-2)
+
+
 def test_first_error_is_raised_and_the_queue_cancelled():
     ran = []
 
