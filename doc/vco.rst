@@ -277,7 +277,7 @@ The first version of the test took tau as C_diff/G, which is the time constant o
 Crossings
 ~~~~~~~~~
 
-``python3 -m duibias.vco_crossings`` runs ``tune`` and the three ``startup`` decks at every crossing of the plan, on the schematic, and writes the table of the crossing notes. The core starts at every crossing and every ``vctrl`` point, within 43.5 ns at worst (ss, 1.14 V, -40 degC, ``vctrl`` 1.2 V), and draws 1.910 mA at most (ff, 1.26 V, 125 degC), under the 2.0 mA row. The band does not hold there. At ss, 1.14 V and -40 degC the bottom edge is 7.105 GHz, 15 MHz over the row, and at ff and 125 degC the top edge is 7.503 GHz at 1.14 V and 7.489 GHz at 1.26 V, 17 and 31 MHz under it. Against the locked corners, cooling ss moves its bottom edge up by 235 MHz (from 6.870 GHz) and heating ff moves its top edge down by 79 MHz (from 7.568 GHz), while the locked corners leave 48 to 67 MHz at the edges. Covering the crossings would need more tuning range, which the capacitance budget does not have, so the misses are listed rather than mended.
+``python3 -m duibias.vco_crossings`` runs ``tune``, ``tune_rf`` and the three ``startup`` decks at every crossing of the plan, on the schematic, and writes the table of the crossing notes. On commit f3c7359 the core starts at every crossing and every ``vctrl`` point, within 39.6 ns at worst (ss, 1.14 V, -40 degC), and oscillates on the RF card everywhere with at least 0.84 Vpp. The band does not hold at three crossings. At ss, 1.14 V and -40 degC the bottom edge is 7.175 GHz, 85 MHz over the row, and at ff and 125 degC the top edge is 7.473 GHz at 1.14 V and 7.453 GHz at 1.26 V, 47 and 67 MHz under it. Cooling ss moves its bottom edge up by 198 MHz (from 6.977 GHz) and heating ff moves its top edge down by 85 MHz (from 7.538 GHz), while the locked corners leave 18 to 43 MHz at the edges. Covering the crossings would need more tuning range, which the capacitance budget does not have, so the misses are listed rather than mended. At ff and 125 degC the core also draws 2.179 mA (1.26 V) and 2.010 mA (1.14 V) while it oscillates, over the 2.0 mA row, and ``tune_rf``'s low end lies outside its 1 % check at four of the five crossings, as at tt and ff. Each is listed in ``signoff/pending``.
 
 Power-down
 ~~~~~~~~~~
@@ -317,18 +317,18 @@ Pre-layout capacitance
 
 The kit's MOS cards carry a ``pre_layout`` switch, 1 by default, which stands in for the layout's capacitance. On the quasi-static cards that the benches use it lengthens the gate's capacitance length (``dlq``) and its overlap (``lov``) in ``sg13g2_moslv_parm.lib``. The schematic keeps it at 1. An extracted netlist sets it to 0 with the drawn ``as``, ``ad``, ``ps`` and ``pd``, and takes that capacitance from the extraction instead. We switch it off on the pairs (``XM1`` to ``XM4``) and the varactors (``XVP``, ``XVN``) of ``vco`` for a first guess of the band that the extracted core will show.
 
-The figures were made by ``python3 -m duibias.prelayout`` (``make prelayout``) on commit 7762c39. It renders ``tune`` from ``netlists/vco.json`` and runs it on the ``vco_top`` schematic at the locked corners, with models, temperature and supply put in front as in the crossings study. The two runs of a corner differ only in the six ``pre_layout=0`` words. The last column judges the four figures against the locked rows (``f_low_ghz`` at most 7.09 GHz, ``f_high_ghz`` at least 7.52 GHz, ``swing_vpp`` at least 0.8 Vpp, ``idd_core_ma`` at most 2 mA).
+The figures were made by ``python3 -m duibias.prelayout`` (``make prelayout``) on commit 224029c. It renders ``tune`` from ``netlists/vco.json`` and runs it on the ``vco_top`` schematic at the locked corners, with models, temperature and supply put in front as in the crossings study. The two runs of a corner differ only in the six ``pre_layout=0`` words. The last column judges the four figures against the locked rows (``f_low_ghz`` at most 7.09 GHz, ``f_high_ghz`` at least 7.52 GHz, ``swing_vpp`` at least 0.8 Vpp, ``idd_core_ma`` at most 2 mA).
 
 ======  ==========  =======  =======  =====  ======  =====
 corner  pre_layout  f low    f high   swing  I core  rows
                     GHz      GHz      Vpp    mA
 ======  ==========  =======  =======  =====  ======  =====
-tt      1           7.022    7.750    1.40   1.145   meets
-tt      0           8.038    8.952    1.62   1.136   miss
-ss      1           6.870    7.862    1.10   1.229   meets
-ss      0           7.962    9.085    1.45   1.223   miss
-ff      1           6.974    7.568    1.53   1.133   meets
-ff      0           7.980    8.744    1.68   1.121   miss
+tt      1           7.047    7.728    1.53   1.309   meets
+tt      0           8.047    8.899    1.73   1.294   miss
+ss      1           6.977    7.852    1.30   1.403   meets
+ss      0           8.014    9.046    1.59   1.391   miss
+ff      1           6.972    7.538    1.64   1.291   meets
+ff      0           7.961    8.681    1.79   1.275   miss
 ======  ==========  =======  =======  =====  ======  =====
 
 The change from pre_layout 1 to 0 is given below, together with the change of capacitance from each tank node to ground that the same frequency step takes with the spiral's 1.06 nH. Both runs keep the layout allowance of 96.68 fF on each node, so the extracted band should sit near the pre_layout 0 run, moved by what the extraction adds beyond that allowance.
@@ -337,7 +337,7 @@ The change from pre_layout 1 to 0 is given below, together with the change of ca
 corner  f low   f high  swing  I core  node C, f low  node C, f high
         MHz     MHz     mVpp   uA      fF             fF
 ======  ======  ======  =====  ======  =============  ==============
-tt      +1016   +1202   +216   -9      -229.5         -199.3
-ss      +1092   +1223   +352   -6      -258.8         -194.1
-ff      +1006   +1176   +155   -12     -232.0         -209.3
+tt      +1000   +1171   +203   -15     -224.3         -196.7
+ss      +1037   +1194   +295   -12     -237.7         -191.2
+ff      +989    +1143   +152   -16     -229.1         -206.9
 ======  ======  ======  =====  ======  =============  ==============

@@ -203,7 +203,7 @@ def band_cell(figures):
 
 
 def peak_lines(results):
-    """The core current at the peak crossing, where the tail is sized."""
+    """The core current at the peak crossing, which is recorded and binds nothing."""
     found = [(crossing, figures) for crossing, figures in results if crossing.name == PEAK]
     if not found:
         return []
@@ -215,8 +215,9 @@ def peak_lines(results):
     else:
         oscillating = f"{figures['idd_core_ma']:.3f} mA at most while it oscillates"
     return paragraph(
-        f"The tail's k is set on the static current at ``{PEAK}`` ({crossing.mos}, {crossing.vdd:.2f} V, "
-        f"{crossing.temp:g} degC). There the core draws {figures['static_ma']:.3f} mA static and {oscillating}. "
+        f"The core current peaks at ``{PEAK}`` ({crossing.mos}, {crossing.vdd:.2f} V, {crossing.temp:g} degC), "
+        "which is recorded and binds nothing, because the tail's k is set at the locked corners. There the core "
+        f"draws {figures['static_ma']:.3f} mA static and {oscillating}. "
         f"A crossing whose static or oscillating core current is over the {limit:.1f} mA of ``core_current`` is "
         "listed as a ``misses:`` row in ``signoff/pending``.") + [""]
 
