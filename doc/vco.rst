@@ -341,3 +341,41 @@ tt      +1000   +1171   +203   -15     -224.3         -196.7
 ss      +1037   +1194   +295   -12     -237.7         -191.2
 ff      +989    +1143   +152   -16     -229.1         -206.9
 ======  ======  ======  =====  ======  =============  ==============
+
+Tolerance to the spiral's Q
+---------------------------
+
+The spiral's stated Q of 14.18 rests on a substrate allowance of Q 50 that is not derived (see "Stated Q"). We look for the lowest stated Q at which ``tune`` and ``tune_rf`` still meet their rows at every locked corner. The gap down to it is what the field solver's figure for the drawn spiral may take away.
+
+The figures were made by ``python3 -m duibias.spiral_q`` (``make spiral-q``) on the tree of commit f95023d with changes not yet committed. Each step writes a copy of ``netlists/inductor2.spice`` with ``qstated`` held at the step's Q, so that the series resistance is 2 pi f L / Q at 7.3 GHz and 27 degC, with L and the tc1 of the model unchanged. The copy takes the place of the rendered model in the ``vco_top`` cells, and ``tune`` and ``tune_rf`` run at tt, ss and ff as in the crossings study. The rows are those of sign-off (``f_low_ghz`` at most 7.09 GHz, ``f_high_ghz`` at least 7.52 GHz, ``swing_vpp`` at least 0.8 Vpp, ``idd_core_ma`` at most 2 mA, ``rf_swing_vpp`` at least 0.8 Vpp). The band check of ``tune_rf`` is shown in the last column but not judged, because it already fails at tt and ff at the shipped Q (see "Varactor loss"). The search tries the shipped Q and 6 first, then bisects between them on a grid of 0.25, on the assumption that a lower Q never helps a row.
+
+====  ========  ==========  =====
+step  stated Q  R, 27 degC  rows
+                ohm
+====  ========  ==========  =====
+1     14.18     3.429       meets
+2     6.00      8.103       miss
+3     10.00     4.862       miss
+4     12.00     4.052       miss
+5     13.00     3.740       meets
+6     12.50     3.890       miss
+7     12.75     3.813       miss
+====  ========  ==========  =====
+
+The rows hold down to a stated Q of 13.00 (3.74 ohm at 27 degC). The first failing Q is 12.75 (3.81 ohm), with the misses listed below.
+
+- ss: the core does not oscillate at ``vctrl`` 1.2 V in ``tune_rf``.
+
+The figures at the lowest passing and the first failing Q are given below.
+
+========  ======  ======  ======  =====  ======  ========  =======  =====
+stated Q  corner  f low   f high  swing  I core  RF swing  RF band  rows
+                  GHz     GHz     Vpp    mA      Vpp
+========  ======  ======  ======  =====  ======  ========  =======  =====
+13.00     tt      7.058   7.743   1.49   1.311   1.22      fails    meets
+13.00     ss      6.960   7.860   1.23   1.403   0.81      fails    meets
+13.00     ff      6.991   7.555   1.61   1.294   1.41      fails    meets
+12.75     tt      7.061   7.746   1.48   1.311   1.21      fails    meets
+12.75     ss      6.954   7.861   1.21   1.403   dead      dead     miss
+12.75     ff      6.995   7.559   1.60   1.294   1.41      fails    meets
+========  ======  ======  ======  =====  ======  ========  =======  =====
