@@ -260,6 +260,36 @@ def test_k_search_keeps_the_greatest_k_that_holds(monkeypatch, tmp_path, limit, 
     assert [entry["k"] for entry in sizing["k_passes"]] == expected
 
 
+def test_a_dead_core_makes_its_k_infeasible(monkeypatch, tmp_path):
+    tried = []
+
+    def trim(spec, sizing, bias, tank, folder, high_target, low_target, progress=print):
+        k = sizing["tail"]["k"]
+        tried.append(k)
+        if k > 60:
+            raise core.DeadCoreError(f"band: the core at k = {k} does not oscillate")
+        return dict(sizing, band_trim={f"{sizing['varactor']['w_um']:g}": [0.01, 0.01]},
+                    oscillating_ma={name: 1.5 for name in core.CORNERS})
+
+    fake_trim(monkeypatch, lambda k: True)
+    monkeypatch.setattr(core, "trim_band", trim)
+    spec = copy.deepcopy(SPEC)
+    spec["tail"].update(k_start=62, k_step=5)
+    sizing = core.size_vco(spec, BIAS, tmp_path, progress=lambda text: None)
+    assert sizing["tail"]["k"] == 60 and tried == [62, 57, 59, 60, 61]
+    assert "does not oscillate" in sizing["k_passes"][0]["band"]
+
+
+def test_the_pass_limit_is_reported(monkeypatch, tmp_path):
+    said = []
+    fake_trim(monkeypatch, lambda k: k <= 80)
+    spec = copy.deepcopy(SPEC)
+    spec["tail"].update(k_start=40, k_step=5)
+    sizing = core.size_vco(spec, BIAS, tmp_path, progress=said.append)
+    assert len(sizing["k_passes"]) == core.PASSES and sizing["tail"]["k"] == 75
+    assert any("limit of 8 passes ended the search" in line for line in said)
+
+
 def test_k_search_with_no_k_that_holds_fails(monkeypatch, tmp_path):
     fake_trim(monkeypatch, lambda k: False)
     with pytest.raises(SpecError, match="no k tried meets the band"):

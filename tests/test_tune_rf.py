@@ -67,16 +67,19 @@ def test_rewrite_refuses(text, message):
 def test_scaled_rf_group_holds_the_signed_off_capacitance(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n" + spice.model_lines("tt", "typ") + "\n.temp 27\n.param vdd=1.2\n")
-    scales = tune_rf.capacitance_scales(tune_rf.find_varactors(VCO), header, RUN_DIR / "scale")
+    # the shipped varactor lines, three-finger groups
+    shipped = (ROOT / "netlists" / "vco.spice").read_text()
+    scales = tune_rf.capacitance_scales(tune_rf.find_varactors(shipped), header, RUN_DIR / "scale")
     assert 0.5 < scales["XVP"] < 1 and scales["XVN"] == scales["XVP"]
 
-    # both whole varactors side by side at each gate voltage of the swing, m=45 on the signed-off card
-    # against m=45 times the scale on the RF card, averaged over the swing
-    rf = varactor_lines(tune_rf.rf_netlist(VCO, scales))[0].split(maxsplit=5)[5]
+    # both whole varactors side by side at each gate voltage of the swing, as drawn on the signed-off card
+    # against the scaled m on the RF card, averaged over the swing
+    signed_off = varactor_lines(shipped)[0].split(maxsplit=5)[5]
+    rf = varactor_lines(tune_rf.rf_netlist(shipped, scales))[0].split(maxsplit=5)[5]
     lines = ["* scaled RF varactor against the signed-off one at 10 MHz", f'.include "{header}"',
              "vwell well 0 1.2", "vctl ctl 0 1.2"]
     for index, gate in enumerate(tune_rf.GATE_PHASES):
-        lines += [f"vgq{index} gq{index} 0 dc {gate} ac 1", f"xq{index} ctl gq{index} ctl well {XVP.split(maxsplit=5)[5]}",
+        lines += [f"vgq{index} gq{index} 0 dc {gate} ac 1", f"xq{index} ctl gq{index} ctl well {signed_off}",
                   f"vgr{index} gr{index} 0 dc {gate} ac 1", f"xr{index} ctl gr{index} ctl well {rf}"]
     lines += [".control", "set numdgt=10", "ac lin 1 10e6 10e6"]
     for index in range(len(tune_rf.GATE_PHASES)):

@@ -457,6 +457,9 @@ def static_currents(spec, sizing, reference):
             for name, corner in CORNERS.items()}
 
 
+PASSES = 8
+
+
 def size_vco(spec, bias, work, progress=print, trim=True):
     """The whole core by hand equations and tables, k and the band set by transients; returns the sizing record.
 
@@ -481,7 +484,7 @@ def size_vco(spec, bias, work, progress=print, trim=True):
     k, step = int(tail["k_start"]), int(tail["k_step"])
     feasible, infeasible, passes = {}, {}, []
     hand_width = None
-    for attempt in range(8):
+    for attempt in range(PASSES):
         pair_fingers = size_pairs(spec, tank, reference, int(core["fingers_start"]), varactor_w, k, progress)
         if hand_width is None:
             hand_width = hand_varactor(spec, tank, reference, pair_fingers, varactor_w, k,
@@ -493,7 +496,7 @@ def size_vco(spec, bias, work, progress=print, trim=True):
         try:
             sizing = trim_band(spec, sizing, bias, tank, Path(work) / f"band{attempt}", high_target, low_target,
                                progress)
-        except BandError as error:
+        except (BandError, DeadCoreError) as error:
             infeasible[k] = str(error)
             record["band"] = str(error)
             progress(f"sizing: pass {attempt}: k = {k} does not hold the band ({error})")
@@ -522,6 +525,10 @@ def size_vco(spec, bias, work, progress=print, trim=True):
         if following < 2 or following in feasible or following in infeasible:
             break
         k = following
+    else:
+        progress(f"sizing: the limit of {PASSES} passes ended the search for k, with k = "
+                 f"{max(feasible, default=None)} the greatest that held and k = {min(infeasible, default=None)} "
+                 "the least that did not")
     if trim:
         if not feasible:
             raise SpecError("core: no k tried meets the band and the current: "
@@ -556,13 +563,19 @@ class BandError(SpecError):
     """No varactor meets both band edges at this k and pair width."""
 
 
-BAND_RUN = {"step_ps": 2, "stop_ns": 40, "from_ns": 25}
+class DeadCoreError(SpecError):
+    """A band run in which the core does not oscillate."""
+
+
+BAND_RUN = {"step_ps": 2, "stop_ns": 40, "from_ns": 25, "noise_ps": 10}
 
 
 def band_deck(sizing, bias, corner, vctrl, run=BAND_RUN, extra=()):
     mos, res, vdd, temp = corner
     templates = render.environment()
-    sigma = math.sqrt(4 * BOLTZMANN * 300.0 / sizing["rp_ohm_hand"] / (2 * run["step_ps"] * 1e-12))
+    # the tune bench's noise, samples every 10 ps: the same density sampled every 2 ps put the band
+    # edges 9 to 14 MHz above tune's
+    sigma = math.sqrt(4 * BOLTZMANN * 300.15 / sizing["rp_ohm_hand"] / (2 * run["noise_ps"] * 1e-12))
     return "\n".join([
         "* band edge of the VCO core, for the sizing", spice.model_lines(mos, res, res),
         (ROOT / "netlists" / "inductor2.spice").read_text(), render.bias_netlist(bias),
@@ -570,7 +583,7 @@ def band_deck(sizing, bias, corner, vctrl, run=BAND_RUN, extra=()):
         templates.get_template("vco_top.spice.j2").render(),
         f"Vdd vdd 0 {vdd}", f"Vdda vdda 0 {vdd}", f"Ven en 0 {vdd}", f"Vctrl vctrl 0 {vctrl}",
         *[f"Vo{index} ib{index} 0 {vdd - 0.5}" for index in range(bias["branches"])],
-        f"Inoise outp outn dc 0 trrandom(2 {run['step_ps']}p 0 {sigma:.4g} 0)",
+        f"Inoise outp outn dc 0 trrandom(2 {run['noise_ps']}p 0 {sigma:.4g} 0)",
         f"Xdut vdd vdda 0 en vctrl outp outn {' '.join(f'ib{index}' for index in range(bias['branches']))} vco_top",
         *extra, f".temp {temp}", ".option seed=11", ".option method=gear", ".control",
         f"tran {run['step_ps']}p {run['stop_ns']}n 0 {run['step_ps']}p",
@@ -588,7 +601,7 @@ def oscillation(path, start, floor=0.4):
     time, voltage = time[keep], voltage[keep]
     rising = np.nonzero((voltage[:-1] < 0) & (voltage[1:] >= 0))[0]
     if rising.size < 20 or voltage.max() - voltage.min() < floor:
-        raise SpecError(f"band: the core in {Path(path).parent} does not oscillate")
+        raise DeadCoreError(f"band: the core in {Path(path).parent} does not oscillate")
     crossings = time[rising] - voltage[rising] * (time[rising + 1] - time[rising]) / (voltage[rising + 1] - voltage[rising])
     return (crossings.size - 1) / (crossings[-1] - crossings[0]), voltage.max() - voltage.min()
 
