@@ -10,38 +10,38 @@ First review
 #  failing case                                            severity     fix, or reason for none                           test or run that covers it
 == ======================================================= ============ ================================================= ==========================================================
 1  Pairs sized for current add 0.37 pF, so a 1.5 nH tank   blocks the   The pairs are sized for start-up margin and L     ``tune`` on the ``vco_top`` schematic at tt, ss and ff
-   resonates at 6.8 GHz, below the band.                   tuning rows  comes from the capacitance budget (0.75 nH).      (VCO core notes, "Sign-off figures"): the band is 6.870 to
-                                                                                                                          7.863 GHz with 1.06 nH. ``tests/test_core.py`` holds the
+   resonates at 6.8 GHz, below the band.                   tuning rows  comes from the capacitance budget (0.75 nH).      (VCO core notes, "Sign-off figures"): the band is 6.975 to
+                                                                                                                          7.861 GHz with 1.06 nH. ``tests/test_core.py`` holds the
                                                                                                                           hand margin to a transient.
 2  R_T in the drain of M_T gives it 60 mV more drive than  blocks       R_T moves into the source of M_T.                 The project's ``tail_current`` row: the static core
-   M_R, so the core draws up to 2.9 mA.                    core_current                                                   current is within 0.56 / 2.45 / 1.32 % of the hand value
+   M_R, so the core draws up to 2.9 mA.                    core_current                                                   current is within 0.49 / 1.31 / 1.45 % of the hand value
                                                                                                                           at tt / ss / ff on the schematic, and ``idd_core_ma`` is
-                                                                                                                          at most 1.229 mA.
+                                                                                                                          at most 1.346 mA.
 3  Doubling R_T only takes the ss swing from 1.44 to 1.15  blocks the   The swing fault stays as an expected miss, and a  Both ``[[fault]]`` entries of
    Vpp, far above 0.8 Vpp.                                 faults check second entry holds it against ``tail_current``.   ``tail_resistor_doubled.patch`` in ``signoff run``, on the
-                                                                                                                          schematic. The patch leaves 1.258 / 0.886 / 1.417 Vpp at
-                                                                                                                          tt / ss / ff (1.399 / 1.096 / 1.529 Vpp without it), so
+                                                                                                                          schematic. The patch leaves 1.352 / 1.048 / 1.486 Vpp at
+                                                                                                                          tt / ss / ff (1.495 / 1.250 / 1.607 Vpp without it), so
                                                                                                                           the swing entry survives and is listed
                                                                                                                           (``misses:tail_resistor_doubled_swing``). ``tail_current``
-                                                                                                                          catches it at 14.8 / 12.5 / 16.6 %.
+                                                                                                                          catches it at 15.3 / 11.7 / 17.7 %.
 4  A kick at the enable edge dies in 0.4 ns, long before   minor        A trrandom current of 4kT/Rp across the tank for  The ``startup`` and ``tune`` benches.
    the tail current arrives.                                            the whole run.                                    ``tests/test_core.py`` halves the noise current at tt with
-                                                                                                                          ``vctrl`` at 1.2 V, which delays ``t_settle_ns`` by 216 ps
-                                                                                                                          against 217 ps for tau ln 2 with the amplitude's growth
+                                                                                                                          ``vctrl`` at 1.2 V, which delays ``t_settle_ns`` by 199 ps
+                                                                                                                          against 188 ps for tau ln 2 with the amplitude's growth
                                                                                                                           constant tau = 2 C_diff/G. A first version with tau =
-                                                                                                                          C_diff/G (108 ps) is kept as an expected failure and
+                                                                                                                          C_diff/G (94 ps) is kept as an expected failure and
                                                                                                                           listed (``misses:startup_hand_tau``).
 5  ``t_settle_ns`` had no amplitude floor, so a dead core  blocks the   A dead or too short run prints the run length.    ``tests/test_measure.py`` and ``tests/test_startup.py``
    could pass.                                             faults check                                                   hold the start-up measure to dead, late and normal runs,
                                                                                                                           to the 10 % band from either side, to the 0.4 V floor and
                                                                                                                           the 100-cycle count, and to missing or garbled waveforms.
-                                                                                                                          The fault entry ``startup_leg_removed_vco`` reads 265 /
-                                                                                                                          184 / 358 ns at tt / ss / ff on the schematic, so
+                                                                                                                          The fault entry ``startup_leg_removed_vco`` reads 264 /
+                                                                                                                          180 / 358 ns at tt / ss / ff on the schematic, so
                                                                                                                           ``spec:startup`` catches it at tt and ff.
 6  With ``en`` low, a 150 um M_T leaks 30 nA at ss and 125 costs the    A wide enable footer M_E in series.               ``pd`` of ``vco_top`` on the schematic, worst over
-   degC.                                                   powerdown                                                      ``vctrl``: 4.0 / 108.4 / 3.0 nA at tt / ss / ff. At ss
-                                                           row                                                            77.6 nA leaves ``vdd`` through the varactor wells into
-                                                                                                                          ``vctrl`` and 20.6 nA passes the tail stack, so the
+   degC.                                                   powerdown                                                      ``vctrl``: 4.0 / 101.7 / 2.9 nA at tt / ss / ff. At ss
+                                                           row                                                            on an earlier sizing 77.6 of 108.4 nA left ``vdd``
+                                                                                                                          through the varactor wells and 20.6 nA the tail, so the
                                                                                                                           stretch row is missed and listed
                                                                                                                           (``misses:vco_powerdown_ss``).
 7  The kit's LVS deck writes M cards and an L card that    blocks vco   Our own klayout.db writer with X calls.           None yet. Applies to ``vco`` and ``vco_top`` only.
@@ -51,12 +51,12 @@ First review
                                                                                                                           outside it.
 9  At ss, 1.14 V and -40 degC the core is not expected to  a crossing   Run it, record it and list it if it fails.        ``doc/crossings.rst`` holds the bias and, from ``python3
    start.                                                                                                                 -m duibias.vco_crossings``, ``tune`` and ``startup`` of
-                                                                                                                          ``vco_top`` on the schematic. The core starts at every
-                                                                                                                          crossing and every ``vctrl`` point (43.5 ns at worst, at
-                                                                                                                          ss, 1.14 V, -40 degC, with 0.34 mA static) and draws 1.910
-                                                                                                                          mA at most (ff, 1.26 V, 125 degC). The band misses by 15
-                                                                                                                          MHz at the bottom at ss, 1.14 V, -40 degC and by 17 and 31
-                                                                                                                          MHz at the top at ff, 125 degC; these are listed
+                                                                                                                          ``vco_top`` on the schematic, on the previous record
+                                                                                                                          (k = 64). The core starts everywhere (39.6 ns at worst,
+                                                                                                                          at ss, 1.14 V, -40 degC) and draws up to 2.179 mA at ff,
+                                                                                                                          1.26 V, 125 degC, listed. The band misses by 85 MHz at
+                                                                                                                          the bottom at ss, 1.14 V, -40 degC and by 47 and 67 MHz
+                                                                                                                          at the top at ff, 125 degC; these are listed
                                                                                                                           (``misses:vco_crossing_band``).
 == ======================================================= ============ ================================================= ==========================================================
 
@@ -155,11 +155,11 @@ The plan's third round (findings 14 to 19) reviewed the VCO's operating point bu
                                                            among those that keep the tuning range (see the varactor notes,  and the bench's 1 % check of the low end fails at tt and
                                                            "Grouping"). The sizing takes the varactor's Q from the RF       ff, listed as misses:vco_rf_varactor.
                                                            card's table.
-15 The core current at the crossing ff, 1.26 V, 125 degC   No replica footer. k is now set at the locked corners (finding   tune.idd_core_ma at ff in signoff run (1.291 mA);
-   outgrows the budget once the bias drifts high.          24), and the crossing is recorded: 2.27 mA static by hand with   misses:vco_peak_crossing_current; the crossing in
-                                                           the bias 5.5 % high and 2.18 mA oscillating in a transient.      doc/crossings.rst.
+15 The core current at the crossing ff, 1.26 V, 125 degC   No replica footer. k is now set at the locked corners (finding   tune.idd_core_ma at ff in signoff run;
+   outgrows the budget once the bias drifts high.          24), and the crossing is recorded: 2.17 mA static by hand with   misses:vco_peak_crossing_current; the crossing in
+                                                           the bias 5.5 % high and 2.09 mA oscillating in a transient.      doc/crossings.rst.
 16 The low-end swing at ss does not survive the tank       The sizing takes the margin at the low end of the band with 2    The sizing record's margin per corner (netlists/vco.json,
-   wiring and the varactor loss.                           ohm of wiring and the spiral's resistance at the corner's        1.27 at ss, misses:vco_margin_budget); tune_rf in signoff
+   wiring and the varactor loss.                           ohm of wiring and the spiral's resistance at the corner's        1.25 at ss, misses:vco_margin_budget); tune_rf in signoff
                                                            temperature, and the varactor's Q from the RF card at the drawn  run; tune on the extracted netlist comes with the layout.
                                                            grouping.
 17 The spiral and wiring capacitance was 15 fF in the      The schematic carries 120 fF from each tank node to ground: the  ``tune`` at ss and ff in ``signoff run``; the hand check of
@@ -185,15 +185,15 @@ The plan's fifth round (findings 23 to 27) checked the shipped core against the 
 == ======================================================= ================================================================ ==========================================================
 23 The signed-off benches use the card that goes with a    The start-up margin takes the varactor's Q from the RF card's    rf_swing on tune_rf in signoff run at tt, ss and ff (VCO
    plain sg13_lv_pmos, whose varactor Q is in the          table at the drawn grouping (three fingers a device), at every   core notes, "Varactor loss"): the core oscillates at every
-   thousands. On the kit's RF card the core with k = 55    corner (1.27 at ss by hand). The tune_rf bench runs the sweep    corner. tests/test_varactor.py holds the channel formula
+   thousands. On the kit's RF card the core with k = 55    corner (1.25 at ss by hand). The tune_rf bench runs the sweep    corner. tests/test_varactor.py holds the channel formula
    did not oscillate at ss with vctrl at 1.2 V.            with both varactors on the RF card, and the project's row        to the RF card within 30 % and each RF table to a direct
                                                            rf_swing holds its smallest swing to 0.8 Vpp. The channel        run. The sizing record's margin per corner.
                                                            formula Q = 12 mu V_ov / (omega L^2) gives 9.1 against the RF
                                                            card's 10.6 at tt.
 24 k was held by the ff, 1.26 V, 125 degC crossing, which  k is searched at the locked corners. It is held by the top of    tune.idd_core_ma in signoff run; k_passes, peak_static_ma
    no row binds, and the locked corners drew at most 1.23  the band at ff, which falls as the ff swing grows, not by the    and peak_oscillating_ma in netlists/vco.json;
-   mA.                                                     current (1.29 to 1.39 mA oscillating at k = 64). The crossing is tests/test_core.py on the k search;
-                                                           recorded: 2.27 mA static by hand with the bias 5.5 % high, 2.18  misses:vco_peak_crossing_current; the crossing in
+   mA.                                                     current (1.24 to 1.33 mA oscillating at k = 61). The crossing is tests/test_core.py on the k search;
+                                                           recorded: 2.17 mA static by hand with the bias 5.5 % high, 2.09  misses:vco_peak_crossing_current; the crossing in
                                                            mA oscillating in a transient.                                   doc/crossings.rst.
 25 The kit's MOS cards default to pre_layout=1, and the    Every rendered netlist writes pre_layout on each kit MOS (1 on   python3 -m duibias.prelayout in doc/vco.rst, "Pre-layout
    switch alone moves the band by about twenty times its   the schematic), and LVS of bias and primitives passes with it. A capacitance": the band moves up by about 1.0 GHz at the
@@ -239,7 +239,7 @@ R1 The tune_rf check cannot pass at tt and ff with a       The notes and the pen
    add only 0.2 to 0.5 %. Our notes had put the whole
    offset on the RF card's large-signal behaviour.
 R2 The sizing's band runs sampled the noise every 2 ps     The band runs take the tune bench's noise. The record was sized  The sizing record's band_trim against tune in signoff run
-   where tune samples it every 10 ps, and read the band    again, and k fell from 64 to K_NEW, because the edges do not     (VCO core notes, "Sign-off figures").
+   where tune samples it every 10 ps, and read the band    again, and k fell from 64 to 61, because the edges do not        (VCO core notes, "Sign-off figures").
    edges 9 to 14 MHz above tune, so the trim centred the   move by the same amount.
    band off by that much.
 R3 A band run in which the core does not oscillate ended   A dead core is a k that does not hold, and the sizing says when  tests/test_core.py, a dead core at k above 60 and a search

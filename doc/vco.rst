@@ -96,10 +96,10 @@ quantity               shipped value (``netlists/vco.json``)
 inductance             1.060 nH, Q 14.2 at 7.3 GHz and 27 degC
 NMOS pair              64 um each, 32 fingers of 2 um, L = 0.13 um
 PMOS pair              128 um each, 64 fingers of 2 um, L = 0.13 um
-varactor, each side    163.2 um, 27 devices of three 2.015 um fingers, L = 0.25 um
-tail                   k = 64, M_T 256 um and M_R 4 um at L = 0.5 um
+varactor, each side    164.0 um, 27 devices of three 2.025 um fingers, L = 0.25 um
+tail                   k = 61, M_T 244 um and M_R 4 um at L = 0.5 um
 R_T                    16.0 ohm, four rppd pieces of 10 by 2.195 um in parallel
-R_R                    1024 ohm, one rppd piece of 0.5 by 1.72 um
+R_R                    977 ohm, one rppd piece of 0.5 by 1.63 um
 footer M_E             200 um in 5 um fingers, L = 0.13 um
 ====================== ==============================================================
 
@@ -113,21 +113,21 @@ The pairs are sized for the small-signal margin (gm1 + gm3)/2 Rp at the low end 
 =====================================  ======  ======  ======
 low end, hand (``netlists/vco.json``)  tt      ss      ff
 =====================================  ======  ======  ======
-static core current                    1.154   1.015   1.197 mA
-varactor Q, RF card                    9.0     10.8    6.8
-Rp of the spiral and wiring            326     247     433 ohm
-Rp of the tank                         247     206     285 ohm
-margin (gm1 + gm3)/2 Rp                1.90    1.27    2.47
+static core current                    1.109   0.995   1.146 mA
+varactor Q, RF card, at f              8.9     10.8    6.7
+Rp of the spiral and wiring            326     247     434 ohm
+Rp of the tank                         246     205     284 ohm
+margin (gm1 + gm3)/2 Rp                1.85    1.25    2.39
 =====================================  ======  ======  ======
 
-The budget asks for 1.5 at every corner, and ss reaches 1.27. The spiral's hot resistance is the larger part of the loss there, and the varactors take the tank's Rp from 247 to 206 ohm. Wider pairs raise the margin only slowly, because their capacitance lowers the frequency and with it the spiral's Rp, and they take the tuning range that the band needs, so ``core.fingers_max`` holds them at 32. More current raises it slowly too, and it pulls the top of the band down at ff (see "Tail" below). We made three attempts, each a run of ``python3 -m duibias.sizing`` on a copy of ``specs/vco.toml``:
+The varactor's Q in the table is the RF card's at 7.3 GHz scaled to the hand's tank frequency f (6.4 to 6.5 GHz at the low end) as omega squared, so it is higher than the card's at 7.3 GHz (7.7, 9.4 and 5.9 at tt, ss and ff, with the gate at the static node voltage of 0.69, 0.63 and 0.78 V). The budget asks for 1.5 at every corner, and ss reaches 1.25. The spiral's hot resistance is the larger part of the loss there, and the varactors take the tank's Rp from 247 to 205 ohm. Wider pairs raise the margin only slowly, because their capacitance lowers the frequency and with it the spiral's Rp, and they take the tuning range that the band needs, so ``core.fingers_max`` holds them at 32. More current raises it slowly too, and it pulls the top of the band down at ff (see "Tail" below). We made three attempts, each a run of ``python3 -m duibias.sizing`` on a copy of ``specs/vco.toml``:
 
 =====================================  =============================================================
 attempt                                figures
 =====================================  =============================================================
-1. k searched upward from 62 at pairs  ss margin 1.26 at k = 62 and 1.27 at k = 64, where the band
-   of 32 and 64 fingers (the shipped    holds. k = 65 misses the band's margin by 1 MHz and k = 67 by
-   search)                             3 MHz. The oscillating current is only 1.39 mA at ss.
+1. k searched at pairs of 32 and 64    ss margin 1.25 at k = 61, where the band holds. k = 62, 63 and
+   fingers (the shipped search)        64 miss the band's margin by 0.4, 2 and 3 MHz. The oscillating
+                                       current is only 1.33 mA at ss.
 2. pairs of 36 and 72 fingers, k = 62  ss margin 1.30 by hand, but no varactor meets the band: at
                                        131 um the top at ff is 7.436 GHz and the bottom 7.108 GHz,
                                        against 7.55 and 7.06 GHz with the edge margin.
@@ -136,50 +136,50 @@ attempt                                figures
                                        holds. The run was stopped before k = 53 to 56 were tried.
 =====================================  =============================================================
 
-None reaches 1.5 with every row met. The third gains 0.05 at the cost of a larger spiral whose own capacitance (41.5 against 23.3 fF per end) was taken out of the wiring allowance, which flatters it, so the shipped core keeps the 14 um track. The case stays listed as ``misses:vco_margin_budget`` with the best figure, 1.27 at ss. The sign-off row that the margin protects is ``rf_swing`` (see "Varactor loss"), and it is met. The record carries the margin's target and shortfall (``margin_target``, ``margin_shortfall``), and ``tests/test_core.py`` holds the shortfall as an expected failure.
+Attempts 2 and 3 ran before the band runs took the tune bench's noise (review finding R2), which moves the edges by 9 to 14 MHz, so their band figures are those of the earlier trim. None reaches 1.5 with every row met. The third gains 0.07 at the cost of a larger spiral whose own capacitance (41.5 against 23.3 fF per end) was taken out of the wiring allowance, which flatters it, so the shipped core keeps the 14 um track. The case stays listed as ``misses:vco_margin_budget`` with the shipped figure, 1.25 at ss. The sign-off row that the margin protects is ``rf_swing`` (see "Varactor loss"), and it is met. The record carries the margin's target and shortfall (``margin_target``, ``margin_shortfall``), and ``tests/test_core.py`` holds the shortfall as an expected failure.
 
-The hand margin is held to simulation in ``tests/test_core.py``. From the margin on the quasi-static card, the sizing derives the differential resistance that, placed across the tank, stops the core at ss (464 ohm). A transient with a resistor 20 % under it must die and one 20 % over it must oscillate.
+The hand margin is held to simulation in ``tests/test_core.py``. From the margin on the quasi-static card, the sizing derives the differential resistance that, placed across the tank, stops the core at ss (484 ohm). A transient with a resistor 20 % under it must die and one 20 % over it must oscillate.
 
 Tail
 ----
 
 The static hand current solves the stack at the symmetric point: each pair device at V_GS = V_DS for half the current, M_T below them with R_T and the footer in its source, and the M_T gate at the voltage that ``itail`` sets on M_R and R_R. ``itail`` comes from an ngspice operating point of the bias cell with M_R and R_R as its load at each corner, because review finding 12 showed that an output's current depends on its voltage. The gm/ID tables reach down to 0.05 V drain-source, since the hand stack puts M_T at 0.10 V drain-source at ss.
 
-k is set at the locked corners. Each pass of the sizing sizes the pairs at one k, trims the varactor on transients (below) and reads the oscillating core current of every corner from the same runs. A k holds when some varactor meets both band edges with the specification's margin and the current stays 5 % under the 2.0 mA row. The passes step k from ``tail.k_start`` by ``tail.k_step`` and then halve the step between the greatest k that held and the least that did not. The band, not the current, sets k. A larger swing at ff holds the varactors deeper in inversion for more of the cycle, so the top of the band at ff falls as k grows, while the current at the locked corners is only 1.29 to 1.39 mA at k = 64. The search from 62 in steps of 5 took four passes (62, 67, 64, 65). The shipped specification starts at 64 in steps of 1, which reproduces the record in two passes.
+k is set at the locked corners. Each pass of the sizing sizes the pairs at one k, trims the varactor on transients (below) and reads the oscillating core current of every corner from the same runs. A k holds when some varactor meets both band edges with the specification's margin and the current stays 5 % under the 2.0 mA row. The passes step k from ``tail.k_start`` by ``tail.k_step`` and then halve the step between the greatest k that held and the least that did not. The band, not the current, sets k. A larger swing at ff holds the varactors deeper in inversion for more of the cycle, so the top of the band at ff falls as k grows, while the current at the locked corners is only 1.24 to 1.33 mA at k = 61. From 64 in steps of 1 the search took four passes (64, 63, 62 and 61). The shipped specification starts at 61, which reproduces the record in two passes (61 holds and 62 does not).
 
-The ff, 1.26 V, 125 degC crossing is recorded and binds nothing. With the bias 5.5 % high its static hand current is 2.27 mA, and a transient of the sizing with the bias cell in the deck reads 2.18 mA oscillating, the higher of ``vctrl`` 0 and 1.2 V (``peak_static_ma`` and ``peak_oscillating_ma``). Both pass the 2.0 mA row, so the crossing is listed as ``misses:vco_peak_crossing_current``.
+The ff, 1.26 V, 125 degC crossing is recorded and binds nothing. With the bias 5.5 % high its static hand current is 2.17 mA, and a transient of the sizing with the bias cell in the deck reads 2.09 mA oscillating, the higher of ``vctrl`` 0 and 1.2 V (``peak_static_ma`` and ``peak_oscillating_ma``). Both pass the 2.0 mA row, so the crossing is listed as ``misses:vco_peak_crossing_current``.
 
 =========== ============== ============== ==================== =================
 corner      ``itail``      static, hand   static, ngspice      oscillating
 =========== ============== ============== ==================== =================
-tt          22.47 uA       1.154 mA       1.147 mA             1.310 mA
-ss          25.56 uA       1.015 mA       1.006 mA             1.392 mA
-ff          21.03 uA       1.197 mA       1.179 mA             1.292 mA
+tt          22.47 uA       1.109 mA       1.103 mA             1.256 mA
+ss          25.56 uA       0.995 mA       0.982 mA             1.333 mA
+ff          21.03 uA       1.146 mA       1.129 mA             1.241 mA
 =========== ============== ============== ==================== =================
 
-The oscillating column is the mean supply current of the sizing's band transients, the higher of ``vctrl`` 0 and 1.2 V at ff and ``vctrl`` 1.2 V at tt and ss. The ngspice column is the operating point that the ``tune`` bench prints for ``tail_current``. The resistor tail for the tail study of the next release is sized to the same static current at tt: 133 ohm.
+The oscillating column is the mean supply current of the sizing's band transients, the higher of ``vctrl`` 0 and 1.2 V at ff and ``vctrl`` 1.2 V at tt and ss. The ngspice column is the operating point that the ``tune`` bench prints for ``tail_current``. The resistor tail for the tail study of the next release is sized to the same static current at tt: 144 ohm.
 
 Tuning
 ------
 
-The hand band uses the pairs' capacitance at the static point and the varactor averaged over the swing. It comes out about 10 % low against the transients, because the pairs' capacitance while switching is less than at the balanced point. The band edges leave a few fF per node, so the sizing trims the varactor on simulated band edges: a 40 ns transient at ff with ``vctrl`` at 0 for the top and one at every corner with ``vctrl`` at 1.2 V for the bottom, with secant steps until both edges have the same slack within 5 MHz. One group of three fingers moves the edges by about 25 and 55 MHz, more than their 30 MHz margin, so the trim keeps whole groups and moves the finger width (2.015 um here). After two steps the two edges' lines also tell whether any width can meet both, and a band that cannot be met stops the pass. The hand value of 78 um became 163.2 um. ``tests/test_core.py`` holds the hand band at tt to two such transients within 10 %. On commit a5d492b the hand gave 6.427 to 7.182 GHz against 7.058 to 7.743 GHz, 8.9 % and 7.2 % low, which is close to that tolerance.
+The hand band uses the pairs' capacitance at the static point and the varactor averaged over the swing. It comes out about 10 % low against the transients, because the pairs' capacitance while switching is less than at the balanced point. The band edges leave a few fF per node, so the sizing trims the varactor on simulated band edges: a 40 ns transient at ff with ``vctrl`` at 0 for the top and one at every corner with ``vctrl`` at 1.2 V for the bottom, with secant steps until both edges have the same slack within 5 MHz. One group of three fingers moves the edges by about 25 and 55 MHz, more than their 30 MHz margin, so the trim keeps whole groups and moves the finger width (2.025 um here). The runs take the noise source of the ``tune`` bench, because the same density sampled every 2 ps instead of 10 ps put the edges 9 to 14 MHz higher (review finding R2). After two steps the two edges' lines also tell whether any width can meet both, and a band that cannot be met stops the pass. The hand value of 78 um became 164.0 um. ``tests/test_core.py`` holds the hand band at tt to two such transients within 10 %. On commit d7b3342 the hand gave 6.420 to 7.181 GHz against 7.059 to 7.740 GHz, 9.1 % and 7.2 % low, which is close to that tolerance.
 
 Sign-off figures
 ----------------
 
-The figures below are from ``signoff run signoff/duibias.toml`` on commit b9a4795 (before the spiral-Q study's changes, which touch no design file), on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff therefore reports each row as met on the schematic and keeps it open in ``signoff/pending``. ``make plots`` draws the tuning curves from the same run.
+The figures below are from ``signoff run signoff/duibias.toml`` on commit d7b3342, on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff therefore reports each row as met on the schematic and keeps it open in ``signoff/pending``. ``make plots`` draws the tuning curves from the same run.
 
 =================== ========= ========= ========= ===================
 figure              tt        ss        ff        row
 =================== ========= ========= ========= ===================
-f_low_ghz           7.047     6.977     6.972     at most 7.09 GHz
-f_high_ghz          7.728     7.852     7.538     at least 7.52 GHz
-swing_vpp           1.531     1.300     1.636     at least 0.8 Vpp
-idd_core_ma         1.309     1.403     1.291     at most 2.0 mA
-itail_err_pct       0.60      0.94      1.52      at most 5 %
+f_low_ghz           7.059     6.975     6.989     at most 7.09 GHz
+f_high_ghz          7.741     7.861     7.553     at least 7.52 GHz
+swing_vpp           1.495     1.250     1.607     at least 0.8 Vpp
+idd_core_ma         1.255     1.346     1.239     at most 2.0 mA
+itail_err_pct       0.49      1.31      1.45      at most 5 %
 =================== ========= ========= ========= ===================
 
-The thinnest margins are the band edges: the top at ff has 18 MHz to spare and the bottom at tt 43 MHz, about 2 and 5 fF per node. The tuning range at tt is 7.047 to 7.728 GHz. The swing at ss is 1.30 Vpp against the row's 0.8 Vpp, up from 1.10 Vpp with k = 55. The core draws at most 1.40 mA, well under the 1.9 mA that the row's 5 % margin leaves, because the band holds k down.
+The thinnest margins are the band edges: the top at ff has 33 MHz to spare and the bottom at tt 31 MHz, about 4 fF per node either way. The tuning range at tt is 7.059 to 7.741 GHz. The swing at ss is 1.25 Vpp against the row's 0.8 Vpp, up from 1.10 Vpp with k = 55. The core draws at most 1.35 mA, well under the 1.9 mA that the row's 5 % margin leaves, because the band holds k down. The sizing's trim put both edges 30 MHz beyond the rows, and ``tune`` reads them within 3 MHz of that.
 
 .. image:: tuning_tt.png
 .. image:: tuning_ss.png
@@ -190,10 +190,10 @@ The tuning is flat below 0.6 V and steep between 0.9 and 1.2 V, where the varact
 ======================== ======== ======== ========
 segment of ``vctrl``     tt       ss       ff
 ======================== ======== ======== ========
-0 to 0.3 V (GHz/V)       -0.120   -0.111   -0.125
-0.3 to 0.6 V             -0.121   -0.110   -0.130
-0.6 to 0.9 V             -0.398   -0.665   -0.288
-0.9 to 1.2 V             -1.631   -2.030   -1.341
+0 to 0.3 V (GHz/V)       -0.122   -0.113   -0.126
+0.3 to 0.6 V             -0.122   -0.111   -0.132
+0.6 to 0.9 V             -0.369   -0.632   -0.266
+0.9 to 1.2 V             -1.658   -2.100   -1.354
 ======================== ======== ======== ========
 
 Varactor loss
@@ -211,17 +211,17 @@ The figures are from the same signoff run (``build/signoff/duibias/spec/tune_rf/
 =========================  ==========  ==========  ==========
 figure                     tt          ss          ff
 =========================  ==========  ==========  ==========
-f at ``vctrl`` 0 (GHz)     7.726       7.831       7.551
-f at ``vctrl`` 0.9         7.593       7.643       7.428
-f at ``vctrl`` 1.2         7.153       6.933       7.119
-reference at 1.2 V         7.047       6.977       6.972
-low end against reference  +1.51 %     -0.64 %     +2.10 %
-scale on m                 0.834       0.834       0.835
-smallest swing (Vpp)       1.271       0.902       1.443
-largest current (mA)       1.313       1.404       1.306
+f at ``vctrl`` 0 (GHz)     7.737       7.838       7.565
+f at ``vctrl`` 0.9         7.606       7.655       7.442
+f at ``vctrl`` 1.2         7.158       6.908       7.136
+reference at 1.2 V         7.059       6.974       6.989
+low end against reference  +1.40 %     -0.96 %     +2.10 %
+scale on m                 0.835       0.835       0.836
+smallest swing (Vpp)       1.220       0.831       1.408
+largest current (mA)       1.259       1.346       1.252
 =========================  ==========  ==========  ==========
 
-The core now oscillates on the RF card at every corner, at ss with 0.90 Vpp at the low end, where k = 55 gave none. The bench's own check fails at tt and ff, though, so signoff takes no ``rf_swing`` there, and the row stays open. The offset is not the scaling's. The scaled varactor holds the drawn card's capacitance at 10 MHz within 1 % (``tests/test_tune_rf.py``), and small-signal at 7 GHz the RF card holds only 1 to 5 % less than at 10 MHz, the most just above the threshold. It is the RF card's large-signal behaviour, where the channel forms and empties every cycle through its own resistance. Three one-off runs outside the tree of the ff point at ``vctrl`` 1.2 V show it:
+The core now oscillates on the RF card at every corner, at ss with 0.83 Vpp at the low end, where k = 55 gave none. That is only 31 mV over the row, and the spiral-Q study below shows how little room it leaves. The bench's own check fails at tt and ff, though, so signoff takes no ``rf_swing`` there, and the row stays open. The offset is not the scaling's. The scaled varactor holds the drawn card's capacitance at 10 MHz within 1 % (``tests/test_tune_rf.py``), and small-signal at 7 GHz the RF card holds only 1 to 5 % less than at 10 MHz, the most just above the threshold. Most of it is the loss itself. The lossy tank swings less (1.41 against 1.61 Vpp at ff), so the varactors spend less of the cycle in full inversion and the low end rises. The review of the repair loaded the signed-off card with a resistor of the varactors' large-signal conductance instead, and that alone moved the low end by +1.89 % at ff and +0.96 % at tt on the previous record (k = 64), against +2.10 % and +1.51 % on the RF card. The channel's own dynamics add the remaining 0.2 to 0.5 %. Three one-off runs outside the tree of the ff point at ``vctrl`` 1.2 V, also on the previous record, show how the offset moves with m:
 
 =========================================================  ==========  =========
 varactor on the RF card at ff, ``vctrl`` 1.2 V              f (GHz)     against
@@ -232,7 +232,7 @@ unscaled, m = 27                                           6.924       -0.69 %
 drawn card (the reference)                                 6.972
 =========================================================  ==========  =========
 
-A scaling that met the 1 % check would put capacitance back that the drawn device does not have, so we keep the bench as it is and list the case (``misses:vco_rf_varactor``). The check was also tried with the capacitance matched at a gate voltage of 0.6 V alone, on the earlier sizing with two-finger groups, which gave +0.85 % at tt and +2.57 % at ff. The finding matters for the band. On silicon the low end may sit 1.5 to 2 % above what ``tune`` shows, more than the 43 MHz (0.6 %) that ``tune_low`` leaves at tt, and the band's re-centring on the extracted netlist must allow for it.
+A scaling that met the 1 % check would put capacitance back that the drawn device does not have, and any correctly scaled lossy bench lies above a lossless reference, so the check as written cannot pass at tt and ff. We keep the bench as the issue specified it and list the case (``misses:vco_rf_varactor``). A reference point that carries the loss, or a large-signal check of one scaled group, would test the scaling alone, and is left to a change of the plan. The check was also tried with the capacitance matched at a gate voltage of 0.6 V alone, on the earlier sizing with two-finger groups, which gave +0.85 % at tt and +2.57 % at ff. The finding matters for the band. On silicon the low end may sit 1.5 to 2 % above what ``tune`` shows, more than the 43 MHz (0.6 %) that ``tune_low`` leaves at tt, and the band's re-centring on the extracted netlist must allow for it.
 
 Start-up and power-down
 -----------------------
@@ -244,14 +244,14 @@ The ``startup`` bench is three decks, ``benches/startup0.sp`` to ``startup2.sp``
 
 signoff runs the bench as a command, ``python3 -m duibias.startup``, once for each corner. It includes signoff's header (models, temperature, supply) and netlist in each deck and runs the three decks side by side, each in its own folder on one thread, so a corner takes about a third as long as one deck holding the three points in turn (``signoff sim signoff/duibias.toml startup --schematic --corner tt``: 3 min 14 s with the three decks, 10 min 35 s with the single deck before this change). A missing header, netlist or deck, or an ngspice error, ends it with a non-zero exit. It then measures the three waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 400 ns so that a dead core fails the row. The command prints every point and the worst of them as ``t_settle_ns``. A missing or garbled waveform makes it exit with an error. The crossings study renders the same three decks and measures them with the same function.
 
-The figures below are from ``signoff run signoff/duibias.toml`` on commit b9a4795, on the ``vco_top`` schematic. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds, and at tt and ff the amplitude overshoots by up to 11 % while the bias settles, which sets ``t_settle_ns`` there.
+The figures below are from ``signoff run signoff/duibias.toml`` on commit d7b3342, on the ``vco_top`` schematic. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds, and at tt and ff the amplitude overshoots by up to 11 % while the bias settles, which sets ``t_settle_ns`` there.
 
 ======  =========  ===========  ===========  ========  ==================
 corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V  worst ns  amplitude at 1.2 V
 ======  =========  ===========  ===========  ========  ==================
-tt      19.91      19.95        20.87        20.87     0.77 V
-ss      27.21      27.13        29.28        29.28     0.65 V
-ff      15.52      15.70        16.09        16.09     0.82 V
+tt      19.44      19.49        20.63        20.63     0.75 V
+ss      26.43      26.35        29.09        29.09     0.62 V
+ff      15.22      23.56        15.74        23.56     0.80 V
 ======  =========  ===========  ===========  ========  ==================
 
 The single deck that the bench was before this change ran the three points in turn and continued the trrandom sequence from one point to the next, so its second and third points saw other noise. Its ``signoff sim ... startup --schematic`` runs gave 18.70 and 20.42 ns at tt and 29.49 ns at ss for the last two points. The step was tried by a one-off script outside the tree, which rendered the tt deck with ``vctrl`` at 1.2 V at other steps: 3 ps steps gave 20.40 ns against 20.42 ns and ran in 168 s (a 2 ps point takes about 210 s), while 4 ps steps ran in 68 s but delayed the growth by almost 10 ns (29.89 ns), so the 2 ps steps stay.
@@ -259,17 +259,17 @@ The single deck that the bench was before this change ran the three points in tu
 Growth time constant
 ~~~~~~~~~~~~~~~~~~~~
 
-Once the pairs' negative conductance exceeds the tank's, the amplitude grows as exp(t G / 2 C_diff), with G = (gm1 + gm3)/2 - 1/Rp, so the amplitude's growth time constant is 2 C_diff/G. Halving the seed current therefore delays the settling by 2 C_diff/G ln 2. ``tests/test_core.py`` checks this at tt with ``vctrl`` at 1.2 V, with two 100 ns runs that differ only in the noise current. ``core.growth_constant`` takes C_diff, Rp and the margin of the small-signal tank from the sizing record (quasi-static varactors, at the static point). The figures are from ``python3 -m pytest -s tests/test_core.py -k noise`` on commit a5d492b.
+Once the pairs' negative conductance exceeds the tank's, the amplitude grows as exp(t G / 2 C_diff), with G = (gm1 + gm3)/2 - 1/Rp, so the amplitude's growth time constant is 2 C_diff/G. Halving the seed current therefore delays the settling by 2 C_diff/G ln 2. ``tests/test_core.py`` checks this at tt with ``vctrl`` at 1.2 V, with two 100 ns runs that differ only in the noise current. ``core.growth_constant`` takes C_diff, Rp and the margin of the small-signal tank from the sizing record (quasi-static varactors, at the static point). The figures are from ``python3 -m pytest -s tests/test_core.py -k noise`` on commit d7b3342.
 
 ==============================================  =====================
 quantity                                        value
 ==============================================  =====================
-C_diff, Rp and margin from the sizing record    599 fF, 326 ohm, 2.51
-C_diff/G                                        129 ps
-t_settle, full and half noise current           20.985 and 21.173 ns
-delay                                           189 ps
-2 C_diff/G ln 2                                 179 ps
-C_diff/G ln 2                                   90 ps
+C_diff, Rp and margin from the sizing record    599 fF, 326 ohm, 2.44
+C_diff/G                                        135 ps
+t_settle, full and half noise current           20.716 and 20.915 ns
+delay                                           199 ps
+2 C_diff/G ln 2                                 188 ps
+C_diff/G ln 2                                   94 ps
 ==============================================  =====================
 
 The first version of the test took tau as C_diff/G, which is the time constant of the stored energy, and missed by a factor of two. It stays in the test file as an expected failure and is listed in ``signoff/pending``.
@@ -277,7 +277,7 @@ The first version of the test took tau as C_diff/G, which is the time constant o
 Crossings
 ~~~~~~~~~
 
-``python3 -m duibias.vco_crossings`` runs ``tune``, ``tune_rf`` and the three ``startup`` decks at every crossing of the plan, on the schematic, and writes the table of the crossing notes. On commit f3c7359 the core starts at every crossing and every ``vctrl`` point, within 39.6 ns at worst (ss, 1.14 V, -40 degC), and oscillates on the RF card everywhere with at least 0.84 Vpp. The band does not hold at three crossings. At ss, 1.14 V and -40 degC the bottom edge is 7.175 GHz, 85 MHz over the row, and at ff and 125 degC the top edge is 7.473 GHz at 1.14 V and 7.453 GHz at 1.26 V, 47 and 67 MHz under it. Cooling ss moves its bottom edge up by 198 MHz (from 6.977 GHz) and heating ff moves its top edge down by 85 MHz (from 7.538 GHz), while the locked corners leave 18 to 43 MHz at the edges. Covering the crossings would need more tuning range, which the capacitance budget does not have, so the misses are listed rather than mended. At ff and 125 degC the core also draws 2.179 mA (1.26 V) and 2.010 mA (1.14 V) while it oscillates, over the 2.0 mA row, and ``tune_rf``'s low end lies outside its 1 % check at four of the five crossings, as at tt and ff. Each is listed in ``signoff/pending``.
+``python3 -m duibias.vco_crossings`` runs ``tune``, ``tune_rf`` and the three ``startup`` decks at every crossing of the plan, on the schematic, and writes the table of the crossing notes. On commit f3c7359, which holds the record before the band runs took the tune bench's noise (k = 64 and 163.2 um of varactor against the shipped k = 61 and 164.0 um), the core starts at every crossing and every ``vctrl`` point, within 39.6 ns at worst (ss, 1.14 V, -40 degC), and oscillates on the RF card everywhere with at least 0.84 Vpp. The band does not hold at three crossings. At ss, 1.14 V and -40 degC the bottom edge is 7.175 GHz, 85 MHz over the row, and at ff and 125 degC the top edge is 7.473 GHz at 1.14 V and 7.453 GHz at 1.26 V, 47 and 67 MHz under it. Cooling ss moves its bottom edge up by 198 MHz (from 6.977 GHz) and heating ff moves its top edge down by 85 MHz (from 7.538 GHz), while the locked corners leave 18 to 43 MHz at the edges. Covering the crossings would need more tuning range, which the capacitance budget does not have, so the misses are listed rather than mended. At ff and 125 degC the core also draws 2.179 mA (1.26 V) and 2.010 mA (1.14 V) while it oscillates, over the 2.0 mA row, and ``tune_rf``'s low end lies outside its 1 % check at four of the five crossings, as at tt and ff. Each is listed in ``signoff/pending``.
 
 Power-down
 ~~~~~~~~~~
@@ -287,12 +287,12 @@ Power-down
 ======  =========  ===========  ===========
 corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V
 ======  =========  ===========  ===========
-tt      4.02 nA    3.53 nA      3.37 nA
-ss      101.46 nA  65.50 nA     22.62 nA
-ff      2.90 nA    2.02 nA      1.70 nA
+tt      4.00 nA    3.51 nA      3.36 nA
+ss      101.73 nA  65.58 nA     22.49 nA
+ff      2.89 nA    2.00 nA      1.68 nA
 ======  =========  ===========  ===========
 
-On the earlier sizing (k = 55, varactors of 180 um as one device, 108.41 nA at ss and ``vctrl`` 0 V), a one-off script outside the tree ran the ``pd`` deck with each source and the tail nodes printed on their own, which splits the ss figure at ``vctrl`` 0 V. Of the 98.3 nA from ``vdd``, 77.6 nA leaves through ``vctrl``: the varactors' p+ drains and sources sit on ``vctrl`` and their n-well on ``vdd``, so each well junction is reverse biased by the whole supply at 125 degC. The other 20.6 nA passes the tail stack. With M_T and the footer both off, the node between them rises to 0.13 V, and the 200 um footer at 0.13 um passes that current with its gate at ``vss``. The bias draws 10.2 nA from ``vdda``. The stretch row is missed at ss and listed. Even with ``vctrl`` at 1.2 V the tail and the bias alone exceed it. A switched well for the varactors and a longer footer would change the plan's core, so they are left for a design review. The resized core reads 101.46 nA there, with 163 um of varactor and a 256 um M_T, and was not split again.
+On the earlier sizing (k = 55, varactors of 180 um as one device, 108.41 nA at ss and ``vctrl`` 0 V), a one-off script outside the tree ran the ``pd`` deck with each source and the tail nodes printed on their own, which splits the ss figure at ``vctrl`` 0 V. Of the 98.3 nA from ``vdd``, 77.6 nA leaves through ``vctrl``: the varactors' p+ drains and sources sit on ``vctrl`` and their n-well on ``vdd``, so each well junction is reverse biased by the whole supply at 125 degC. The other 20.6 nA passes the tail stack. With M_T and the footer both off, the node between them rises to 0.13 V, and the 200 um footer at 0.13 um passes that current with its gate at ``vss``. The bias draws 10.2 nA from ``vdda``. The stretch row is missed at ss and listed. Even with ``vctrl`` at 1.2 V the tail and the bias alone exceed it. A switched well for the varactors and a longer footer would change the plan's core, so they are left for a design review. The resized core reads 101.73 nA there, with 164 um of varactor and a 244 um M_T, and was not split again.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -302,15 +302,20 @@ Two faults of the plan are held against the VCO rows, each by two ``[[fault]]`` 
 =======================  ========================  ==============  ==============  ==============
 fault                    row                       tt              ss              ff
 =======================  ========================  ==============  ==============  ==============
-none                     ``swing``                 1.531 Vpp       1.300 Vpp       1.636 Vpp
-R_T doubled              ``swing``                 1.385 Vpp       1.101 Vpp       1.511 Vpp
-none                     ``tail_current``          0.60 %          0.94 %          1.52 %
-R_T doubled              ``tail_current``          15.63 %         11.42 %         18.15 %
-none                     ``startup``               20.87 ns        29.28 ns        16.09 ns
-start-up leg removed     ``startup``               263.78 ns       178.58 ns       358.06 ns
+none                     ``swing``                 1.495 Vpp       1.250 Vpp       1.607 Vpp
+R_T doubled              ``swing``                 1.352 Vpp       1.048 Vpp       1.486 Vpp
+none                     ``tail_current``          0.49 %          1.31 %          1.45 %
+R_T doubled              ``tail_current``          15.30 %         11.68 %         17.66 %
+none                     ``startup``               20.63 ns        29.09 ns        23.56 ns
+start-up leg removed     ``startup``               264.12 ns       179.87 ns       358.02 ns
 =======================  ========================  ==============  ==============  ==============
 
-The doubled R_T lowers the ss swing by 15 %, not the third the plan expected, which leaves it 301 mV over the 0.8 Vpp row. The swing entry therefore survives at every corner and is listed, while ``tail_current`` catches the fault everywhere. Without its start-up leg the bias still starts from leakage, fastest at ss where it is hot, so ``startup`` catches that fault at tt and ff but not at ss. ``bias_settle`` catches it at every corner.
+The doubled R_T lowers the ss swing by 16 %, not the third the plan expected, which leaves it 248 mV over the 0.8 Vpp row. The swing entry therefore survives at every corner and is listed, while ``tail_current`` catches the fault everywhere. Without its start-up leg the bias still starts from leakage, fastest at ss where it is hot, so ``startup`` catches that fault at tt and ff but not at ss. ``bias_settle`` catches it at every corner.
+
+Studies outside CI
+------------------
+
+The pre-layout and spiral-Q studies below, like the crossings, ran on the record before the band runs of the sizing took the ``tune`` bench's noise (review finding R2). That record held k = 64 and 163.2 um of varactor, against the shipped k = 61 and 164.0 um, and ``tune`` put its band edges 12 to 15 MHz lower (the top at ff 7.538 against 7.553 GHz, the bottom at tt 7.047 against 7.059 GHz). The studies were not run again on the shipped record. Each section names the commit it ran on.
 
 Pre-layout capacitance
 ----------------------

@@ -244,69 +244,10 @@ scaled to another card's capacitance:
    varactor.instance("XVP", "outp", "vctrl", "vdd", 180, nqs=True, devices=25.75)
    # XVP vctrl outp vctrl vdd sg13_lv_pmos w=6u l=0.25u ng=3 m=25.75 pre_layout=1 rfmode=1
 
-The ``tune_rf`` bench runs the tuning sweep with the varactors on the RF card at the drawn grouping,
-scaled to the quasi-static card's capacitance (see the VCO core notes, "Varactor loss").
-
 Non-quasi-static varactors
 --------------------------
 
 The signed-off ``tune`` bench uses the quasi-static card. The ``tune_rf`` bench runs the same sweep
-with both varactors on the RF card at every corner, and the ``rf_swing`` row holds its smallest
-swing to 0.8 Vpp. Its command, ``python3 -m duibias.tune_rf``, takes these steps at each corner:
-
-1. It finds XVP and XVN by instance name in the netlist that signoff hands it, so it follows the
-   extracted netlist once the core is drawn. It refuses a netlist without exactly one of each, a
-   varactor whose drain and source are on different nets, and a line without a plain ``m=``.
-2. It scales m of each varactor. The RF card describes the kit's RF device, which holds more
-   capacitance than the drawn one, so without the scaling the bench would add capacitance as well
-   as loss. One ``.ac`` run at 10 MHz places a group on the signed-off card and groups on the RF
-   card at m from 0.5 to 1.2, with the gate at 0.6 V, vctrl at 1.2 V and the well on the corner's
-   supply, and the factor is interpolated where the two capacitances are equal. w, l and ng stay as
-   drawn, and m scales C and loss together, so the group keeps its Q. The factor is printed as
-   ``scale_xvp`` and ``scale_xvn``.
-3. It runs the five vctrl points on the rewritten netlist (``benches/tune_rf0.sp`` to
-   ``tune_rf4.sp``) and a reference point at vctrl 1.2 V on the unchanged netlist
-   (``benches/tune_rf_ref.sp``), each as its own ngspice process, three at a time. The transient,
-   noise source, seed and integration are those of ``benches/tune.sp``.
-4. It measures every point as the ``tune`` post script does and prints the same figures, with the
-   reference's frequency as ``f_low_ref_ghz``. When every point oscillates, the lowest frequency must
-   lie within 1 % of the reference, or the command fails, because the scaling has then not held
-   the capacitance. A point that does not oscillate gives ``swing_vpp = 0``, and the band is not
-   compared.
-
-The committed ``netlists/vco.spice`` still holds each varactor as one device of 90 fingers with no
-``m=``, which the command refuses. The figures below come from
-``signoff sim signoff/duibias.toml tune_rf --schematic --corner tt`` (and ``ss`` and ``ff``) on the
-shipped sizing record, with the two varactor lines rendered as 45 groups of two fingers
-(``w=4.0u l=0.25u ng=2 m=45 pre_layout=1``, the same 180 um). Each corner took about 285 s of CPU
-time and under 2 minutes on three cores.
-
-=============================  ==========  ============  ==========
-vctrl (V)                      tt (GHz)    ss (GHz)      ff (GHz)
-=============================  ==========  ============  ==========
-0                              7.680       7.768         7.519
-0.3                            7.644       7.734         7.481
-0.6                            7.607       7.701         7.441
-0.9                            7.562       7.601         7.402
-1.2                            7.022       none          7.095
-1.2, signed-off card           6.962       6.799         6.917
-=============================  ==========  ============  ==========
-
-=============================  ==========  ============  ==========
-figure                         tt          ss            ff
-=============================  ==========  ============  ==========
-scale factor on m              0.738       0.736         0.739
-smallest swing (Vpp)           0.992       0             1.281
-largest core current (mA)      1.148       none          1.142
-lowest against reference       +0.85 %     not compared  +2.57 %
-=============================  ==========  ============  ==========
-
-The RF card holds about 35 % more capacitance than the drawn group at the bias of the scaling, so m
-falls to about 0.74 of the drawn value at every corner. At tt the sweep meets ``rf_swing`` with
-0.99 Vpp and its low end lies 0.85 % above the reference. At ss the core does not oscillate at vctrl
-1.2 V (0.27 V differential amplitude after 40 ns), where the signed-off card gives 6.80 GHz, so the
-row fails. At ff the low end lies 2.57 % above the reference, so the command fails and the row is
-not measured. One candidate cause is the shape of the two cards' C-V curves. The low end of the
-band sits on the steep part of the tuning curve (-1.0 to -1.8 GHz/V between vctrl 0.9 and 1.2 V),
-where a match at one bias need not hold over the whole swing. We have not checked this yet. The
-case is listed as ``misses:vco_rf_varactor``.
+with both varactors on the RF card at every corner, with m scaled so that the RF group holds the drawn
+group's capacitance at 10 MHz, and the ``rf_swing`` row holds its smallest swing to 0.8 Vpp. Its
+steps and figures are in the VCO core notes, "Varactor loss".

@@ -33,4 +33,4 @@ Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `mak
 
 The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets every bias row at tt, ss and ff: `bias_drift` (7.4 % at worst against 15 %), `branch_ratio` (0.74 %), and the project's rows `bias_settle` (67 ns at worst), `bias_final` and `bias_retrigger` (50 ns at worst). With `en` low it draws 9.7 nA at ss, under the 10 nA of its stretch row. `doc/bias.rst` gives the figures and the run that made them.
 
-The VCO core is sized by `python3 -m duibias.sizing specs/vco.toml` with the varactor's Q from the kit's RF card, and measured on the `vco_top` schematic by the `tune`, `tune_rf`, `startup` and `pd` benches, with an allowance for the tank wiring in place of extraction. It meets `core_current`, `tune_low`, `tune_high`, `swing`, `startup` and `tail_current` on the schematic at tt, ss and ff, and settles within 30 ns of the enable edge. On the RF card (`tune_rf`) it oscillates at every corner with at least 0.90 Vpp, but the bench's own 1 % check of the low end fails at tt and ff, so `rf_swing` stays open. The start-up margin with the RF card's Q reaches 1.27 at ss against the plan's 1.5. With `en` low it draws up to 101 nA at ss, over the 10 nA stretch row, mostly through the varactor wells into `vctrl`. `doc/vco.rst` gives the figures and `doc/crossings.rst` the crossing corners. Its layout and phase noise are not built yet. `signoff/pending` lists every open item with its reason.
+The VCO core is sized by `python3 -m duibias.sizing specs/vco.toml` with the varactor's Q from the kit's RF card, and measured on the `vco_top` schematic by the `tune`, `tune_rf`, `startup` and `pd` benches, with an allowance for the tank wiring in place of extraction. It meets `core_current`, `tune_low`, `tune_high`, `swing`, `startup` and `tail_current` on the schematic at tt, ss and ff, and settles within 30 ns of the enable edge. On the RF card (`tune_rf`) it oscillates at every corner with at least 0.83 Vpp, but the bench's own 1 % check of the low end fails at tt and ff, so `rf_swing` stays open. The start-up margin with the RF card's Q reaches 1.25 at ss against the plan's 1.5. With `en` low it draws up to 102 nA at ss, over the 10 nA stretch row, mostly through the varactor wells into `vctrl`. `doc/vco.rst` gives the figures and `doc/crossings.rst` the crossing corners. Its layout and phase noise are not built yet. `signoff/pending` lists every open item with its reason.
