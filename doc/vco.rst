@@ -221,7 +221,7 @@ smallest swing (Vpp)       1.220       0.831       1.408
 largest current (mA)       1.259       1.346       1.252
 =========================  ==========  ==========  ==========
 
-The core now oscillates on the RF card at every corner, at ss with 0.83 Vpp at the low end, where k = 55 gave none. That is only 31 mV over the row, and the spiral-Q study below shows how little room it leaves. The bench's own check fails at tt and ff, though, so signoff takes no ``rf_swing`` there, and the row stays open. The offset is not the scaling's. The scaled varactor holds the drawn card's capacitance at 10 MHz within 1 % (``tests/test_tune_rf.py``), and small-signal at 7 GHz the RF card holds only 1 to 5 % less than at 10 MHz, the most just above the threshold. Most of it is the loss itself. The lossy tank swings less (1.41 against 1.61 Vpp at ff), so the varactors spend less of the cycle in full inversion and the low end rises. The review of the repair loaded the signed-off card with a resistor of the varactors' large-signal conductance instead, and that alone moved the low end by +1.89 % at ff and +0.96 % at tt on the previous record (k = 64), against +2.10 % and +1.51 % on the RF card. The channel's own dynamics add the remaining 0.2 to 0.5 %. Three one-off runs outside the tree of the ff point at ``vctrl`` 1.2 V, also on the previous record, show how the offset moves with m:
+The core now oscillates on the RF card at every corner, at ss with 0.83 Vpp at the low end, where k = 55 gave none. That is only 31 mV over the row, and the spiral-Q study below shows how little room it leaves. The bench's own check fails at tt and ff, though, so signoff takes no ``rf_swing`` there, and the row stays open. The offset is not the scaling's. The scaled varactor holds the drawn card's capacitance at 10 MHz within 1 % (``tests/test_tune_rf.py``), and small-signal at 7 GHz the RF card holds only 1 to 5 % less than at 10 MHz, the most just above the threshold (a one-off run outside the tree of one group at each corner). Most of it is the loss itself. The lossy tank swings less (1.41 against 1.61 Vpp at ff), so the varactors spend less of the cycle in full inversion and the low end rises. The review of the repair loaded the signed-off card with a resistor of the varactors' large-signal conductance instead, and that alone moved the low end by +1.89 % at ff and +0.96 % at tt on the previous record (k = 64), against +2.10 % and +1.51 % on the RF card. The channel's own dynamics add the remaining 0.2 to 0.5 %. Three one-off runs outside the tree of the ff point at ``vctrl`` 1.2 V, also on the previous record, show how the offset moves with m:
 
 =========================================================  ==========  =========
 varactor on the RF card at ff, ``vctrl`` 1.2 V              f (GHz)     against

@@ -86,7 +86,8 @@ Grouping
 The layout draws the varactor of each side as devices of three 2 um fingers, each device on its own
 diffusion with its gate contacted at both ends, the devices of ``outp`` and ``outn`` interleaved.
 The kit's cards assume gate contacts at both ends (``ngcon=2``). The grouping sets both the loss and
-the tuning range, as a run of 96 fingers at tt shows (gate 0.6 V, RF card's Q at 7.3 GHz):
+the tuning range, as a one-off run outside the tree of 96 fingers at tt shows (gate 0.6 V, RF card's Q at
+7.3 GHz):
 
 =========================  =====  =====  =====  =====  =====  =====  =====
 fingers a device           1      2      3      4      5      6      8
