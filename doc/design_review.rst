@@ -224,7 +224,7 @@ The plan's fifth round (findings 23 to 27) checked the shipped core against the 
 Review of the repair
 --------------------
 
-A helper that had no part in the repair read the plan and its fifth and sixth rounds, then reviewed the changes since the core of the previous issue. It worked the hand margin at ss from the tables and the record, probed the sizing with faked band runs, and ran its own decks at tt and ff. Four faults held.
+A helper that had no part in the repair was given the plan and its fifth and sixth rounds and the diff since the core of the previous issue, before findings R2 and R3 were mended. By its report it worked the hand margin at ss from the tables and the record, probed the sizing with faked band runs, and ran its own decks at tt and ff. It reported four faults, each shown with its run or probe.
 
 == ======================================================= ================================================================ ==========================================================
 #  failing case                                            what we did                                                      test or run that covers it

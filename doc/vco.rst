@@ -157,7 +157,7 @@ ss          25.56 uA       0.995 mA       0.982 mA             1.333 mA
 ff          21.03 uA       1.146 mA       1.129 mA             1.241 mA
 =========== ============== ============== ==================== =================
 
-The oscillating column is the mean supply current of the sizing's band transients, the higher of ``vctrl`` 0 and 1.2 V at ff and ``vctrl`` 1.2 V at tt and ss. The ngspice column is the operating point that the ``tune`` bench prints for ``tail_current``. The resistor tail for the tail study of the next release is sized to the same static current at tt: 144 ohm.
+The oscillating column is the mean supply current of the sizing's band transients, the higher of ``vctrl`` 0 and 1.2 V at ff and ``vctrl`` 1.2 V at tt and ss. The ngspice column is the operating point that the ``tune`` bench prints for ``tail_current``, in the sign-off run on commit d7b3342. The resistor tail for the tail study of the next release is sized to the same static current at tt: 144 ohm.
 
 Tuning
 ------
@@ -204,7 +204,7 @@ The ``tune`` bench keeps the card that goes with the drawn varactor, whose Q is 
 1. finds XVP and XVN by instance name and refuses a netlist without exactly one of each, a varactor whose drain and source are on different nets, and a line without a plain ``m=``;
 2. scales m of both varactors so that the RF card's capacitance at 10 MHz, averaged over the gate swinging 0.5 V about 0.6 V with ``vctrl`` at 1.2 V, equals the drawn card's, in one ``.ac`` run with the corner's models. The RF card carries the kit's RF device's extra capacitance (17 to 28 % at three 2 um fingers), which the drawn device does not have. m scales the capacitance and the loss together, so the group keeps its Q;
 3. runs the five points of the sweep on the rewritten netlist (``benches/tune_rf0.sp`` to ``tune_rf4.sp``) and a reference point at ``vctrl`` 1.2 V on the unchanged netlist (``benches/tune_rf_ref.sp``), three ngspice processes at a time on one thread each, with the transient, noise, seed and integration of ``tune``;
-4. prints the figures of ``tune`` and the reference frequency, and fails when the lowest frequency lies more than 1 % from the reference, because the scaling would then not hold the capacitance. A point that does not oscillate prints a swing of 0, which fails the row.
+4. prints the figures of ``tune`` and the reference frequency, and fails when the lowest frequency lies more than 1 % from the reference. The check was meant to show that the scaling holds the capacitance, but the loss itself raises the low end too (see below). A point that does not oscillate prints a swing of 0, which fails the row.
 
 The figures are from the same signoff run (``build/signoff/duibias/spec/tune_rf/<corner>/command.log``).
 

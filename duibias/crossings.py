@@ -7,6 +7,7 @@ hot-fast or cold-slow shows up here.
 """
 
 import argparse
+import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +19,18 @@ from duibias.sizing import bias as bias_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC_FILES = ("signoff/duibias.limits.toml", "signoff/duibias.toml")
+
+
+def tree():
+    """The commit the figures are made on, and whether the tree had changes on top of it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "this tree"
+    return f"the tree of commit {commit} with changes not yet committed" if changes else f"commit {commit}"
 
 
 def row_limit(figure, root=ROOT):

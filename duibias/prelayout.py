@@ -3,14 +3,13 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from duibias import crossings, measure, render, spice, vco_crossings
-from duibias.crossings import Crossing, write_section
+from duibias.crossings import Crossing, tree, write_section
 from duibias.sizing.core import CORNERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,18 +67,6 @@ def pre_layout_off(text, devices=DEVICES, cell=CELL):
 
 def locked_corners():
     return [Crossing(name, *CORNERS[name]) for name in ("tt", "ss", "ff")]
-
-
-def tree():
-    """The commit the figures are made on, and whether the tree had changes on top of it."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "this tree"
-    return f"the tree of commit {commit} with changes not yet committed" if changes else f"commit {commit}"
 
 
 def decks():

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from duibias import measure, prelayout, render, spice, vco_crossings
-from duibias.crossings import write_section
+from duibias.crossings import tree, write_section
 from duibias.sizing import tank
 from duibias.sizing.common import SpecError
 from duibias.startup import RunError
@@ -248,7 +248,7 @@ def main(argv=None):
                              "(default: enough for the resolution)")
     args = parser.parse_args(argv)
 
-    made_on = prelayout.tree()
+    made_on = tree()
     try:
         spiral = tank.design(tank.read_spec())
         model = MODEL.read_text()

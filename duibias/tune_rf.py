@@ -259,8 +259,8 @@ def sweep_figures(paths, reference, settings=render.TUNE, required=True):
 def check_band(low, reference, band=BAND):
     if not abs(low / reference - 1) <= band:
         raise BandError(f"the lowest frequency {low:.4f} GHz is {(low / reference - 1) * 100:+.2f} % from the "
-                        f"signed-off card's {reference:.4f} GHz, outside {band * 100:g} %, so the scaled varactors "
-                        f"do not hold the signed-off capacitance")
+                        f"signed-off card's {reference:.4f} GHz, outside {band * 100:g} %, the bench's check; the loss itself "
+                        f"raises the low end, so this alone does not show that the scaling is wrong")
 
 
 # command line

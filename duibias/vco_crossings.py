@@ -13,7 +13,7 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from duibias import crossings, measure, render, spice, tune_rf
-from duibias.crossings import CROSSINGS, write_section
+from duibias.crossings import CROSSINGS, tree, write_section
 from duibias.startup import RunError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -222,15 +222,15 @@ def peak_lines(results):
         "listed as a ``misses:`` row in ``signoff/pending``.") + [""]
 
 
-def report(results):
+def report(results, made_on="this tree"):
     """The vco_top section of doc/crossings.rst and the misses, one per crossing and figure."""
     rule = "  ".join("=" * width for _, _, width in COLUMNS)
     rf_limit = LIMITS["rf_swing_vpp"][1]
     lines = [
         *paragraph(
             "The VCO rows at the crossings were made on the schematic with ``python3 -m duibias.vco_crossings`` "
-            "(``make vco-crossings``). The decks are the ``tune``, ``tune_rf`` and ``startup`` benches with the "
-            "crossing's models, temperature and supply, and the capacitor corner follows the resistor corner. A "
+            f"(``make vco-crossings``) on {made_on}. The decks are the ``tune``, ``tune_rf`` and ``startup`` "
+            "benches with the crossing's models, temperature and supply, and the capacitor corner follows the resistor corner. A "
             "core that does not oscillate at some ``vctrl`` point has no tuning figures (shown as dead), and its "
             "start-up reads the whole 400 ns run, so the settling time of ``bias_settle`` on the schematic is given "
             "beside it to show whether the bias is to blame. The static current is the core's operating point with "
@@ -241,8 +241,9 @@ def report(results):
             "temperature and supply in a header file and the cells in a netlist file, as signoff gives them. Its "
             "capacitance run, its five points on the kit's RF card and its reference point on the signed-off card "
             "are separate jobs. The RF swing is the smallest over the sweep. The band holds when the sweep's "
-            f"lowest frequency lies within {tune_rf.BAND * 100:g} % of the reference point's, which shows that the "
-            "scaled varactors keep the signed-off capacitance, and a band that fails is a miss."),
+            f"lowest frequency lies within {tune_rf.BAND * 100:g} % of the reference point's, the bench's own check, "
+            "and a band that fails is a miss. The loss itself lowers the swing and raises the low end, so the check "
+            "also fails where the scaling holds (the VCO core notes, \"Varactor loss\")."),
         "",
         *paragraph(
             f"The limits are those of the locked rows, the project's ``rf_swing`` row (at least {rf_limit:g} Vpp) "
@@ -283,6 +284,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     chosen = [crossing for crossing in CROSSINGS if not args.crossing or crossing.name in args.crossing]
     work = Path(args.work)
+    made_on = tree()
 
     # the long startup and tune runs go first, so the pool ends together
     startup = [f"startup{index}" for index in range(len(render.STARTUP["vctrl"]))]
@@ -317,7 +319,7 @@ def main(argv=None):
     except measure.MeasureError as error:
         print(f"vco_crossings: {error}", file=sys.stderr)
         return 2
-    text, misses = report([(crossing, figures[crossing.name]) for crossing in chosen])
+    text, misses = report([(crossing, figures[crossing.name]) for crossing in chosen], made_on)
     write_section(Path(args.out), HEADING, text)
     print(text)
     for crossing, name, value in misses:

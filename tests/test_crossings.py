@@ -92,6 +92,11 @@ def test_vco_rf_swing_column_is_judged_by_its_row(swing, result):
     assert [name for _, name, _ in misses] == ([] if result == "meets" else ["rf_swing_vpp"])
 
 
+def test_vco_report_names_the_tree_it_was_made_on():
+    text, _ = vco_crossings.report([(CORNER, vco_figures())], "commit abc1234")
+    assert "(``make vco-crossings``) on commit abc1234." in " ".join(text.split())
+
+
 def test_band_check_can_be_left_out_of_the_judgement():
     failing = vco_figures(rf_band=False, rf_band_pct=2.57)
     assert vco_crossings.misses_of(failing, ("rf_swing_vpp",)) == ["rf_band_pct"]
