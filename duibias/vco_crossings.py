@@ -300,7 +300,7 @@ def main(argv=None):
             scaled = {crossing: pool.submit(benches[crossing].scale) for crossing in chosen}
             futures = [pool.submit(run_job, job, netlist, work, decks, benches, scaled) for job in jobs]
             done = results([*scaled.values(), *futures])[len(scaled):]
-    except (FileNotFoundError, RunError, tune_rf.NetlistError, spice.SpiceError, measure.MeasureError) as error:
+    except (FileNotFoundError, RunError, tune_rf.NetlistError, tune_rf.ScalingError, spice.SpiceError, measure.MeasureError) as error:
         print(f"vco_crossings: {error}", file=sys.stderr)
         return 2
 

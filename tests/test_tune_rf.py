@@ -98,7 +98,7 @@ def test_scaled_rf_group_holds_the_signed_off_capacitance(tmp_path):
 def test_a_capacitance_outside_the_scales_fails(target):
     capacitances = [scale * 1e-15 for scale in tune_rf.SCALES]
     assert tune_rf.scale_factor(0.75e-15, capacitances) == pytest.approx(0.75)
-    with pytest.raises(tune_rf.RunError, match="outside"):
+    with pytest.raises(tune_rf.ScalingError, match="outside"):
         tune_rf.scale_factor(target, capacitances)
 
 
