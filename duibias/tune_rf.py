@@ -1,15 +1,20 @@
 """The tune sweep with both varactors on the kit's RF card, run by signoff as the tune_rf bench."""
 
 import argparse
+import json
+import math
 import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from duibias import measure, render, spice
-from duibias.rfcard import (GATE_PHASES, SCALES, NetlistError, ScalingError, capacitance_scales, find_varactors,
-                            rf_netlist, scale_factor)
+import numpy as np
+
+from duibias import measure, render, spice, varactor
+from duibias.rfcard import (CONTROL_V, GATE_PHASES, SCALES, MatchError, NetlistError, ScalingError, capacitance_match,
+                            capacitance_scales, check_match, find_varactors, rf_netlist, scale_factor, worst_error)
+from duibias.sizing.core import varactor_mean
 from duibias.startup import RunError, compose, required_file
 
 BAND = 0.01
@@ -77,11 +82,100 @@ def sweep_figures(paths, reference, settings=render.TUNE, required=True):
 def check_band(low, reference, band=BAND):
     if not abs(low / reference - 1) <= band:
         raise BandError(f"the lowest frequency {low:.4f} GHz is {(low / reference - 1) * 100:+.2f} % from the "
-                        f"signed-off card's {reference:.4f} GHz, outside {band * 100:g} %, the bench's check; the loss itself "
-                        f"raises the low end, so this alone does not show that the scaling is wrong")
+                        f"reference point's {reference:.4f} GHz, which carries the same loss on the signed-off card, "
+                        f"outside {band * 100:g} %, the bench's check of the capacitance scaling")
+
+
+# reference point: the signed-off card with the varactors' loss across the tank
+
+# the reference's first resistor, before its own swing is known
+REFERENCE_GUESS = {"swing_vpp": 1.0, "node_v": 0.6, "f_ghz": 7.0}
+REFERENCE_TOLERANCE = 0.02
+REFERENCE_RUNS = 3
+
+
+def loss_resistance(corner, width_um, swing_vpp, node_v, f_ghz, vctrl=CONTROL_V):
+    """2/G between outp and outn, with G the conductance omega C / Q of one side's varactors averaged over
+    a sinusoidal swing of its gate: C from the signed-off card's table, Q from the RF card's.
+
+    The tables hold Q at their own frequency, and a channel's loss goes as omega squared,
+    so G is scaled to f_ghz as the sizing scales it.
+    """
+    if corner not in varactor.CORNERS:
+        raise RunError(f"no varactor tables for corner {corner!r}; they cover {', '.join(varactor.CORNERS)}")
+    for name, value in (("width", width_um), ("swing", swing_vpp), ("frequency", f_ghz)):
+        if not (math.isfinite(value) and value > 0):
+            raise RunError(f"the reference's {name} {value!r} must be a positive number")
+    signed_off = varactor.load(corner)
+    _, conductance = varactor_mean(signed_off, node_v, swing_vpp / 4, vctrl, width_um, varactor.load(corner, card="rf"))
+    conductance *= (f_ghz * 1e9 / signed_off.frequency) ** 2
+    return 2 / conductance
+
+
+def common_mode(path, settings=render.TUNE):
+    """Mean of (v(outp) + v(outn))/2 over the measured part of a tune_rf run, the waveform's sixth column."""
+    data = measure._read_rows(path, 6)
+    keep = data[:, 0] >= settings["settle_ns"] * 1e-9
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasureError(f"{path}: no common mode after {settings['settle_ns']:g} ns")
+    return float(np.mean(data[keep, 5]))
+
+
+def run_reference(deck, header, netlist, folder, corner, width_um, settings=render.TUNE, required=True):
+    """Run the reference point until its resistor agrees with its own swing, common mode and frequency.
+
+    Each run starts from the resistor the last one gives; a run whose resistor lies within
+    REFERENCE_TOLERANCE of the one it gives stands. Returns the waveform, the resistor and the
+    number of runs. A reference that does not oscillate fails, unless it is not `required`,
+    in which case its waveform is returned as it is.
+    """
+    deck = required_file(deck, "the reference deck")
+    text = compose(deck.read_text(), header, netlist)
+    title, _, body = text.partition("\n")
+    vctrl = settings["vctrl"][-1]
+    ohm = loss_resistance(corner, width_um, **REFERENCE_GUESS, vctrl=vctrl)
+    for run in range(1, REFERENCE_RUNS + 1):
+        run_folder = Path(folder) / f"{deck.stem}_{run}"
+        waveform = run_folder / f"{deck.stem}.txt"
+        waveform.unlink(missing_ok=True)
+        began = time.monotonic()
+        spice.run("\n".join([title, f".param rloss={ohm:.6g}", body]), run_folder)
+        print(f"tune_rf: {deck.name} with {ohm:.1f} ohm across the tank ran in {time.monotonic() - began:.0f} s",
+              file=sys.stderr)
+        point = read_point(waveform, vctrl, settings)
+        if not point.alive:
+            if required:
+                raise measure.MeasureError(f"the reference point does not oscillate with {ohm:.1f} ohm across the "
+                                           "tank, so the capacitance scaling can't be checked")
+            return waveform, ohm, run
+        following = loss_resistance(corner, width_um, point.swing, common_mode(waveform, settings),
+                                    point.frequency / 1e9, vctrl)
+        if abs(following / ohm - 1) <= REFERENCE_TOLERANCE:
+            return waveform, ohm, run
+        ohm = following
+    raise RunError(f"the reference's resistor still moves by more than {REFERENCE_TOLERANCE * 100:g} % after "
+                   f"{REFERENCE_RUNS} runs (last {ohm:.1f} ohm)")
 
 
 # command line
+
+RECORD = render.VCO_SIZING
+
+
+def read_record(path):
+    """The VCO sizing record, with the varactor table that the bench needs."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"the sizing record {path} does not exist")
+    try:
+        record = json.loads(path.read_text())
+        width = float(record["varactor"]["w_um"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise RunError(f"the sizing record {path} holds no varactor width ({error})") from None
+    if not (math.isfinite(width) and width > 0):
+        raise RunError(f"the sizing record {path} gives a varactor width of {width} um")
+    return record
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duibias.tune_rf", description=__doc__.splitlines()[0])
@@ -92,6 +186,10 @@ def main(argv=None):
                         help="models, temperature and supply (default: $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="the cells (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                        help="locked corner of the varactor tables that give the reference's loss "
+                             "(default: $SIGNOFF_CORNER)")
+    parser.add_argument("--record", default=str(RECORD), help="the VCO sizing record (default: netlists/vco.json)")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per deck)")
     args = parser.parse_args(argv)
 
@@ -104,31 +202,46 @@ def main(argv=None):
         netlist = required_file(args.netlist, "the netlist (--netlist or $SIGNOFF_NETLIST)").resolve()
         decks = [required_file(deck, "deck") for deck in args.decks]
         reference = required_file(args.reference, "the reference deck")
+        if not args.corner:
+            raise RunError("no corner for the reference's loss; give --corner or set SIGNOFF_CORNER")
+        record = read_record(args.record)
         if len(decks) != len(render.TUNE["vctrl"]):
             raise RunError(f"{len(decks)} decks for {len(render.TUNE['vctrl'])} vctrl points")
 
         folder.mkdir(parents=True, exist_ok=True)
         text = netlist.read_text()
-        scales = capacitance_scales(find_varactors(text), header, folder / "capacitance")
+        scales = capacitance_scales(find_varactors(text, record["varactor"]), header, folder / "capacitance")
         rf = folder / RF_NETLIST
-        rf.write_text(rf_netlist(text, scales))
+        rf.write_text(rf_netlist(text, scales, record["varactor"]))
+        # measured on the file as written, so a rewrite that misplaces m shows here
+        match = worst_error(capacitance_match(text, rf.read_text(), record["varactor"], header, folder / "match"))
 
-        runs = [(deck, rf) for deck in decks] + [(reference, netlist)]
-        *paths, top = run_points(runs, header, folder, args.jobs or len(runs))
+        # the reference reruns on its own thread while the sweep takes the other jobs
+        jobs = args.jobs or len(decks) + 1
+        with ThreadPoolExecutor(1) as side:
+            pending = side.submit(run_reference, reference, header, netlist, folder, args.corner,
+                                  record["varactor"]["w_um"])
+            paths = run_points([(deck, rf) for deck in decks], header, folder, max(1, jobs - 1))
+            top, ohm, _ = pending.result()
         figures, alive = sweep_figures(paths, top)
         figures.update({f"scale_{kind.lower()}": scale for kind, scale in scales.items()})
+        figures["c_scale_err_pct"] = match
+        figures["ref_ohm"] = ohm
+        if alive:
+            figures["ref_offset_pct"] = (figures["f_low_ghz"] / figures["f_low_ref_ghz"] - 1) * 100
         if alive:
             check_band(figures["f_low_ghz"], figures["f_low_ref_ghz"])
         else:
             print("tune_rf: a point does not oscillate, so swing_vpp is 0 and the band is not compared",
                   file=sys.stderr)
+        check_match(match)
     except (RunError, NetlistError, ScalingError, measure.MeasureError) as error:
         print(f"tune_rf: {error}", file=sys.stderr)
         return 2
     except spice.SpiceError as error:
         print(f"tune_rf: {error}", file=sys.stderr)
         return 1
-    except BandError as error:
+    except (BandError, MatchError) as error:
         measure.print_figures(figures, 4)
         print(f"tune_rf: {error}", file=sys.stderr)
         return 1

@@ -66,6 +66,7 @@ class RfBench:
     def __init__(self, corner, netlist, decks, folder):
         # tune_rf includes the header and the netlists by path from the folder of each run
         self.folder = Path(folder).resolve()
+        self.corner = corner
         (self.folder / "decks").mkdir(parents=True, exist_ok=True)
         self.header = self.folder / "header.spice"
         self.header.write_text(f"* {corner.name}: models, temperature and supply\n"
@@ -82,18 +83,24 @@ class RfBench:
     def scale(self):
         """The capacitance run: the factor on m of each varactor, with the RF netlist written from it."""
         text = self.netlist.read_text()
-        scales = tune_rf.capacitance_scales(tune_rf.find_varactors(text), self.header, self.folder / "capacitance")
-        self.rf.write_text(tune_rf.rf_netlist(text, scales))
+        # cells() draws the varactors from this record
+        table = render.load_sizing(render.VCO_SIZING)["varactor"]
+        varactors = tune_rf.find_varactors(text, table)
+        scales = tune_rf.capacitance_scales(varactors, self.header, self.folder / "capacitance")
+        self.rf.write_text(tune_rf.rf_netlist(text, scales, table))
         return scales
 
     def point(self, index, scaled):
         """The waveform of one point of RF_POINTS. A point on the RF card first waits for `scaled`, the
         future of scale(), which must have been handed to the pool ahead of it."""
-        netlist = self.netlist
-        if index is not None:
-            scaled.result()
-            netlist = self.rf
-        (waveform,) = tune_rf.run_points([(self.decks[index], netlist)], self.header, self.folder, 1)
+        if index is None:
+            # the varactor tables stand at the locked corners, so a crossing takes its MOS corner's
+            width = render.load_sizing(render.VCO_SIZING)["varactor"]["w_um"]
+            waveform, _, _ = tune_rf.run_reference(self.decks[None], self.header, self.netlist, self.folder,
+                                                   self.corner.mos, width, required=False)
+            return waveform
+        scaled.result()
+        (waveform,) = tune_rf.run_points([(self.decks[index], self.rf)], self.header, self.folder, 1)
         return waveform
 
 
