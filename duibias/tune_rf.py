@@ -91,7 +91,7 @@ def check_band(low, reference, band=BAND):
 # the reference's first resistor, before its own swing is known
 REFERENCE_GUESS = {"swing_vpp": 1.0, "node_v": 0.6, "f_ghz": 7.0}
 REFERENCE_TOLERANCE = 0.02
-REFERENCE_RUNS = 3
+REFERENCE_RUNS = 4
 
 
 def loss_resistance(corner, width_um, swing_vpp, node_v, f_ghz, vctrl=CONTROL_V):
@@ -121,19 +121,28 @@ def common_mode(path, settings=render.TUNE):
     return float(np.mean(data[keep, 5]))
 
 
-def run_reference(deck, header, netlist, folder, corner, width_um, settings=render.TUNE, required=True):
+def swing_of(waveform, settings=render.TUNE):
+    """Swing, common mode and frequency of the top vctrl point, the reference's first guess where it runs."""
+    point = read_point(waveform, settings["vctrl"][-1], settings)
+    if not point.alive:
+        return REFERENCE_GUESS
+    return {"swing_vpp": point.swing, "node_v": common_mode(waveform, settings), "f_ghz": point.frequency / 1e9}
+
+
+def run_reference(deck, header, netlist, folder, corner, width_um, settings=render.TUNE, required=True,
+                  guess=REFERENCE_GUESS):
     """Run the reference point until its resistor agrees with its own swing, common mode and frequency.
 
-    Each run starts from the resistor the last one gives; a run whose resistor lies within
-    REFERENCE_TOLERANCE of the one it gives stands. Returns the waveform, the resistor and the
-    number of runs. A reference that does not oscillate fails, unless it is not `required`,
-    in which case its waveform is returned as it is.
+    The first run takes the resistor of `guess`, each further one the resistor that the run
+    before gives, and a run whose resistor lies within REFERENCE_TOLERANCE of the one it gives
+    stands. Returns the waveform, the resistor and the number of runs. A reference that does
+    not oscillate fails, unless it is not `required`, in which case its waveform is returned.
     """
     deck = required_file(deck, "the reference deck")
     text = compose(deck.read_text(), header, netlist)
     title, _, body = text.partition("\n")
     vctrl = settings["vctrl"][-1]
-    ohm = loss_resistance(corner, width_um, **REFERENCE_GUESS, vctrl=vctrl)
+    ohm = loss_resistance(corner, width_um, **guess, vctrl=vctrl)
     for run in range(1, REFERENCE_RUNS + 1):
         run_folder = Path(folder) / f"{deck.stem}_{run}"
         waveform = run_folder / f"{deck.stem}.txt"
@@ -216,12 +225,18 @@ def main(argv=None):
         # measured on the file as written, so a rewrite that misplaces m shows here
         match = worst_error(capacitance_match(text, rf.read_text(), record["varactor"], header, folder / "match"))
 
-        # the reference reruns on its own thread while the sweep takes the other jobs
-        jobs = args.jobs or len(decks) + 1
-        with ThreadPoolExecutor(1) as side:
-            pending = side.submit(run_reference, reference, header, netlist, folder, args.corner,
-                                  record["varactor"]["w_um"])
-            paths = run_points([(deck, rf) for deck in decks], header, folder, max(1, jobs - 1))
+        # the top of vctrl first, because the reference starts from the swing of that point on the RF card
+        jobs = max(1, args.jobs or len(decks) + 1)
+        order = list(reversed(range(len(decks))))
+        with ThreadPoolExecutor(jobs) as pool:
+            sweep = {index: pool.submit(run_points, [(decks[index], rf)], header, folder, 1)
+                     for index in order[:jobs]}
+            pending = pool.submit(lambda: run_reference(reference, header, netlist, folder, args.corner,
+                                                        record["varactor"]["w_um"],
+                                                        guess=swing_of(sweep[order[0]].result()[0])))
+            sweep.update({index: pool.submit(run_points, [(decks[index], rf)], header, folder, 1)
+                          for index in order[jobs:]})
+            paths = [sweep[index].result()[0] for index in range(len(decks))]
             top, ohm, _ = pending.result()
         figures, alive = sweep_figures(paths, top)
         figures.update({f"scale_{kind.lower()}": scale for kind, scale in scales.items()})

@@ -92,9 +92,9 @@ def test_reference_settles_on_its_own_swing(files):
 
 def test_reference_that_keeps_moving_fails(files, monkeypatch):
     deck, header, netlist, folder = files
-    values = iter([1000.0, 1100.0, 1210.0, 1331.0])
+    values = iter([1000.0, 1100.0, 1210.0, 1331.0, 1464.1])
     monkeypatch.setattr(tune_rf, "loss_resistance", lambda *args, **kwargs: next(values))
-    with pytest.raises(tune_rf.RunError, match="still moves by more than 2 % after 3 runs"):
+    with pytest.raises(tune_rf.RunError, match="still moves by more than 2 % after 4 runs"):
         tune_rf.run_reference(deck, header, netlist, folder, "tt", WIDTH)
 
 
@@ -154,3 +154,21 @@ def test_ss_reference_lives_with_the_averaged_resistor_and_not_with_the_static_o
           f"swing {live.swing:.3f} Vpp at {live.frequency / 1e9:.4f} GHz")
     assert live.alive and live.amplitude >= 0.4
     assert not dead.alive and averaged > static
+
+
+def test_first_guess_is_the_top_point_and_a_dead_one_falls_back(files):
+    deck, header, netlist, folder = files
+    tune_rf.spice.run(tune_rf.compose(fake_reference(amplitude=0.5, ghz=7.1, common=0.7).replace("{rloss}", "1k"),
+                                      header, netlist), folder / "alive")
+    guess = tune_rf.swing_of(folder / "alive" / "tune_rf_ref.txt")
+    assert guess["swing_vpp"] == pytest.approx(1.0, rel=1e-2) and guess["node_v"] == pytest.approx(0.7, abs=1e-3)
+    assert guess["f_ghz"] == pytest.approx(7.1, rel=1e-3)
+    tune_rf.spice.run(tune_rf.compose(fake_reference(amplitude=0.1).replace("{rloss}", "1k"), header, netlist),
+                      folder / "dead")
+    assert tune_rf.swing_of(folder / "dead" / "tune_rf_ref.txt") is tune_rf.REFERENCE_GUESS
+
+
+def test_reference_from_a_good_guess_runs_once(files):
+    deck, header, netlist, folder = files
+    guess = {"swing_vpp": 1.2, "node_v": 0.6, "f_ghz": 7.0}
+    assert tune_rf.run_reference(deck, header, netlist, folder, "tt", WIDTH, guess=guess)[2] == 1
