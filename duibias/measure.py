@@ -104,6 +104,8 @@ def reference_current(path, corner):
 
 SENTINEL_GHZ = 1000.0
 SENTINEL_MA = 1000.0
+# half the swing row's 0.8 Vpp, as a differential amplitude
+SWING_FLOOR = 0.4
 
 
 @dataclass
@@ -140,7 +142,7 @@ def rising_crossings(time, value, start):
     return crossings[crossings >= start]
 
 
-def tune_point(time, difference, current, vctrl, settle, cycles=100, floor=0.4):
+def tune_point(time, difference, current, vctrl, settle, cycles=100, floor=SWING_FLOOR):
     """Frequency, swing and mean current over the first `cycles` whole cycles after `settle`.
 
     A point with fewer cycles than that, or whose differential amplitude (half the

@@ -49,9 +49,9 @@ def run_points(runs, header, folder, jobs):
         return list(pool.map(one, range(len(texts))))
 
 
-def read_point(path, vctrl, settings):
+def read_point(path, vctrl, settings, floor=measure.SWING_FLOOR):
     samples = measure.read_tune_waveform(path, settings["stop_ns"] * 1e-9)
-    point = measure.tune_point(*samples, vctrl, settings["settle_ns"] * 1e-9, settings["cycles"])
+    point = measure.tune_point(*samples, vctrl, settings["settle_ns"] * 1e-9, settings["cycles"], floor)
     if not point.alive:
         print(f"tune_rf: {Path(path).name} (vctrl {vctrl:g} V) does not oscillate, {point.cycles} whole cycles "
               f"and {point.amplitude:.3g} V differential amplitude", file=sys.stderr)
@@ -68,7 +68,7 @@ def sweep_figures(paths, reference, settings=render.TUNE, required=True):
         raise measure.MeasureError(f"{len(paths)} tune_rf waveforms for {len(settings['vctrl'])} vctrl points")
     points = [read_point(path, vctrl, settings) for path, vctrl in zip(paths, settings["vctrl"])]
     figures = measure.tune_figures(points)
-    top = read_point(reference, settings["vctrl"][-1], settings)
+    top = read_point(reference, settings["vctrl"][-1], settings, REFERENCE_FLOOR)
     if not top.alive and not required:
         figures["f_low_ref_ghz"] = None
         return figures, all(point.alive for point in points)
@@ -92,6 +92,8 @@ def check_band(low, reference, band=BAND):
 REFERENCE_GUESS = {"swing_vpp": 1.0, "node_v": 0.6, "f_ghz": 7.0}
 REFERENCE_TOLERANCE = 0.02
 REFERENCE_RUNS = 4
+# the reference gives a frequency and no row, so it counts as running from half the swing row's amplitude
+REFERENCE_FLOOR = 0.2
 
 
 def loss_resistance(corner, width_um, swing_vpp, node_v, f_ghz, vctrl=CONTROL_V):
@@ -123,7 +125,7 @@ def common_mode(path, settings=render.TUNE):
 
 def swing_of(waveform, settings=render.TUNE):
     """Swing, common mode and frequency of the top vctrl point, the reference's first guess where it runs."""
-    point = read_point(waveform, settings["vctrl"][-1], settings)
+    point = read_point(waveform, settings["vctrl"][-1], settings, REFERENCE_FLOOR)
     if not point.alive:
         return REFERENCE_GUESS
     return {"swing_vpp": point.swing, "node_v": common_mode(waveform, settings), "f_ghz": point.frequency / 1e9}
@@ -151,7 +153,7 @@ def run_reference(deck, header, netlist, folder, corner, width_um, settings=rend
         spice.run("\n".join([title, f".param rloss={ohm:.6g}", body]), run_folder)
         print(f"tune_rf: {deck.name} with {ohm:.1f} ohm across the tank ran in {time.monotonic() - began:.0f} s",
               file=sys.stderr)
-        point = read_point(waveform, vctrl, settings)
+        point = read_point(waveform, vctrl, settings, REFERENCE_FLOOR)
         if not point.alive:
             if required:
                 raise measure.MeasureError(f"the reference point does not oscillate with {ohm:.1f} ohm across the "

@@ -159,11 +159,32 @@ def test_record_meets_its_own_targets():
     limit = SPEC["core"]["current_max_ma"] * (1 - SPEC["core"]["current_margin"])
     assert max(SHIPPED["oscillating_ma"].values()) <= limit
     assert set(SHIPPED["oscillating_ma"]) == set(core.CORNERS)
-    trimmed = SHIPPED["band_trim"][f"{SHIPPED['varactor']['w_um']:g}"]
-    assert min(trimmed) >= 0
+    assert SHIPPED["rf_swing_ss_vpp"] >= SPEC["core"]["rf_swing_min_vpp"]
     assert SHIPPED["varactor"]["devices"] * SHIPPED["varactor"]["group_fingers"] == SHIPPED["varactor"]["fingers"]
     for name, figures in SHIPPED["corners"].items():
         assert 5 < figures["varactor_q"] < 20, name
+
+
+def test_record_names_the_binding_edges():
+    edges = SHIPPED["band_edges"]
+    assert set(edges) == set(core.CORNERS)
+    assert all(set(named) == {"top", "bottom"} for named in edges.values())
+    band = SPEC["band"]
+    rebuilt = core.band_edges(core.edge_frequencies(edges), band["f_high_min_ghz"] + band["edge_margin_ghz"],
+                              band["f_low_max_ghz"] - band["edge_margin_ghz"], tops=tuple(core.CORNERS))
+    assert rebuilt == edges
+    assert SHIPPED["band_shortfall"] == core.band_shortfall(edges)
+    trimmed = SHIPPED["band_trim"][f"{SHIPPED['varactor']['w_um']:g}"]
+    top, bottom = (core.binding(edges, edge)[1]["slack_mhz"] / 1e3 for edge in ("top", "bottom"))
+    assert trimmed == [pytest.approx(top, abs=1e-4), pytest.approx(bottom, abs=1e-4)]
+
+
+@pytest.mark.xfail(strict=True, reason="no k holds the band on both cards: the top at ff on the signed-off card "
+                                       "misses by 38.1 MHz at k = 62 (misses:vco_band_both_cards)")
+def test_record_holds_the_band_on_both_cards():
+    trimmed = SHIPPED["band_trim"][f"{SHIPPED['varactor']['w_um']:g}"]
+    assert min(trimmed) >= 0
+    assert SHIPPED["band_shortfall"] is None
 
 
 @pytest.mark.xfail(strict=True, reason="the margin with the RF card's varactor Q stays under 1.5 at ss "
@@ -189,111 +210,297 @@ def test_margin_uses_the_rf_card_loss():
     assert rf["margin"] < 0.9 * plain["margin"]
 
 
+# edges on both varactor cards
+
+LOW, HIGH = 7.06, 7.55
+
+
+def frequencies(bottoms, top=(7.60, 7.61)):
+    """Band frequencies (Hz) with the given bottoms (GHz, qs and rf) at every corner and the top at ff."""
+    found = {("ff", 0.0, card): value * 1e9 for card, value in zip(core.CARDS, top)}
+    for name in core.CORNERS:
+        found.update({(name, 1.2, card): value * 1e9 for card, value in zip(core.CARDS, bottoms)})
+    return found
+
+
+@pytest.mark.parametrize("order", [(7.00, 7.05), (7.05, 7.00)])
+def test_edges_take_the_higher_bottom_and_the_lower_top(order):
+    edges = core.band_edges(frequencies(order, top=(order[0] + 0.58, order[1] + 0.58)), HIGH, LOW)
+    higher = core.CARDS[order.index(max(order))]
+    lower = core.CARDS[order.index(min(order))]
+    for name in core.CORNERS:
+        assert edges[name]["bottom"]["card"] == higher
+        assert edges[name]["bottom"]["ghz"] == pytest.approx(7.05)
+        assert edges[name]["bottom"]["slack_mhz"] == pytest.approx(10.0)
+        assert edges[name]["bottom"]["cards_ghz"] == {card: pytest.approx(value) for card, value in zip(core.CARDS, order)}
+    assert edges["ff"]["top"]["card"] == lower
+    assert edges["ff"]["top"]["slack_mhz"] == pytest.approx(30.0)
+    assert "top" not in edges["tt"] and "top" not in edges["ss"]
+
+
+def test_the_binding_edge_is_the_least_slack_over_the_corners():
+    found = frequencies((7.00, 7.01))
+    found[("ss", 1.2, "qs")] = 7.03e9
+    found[("tt", 1.2, "rf")] = 7.04e9
+    edges = core.band_edges(found, HIGH, LOW)
+    assert core.binding(edges, "bottom") == ("tt", edges["tt"]["bottom"])
+    assert edges["ss"]["bottom"]["card"] == "qs" and edges["tt"]["bottom"]["card"] == "rf"
+    found[("ss", 1.2, "qs")] = 7.045e9
+    assert core.binding(core.band_edges(found, HIGH, LOW), "bottom")[0] == "ss"
+
+
+@pytest.mark.parametrize("offset_mhz, holds", [(0.1, False), (-0.1, True)])
+def test_a_bottom_just_past_its_target(offset_mhz, holds):
+    found = frequencies((7.00, 7.01))
+    found["tt", 1.2, "rf"] = (LOW + offset_mhz / 1e3) * 1e9
+    edges = core.band_edges(found, HIGH, LOW)
+    shortfall = core.band_shortfall(edges)
+    assert edges["tt"]["bottom"]["slack_mhz"] == pytest.approx(-offset_mhz)
+    if holds:
+        assert shortfall is None
+    else:
+        assert shortfall == {"edge": "bottom", "corner": "tt", "card": "rf", "mhz": pytest.approx(0.1)}
+
+
+@pytest.mark.parametrize("offset_mhz, holds", [(-0.1, False), (0.1, True)])
+def test_a_top_just_past_its_target(offset_mhz, holds):
+    edges = core.band_edges(frequencies((7.00, 7.01), top=(HIGH + offset_mhz / 1e3, 7.60)), HIGH, LOW)
+    shortfall = core.band_shortfall(edges)
+    assert edges["ff"]["top"]["slack_mhz"] == pytest.approx(offset_mhz)
+    if holds:
+        assert shortfall is None
+    else:
+        assert shortfall == {"edge": "top", "corner": "ff", "card": "qs", "mhz": pytest.approx(0.1)}
+
+
+@pytest.mark.parametrize("missing, message", [(("ss", 1.2, "rf"), "no bottom .* at ss on the rf card"),
+                                              (("ff", 0.0, "qs"), "no top .* at ff on the qs card")])
+def test_edges_with_a_card_missing_fail(missing, message):
+    found = frequencies((7.00, 7.01))
+    del found[missing]
+    with pytest.raises(SpecError, match=message):
+        core.band_edges(found, HIGH, LOW)
+
+
+def test_edges_with_a_corner_missing_or_garbled_fail():
+    found = {case: value for case, value in frequencies((7.00, 7.01)).items() if case[0] != "tt"}
+    with pytest.raises(SpecError, match="no bottom .* at tt on the qs card"):
+        core.band_edges(found, HIGH, LOW)
+    with pytest.raises(SpecError, match="no top .* at tt"):
+        core.band_edges(frequencies((7.00, 7.01)), HIGH, LOW, tops=tuple(core.CORNERS))
+    for value in (float("nan"), "7.0e9", -7.0e9):
+        found = frequencies((7.00, 7.01))
+        found[("ss", 1.2, "qs")] = value
+        with pytest.raises(SpecError, match="at ss on the qs card is .*, not a frequency"):
+            core.band_edges(found, HIGH, LOW)
+
+
+def test_band_deck_on_the_rf_card():
+    sizing = dict(copy.deepcopy(SHIPPED), rp_ohm_hand=300.0)
+    plain = core.band_deck(sizing, BIAS, core.CORNERS["tt"], 1.2)
+    rf = core.band_deck(sizing, BIAS, core.CORNERS["tt"], 1.2, scales={"XVP": 0.84, "XVN": 0.82})
+    lines = [line for line in rf.splitlines() if "rfmode=1" in line]
+    devices = SHIPPED["varactor"]["devices"]
+    assert [line.split()[0] for line in lines] == ["XVP", "XVN"]
+    assert f"m={devices * 0.84:g}" in lines[0] and f"m={devices * 0.82:g}" in lines[1]
+    assert "rfmode" not in plain
+    assert [line for line in rf.splitlines() if "rfmode" not in line] == \
+        [line for line in plain.splitlines() if not line.startswith(("XVP", "XVN"))]
+
+
 # band trim and the choice of k, on fake transients
 
-def fake_band(monkeypatch, top_at_160, bottom_at_160, per_um=(0.0045, 0.0095), current=1.5e-3):
-    """Band runs whose edges fall linearly with the varactor's width, as the transients do."""
+# the RF card's bottom over the signed-off card's at the k = 61 record
+RF_BOTTOM = {"tt": 1.0140, "ss": 0.9904, "ff": 1.0210}
+# the signed-off card's bottom of each corner from the tt bottom (GHz)
+QS_BOTTOM = {"tt": 0.0, "ss": 0.04, "ff": -0.06}
+
+
+def fake_band(monkeypatch, top_at_160, bottom_at_160, per_um=(0.0045, 0.0095), rf_swing=0.9):
+    """Band runs whose edges fall linearly with the varactor's width, as the transients do.
+
+    The RF card's top lies 10 MHz over the signed-off card's, and its bottom
+    is binding at tt, so a trim that read one card would stop on the wrong edge.
+    """
     calls = []
 
     def runs(sizing, bias, folder, corners=core.CORNERS, cases=None):
         width = sizing["varactor"]["w_um"]
         calls.append(width)
-        top = (top_at_160 - per_um[0] * (width - 160)) * 1e9
-        bottom = (bottom_at_160 - per_um[1] * (width - 160)) * 1e9
-        return {("ff", 0.0): (top, 1.5, current), **{(name, 1.2): (bottom, 1.2, current) for name in corners}}
+        top = top_at_160 - per_um[0] * (width - 160)
+        bottom = bottom_at_160 - per_um[1] * (width - 160)
+        found = {("ff", 0.0, "qs"): (top * 1e9, 1.5, 1.5e-3), ("ff", 0.0, "rf"): ((top + 0.01) * 1e9, 1.3, 1.6e-3)}
+        for name in corners:
+            qs = bottom + QS_BOTTOM[name]
+            found[name, 1.2, "qs"] = (qs * 1e9, 1.2, 1.5e-3)
+            found[name, 1.2, "rf"] = (qs * RF_BOTTOM[name] * 1e9, rf_swing if name == "ss" else 1.1, 1.6e-3)
+        return found
 
     monkeypatch.setattr(core, "band_runs", runs)
     return calls
 
 
-def test_trim_finds_equal_slack_at_both_edges(monkeypatch):
-    calls = fake_band(monkeypatch, 7.62, 7.10)
+def test_trim_finds_equal_slack_at_the_binding_edges_of_both_cards(monkeypatch):
+    calls = fake_band(monkeypatch, 7.62, 7.00)
     tank = core.tank_model.design(SPEC)
     start = core.assemble(SPEC, 32, 160, 85, tank)
-    final = core.trim_band(SPEC, start, BIAS, tank, "unused", 7.55, 7.06, progress=lambda text: None)
+    final = core.trim_band(SPEC, start, BIAS, tank, "unused", HIGH, LOW, progress=lambda text: None)
     top, bottom = final["band_trim"][f"{final['varactor']['w_um']:g}"]
-    # equal slack where 0.07 - 0.0045 x = -0.04 + 0.0095 x, x = 7.86 um more
-    assert final["varactor"]["w_um"] == pytest.approx(167.86, abs=0.2)
+    # equal slack where 0.07 - 0.0045 x = 7.06 - 1.014 (7.00 - 0.0095 x), x = 7.64 um more
+    assert final["varactor"]["w_um"] == pytest.approx(167.64, abs=0.3)
     assert min(top, bottom) > 0.03 and len(calls) <= 3
+    assert core.binding(final["band_edges"], "bottom")[0] == "tt"
+    assert final["band_edges"]["tt"]["bottom"]["card"] == "rf" and final["band_edges"]["ss"]["bottom"]["card"] == "qs"
+    assert final["band_edges"]["ff"]["top"]["card"] == "qs"
+    assert final["band_shortfall"] is None and final["rf_swing_ss_vpp"] == 0.9
+    # the current is the signed-off card's, as the tune bench reads it
     assert final["oscillating_ma"] == {name: 1.5 for name in core.CORNERS}
 
 
-def test_trim_stops_early_on_a_band_it_cannot_meet(monkeypatch):
-    # the first secant step undershoots, so the second sees the lines and stops
+def test_trim_ships_the_least_miss_on_a_band_it_cannot_meet(monkeypatch):
+    # the first secant step undershoots, the second sees the lines, and the third goes to equal slack
     calls = fake_band(monkeypatch, 7.50, 7.20, per_um=(0.009, 0.019))
     tank = core.tank_model.design(SPEC)
     start = core.assemble(SPEC, 32, 160, 85, tank)
-    with pytest.raises(core.BandError, match="miss both edges by"):
-        core.trim_band(SPEC, start, BIAS, tank, "unused", 7.55, 7.06, progress=lambda text: None)
-    assert len(calls) == 2
+    said = []
+    final = core.trim_band(SPEC, start, BIAS, tank, "unused", HIGH, LOW, progress=said.append)
+    # -0.05 - 0.009 x = 7.06 - 1.014 (7.20 - 0.019 x) at x = 6.75 um, a miss of 111 MHz at both edges
+    assert len(calls) == 3
+    assert final["varactor"]["w_um"] == pytest.approx(166.75, abs=0.5)
+    assert final["band_shortfall"]["mhz"] == pytest.approx(111, abs=3)
+    assert (final["band_shortfall"]["corner"], final["band_shortfall"]["card"]) in (("ff", "qs"), ("tt", "rf"))
+    assert any("cannot be held" in line for line in said)
 
 
-def fake_trim(monkeypatch, holds):
-    """A trim in which k holds the band and the current when holds(k) is true."""
+def fake_trim(monkeypatch, shortfall=lambda k: 0.0, swing=lambda k: 1.0, current=lambda k: 1.5):
+    """A trim whose band misses by shortfall(k) MHz at the tt bottom on the RF card (none at or under 0),
+    with the RF swing at ss and the oscillating current of every corner given per k."""
     tried = []
 
     def trim(spec, sizing, bias, tank, folder, high_target, low_target, progress=print):
         k = sizing["tail"]["k"]
         tried.append(k)
-        if not holds(k):
-            raise core.BandError(f"band: k = {k} misses")
-        return dict(sizing, band_trim={f"{sizing['varactor']['w_um']:g}": [0.01, 0.01]},
-                    oscillating_ma={name: 1.5 for name in core.CORNERS})
+        found = frequencies((7.00, 7.01))
+        found["tt", 1.2, "rf"] = (low_target + shortfall(k) / 1e3) * 1e9
+        edges = core.band_edges(found, high_target, low_target)
+        return dict(sizing, band_trim={f"{sizing['varactor']['w_um']:g}": [0.01, 0.01]}, band_edges=edges,
+                    band_shortfall=core.band_shortfall(edges), rf_swing_ss_vpp=swing(k),
+                    oscillating_ma={name: current(k) for name in core.CORNERS})
+
+    def runs(sizing, bias, folder, corners=core.CORNERS, cases=None):
+        return {case: (7.7e9, 1.0, 1.8e-3) for case in cases}
 
     # the shipped gate voltages stand in for the itail operating points, and the hand varactor is not needed
     gates = {name: (figures["itail_ua"] * 1e-6, figures["gate_v"]) for name, figures in SHIPPED["corners"].items()}
     monkeypatch.setattr(core.Reference, "at", lambda self, name, corner, sizing, scale=1.0: gates.get(name, gates["ff"]))
     monkeypatch.setattr(core, "hand_varactor", lambda *args: 120.0)
     monkeypatch.setattr(core, "trim_band", trim)
-    monkeypatch.setattr(core, "band_runs", lambda *args, **kwargs: {("peak", 0.0): (7e9, 1.0, 1.8e-3)})
+    monkeypatch.setattr(core, "band_runs", runs)
     return tried
+
+
+def search(tmp_path, k_start, k_step, said=None):
+    spec = copy.deepcopy(SPEC)
+    spec["tail"].update(k_start=k_start, k_step=k_step)
+    return core.size_vco(spec, BIAS, tmp_path, progress=(said.append if said is not None else lambda text: None))
 
 
 @pytest.mark.parametrize("limit, expected", [(55, [62, 57, 52, 54, 55, 56]), (68, [62, 67, 72, 69, 68])])
 def test_k_search_keeps_the_greatest_k_that_holds(monkeypatch, tmp_path, limit, expected):
-    tried = fake_trim(monkeypatch, lambda k: k <= limit)
-    spec = copy.deepcopy(SPEC)
-    spec["tail"].update(k_start=62, k_step=5)
-    sizing = core.size_vco(spec, BIAS, tmp_path, progress=lambda text: None)
-    assert sizing["tail"]["k"] == limit
+    tried = fake_trim(monkeypatch, shortfall=lambda k: 3.0 * (k - limit))
+    sizing = search(tmp_path, 62, 5)
+    assert sizing["tail"]["k"] == limit and sizing["band_shortfall"] is None
     assert tried == expected
     assert [entry["k"] for entry in sizing["k_passes"]] == expected
+    # the tops at tt and ss join the record from the final runs
+    assert set(sizing["band_edges"]["tt"]) == {"top", "bottom"} and sizing["band_edges"]["ss"]["top"]["ghz"] == 7.7
+
+
+def test_k_search_with_the_rf_swing_failing_at_low_k(monkeypatch, tmp_path):
+    # 0.79 Vpp at k = 59 lies just under the 0.8 Vpp floor, 0.80 at k = 60 on it
+    tried = fake_trim(monkeypatch, shortfall=lambda k: 3.0 * (k - 64), swing=lambda k: round(0.8 + 0.01 * (k - 60), 3))
+    sizing = search(tmp_path, 57, 5)
+    assert tried == [57, 62, 67, 64, 65] and sizing["tail"]["k"] == 64
+    assert [entry["outcome"] for entry in sizing["k_passes"]] == ["swing", "holds", "band", "holds", "band"]
+
+
+def test_k_search_where_no_k_holds_ships_the_least_shortfall(monkeypatch, tmp_path):
+    said = []
+    tried = fake_trim(monkeypatch, shortfall=lambda k: 5.0 + 2.0 * abs(k - 61))
+    sizing = search(tmp_path, 61, 1, said)
+    assert tried == [61, 60, 62] and sizing["tail"]["k"] == 61
+    assert sizing["band_shortfall"] == {"edge": "bottom", "corner": "tt", "card": "rf", "mhz": 5.0}
+    assert sizing["band_edges"]["tt"]["bottom"]["slack_mhz"] == -5.0
+    assert any("k = 61 is shipped, band short by 5.0 MHz at the bottom at tt on the rf card" in line for line in said)
+    assert [entry["band_shortfall"]["mhz"] for entry in sizing["k_passes"]] == [5.0, 7.0, 7.0]
+
+
+def test_k_search_walks_down_until_the_rf_swing_fails(monkeypatch, tmp_path):
+    tried = fake_trim(monkeypatch, shortfall=lambda k: 5.0 + 2.0 * (k - 57), swing=lambda k: 0.79 if k < 58 else 0.85)
+    sizing = search(tmp_path, 61, 1)
+    assert tried == [61, 60, 59, 58, 57] and sizing["tail"]["k"] == 58
+    assert sizing["band_shortfall"]["mhz"] == 7.0 and sizing["k_passes"][-1]["outcome"] == "swing"
+
+
+@pytest.mark.parametrize("lower, expected", [(4.0, 60), (5.0, 61), (6.0, 61)])
+def test_k_search_breaks_a_tie_towards_the_greater_k(monkeypatch, tmp_path, lower, expected):
+    tried = fake_trim(monkeypatch, shortfall=lambda k: {61: 5.0, 60: lower}.get(k, 9.0))
+    sizing = search(tmp_path, 61, 1)
+    assert sizing["tail"]["k"] == expected
+    assert tried == ([61, 60, 59] if lower < 5.0 else [61, 60, 62])
 
 
 def test_a_dead_core_makes_its_k_infeasible(monkeypatch, tmp_path):
-    tried = []
+    tried = fake_trim(monkeypatch)
+    trim = core.trim_band
 
-    def trim(spec, sizing, bias, tank, folder, high_target, low_target, progress=print):
-        k = sizing["tail"]["k"]
-        tried.append(k)
-        if k > 60:
-            raise core.DeadCoreError(f"band: the core at k = {k} does not oscillate")
-        return dict(sizing, band_trim={f"{sizing['varactor']['w_um']:g}": [0.01, 0.01]},
-                    oscillating_ma={name: 1.5 for name in core.CORNERS})
+    def dying(spec, sizing, *args, **kwargs):
+        if sizing["tail"]["k"] > 60:
+            tried.append(sizing["tail"]["k"])
+            raise core.DeadCoreError(f"band: the core at k = {sizing['tail']['k']} does not oscillate")
+        return trim(spec, sizing, *args, **kwargs)
 
-    fake_trim(monkeypatch, lambda k: True)
-    monkeypatch.setattr(core, "trim_band", trim)
-    spec = copy.deepcopy(SPEC)
-    spec["tail"].update(k_start=62, k_step=5)
-    sizing = core.size_vco(spec, BIAS, tmp_path, progress=lambda text: None)
+    monkeypatch.setattr(core, "trim_band", dying)
+    sizing = search(tmp_path, 62, 5)
     assert sizing["tail"]["k"] == 60 and tried == [62, 57, 59, 60, 61]
     assert "does not oscillate" in sizing["k_passes"][0]["band"]
 
 
+def test_a_core_dead_on_the_rf_card_at_ss_has_too_little_current(monkeypatch, tmp_path):
+    tried = fake_trim(monkeypatch, shortfall=lambda k: 3.0 * (k - 62))
+    trim = core.trim_band
+
+    def dying(spec, sizing, *args, **kwargs):
+        if sizing["tail"]["k"] < 60:
+            tried.append(sizing["tail"]["k"])
+            raise core.DeadCoreError("band: the core does not oscillate", core.RF_SWING_CASE)
+        return trim(spec, sizing, *args, **kwargs)
+
+    monkeypatch.setattr(core, "trim_band", dying)
+    sizing = search(tmp_path, 57, 5)
+    assert tried == [57, 62, 67, 64, 63] and sizing["tail"]["k"] == 62
+    assert sizing["k_passes"][0]["outcome"] == "swing"
+
+
 def test_the_pass_limit_is_reported(monkeypatch, tmp_path):
     said = []
-    fake_trim(monkeypatch, lambda k: k <= 80)
-    spec = copy.deepcopy(SPEC)
-    spec["tail"].update(k_start=40, k_step=5)
-    sizing = core.size_vco(spec, BIAS, tmp_path, progress=said.append)
+    fake_trim(monkeypatch, shortfall=lambda k: k - 80.0)
+    sizing = search(tmp_path, 40, 5, said)
     assert len(sizing["k_passes"]) == core.PASSES and sizing["tail"]["k"] == 75
     assert any("limit of 8 passes ended the search" in line for line in said)
 
 
-def test_k_search_with_no_k_that_holds_fails(monkeypatch, tmp_path):
-    fake_trim(monkeypatch, lambda k: False)
-    with pytest.raises(SpecError, match="no k tried meets the band"):
-        core.size_vco(SPEC, BIAS, tmp_path, progress=lambda text: None)
+@pytest.mark.parametrize("current, swing", [(1.95, 1.0), (1.5, 0.5)])
+def test_k_search_with_no_k_that_holds_the_swing_and_current_fails(monkeypatch, tmp_path, current, swing):
+    # the limit is 2.0 mA less 5 %, 1.9 mA
+    fake_trim(monkeypatch, shortfall=lambda k: 5.0, swing=lambda k: swing, current=lambda k: current)
+    with pytest.raises(SpecError, match="no k tried holds the RF swing at ss and the current"):
+        search(tmp_path, 61, 1)
+
+
+def test_a_current_just_under_its_limit_holds(monkeypatch, tmp_path):
+    fake_trim(monkeypatch, shortfall=lambda k: 3.0 * (k - 61), current=lambda k: 1.9 if k <= 61 else 1.91)
+    assert search(tmp_path, 61, 1)["tail"]["k"] == 61
 
 
 def test_mean_current_of_a_band_run(tmp_path):

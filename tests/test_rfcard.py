@@ -10,8 +10,14 @@ import pytest
 from duibias import rfcard, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-SHIPPED = (ROOT / "netlists" / "vco.spice").read_text()
-TABLE = json.loads((ROOT / "netlists" / "vco.json").read_text())["varactor"]
+RECORDED_TEXT = (ROOT / "netlists" / "vco.spice").read_text()
+RECORDED = json.loads((ROOT / "netlists" / "vco.json").read_text())["varactor"]
+
+# the cases below hold the varactor of an earlier record, 27 groups of three 2.025 um fingers a side, in the
+# shipped netlist, so that they do not move with the sizing
+TABLE = {"devices": 27, "device_w_um": 6.075, "group_fingers": 3, "l_um": 0.25}
+SHIPPED = re.sub(r"(?m)^(XV[PN] vctrl out[pn] vctrl vdd sg13_lv_pmos) w=.*$",
+                 r"\1 w=6.075u l=0.25u ng=3 m=27 pre_layout=1", RECORDED_TEXT)
 
 # an extracted core: wire resistors cut vctrl, outp and outn into pieces, LVS rounds w to 10 nm
 HEAD = """* vco extracted
@@ -244,9 +250,10 @@ def kit(tmp_path_factory):
 
 
 def test_the_shipped_netlist_matches_within_the_limit(kit):
-    folder, header, scales = kit
-    rf = rfcard.rf_netlist(SHIPPED, scales, TABLE)
-    errors = rfcard.capacitance_match(SHIPPED, rf, TABLE, header, folder / "shipped")
+    folder, header, _ = kit
+    scales = rfcard.capacitance_scales(rfcard.find_varactors(RECORDED_TEXT, RECORDED), header, folder / "recorded")
+    rf = rfcard.rf_netlist(RECORDED_TEXT, scales, RECORDED)
+    errors = rfcard.capacitance_match(RECORDED_TEXT, rf, RECORDED, header, folder / "shipped")
     assert set(errors) == {"XVP", "XVN"} and abs(rfcard.worst_error(errors)) < 1
     rfcard.check_match(rfcard.worst_error(errors))
 

@@ -32,7 +32,8 @@ def size_vco(args):
     summary = (f"pairs {result['pair']['nmos']['w_um']:g} and {result['pair']['pmos']['w_um']:g} um, varactor "
                f"{result['varactor']['w_um']:g} um, k = {result['tail']['k']}, margin "
                + ", ".join(f"{name} {value['margin']:.2f}" for name, value in corners.items())
-               + ", oscillating " + ", ".join(f"{name} {value:.3f} mA" for name, value in result["oscillating_ma"].items()))
+               + ", oscillating " + ", ".join(f"{name} {value:.3f} mA" for name, value in result["oscillating_ma"].items())
+               + f", RF swing at ss {result['rf_swing_ss_vpp']:.3f} Vpp; band {core.band_text(result)}")
     return result, summary
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from duibias import render, spice, varactor
+from duibias import render, rfcard, spice, varactor
 from duibias.sizing import tank as tank_model
 from duibias.sizing.common import RPPD, ROOT, DeviceView, Field, SpecError, check_fields, rppd_scale, snap
 
@@ -37,6 +37,7 @@ FIELDS = tank_model.FIELDS + [
     Field("core", "pmos_ratio", 0.5, 4.0),
     Field("core", "current_max_ma", 0.1, 10.0, "mA"),
     Field("core", "current_margin", 0.0, 0.5),
+    Field("core", "rf_swing_min_vpp", 0.1, 2.4, "Vpp"),
     Field("core", "fingers_max", 4, 400, whole=True),
     Field("core", "fingers_start", 2, 400, whole=True),
     Field("allowance", "wire_ohm", 0.0, 20.0, "ohm"),
@@ -458,31 +459,85 @@ def static_currents(spec, sizing, reference):
 
 
 PASSES = 8
+STATUS = {"holds": "holds", "band": "misses the band", "swing": "RF swing at ss under its floor",
+          "current": "current over its limit", "dead": "a dead core"}
+
+
+def next_k(outcomes, step, k_max):
+    """The k of the next pass, or None when the search is done.
+
+    `outcomes` maps each k tried to its status ("holds", "band", "swing",
+    "current" or "dead") and its band shortfall in MHz. While some k holds, the
+    search steps up and then halves between the greatest that held and the least
+    above it. While none holds, it walks from the least shortfall towards less,
+    one step a pass, and stops where the shortfall grows on both sides or the RF
+    swing at ss fails.
+    """
+    held = [k for k, outcome in outcomes.items() if outcome["status"] == "holds"]
+    starved = [k for k, outcome in outcomes.items() if outcome["status"] == "swing"]
+    over = [k for k, outcome in outcomes.items() if outcome["status"] in ("current", "dead")]
+    missed = [k for k, outcome in outcomes.items() if outcome["status"] == "band"]
+    floor, ceiling = max(starved, default=1), min(over, default=k_max + 1)
+    if held:
+        low = max(held)
+        above = [k for k in outcomes if k > low]
+        if not above:
+            following = min(low + step, k_max)
+        elif min(above) - low <= 1:
+            return None
+        else:
+            following = (low + min(above)) // 2
+    elif missed:
+        best = min(missed, key=lambda k: (outcomes[k]["shortfall_mhz"], -k))
+        # a smaller swing raises the top at ff more than the bottom, so the lower k is tried first
+        following = next((k for k in (best - step, best + step) if floor < k < ceiling and k not in outcomes), None)
+    elif starved and over:
+        if ceiling - floor <= 1:
+            return None
+        following = (floor + ceiling) // 2
+    elif starved:
+        following = min(floor + step, k_max)
+    else:
+        following = ceiling - step
+    if following is None or following < 2 or following in outcomes:
+        return None
+    return following
+
+
+def pass_outcome(spec, sizing):
+    """Status of one trimmed pass: a current over its limit first, then the RF swing at ss, then the band."""
+    core = spec["core"]
+    limit = core["current_max_ma"] * (1 - core["current_margin"])
+    if max(sizing["oscillating_ma"].values()) > limit:
+        return "current"
+    if sizing["rf_swing_ss_vpp"] < core["rf_swing_min_vpp"]:
+        return "swing"
+    return "band" if sizing["band_shortfall"] else "holds"
 
 
 def size_vco(spec, bias, work, progress=print, trim=True):
     """The whole core by hand equations and tables, k and the band set by transients; returns the sizing record.
 
     Each pass sizes the pairs for the margin at one k, trims the varactor on
-    transients and reads the oscillating core current of every locked corner
-    from the same runs. A k holds when the band can be met and the current stays
-    under the row less its margin. More current raises the margin at ss, and it
+    transients on both varactor cards and reads the oscillating core current of
+    every locked corner from the same runs. A k holds when the band holds on both
+    cards, the RF card's swing at ss stays over its floor and the current stays
+    under the row less its margin. More current raises the swing at ss, and it
     also lowers the top of the band at ff, where the larger swing holds the
-    varactors deeper in inversion. The passes step k from tail.k_start by
-    tail.k_step and then halve the step between the greatest k that held and the
-    least that did not, and the greatest that held is kept.
+    varactors deeper in inversion, so k lies in a window. When no k tried holds
+    the band, the one with the least shortfall is shipped and the shortfall is
+    recorded.
     """
     check_spec(spec)
     tank = tank_model.design(spec)
     reference = Reference(bias, work)
     core, band, tail = spec["core"], spec["band"], spec["tail"]
-    corner_limit = core["current_max_ma"] * (1 - core["current_margin"]) * 1e-3
     high_target = band["f_high_min_ghz"] + band["edge_margin_ghz"]
     low_target = band["f_low_max_ghz"] - band["edge_margin_ghz"]
     varactor_w = float(spec["varactor"]["w_start_um"])
 
     k, step = int(tail["k_start"]), int(tail["k_step"])
-    feasible, infeasible, passes = {}, {}, []
+    outcomes, trimmed, passes = {}, {}, []
     hand_width = None
     for attempt in range(PASSES):
         pair_fingers = size_pairs(spec, tank, reference, int(core["fingers_start"]), varactor_w, k, progress)
@@ -496,44 +551,46 @@ def size_vco(spec, bias, work, progress=print, trim=True):
         try:
             sizing = trim_band(spec, sizing, bias, tank, Path(work) / f"band{attempt}", high_target, low_target,
                                progress)
-        except (BandError, DeadCoreError) as error:
-            infeasible[k] = str(error)
-            record["band"] = str(error)
-            progress(f"sizing: pass {attempt}: k = {k} does not hold the band ({error})")
+        except DeadCoreError as error:
+            # a core that dies on the RF card at ss has too little current, any other dead run too much
+            status = "swing" if error.case == RF_SWING_CASE else "dead"
+            outcomes[k] = {"status": status, "shortfall_mhz": None}
+            record.update(outcome=status, band=str(error))
+            progress(f"sizing: pass {attempt}: k = {k} does not hold, {STATUS[status]} ({error})")
         else:
             varactor_w = sizing["varactor"]["w_um"]
-            record.update(varactor_w_um=varactor_w, oscillating_ma=sizing["oscillating_ma"])
-            worst = max(sizing["oscillating_ma"], key=sizing["oscillating_ma"].get)
-            progress(f"sizing: pass {attempt}: k = {k}, oscillating core current " +
-                     ", ".join(f"{name} {value:.3f} mA" for name, value in sizing["oscillating_ma"].items()))
-            if sizing["oscillating_ma"][worst] * 1e-3 > corner_limit:
-                infeasible[k] = f"{sizing['oscillating_ma'][worst]:.3f} mA oscillating at {worst}"
-            else:
-                feasible[k] = sizing
+            status = pass_outcome(spec, sizing)
+            shortfall = sizing["band_shortfall"]["mhz"] if sizing["band_shortfall"] else 0.0
+            outcomes[k] = {"status": status, "shortfall_mhz": shortfall}
+            trimmed[k] = sizing
+            record.update(outcome=status, varactor_w_um=varactor_w, oscillating_ma=sizing["oscillating_ma"],
+                          rf_swing_ss_vpp=sizing["rf_swing_ss_vpp"], band_shortfall=sizing["band_shortfall"])
+            progress(f"sizing: pass {attempt}: k = {k} {STATUS[status]}, oscillating core current "
+                     + ", ".join(f"{name} {value:.3f} mA" for name, value in sizing["oscillating_ma"].items())
+                     + f", RF swing at ss {sizing['rf_swing_ss_vpp']:.3f} Vpp, {shortfall_text(sizing['band_shortfall'])}")
         passes.append(record)
 
-        # step out until both sides are known, then halve
-        low, high = max(feasible, default=None), min(infeasible, default=None)
-        if low is None:
-            following = high - step
-        elif high is None:
-            following = min(low + step, int(tail["k_max"]))
-        else:
-            if high - low <= 1:
-                break
-            following = (low + high) // 2
-        if following < 2 or following in feasible or following in infeasible:
+        following = next_k(outcomes, step, int(tail["k_max"]))
+        if following is None:
             break
         k = following
     else:
-        progress(f"sizing: the limit of {PASSES} passes ended the search for k, with k = "
-                 f"{max(feasible, default=None)} the greatest that held and k = {min(infeasible, default=None)} "
-                 "the least that did not")
+        progress(f"sizing: the limit of {PASSES} passes ended the search for k, with "
+                 + ", ".join(f"k = {key} {STATUS[value['status']]}" for key, value in sorted(outcomes.items())))
     if trim:
-        if not feasible:
-            raise SpecError("core: no k tried meets the band and the current: "
-                            + "; ".join(f"k = {key}: {reason}" for key, reason in sorted(infeasible.items())))
-        sizing = feasible[max(feasible)]
+        held = [key for key, value in outcomes.items() if value["status"] == "holds"]
+        missed = [key for key, value in outcomes.items() if value["status"] == "band"]
+        if held:
+            sizing = trimmed[max(held)]
+        elif missed:
+            # ties, to the 0.1 MHz of the record, go to the greater k, which has more swing and margin at ss
+            best = min(missed, key=lambda key: (outcomes[key]["shortfall_mhz"], -key))
+            sizing = trimmed[best]
+            progress(f"sizing: no k tried holds the band on both cards; k = {best} is shipped, "
+                     f"{shortfall_text(sizing['band_shortfall'])}")
+        else:
+            raise SpecError("core: no k tried holds the RF swing at ss and the current: "
+                            + "; ".join(f"k = {record['k']}: {STATUS[record['outcome']]}" for record in passes))
         sizing["k_passes"] = passes
     sizing["hand_varactor_w_um"] = hand_width
     sizing["corners"] = {name: corner_figures(spec, sizing, tank, reference, name, corner)
@@ -544,9 +601,16 @@ def size_vco(spec, bias, work, progress=print, trim=True):
     sizing["static_ma"] = {name: value["static_ma"] for name, value in sizing["corners"].items()}
     sizing["peak_static_ma"] = round(peak_current(spec, sizing, reference) * 1e3, 4)
     if trim:
-        runs = band_runs(dict(sizing, rp_ohm_hand=300.0), bias, Path(work) / "peak", {"peak": PEAK},
-                         [("peak", 0.0), ("peak", 1.2)])
-        sizing["peak_oscillating_ma"] = round(max(run[2] for run in runs.values()) * 1e3, 4)
+        # the tops at tt and ss complete the record and run beside the peak crossing
+        peak = [("peak", 0.0, "qs"), ("peak", 1.2, "qs")]
+        tops = [(name, 0.0, card) for name in CORNERS if name != "ff" for card in CARDS]
+        runs = band_runs(dict(sizing, rp_ohm_hand=300.0), bias, Path(work) / "final", dict(CORNERS, peak=PEAK),
+                         peak + tops)
+        sizing["peak_oscillating_ma"] = round(max(runs[case][2] for case in peak) * 1e3, 4)
+        frequencies = edge_frequencies(sizing["band_edges"]) | {case: runs[case][0] for case in tops}
+        sizing["band_edges"] = band_edges(frequencies, high_target, low_target, tops=tuple(CORNERS))
+        sizing["band_shortfall"] = band_shortfall(sizing["band_edges"])
+        progress(f"sizing: band on both cards: {band_text(sizing)}")
     sizing["rp_ohm"] = sizing["corners"]["tt"]["rp_ohm"]
     sizing["hold_ohm"] = {name: round(hold_resistance(spec, sizing, tank, reference, name, corner), 1)
                           for name, corner in CORNERS.items()}
@@ -559,28 +623,38 @@ def size_vco(spec, bias, work, progress=print, trim=True):
 
 # band trim by transients
 
-class BandError(SpecError):
-    """No varactor meets both band edges at this k and pair width."""
-
-
 class DeadCoreError(SpecError):
-    """A band run in which the core does not oscillate."""
+    """A band run in which the core does not oscillate; `case` names the run where it is known."""
+
+    def __init__(self, message, case=None):
+        super().__init__(message)
+        self.case = case
 
 
 BAND_RUN = {"step_ps": 2, "stop_ns": 40, "from_ns": 25, "noise_ps": 10}
+CARDS = ("qs", "rf")
+RF_SWING_CASE = ("ss", 1.2, "rf")
+TRIM_STEPS = 5
 
 
-def band_deck(sizing, bias, corner, vctrl, run=BAND_RUN, extra=()):
+def vco_text(sizing):
+    return render.environment().get_template("vco.spice.j2").render(sizing=sizing, allowance=True)
+
+
+def band_deck(sizing, bias, corner, vctrl, run=BAND_RUN, extra=(), scales=None):
+    """The band transient; with `scales` the varactors are on the kit's RF card, rewritten as tune_rf does."""
     mos, res, vdd, temp = corner
     templates = render.environment()
+    cells = vco_text(sizing)
+    if scales is not None:
+        cells = rfcard.rf_netlist(cells, scales, sizing["varactor"])
     # the tune bench's noise, samples every 10 ps: the same density sampled every 2 ps put the band
     # edges 9 to 14 MHz above tune's
     sigma = math.sqrt(4 * BOLTZMANN * 300.15 / sizing["rp_ohm_hand"] / (2 * run["noise_ps"] * 1e-12))
     return "\n".join([
         "* band edge of the VCO core, for the sizing", spice.model_lines(mos, res, res),
         (ROOT / "netlists" / "inductor2.spice").read_text(), render.bias_netlist(bias),
-        templates.get_template("vco.spice.j2").render(sizing=sizing, allowance=True),
-        templates.get_template("vco_top.spice.j2").render(),
+        cells, templates.get_template("vco_top.spice.j2").render(),
         f"Vdd vdd 0 {vdd}", f"Vdda vdda 0 {vdd}", f"Ven en 0 {vdd}", f"Vctrl vctrl 0 {vctrl}",
         *[f"Vo{index} ib{index} 0 {vdd - 0.5}" for index in range(bias["branches"])],
         f"Inoise outp outn dc 0 trrandom(2 {run['noise_ps']}p 0 {sigma:.4g} 0)",
@@ -588,6 +662,19 @@ def band_deck(sizing, bias, corner, vctrl, run=BAND_RUN, extra=()):
         *extra, f".temp {temp}", ".option seed=11", ".option method=gear", ".control",
         f"tran {run['step_ps']}p {run['stop_ns']}n 0 {run['step_ps']}p",
         "let vd = v(outp) - v(outn)", "let idd = -i(vdd)", "wrdata band.txt vd idd", ".endc", ".end", ""])
+
+
+def rf_scales(sizing, corner, folder):
+    """Factor on m of each varactor that gives its RF group the drawn group's capacitance at one corner."""
+    mos, res, vdd, temp = corner
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    # the capacitance deck includes the header by path from its own run folder
+    header = folder / "header.spice"
+    header.write_text("\n".join(["* models, temperature and supply", spice.model_lines(mos, res, res),
+                                 f".temp {temp}", f".param vdd={vdd}", ""]))
+    varactors = rfcard.find_varactors(vco_text(sizing), sizing["varactor"])
+    return rfcard.capacitance_scales(varactors, header, folder / "capacitance")
 
 
 def oscillation(path, start, floor=0.4):
@@ -619,53 +706,144 @@ def mean_current(path, start):
 
 
 def band_runs(sizing, bias, folder, corners=CORNERS, cases=None):
-    """Frequency (Hz), swing and mean core current of each (corner, vctrl) case, by transients.
+    """Frequency (Hz), swing and mean core current of each (corner, vctrl, card) case, by transients.
 
-    By default the top of the band at ff, where it is lowest, and the bottom at every corner.
+    By default the top of the band at ff, where it is lowest, and the bottom at
+    every corner, each on both cards.
     """
     from concurrent.futures import ThreadPoolExecutor
 
     if cases is None:
-        cases = [("ff", 0.0)] + [(name, 1.2) for name in corners]
+        cases = [(name, vctrl, card) for name, vctrl in [("ff", 0.0)] + [(name, 1.2) for name in corners]
+                 for card in CARDS]
+    unknown = sorted({card for _, _, card in cases} - set(CARDS))
+    if unknown:
+        raise SpecError(f"band: unknown varactor card {', '.join(unknown)}; the cards are {', '.join(CARDS)}")
+
+    # the AC runs of the capacitance match take about a second each, so they go first
+    rf_corners = sorted({name for name, _, card in cases if card == "rf"})
+    with ThreadPoolExecutor(max(1, len(rf_corners))) as pool:
+        scales = dict(zip(rf_corners, pool.map(
+            lambda name: rf_scales(sizing, corners[name], Path(folder) / f"{name}_scales"), rf_corners)))
 
     def one(case):
-        name, vctrl = case
-        run = Path(folder) / f"{name}_{vctrl:g}"
-        spice.run(band_deck(sizing, bias, corners[name], vctrl), run)
+        name, vctrl, card = case
+        run = Path(folder) / f"{name}_{vctrl:g}_{card}"
+        spice.run(band_deck(sizing, bias, corners[name], vctrl, scales=scales.get(name) if card == "rf" else None),
+                  run)
         start = BAND_RUN["from_ns"] * 1e-9
-        return (*oscillation(run / "band.txt", start), mean_current(run / "band.txt", start))
+        try:
+            frequency, swing = oscillation(run / "band.txt", start)
+        except DeadCoreError as error:
+            raise DeadCoreError(str(error), case) from None
+        return frequency, swing, mean_current(run / "band.txt", start)
 
     with ThreadPoolExecutor(len(cases)) as pool:
         return dict(zip(cases, pool.map(one, cases)))
 
 
+# band edges on both cards
+
+def band_edges(frequencies, high_target, low_target, tops=("ff",), bottoms=tuple(CORNERS)):
+    """The binding edges of each corner: the lower top (vctrl 0) and the higher bottom (vctrl 1.2 V) of the two cards.
+
+    `frequencies` maps (corner, vctrl, card) to Hz and the targets are in GHz.
+    Each edge gives its card, its frequency, both cards' frequencies and its
+    slack in MHz, which is positive inside the band's targets.
+    """
+    edges = {}
+    for edge, corners, vctrl in (("top", tops, 0.0), ("bottom", bottoms, 1.2)):
+        for corner in corners:
+            found = {}
+            for card in CARDS:
+                value = frequencies.get((corner, vctrl, card))
+                if value is None:
+                    raise SpecError(f"band: no {edge} (vctrl {vctrl:g} V) at {corner} on the {card} card")
+                if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                    raise SpecError(f"band: the {edge} at {corner} on the {card} card is {value!r}, not a frequency")
+                found[card] = value / 1e9
+            card = (min if edge == "top" else max)(CARDS, key=found.get)
+            slack = found[card] - high_target if edge == "top" else low_target - found[card]
+            edges.setdefault(corner, {})[edge] = {
+                "card": card, "ghz": round(found[card], 5), "slack_mhz": round(slack * 1e3, 1),
+                "cards_ghz": {name: round(value, 5) for name, value in found.items()}}
+    return edges
+
+
+def binding(edges, edge):
+    """Corner and figures of the edge ("top" or "bottom") with the least slack over the corners."""
+    corner = min((name for name in edges if edge in edges[name]), key=lambda name: edges[name][edge]["slack_mhz"])
+    return corner, edges[corner][edge]
+
+
+def band_shortfall(edges):
+    """The edge, corner, card and shortfall (MHz) of the worst miss, or None where the band holds."""
+    corner, edge = min(((name, edge) for name in edges for edge in edges[name]),
+                       key=lambda pair: edges[pair[0]][pair[1]]["slack_mhz"])
+    figures = edges[corner][edge]
+    if figures["slack_mhz"] >= 0:
+        return None
+    return {"edge": edge, "corner": corner, "card": figures["card"], "mhz": -figures["slack_mhz"]}
+
+
+def edge_frequencies(edges):
+    """Both cards' frequencies of recorded edges, keyed as band_runs keys its cases (Hz)."""
+    return {(corner, 0.0 if edge == "top" else 1.2, card): ghz * 1e9
+            for corner, named in edges.items() for edge, figures in named.items()
+            for card, ghz in figures["cards_ghz"].items()}
+
+
+def shortfall_text(shortfall):
+    if not shortfall:
+        return "band held"
+    return (f"band short by {shortfall['mhz']:.1f} MHz at the {shortfall['edge']} at {shortfall['corner']} "
+            f"on the {shortfall['card']} card")
+
+
+def band_text(sizing):
+    """The binding edges of every corner and the shortfall, for the console."""
+    parts = []
+    for corner, named in sizing["band_edges"].items():
+        parts.append(f"{corner} " + ", ".join(
+            f"{edge} {figures['ghz']:.4f} GHz {figures['card']} ({figures['slack_mhz']:+.1f} MHz)"
+            for edge, figures in sorted(named.items(), reverse=True)))
+    return "; ".join(parts) + f"; {shortfall_text(sizing['band_shortfall'])}"
+
+
 def trim_band(spec, sizing, bias, tank, folder, high_target, low_target, progress=print):
-    """Move the varactor until the simulated band has equal slack at both edges.
+    """Move the varactor until the binding top and bottom of both cards have equal slack.
 
     The hand capacitance of the pairs is taken at the static point, and the
     band edges leave only a few fF per node, so the last step is simulated. The
-    same runs give the oscillating core current of each corner. Both edges move
-    about linearly with the varactor, so after two steps the lines tell whether
-    any width can meet both, and a band that cannot be met stops early.
+    same runs give the oscillating core current of each corner, on the signed-off
+    card as the tune bench reads it, and the RF card's swing at ss. Both edges
+    move about linearly with the varactor, so after two steps the lines tell
+    whether any width can meet both. Where none can, one more step goes to the
+    width of equal slack, the least miss, and the trim stops there.
     """
     sizing = json.loads(json.dumps(sizing))
-    tried, currents = {}, {}
+    tried, results = {}, {}
     width = sizing["varactor"]["w_um"]
-    for step in range(5):
+    closing = False
+    for step in range(TRIM_STEPS):
         trial = assemble(spec, sizing["pair"]["nmos"]["fingers"], width, sizing["tail"]["k"], tank)
         trial["rp_ohm_hand"] = 300.0
         width = trial["varactor"]["w_um"]
         runs = band_runs(trial, bias, Path(folder) / f"step{step}")
-        top = runs[("ff", 0.0)][0] / 1e9
-        bottom = max(runs[(name, 1.2)][0] for name in CORNERS) / 1e9
-        tried[width] = (top - high_target, low_target - bottom)
-        currents[width] = {name: round(max(run[2] for case, run in runs.items() if case[0] == name) * 1e3, 4)
-                           for name in CORNERS}
-        progress(f"sizing: band trim step {step}: varactor {width:g} um, top {top:.3f} GHz at ff, "
-                 f"bottom {bottom:.3f} GHz at worst")
+        edges = band_edges({case: run[0] for case, run in runs.items()}, high_target, low_target)
+        (top_corner, top), (bottom_corner, bottom) = binding(edges, "top"), binding(edges, "bottom")
+        tried[width] = (top["slack_mhz"] / 1e3, bottom["slack_mhz"] / 1e3)
+        results[width] = {
+            "edges": edges, "swing": round(float(runs[RF_SWING_CASE][1]), 3),
+            "currents": {name: round(max(run[2] for case, run in runs.items() if case[0] == name and case[2] == "qs")
+                                     * 1e3, 4) for name in CORNERS}}
+        progress(f"sizing: band trim step {step}: varactor {width:g} um, top {top['ghz']:.4f} GHz at {top_corner} "
+                 f"on {top['card']} ({top['slack_mhz']:+.1f} MHz), bottom {bottom['ghz']:.4f} GHz at {bottom_corner} "
+                 f"on {bottom['card']} ({bottom['slack_mhz']:+.1f} MHz), RF swing at ss "
+                 f"{results[width]['swing']:.3f} Vpp")
         # secant on the difference of the two slacks, which falls as the varactor grows
         difference = tried[width][0] - tried[width][1]
-        if abs(difference) < 0.005:
+        if abs(difference) < 0.005 or closing:
             break
         if len(tried) >= 2:
             (width_a, slack_a), (width_b, slack_b) = list(tried.items())[-2:]
@@ -677,8 +855,9 @@ def trim_band(spec, sizing, bias, tank, folder, high_target, low_target, progres
             even = width_b - (slack_b[0] - slack_b[1]) / slope
             best = slack_b[0] + top_slope * (even - width_b)
             if best < -0.002:
-                raise BandError(f"band: at k = {sizing['tail']['k']} the best varactor, about {even:.1f} um, "
-                                f"would miss both edges by {-best * 1e3:.0f} MHz")
+                closing = True
+                progress(f"sizing: at k = {sizing['tail']['k']} the band cannot be held; the best varactor, about "
+                         f"{even:.1f} um, misses both edges by about {-best * 1e3:.0f} MHz")
         else:
             # each um of varactor moves the two edges' slack difference by about 13 MHz
             slope = -0.013
@@ -688,12 +867,12 @@ def trim_band(spec, sizing, bias, tank, folder, high_target, low_target, progres
             break
         width = following
     width = max(tried, key=lambda value: min(tried[value]))
-    if min(tried[width]) < 0:
-        raise BandError(f"band: no varactor meets both band edges with the specification's margin; the best, "
-                        f"{width:g} um, misses by {-min(tried[width]) * 1e3:.0f} MHz")
     final = assemble(spec, sizing["pair"]["nmos"]["fingers"], width, sizing["tail"]["k"], tank)
     final["band_trim"] = {f"{key:g}": [round(value[0], 4), round(value[1], 4)] for key, value in sorted(tried.items())}
-    final["oscillating_ma"] = currents[width]
+    final["band_edges"] = results[width]["edges"]
+    final["band_shortfall"] = band_shortfall(results[width]["edges"])
+    final["rf_swing_ss_vpp"] = results[width]["swing"]
+    final["oscillating_ma"] = results[width]["currents"]
     return final
 
 
