@@ -25,10 +25,11 @@ tables:
 	$(PYTHON) -m duibias.gmid build --out build/tables --jobs 2
 	$(PYTHON) -m duibias.varactor build --out build/tables --jobs 2
 
-# fresh copies of the committed sizing record, netlist and benches, for signoff's rebuilt check
+# fresh copies of the committed sizing records, netlists and benches, for signoff's rebuilt check; the VCO
+# record is derived again at its committed k and varactor, while make size searches for k
 rebuild:
 	$(PYTHON) -m duibias.sizing specs/bias.toml --output build/rebuilt/bias.json --work build/rebuilt/sizing
-	$(PYTHON) -m duibias.sizing specs/vco.toml --output build/rebuilt/vco.json --work build/rebuilt/sizing
+	$(PYTHON) -m duibias.sizing specs/vco.toml --confirm netlists/vco.json --output build/rebuilt/vco.json --work build/rebuilt/sizing
 	$(PYTHON) -m duibias.render --netlists build/rebuilt/netlists --benches build/rebuilt/benches
 
 signoff:
@@ -37,7 +38,16 @@ signoff:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: render layout tables rebuild pytest signoff
+# each step of the test run under GNU time, its wall and CPU (children included) appended to build/steps.txt
+STEPS = build/steps.txt
+step = @mkdir -p build && /usr/bin/time -a -o $(STEPS) -f "$(1)	%e	%U	%S" $(MAKE) --no-print-directory
+
+test:
+	$(call step,render and layout) render layout
+	$(call step,tables) tables
+	$(call step,sizing rebuild) rebuild
+	$(call step,pytest) pytest
+	$(call step,signoff run) signoff
 
 crossings:
 	$(PYTHON) -m duibias.crossings

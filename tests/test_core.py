@@ -503,6 +503,73 @@ def test_a_current_just_under_its_limit_holds(monkeypatch, tmp_path):
     assert search(tmp_path, 61, 1)["tail"]["k"] == 61
 
 
+# confirmation of the committed record, on fake transients
+
+def fake_runs(monkeypatch):
+    """Band runs whose frequencies move with k and the varactor, for the search and the confirmation alike."""
+    def runs(sizing, bias, folder, corners=core.CORNERS, cases=None):
+        width, k = sizing["varactor"]["w_um"], sizing["tail"]["k"]
+        if cases is None:
+            cases = [("ff", 0.0, card) for card in core.CARDS] + [(name, 1.2, card) for name in corners
+                                                                  for card in core.CARDS]
+        found = {}
+        for name, vctrl, card in cases:
+            ghz = (7.62 if vctrl == 0.0 else 7.10) - 0.009 * (width - 160) - 0.002 * (k - 60)
+            found[name, vctrl, card] = (ghz * (1.01 if card == "rf" and vctrl else 1.0) * 1e9, 0.9 + 0.01 * k,
+                                        1e-3 + 1e-5 * k)
+        return found
+
+    gates = {name: (figures["itail_ua"] * 1e-6, figures["gate_v"]) for name, figures in SHIPPED["corners"].items()}
+    monkeypatch.setattr(core.Reference, "at", lambda self, name, corner, sizing, scale=1.0: gates.get(name, gates["ff"]))
+    monkeypatch.setattr(core, "hand_varactor", lambda *args: 120.0)
+    monkeypatch.setattr(core, "band_runs", runs)
+
+
+@pytest.fixture
+def searched(monkeypatch, tmp_path):
+    fake_runs(monkeypatch)
+    spec = copy.deepcopy(SPEC)
+    spec["tail"].update(k_start=60, k_step=1)
+    return spec, json.loads(json.dumps(core.size_vco(spec, BIAS, tmp_path / "search", progress=lambda text: None)))
+
+
+def test_confirmation_gives_the_searched_record(searched, tmp_path):
+    spec, record = searched
+    assert len(record["k_passes"]) > 1
+    confirmed = core.confirm_vco(spec, BIAS, tmp_path / "confirm", copy.deepcopy(record), progress=lambda text: None)
+    assert json.loads(json.dumps(confirmed)) == record
+
+
+def test_confirmation_of_another_trim_fails(searched, tmp_path):
+    spec, record = searched
+    entry = f"{record['varactor']['w_um']:g}"
+    record["band_trim"][entry] = [record["band_trim"][entry][0] + 0.001, record["band_trim"][entry][1]]
+    with pytest.raises(SpecError, match="the committed trim holds"):
+        core.confirm_vco(spec, BIAS, tmp_path / "confirm", record, progress=lambda text: None)
+
+
+def test_confirmation_of_other_pairs_fails(searched, tmp_path):
+    spec, record = searched
+    record["pair"]["nmos"]["fingers"] += 2
+    with pytest.raises(SpecError, match="the pairs come out at"):
+        core.confirm_vco(spec, BIAS, tmp_path / "confirm", record, progress=lambda text: None)
+
+
+@pytest.mark.parametrize("key", ["tail", "band_trim", "k_passes"])
+def test_confirmation_of_a_record_without_its_search_fails(searched, tmp_path, key):
+    spec, record = searched
+    del record[key]
+    with pytest.raises(SpecError, match="lacks what a confirmation needs"):
+        core.confirm_vco(spec, BIAS, tmp_path / "confirm", record, progress=lambda text: None)
+
+
+def test_confirmation_of_the_bias_is_refused(tmp_path, capsys):
+    from duibias.sizing.__main__ import main
+    assert main([str(ROOT / "specs" / "bias.toml"), "--confirm", str(ROOT / "netlists" / "vco.json"),
+                 "--output", str(tmp_path / "bias.json")]) == 2
+    assert "--confirm derives a VCO record again" in capsys.readouterr().err
+
+
 def test_mean_current_of_a_band_run(tmp_path):
     path = tmp_path / "band.txt"
     time = np.linspace(0, 40e-9, 401)

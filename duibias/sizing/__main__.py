@@ -27,7 +27,11 @@ def size_bias(args):
 
 def size_vco(args):
     spec = core.read_spec(args.spec)
-    result = core.size_vco(spec, render.load_sizing(args.bias), Path(args.work) / "vco")
+    bias_record = render.load_sizing(args.bias)
+    if args.confirm:
+        result = core.confirm_vco(spec, bias_record, Path(args.work) / "vco", render.load_sizing(args.confirm))
+    else:
+        result = core.size_vco(spec, bias_record, Path(args.work) / "vco")
     corners = result["corners"]
     summary = (f"pairs {result['pair']['nmos']['w_um']:g} and {result['pair']['pmos']['w_um']:g} um, varactor "
                f"{result['varactor']['w_um']:g} um, k = {result['tail']['k']}, margin "
@@ -45,9 +49,14 @@ def main(argv=None):
     parser.add_argument("--bias", default=str(ROOT / "netlists" / "bias.json"),
                         help="the bias record whose itail feeds the VCO tail")
     parser.add_argument("--work", default=str(ROOT / "build" / "sizing"), help="run folder of the simulations")
+    parser.add_argument("--confirm", metavar="RECORD",
+                        help="VCO only: derive RECORD again at its k and varactor with one band step, "
+                             "instead of searching for k")
     args = parser.parse_args(argv)
     try:
         block = "vco" if "core" in read_toml(args.spec) else "bias"
+        if args.confirm and block != "vco":
+            raise SpecError(f"--confirm derives a VCO record again, and {args.spec} specifies the bias")
         result, summary = (size_vco if block == "vco" else size_bias)(args)
     except (SpecError, ValueError, FileNotFoundError, spice.SpiceError) as error:
         print(f"sizing: {error}", file=sys.stderr)

@@ -592,6 +592,15 @@ def size_vco(spec, bias, work, progress=print, trim=True):
             raise SpecError("core: no k tried holds the RF swing at ss and the current: "
                             + "; ".join(f"k = {record['k']}: {STATUS[record['outcome']]}" for record in passes))
         sizing["k_passes"] = passes
+    return complete(spec, sizing, bias, work, tank, reference, hand_width, progress, trim)
+
+
+def complete(spec, sizing, bias, work, tank, reference, hand_width, progress=print, trim=True):
+    """The record's figures that follow from the chosen k, pairs and varactor: the hand figures of every
+    corner, the peak crossing, and with `trim` the tops at tt and ss beside the peak's transients."""
+    core, band = spec["core"], spec["band"]
+    high_target = band["f_high_min_ghz"] + band["edge_margin_ghz"]
+    low_target = band["f_low_max_ghz"] - band["edge_margin_ghz"]
     sizing["hand_varactor_w_um"] = hand_width
     sizing["corners"] = {name: corner_figures(spec, sizing, tank, reference, name, corner)
                          for name, corner in CORNERS.items()}
@@ -619,6 +628,63 @@ def size_vco(spec, bias, work, progress=print, trim=True):
     sizing["resistor_tail"] = size_resistor_tail(spec, sizing)
     sizing["generator"] = "python3 -m duibias.sizing specs/vco.toml"
     return sizing
+
+
+CARRIED = ("k_passes", "band_trim")
+
+
+def confirm_vco(spec, bias, work, committed, progress=print):
+    """The record again at the committed k and varactor, with one band step instead of the search for k.
+
+    The hand equations are derived again from the specification, and the band
+    transients run once at the committed width. What only the search can know
+    (the passes over k and the widths the trim tried before) is carried over
+    from the committed record, after the committed width's own entry is held
+    to this run. A record that does not follow from its specification fails.
+    """
+    check_spec(spec)
+    tank = tank_model.design(spec)
+    reference = Reference(bias, work)
+    core, band, tail = spec["core"], spec["band"], spec["tail"]
+    high_target = band["f_high_min_ghz"] + band["edge_margin_ghz"]
+    low_target = band["f_low_max_ghz"] - band["edge_margin_ghz"]
+    try:
+        k, width = int(committed["tail"]["k"]), float(committed["varactor"]["w_um"])
+        carried = {key: committed[key] for key in CARRIED}
+        committed_fingers = int(committed["pair"]["nmos"]["fingers"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SpecError(f"the committed record lacks what a confirmation needs ({error})") from None
+
+    # the first pass of the search gives the hand varactor, at tail.k_start and the specification's start width
+    start = float(spec["varactor"]["w_start_um"])
+    first = size_pairs(spec, tank, reference, int(core["fingers_start"]), start, int(tail["k_start"]), progress)
+    hand_width = hand_varactor(spec, tank, reference, first, start, int(tail["k_start"]), high_target, low_target,
+                               progress)
+    pair_fingers = size_pairs(spec, tank, reference, int(core["fingers_start"]), width, k, progress)
+    if pair_fingers != committed_fingers:
+        raise SpecError(f"confirm: the pairs come out at {pair_fingers} fingers at k = {k}, the committed record "
+                        f"holds {committed_fingers}")
+
+    trial = assemble(spec, pair_fingers, width, k, tank)
+    trial["rp_ohm_hand"] = 300.0
+    figures = step_figures(band_runs(trial, bias, Path(work) / "confirm"), high_target, low_target)
+    edges = figures["edges"]
+    slack = [round(binding(edges, edge)[1]["slack_mhz"] / 1e3, 4) for edge in ("top", "bottom")]
+    entry = carried["band_trim"].get(f"{trial['varactor']['w_um']:g}") if isinstance(carried["band_trim"], dict) else None
+    if entry != slack:
+        raise SpecError(f"confirm: at k = {k} and {trial['varactor']['w_um']:g} um the band's slack is "
+                        f"{slack[0] * 1e3:+.1f} MHz at the top and {slack[1] * 1e3:+.1f} MHz at the bottom, the "
+                        f"committed trim holds {entry}")
+    progress(f"sizing: confirmed at k = {k} and {trial['varactor']['w_um']:g} um: top {slack[0] * 1e3:+.1f} MHz, "
+             f"bottom {slack[1] * 1e3:+.1f} MHz")
+
+    sizing = assemble(spec, pair_fingers, width, k, tank)
+    sizing.update(carried)
+    sizing["band_edges"] = edges
+    sizing["band_shortfall"] = band_shortfall(edges)
+    sizing["rf_swing_ss_vpp"] = figures["swing"]
+    sizing["oscillating_ma"] = figures["currents"]
+    return complete(spec, sizing, bias, work, tank, reference, hand_width, progress)
 
 
 # band trim by transients
@@ -810,6 +876,15 @@ def band_text(sizing):
     return "; ".join(parts) + f"; {shortfall_text(sizing['band_shortfall'])}"
 
 
+def step_figures(runs, high_target, low_target):
+    """Both cards' band edges, the RF card's swing at ss and each corner's oscillating current (mA, on the
+    signed-off card as the tune bench reads it) of one trim step's runs."""
+    return {"edges": band_edges({case: run[0] for case, run in runs.items()}, high_target, low_target),
+            "swing": round(float(runs[RF_SWING_CASE][1]), 3),
+            "currents": {name: round(max(run[2] for case, run in runs.items() if case[0] == name and case[2] == "qs")
+                                     * 1e3, 4) for name in CORNERS}}
+
+
 def trim_band(spec, sizing, bias, tank, folder, high_target, low_target, progress=print):
     """Move the varactor until the binding top and bottom of both cards have equal slack.
 
@@ -830,13 +905,10 @@ def trim_band(spec, sizing, bias, tank, folder, high_target, low_target, progres
         trial["rp_ohm_hand"] = 300.0
         width = trial["varactor"]["w_um"]
         runs = band_runs(trial, bias, Path(folder) / f"step{step}")
-        edges = band_edges({case: run[0] for case, run in runs.items()}, high_target, low_target)
+        results[width] = step_figures(runs, high_target, low_target)
+        edges = results[width]["edges"]
         (top_corner, top), (bottom_corner, bottom) = binding(edges, "top"), binding(edges, "bottom")
         tried[width] = (top["slack_mhz"] / 1e3, bottom["slack_mhz"] / 1e3)
-        results[width] = {
-            "edges": edges, "swing": round(float(runs[RF_SWING_CASE][1]), 3),
-            "currents": {name: round(max(run[2] for case, run in runs.items() if case[0] == name and case[2] == "qs")
-                                     * 1e3, 4) for name in CORNERS}}
         progress(f"sizing: band trim step {step}: varactor {width:g} um, top {top['ghz']:.4f} GHz at {top_corner} "
                  f"on {top['card']} ({top['slack_mhz']:+.1f} MHz), bottom {bottom['ghz']:.4f} GHz at {bottom_corner} "
                  f"on {bottom['card']} ({bottom['slack_mhz']:+.1f} MHz), RF swing at ss "
