@@ -50,27 +50,27 @@ test:
 	$(call step,signoff run) signoff
 
 crossings:
-	$(PYTHON) -m duibias.crossings
+	$(PYTHON) -m duibias.studies.crossings
 
 # tune, tune_rf and startup of vco_top at every crossing: 60 runs, about 35 minutes three at a time
 vco-crossings:
-	$(PYTHON) -m duibias.vco_crossings
+	$(PYTHON) -m duibias.studies.vco_crossings
 
 # tune of vco_top at the locked corners with pre_layout 1 and 0 on the pairs and varactors: 6 runs, three at a time
 prelayout:
-	$(PYTHON) -m duibias.prelayout
+	$(PYTHON) -m duibias.studies.prelayout
 
 # the lowest stated Q of the spiral at which tune and tune_rf still meet their rows at the locked corners:
 # at most 8 steps of 24 runs, about 7 minutes a step three at a time
 spiral-q:
-	$(PYTHON) -m duibias.spiral_q
+	$(PYTHON) -m duibias.studies.spiral_q
 
 # studies outside sign-off: stable states (about half an hour on four cores) and the drift table
 states:
-	$(PYTHON) -m duibias.states
+	$(PYTHON) -m duibias.studies.states
 
 drift:
-	$(PYTHON) -m duibias.drift_study
+	$(PYTHON) -m duibias.studies.drift_study
 
 # the varactor on the kit's RF card against the quasi-static one, quoted in doc/vco_tables.rst
 nqs:

@@ -42,7 +42,7 @@ An injector that never lets go does not leave the bias stuck at zero. It leaves 
 Stable states
 ~~~~~~~~~~~~~
 
-``python3 -m duibias.states`` searches for other stable states. Each deck holds 100 instances of the cell with ``en`` held high, each released from its own initial voltages: ``pg`` and ``pc`` on a five-point grid from 0 to ``vdda`` and ``n1`` and ``na`` at 0 or 0.6 V. After 2 us the end state of each is classified against the DC operating point without the leg (on within 2 %, off under 5 %, one loop only, partial, high, oscillating or still moving). A start that is not on is run again for 20 us, to tell a slow start from a stable state. The search ran at tt, ss and ff and at two crossings (ss at 1.14 V and -40 degC, ff at 1.26 V and 125 degC), with and without the start-up leg.
+``python3 -m duibias.studies.states`` searches for other stable states. Each deck holds 100 instances of the cell with ``en`` held high, each released from its own initial voltages: ``pg`` and ``pc`` on a five-point grid from 0 to ``vdda`` and ``n1`` and ``na`` at 0 or 0.6 V. After 2 us the end state of each is classified against the DC operating point without the leg (on within 2 %, off under 5 %, one loop only, partial, high, oscillating or still moving). A start that is not on is run again for 20 us, to tell a slow start from a stable state. The search ran at tt, ss and ff and at two crossings (ss at 1.14 V and -40 degC, ff at 1.26 V and 125 degC), with and without the start-up leg.
 
 .. include:: states.rst
 
@@ -164,14 +164,14 @@ One ratio at ff agrees with the sizing's hand estimate of 0.51 %.
 Bias drift
 ----------
 
-The drift row is met at every locked corner. ``python3 -m duibias.drift_study`` sizes the shipped design afresh, trims it to 20 uA and sweeps it from -40 to 125 degC with the ``bias`` bench on the schematic. The three plain beta multipliers that came before it are kept as recorded. Each of them missed because the bcs and wcs resistor corners alone move a beta multiplier's current by more than 15 %, while the MOS corners move it by only 1 % to 2 %. In the sum, the CTAT part's threshold moves against the resistor at the locked pairings (a slow corner has both a higher threshold and, with wcs, a higher R), so much of the resistor corner cancels.
+The drift row is met at every locked corner. ``python3 -m duibias.studies.drift_study`` sizes the shipped design afresh, trims it to 20 uA and sweeps it from -40 to 125 degC with the ``bias`` bench on the schematic. The three plain beta multipliers that came before it are kept as recorded. Each of them missed because the bcs and wcs resistor corners alone move a beta multiplier's current by more than 15 %, while the MOS corners move it by only 1 % to 2 %. In the sum, the CTAT part's threshold moves against the resistor at the locked pairings (a slow corner has both a higher threshold and, with wcs, a higher R), so much of the resistor corner cancels.
 
 .. include:: drift_study.rst
 
 Crossings
 ---------
 
-``python3 -m duibias.crossings --extracted`` runs the ``bias``, ``bias_settle`` and ``bias_retrigger`` benches at the crossings of the plan on the extracted netlist and writes ``doc/crossings.rst``. The final current is held to the schematic's DC point without the leg at the same crossing. The bias starts at every crossing, and within 62 ns from the edge and 59 ns after the short pulse.
+``python3 -m duibias.studies.crossings --extracted`` runs the ``bias``, ``bias_settle`` and ``bias_retrigger`` benches at the crossings of the plan on the extracted netlist and writes ``doc/crossings.rst``. The final current is held to the schematic's DC point without the leg at the same crossing. The bias starts at every crossing, and within 62 ns from the edge and 59 ns after the short pulse.
 
 The drift misses at the two crossings where MOS and resistor move together: 20.6 % at ss with bcs resistors and 17.0 % at ff with wcs resistors. There the CTAT part's threshold moves with the resistor instead of against it, so nothing cancels the resistor corner. The plan's study saw the same (22.5 % and 17.8 %), and the cases are recorded and listed as misses in ``signoff/pending`` but not binding. The drift figures of the other three crossings repeat the locked corners' (ss_cold 4.53 % against ss 4.53 %, ff_hot_high 7.43 % against ff 7.43 %), because the drift sweep covers every temperature anyway, so they are a second simulation of the sign-off figures.
 

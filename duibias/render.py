@@ -7,10 +7,9 @@ from pathlib import Path
 
 import jinja2
 
-from duibias.sizing import tank
-from duibias.sizing.common import SpecError
+from duibias import spiral
+from duibias.spec import ROOT, SpecError
 
-ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "netlists" / "bias.json"
 VCO_SIZING = ROOT / "netlists" / "vco.json"
 VCO_SPEC = ROOT / "specs" / "vco.toml"
@@ -47,8 +46,8 @@ def bias_netlist(sizing, startup_leg=True):
 
 def inductor_netlist(spec_path=VCO_SPEC):
     """The spiral's lumped model, its defaults the shipped spiral of the specification."""
-    model = tank.design(tank.read_spec(spec_path))
-    return environment().get_template("inductor2.spice.j2").render(**tank.netlist_values(model))
+    model = spiral.design(spiral.read_spec(spec_path))
+    return environment().get_template("inductor2.spice.j2").render(**spiral.netlist_values(model))
 
 
 def vco_netlists(vco, allowance=True):

@@ -8,9 +8,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from duibias import crossings, measure, render, spice, vco_crossings
+from duibias import measure, render, spice
 from duibias.sizing import core
 from duibias.sizing.common import ROOT, SpecError
+from duibias.studies import common
 
 SPEC = core.read_spec()
 BIAS = render.load_sizing()
@@ -642,10 +643,10 @@ def test_a_lower_floor_takes_a_small_swing(tmp_path):
 def startup_settle(folder, scale):
     """t_settle (s) of the startup bench at tt with vctrl at 1.2 V, 100 ns after the edge, the noise scaled."""
     index = render.STARTUP["vctrl"].index(1.2)
-    typical = crossings.Crossing("tt", *core.CORNERS["tt"])
+    typical = common.Crossing("tt", *core.CORNERS["tt"])
     text = render.startup_bench(SHIPPED, index, run_ns=100, noise_scale=scale)
     run = folder / f"noise_{scale:g}"
-    spice.run(crossings.deck(text, vco_crossings.cells(), typical, capacitors=True), run)
+    spice.run(common.deck(text, common.cells(), typical, capacitors=True), run)
     time, difference = measure.read_waveform(run / f"startup{index}.txt")
     return measure.settle_from_edge(time, difference, render.STARTUP["edge_ns"] * 1e-9)
 

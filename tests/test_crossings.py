@@ -4,9 +4,10 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from duibias import crossings, render, spice, vco_crossings
+from duibias import render, spice
+from duibias.studies import common, crossings, vco_crossings
 
-CORNER = crossings.CROSSINGS[0]
+CORNER = common.CROSSINGS[0]
 
 
 def figures(drift, settle, final=0.1, retrigger=50.0):
@@ -28,7 +29,7 @@ def test_limits_just_past_each_side():
 
 
 def test_every_miss_is_listed_in_either_order():
-    other = crossings.CROSSINGS[1]
+    other = common.CROSSINGS[1]
     for order in ([(CORNER, figures(20, 50)), (other, figures(5, 150))], [(other, figures(5, 150)), (CORNER, figures(20, 50))]):
         _, misses = crossings.report(order, "schematic")
         assert sorted((crossing.name, name) for crossing, name, _ in misses) == sorted(
@@ -80,7 +81,7 @@ def test_vco_dead_core_is_named_with_its_bias():
 
 def table_rows(text):
     return {line.split()[0]: line for line in text.splitlines() if line.startswith(tuple(
-        crossing.name + " " for crossing in crossings.CROSSINGS))}
+        crossing.name + " " for crossing in common.CROSSINGS))}
 
 
 @pytest.mark.parametrize("swing,result", [(0.801, "meets"), (0.799, "miss")])
@@ -99,9 +100,9 @@ def test_vco_report_names_the_tree_it_was_made_on():
 
 def test_band_check_can_be_left_out_of_the_judgement():
     failing = vco_figures(rf_band=False, rf_band_pct=2.57)
-    assert vco_crossings.misses_of(failing, ("rf_swing_vpp",)) == ["rf_band_pct"]
-    assert vco_crossings.misses_of(failing, ("rf_swing_vpp",), band=False) == []
-    assert vco_crossings.misses_of(vco_figures(rf_swing_vpp=0.79), ("rf_swing_vpp",), band=False) == ["rf_swing_vpp"]
+    assert common.misses_of(failing, ("rf_swing_vpp",)) == ["rf_band_pct"]
+    assert common.misses_of(failing, ("rf_swing_vpp",), band=False) == []
+    assert common.misses_of(vco_figures(rf_swing_vpp=0.79), ("rf_swing_vpp",), band=False) == ["rf_swing_vpp"]
 
 
 def test_vco_rf_band_that_fails_is_a_miss():
@@ -120,7 +121,7 @@ def test_vco_rf_dead_point_is_named():
 
 
 def test_vco_peak_crossing_gives_both_core_currents():
-    peak = next(crossing for crossing in crossings.CROSSINGS if crossing.name == vco_crossings.PEAK)
+    peak = next(crossing for crossing in common.CROSSINGS if crossing.name == vco_crossings.PEAK)
     assert (peak.mos, peak.res, peak.vdd, peak.temp) == ("ff", "bcs", 1.26, 125)
     text, misses = vco_crossings.report([(CORNER, vco_figures()),
                                          (peak, vco_figures(idd_core_ma=1.91, static_ma=2.004))])
@@ -142,16 +143,16 @@ def test_vco_missing_figure_fails():
 def test_vco_table_is_valid_rst():
     docutils = pytest.importorskip("docutils.core")
     text, _ = vco_crossings.report([(crossing, vco_figures(dead=[0.0, 1.2] * (index == 0)))
-                                    for index, crossing in enumerate(crossings.CROSSINGS)])
+                                    for index, crossing in enumerate(common.CROSSINGS)])
     docutils.publish_string(text, writer_name="null", settings_overrides={"halt_level": 2, "report_level": 2})
 
 
 def test_each_section_keeps_the_other(tmp_path):
     path = tmp_path / "crossings.rst"
     path.write_text("Crossing corners\n================\n\nIntro.\n")
-    crossings.write_section(path, "The bias cell", "bias one\n")
-    crossings.write_section(path, vco_crossings.HEADING, "vco one\n")
-    crossings.write_section(path, "The bias cell", "bias two\n")
+    common.write_section(path, "The bias cell", "bias one\n")
+    common.write_section(path, vco_crossings.HEADING, "vco one\n")
+    common.write_section(path, "The bias cell", "bias two\n")
     text = path.read_text()
     assert text.startswith("Crossing corners\n") and "Intro." in text
     assert "bias two" in text and "bias one" not in text and "vco one" in text
@@ -161,11 +162,11 @@ def test_each_section_keeps_the_other(tmp_path):
 # limits from the sign-off files
 
 def test_limits_come_from_the_locked_and_project_rows():
-    assert crossings.row_limit("tune.f_low_ghz") == ("max", 7.09)
-    assert crossings.row_limit("tune.swing_vpp") == ("min", 0.8)
-    assert crossings.row_limit("bias_retrigger.settle_ns") == ("max", 100.0)
-    assert vco_crossings.LIMITS["t_settle_ns"] == ("max", 250.0)
-    assert vco_crossings.LIMITS["rf_swing_vpp"] == ("min", 0.8)
+    assert common.row_limit("tune.f_low_ghz") == ("max", 7.09)
+    assert common.row_limit("tune.swing_vpp") == ("min", 0.8)
+    assert common.row_limit("bias_retrigger.settle_ns") == ("max", 100.0)
+    assert common.VCO_LIMITS["t_settle_ns"] == ("max", 250.0)
+    assert common.VCO_LIMITS["rf_swing_vpp"] == ("min", 0.8)
     assert crossings.LIMITS == {"drift_pct": 15.0, "settle_ns": 100.0, "final_err_pct": 2.0, "retrigger_ns": 100.0}
 
 
@@ -179,18 +180,18 @@ def fake_spec_files(root, rows):
 def test_an_unjudged_figure_fails(tmp_path):
     root = fake_spec_files(tmp_path, '[[spec]]\nname = "a"\nfigure = "tune.f_low_ghz"\nmax = 7.09\n')
     with pytest.raises(KeyError, match="tune.f_high_ghz"):
-        crossings.row_limit("tune.f_high_ghz", root)
+        common.row_limit("tune.f_high_ghz", root)
 
 
 def test_a_row_with_two_bounds_fails(tmp_path):
     root = fake_spec_files(tmp_path, '[[spec]]\nname = "a"\nfigure = "tune.f_low_ghz"\nmax = 7.09\nmin = 6.0\n')
     with pytest.raises(ValueError, match="2 bounds"):
-        crossings.row_limit("tune.f_low_ghz", root)
+        common.row_limit("tune.f_low_ghz", root)
 
 
 def test_missing_spec_files_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
-        crossings.row_limit("tune.f_low_ghz", tmp_path)
+        common.row_limit("tune.f_low_ghz", tmp_path)
 
 
 def test_bias_crossings_refuse_a_minimum():
@@ -210,20 +211,20 @@ def waveform(path, ghz, amplitude=0.6):
 @pytest.mark.parametrize("reference,band,offset", [(7.0, True, 0.0), (7.08, False, -1.13), (6.92, False, 1.16)])
 def test_rf_figures_judge_the_band(tmp_path, reference, band, offset):
     paths = [waveform(tmp_path / f"{index}.txt", ghz) for index, ghz in enumerate((7.4, 7.3, 7.2, 7.1, 7.0))]
-    figures = vco_crossings.rf_figures([*paths, waveform(tmp_path / "ref.txt", reference)])
+    figures = common.rf_figures([*paths, waveform(tmp_path / "ref.txt", reference)])
     assert figures["rf_swing_vpp"] == pytest.approx(1.2, rel=1e-2) and figures["rf_dead"] == []
     assert figures["rf_band"] is band and figures["rf_band_pct"] == pytest.approx(offset, abs=0.01)
 
 
 def test_rf_figures_name_a_dead_point(tmp_path):
     paths = [waveform(tmp_path / f"{index}.txt", 7.0, 0.1 if index == 4 else 0.6) for index in range(6)]
-    figures = vco_crossings.rf_figures(paths)
+    figures = common.rf_figures(paths)
     assert figures["rf_dead"] == [1.2] and figures["rf_swing_vpp"] == 0 and figures["rf_band"] is None
 
 
 def test_rf_figures_of_a_dead_reference_leave_the_band_unjudged(tmp_path):
     paths = [waveform(tmp_path / f"{index}.txt", 7.0, 0.1 if index == 5 else 0.6) for index in range(6)]
-    figures = vco_crossings.rf_figures(paths)
+    figures = common.rf_figures(paths)
     assert figures["rf_f_low_ref_ghz"] is None and figures["rf_band"] is None and figures["rf_band_pct"] is None
     assert figures["rf_swing_vpp"] == pytest.approx(1.2, rel=1e-2)
 
@@ -242,5 +243,5 @@ def test_first_error_is_raised_and_the_queue_cancelled():
         queued = [pool.submit(job, str(index)) for index in range(20)]
         # a cancelled job ahead of the failure in the list must not hide it
         with pytest.raises(spice.SpiceError, match="in bad"):
-            vco_crossings.results([*queued, failing])
+            common.results([*queued, failing])
     assert len(ran) < 3

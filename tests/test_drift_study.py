@@ -2,7 +2,7 @@
 
 import pytest
 
-from duibias import drift_study
+from duibias.studies import drift_study
 
 
 def test_worst_corner_in_either_order():

@@ -1,6 +1,7 @@
 import pytest
 
-from duibias import prelayout, render
+from duibias import render
+from duibias.studies import prelayout
 
 BARE = """\
 * cells

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from duibias import render, spice, spiral_q, vco_crossings
+from duibias import render, spice
 from duibias.sizing import tank
+from duibias.studies import common, spiral_q
 
 SHIPPED = tank.design(tank.read_spec())
 MODEL = spiral_q.MODEL.read_text()
@@ -34,7 +35,7 @@ def test_shipped_q_gives_the_shipped_resistance(tmp_path):
 
 def test_only_the_stated_q_changes():
     before, after = MODEL.splitlines(), spiral_q.model_at(7.5, MODEL).splitlines()
-    assert after[1] == "* stated Q held at 7.5 by python3 -m duibias.spiral_q"
+    assert after[1] == "* stated Q held at 7.5 by python3 -m duibias.studies.spiral_q"
     del after[1]
     changed = [(old, new) for old, new in zip(before, after) if old != new]
     assert len(before) == len(after) and len(changed) == 1
@@ -60,7 +61,7 @@ def test_a_garbled_q_is_refused(q):
 
 
 def test_cells_carry_the_model_given():
-    cells = vco_crossings.cells(spiral_q.model_at(8.25, MODEL))
+    cells = common.cells(spiral_q.model_at(8.25, MODEL))
     assert cells.count(".subckt inductor2 ") == 1 and ".param qstated = 8.25\n" in cells
 
 
@@ -139,7 +140,7 @@ def test_figures_of_the_bracket_are_tabled():
         passing = q >= 9.1
         figures = {"tt": corner_figures(1.3), "ss": corner_figures(0.9 if passing else 0.7, [] if passing else [1.2]),
                    "ff": corner_figures(1.4)}
-        misses = {corner: vco_crossings.miss_parts(found, vco_crossings.misses_of(found, spiral_q.ROWS))
+        misses = {corner: common.miss_parts(found, common.misses_of(found, spiral_q.ROWS))
                   for corner, found in figures.items()}
         return spiral_q.Step(q, {corner: parts for corner, parts in misses.items() if parts}, figures)
 
@@ -177,10 +178,10 @@ def test_a_step_judges_each_corner_on_its_own_runs(tmp_path, monkeypatch):
         dead = bench.folder.parent.name == "ff" and index == 4
         return waveform(bench.folder / f"{index}.txt", 7.0 if index in (4, None) else 7.3, 0.1 if dead else 0.6)
 
-    monkeypatch.setattr(vco_crossings, "cells", lambda inductor: inductor)
-    monkeypatch.setattr(vco_crossings, "run_tune", run_tune)
-    monkeypatch.setattr(vco_crossings.RfBench, "scale", lambda bench: {"XVP": 0.7, "XVN": 0.7})
-    monkeypatch.setattr(vco_crossings.RfBench, "point", point)
+    monkeypatch.setattr(common, "cells", lambda inductor: inductor)
+    monkeypatch.setattr(common, "run_tune", run_tune)
+    monkeypatch.setattr(common.RfBench, "scale", lambda bench: {"XVP": 0.7, "XVN": 0.7})
+    monkeypatch.setattr(common.RfBench, "point", point)
     names = ["tune.sp", *(f"tune_rf{index}.sp" for index in range(5)), "tune_rf_ref.sp"]
     step = spiral_q.run_step(9.0, MODEL, {name: "* deck\n" for name in names}, tmp_path, 3)
     assert list(step.figures) == ["tt", "ss", "ff"]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from duibias import states
+from duibias.studies import states
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = {"ib": 20e-6, "tail": 22e-6}

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from duibias import crossings, measure, render, tune_rf, varactor, vco_crossings
+from duibias import measure, render, tune_rf, varactor
+from duibias.studies.common import Crossing, cells, corner_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = render.load_sizing(render.VCO_SIZING)
@@ -124,12 +125,12 @@ def test_missing_reference_deck_fails(files):
 # finding 32: at ss the static-bias shunt kills the reference, the averaged one must not
 
 def ss_reference(folder):
-    corner = crossings.Crossing("ss", "ss", "wcs", 1.14, 125)
+    corner = Crossing("ss", "ss", "wcs", 1.14, 125)
     header = Path(folder) / "header.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
-    header.write_text(f"* ss\n{crossings.corner_lines(corner, capacitors=True)}\n")
+    header.write_text(f"* ss\n{corner_lines(corner, capacitors=True)}\n")
     netlist = Path(folder) / "cells.spice"
-    netlist.write_text(vco_crossings.cells())
+    netlist.write_text(cells())
     return header, netlist
 
 

@@ -9,13 +9,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from duibias import measure, prelayout, render, spice, vco_crossings
-from duibias.crossings import tree, write_section
+from duibias import measure, render, spice
 from duibias.sizing import tank
-from duibias.sizing.common import SpecError
+from duibias.spec import SpecError
 from duibias.startup import RunError
+from duibias.studies import common
+from duibias.studies.common import ROOT, table, tree, write_section
 
-ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "netlists" / "inductor2.spice"
 LOW_Q = 6.0
 RESOLUTION = 0.25
@@ -45,7 +45,7 @@ def model_at(q, text):
     if len(RSERIES.findall(text)) != 1:
         raise ModelError("the model's rseries is not {xspiral/qstated}, so holding qstated would not set it")
     title, _, body = text.partition("\n")
-    return f"{title}\n* stated Q held at {q:.6g} by python3 -m duibias.spiral_q\n" + QSTATED.sub(
+    return f"{title}\n* stated Q held at {q:.6g} by python3 -m duibias.studies.spiral_q\n" + QSTATED.sub(
         f".param qstated = {q:.6g}", body)
 
 
@@ -127,32 +127,32 @@ def search(check, low, high, resolution=RESOLUTION, limit=None):
 # one step: tune and tune_rf at the locked corners
 
 def run_step(q, model, decks, work, jobs):
-    corners = prelayout.locked_corners()
-    netlist = vco_crossings.cells(model_at(q, model))
+    corners = common.locked_corners()
+    netlist = common.cells(model_at(q, model))
     folder = Path(work) / f"q{q:.2f}"
-    benches = {corner: vco_crossings.RfBench(corner, netlist, decks, folder / corner.name / "tune_rf")
+    benches = {corner: common.RfBench(corner, netlist, decks, folder / corner.name / "tune_rf")
                for corner in corners}
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         # the capacitance runs first, so no tune_rf point waits on one that has not started, then the long tune runs
         scaled = [pool.submit(benches[corner].scale) for corner in corners]
-        tunes = [pool.submit(vco_crossings.run_tune, corner, netlist, decks["tune.sp"], folder / corner.name / "tune")
+        tunes = [pool.submit(common.run_tune, corner, netlist, decks["tune.sp"], folder / corner.name / "tune")
                  for corner in corners]
         points = [pool.submit(benches[corner].point, index, scaled[number])
-                  for number, corner in enumerate(corners) for index in vco_crossings.RF_POINTS]
-        found = vco_crossings.results([*scaled, *tunes, *points])
+                  for number, corner in enumerate(corners) for index in common.RF_POINTS]
+        found = common.results([*scaled, *tunes, *points])
 
     tuned, waveforms = found[len(corners):2 * len(corners)], found[2 * len(corners):]
-    count = len(vco_crossings.RF_POINTS)
+    count = len(common.RF_POINTS)
     step = Step(q)
     for number, corner in enumerate(corners):
         figures = dict(tuned[number])
-        figures.update(vco_crossings.rf_figures(waveforms[number * count:(number + 1) * count]))
+        figures.update(common.rf_figures(waveforms[number * count:(number + 1) * count]))
         step.figures[corner.name] = figures
         # the band check of tune_rf is shown but not judged here: its offset comes from the varactor's card, and
         # at the shipped Q it already fails at tt and ff, so it would hide what the spiral's Q does to the rows
-        missed = vco_crossings.misses_of(figures, ROWS, band=False)
+        missed = common.misses_of(figures, ROWS, band=False)
         if missed:
-            step.misses[corner.name] = vco_crossings.miss_parts(figures, missed)
+            step.misses[corner.name] = common.miss_parts(figures, missed)
     return step
 
 
@@ -171,7 +171,7 @@ def figure_rows(step):
                                                        f"{figures['swing_vpp']:.2f}", f"{figures['idd_core_ma']:.3f}"]
         rows.append([f"{step.q:.2f}", corner, *tuning,
                      "dead" if figures["rf_dead"] else f"{figures['rf_swing_vpp']:.2f}",
-                     vco_crossings.band_cell(figures), "miss" if step.misses.get(corner) else "meets"])
+                     common.band_cell(figures), "miss" if step.misses.get(corner) else "meets"])
     return rows
 
 
@@ -203,14 +203,15 @@ def outcome(found, spiral):
 def report(found, made_on, spiral, low=LOW_Q):
     """The section of doc/vco.rst, from the steps of the search and the shipped spiral (a tank.Tank)."""
     rows_text = ", ".join(f"``{name}`` {'at most' if side == 'max' else 'at least'} {limit:g} {UNITS[name]}"
-                          for name, (side, limit) in ((name, vco_crossings.LIMITS[name]) for name in ROWS))
+                          for name, (side, limit) in ((name, common.VCO_LIMITS[name]) for name in ROWS))
     lines = [
         f"The spiral's stated Q of {spiral.q:.2f} rests on a substrate allowance of Q {spiral.substrate_q:g} that "
         "is not derived (see \"Stated Q\"). We look for the lowest stated Q at which ``tune`` and ``tune_rf`` "
         "still meet their rows at every locked corner. The gap down to it is what the field solver's figure for "
         "the drawn spiral may take away.",
         "",
-        f"The figures were made by ``python3 -m duibias.spiral_q`` (``make spiral-q``) on {made_on}. Each step "
+        "The figures were made by ``python3 -m duibias.studies.spiral_q`` (``make spiral-q``) "
+        f"on {made_on}. Each step "
         "writes a copy of ``netlists/inductor2.spice`` with ``qstated`` held at the step's Q, so that the series "
         f"resistance is 2 pi f L / Q at {spiral.frequency / 1e9:g} GHz and 27 degC, with L and the tc1 of the "
         "model unchanged. The copy takes the place of the rendered model in the ``vco_top`` cells, and ``tune`` "
@@ -221,9 +222,9 @@ def report(found, made_on, spiral, low=LOW_Q):
         f"first, then bisects between them on a grid of {RESOLUTION:g}, on the assumption that a lower Q never "
         "helps a row.",
         "",
-        *prelayout.table(STEP_COLUMNS, [[str(number), f"{step.q:.2f}", f"{spiral.reactance / step.q:.3f}",
-                                         "meets" if step.passed else "miss"]
-                                        for number, step in enumerate(found.steps, 1)]),
+        *table(STEP_COLUMNS, [[str(number), f"{step.q:.2f}", f"{spiral.reactance / step.q:.3f}",
+                               "meets" if step.passed else "miss"]
+                              for number, step in enumerate(found.steps, 1)]),
         "",
         *outcome(found, spiral),
         "",
@@ -233,12 +234,13 @@ def report(found, made_on, spiral, low=LOW_Q):
         named = ("The figures at the lowest passing and the first failing Q are" if len(bracket) == 2
                  else "The figures at that Q are")
         lines += [f"{named} given below.", "",
-                  *prelayout.table(FIGURE_COLUMNS, [row for step in bracket for row in figure_rows(step)]), ""]
+                  *table(FIGURE_COLUMNS, [row for step in bracket for row in figure_rows(step)]), ""]
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m duibias.spiral_q", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m duibias.studies.spiral_q",
+                                     description=__doc__.splitlines()[0])
     parser.add_argument("--work", default=str(ROOT / "build" / "spiral_q"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "vco.rst"))
     parser.add_argument("--jobs", type=int, default=3)

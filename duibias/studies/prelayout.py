@@ -8,15 +8,13 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from duibias import crossings, measure, render, spice, vco_crossings
-from duibias.crossings import Crossing, tree, write_section
-from duibias.sizing.core import CORNERS
+from duibias import measure, render, spice
+from duibias.studies import common
+from duibias.studies.common import ROOT, TUNING, locked_corners, table, tree, write_section
 
-ROOT = Path(__file__).resolve().parent.parent
 CELL = "vco"
 DEVICES = ("XM1", "XM2", "XM3", "XM4", "XVP", "XVN")
 SWITCH = re.compile(r"\bpre_layout\s*=\s*[^\s]+", re.IGNORECASE)
-TUNING = ("f_low_ghz", "f_high_ghz", "swing_vpp", "idd_core_ma")
 UNITS = {"f_low_ghz": "GHz", "f_high_ghz": "GHz", "swing_vpp": "Vpp", "idd_core_ma": "mA"}
 HEADING = "Pre-layout capacitance"
 
@@ -65,17 +63,13 @@ def pre_layout_off(text, devices=DEVICES, cell=CELL):
     return "\n".join(lines)
 
 
-def locked_corners():
-    return [Crossing(name, *CORNERS[name]) for name in ("tt", "ss", "ff")]
-
-
 def decks():
     """The tune deck of each (corner, switch) job, from the sizing record as the crossings compose them."""
     vco = render.load_sizing(render.VCO_SIZING)
     bench = render.vco_benches(vco)["tune.sp"]
-    cells = vco_crossings.cells()
+    cells = common.cells()
     netlists = {1: cells, 0: pre_layout_off(cells)}
-    return {(corner, switch): crossings.deck(bench, netlists[switch], corner, capacitors=True)
+    return {(corner, switch): common.deck(bench, netlists[switch], corner, capacitors=True)
             for switch in (1, 0) for corner in locked_corners()}
 
 
@@ -84,7 +78,7 @@ def run_job(job, deck, work):
     folder = work / corner.name / f"pre_layout{switch}"
     began = time.monotonic()
     spice.run(deck, folder)
-    figures = vco_crossings.tune_figures(folder)
+    figures = common.tune_figures(folder)
     print(f"prelayout: {corner.name} with pre_layout={switch} ran in {time.monotonic() - began:.0f} s",
           file=sys.stderr)
     return figures
@@ -103,20 +97,10 @@ SHIFT_COLUMNS = [("corner", "", 6), ("f low", "MHz", 6), ("f high", "MHz", 6), (
                  ("node C, f high", "fF", 14)]
 
 
-def table(columns, rows):
-    rule = "  ".join("=" * width for _, _, width in columns)
-
-    def line(cells):
-        return "  ".join(f"{cell:<{width}}" for cell, (_, _, width) in zip(cells, columns)).rstrip()
-
-    return [rule, line([top for top, _, _ in columns]), line([unit for _, unit, _ in columns]), rule,
-            *map(line, rows), rule]
-
-
 def missed(figures):
     names = []
     for name in TUNING:
-        side, limit = vco_crossings.LIMITS[name]
+        side, limit = common.VCO_LIMITS[name]
         if (side == "max" and figures[name] > limit) or (side == "min" and figures[name] < limit):
             names.append(name)
     return names
@@ -155,7 +139,7 @@ def report(results, made_on, vco):
               for name in ("f_low_ghz", "f_high_ghz"))])
 
     rows_text = ", ".join(f"``{name}`` {'at most' if side == 'max' else 'at least'} {limit:g} {UNITS[name]}"
-                          for name, (side, limit) in ((name, vco_crossings.LIMITS[name]) for name in TUNING))
+                          for name, (side, limit) in ((name, common.VCO_LIMITS[name]) for name in TUNING))
     lines = [
         "The kit's MOS cards carry a ``pre_layout`` switch, 1 by default, which stands in for the layout's "
         "capacitance. On the quasi-static cards that the benches use it lengthens the gate's capacitance length "
@@ -164,7 +148,8 @@ def report(results, made_on, vco):
         "capacitance from the extraction instead. We switch it off on the pairs (``XM1`` to ``XM4``) and the "
         "varactors (``XVP``, ``XVN``) of ``vco`` for a first guess of the band that the extracted core will show.",
         "",
-        f"The figures were made by ``python3 -m duibias.prelayout`` (``make prelayout``) on {made_on}. It renders "
+        "The figures were made by ``python3 -m duibias.studies.prelayout`` (``make prelayout``) "
+        f"on {made_on}. It renders "
         "``tune`` from ``netlists/vco.json`` and runs it on the ``vco_top`` schematic at the locked corners, with "
         "models, temperature and supply put in front as in the crossings study. The two runs of a corner differ "
         "only in the six ``pre_layout=0`` words. The last column judges the four figures against the locked rows "
@@ -186,7 +171,8 @@ def report(results, made_on, vco):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m duibias.prelayout", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m duibias.studies.prelayout",
+                                     description=__doc__.splitlines()[0])
     parser.add_argument("--work", default=str(ROOT / "build" / "prelayout"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "vco.rst"))
     parser.add_argument("--jobs", type=int, default=3)

@@ -7,43 +7,13 @@ hot-fast or cold-slow shows up here.
 """
 
 import argparse
-import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 from duibias import measure, render, spice
 from duibias.sizing import bias as bias_sizing
-
-ROOT = Path(__file__).resolve().parent.parent
-SPEC_FILES = ("signoff/duibias.limits.toml", "signoff/duibias.toml")
-
-
-def tree():
-    """The commit the figures are made on, and whether the tree had changes on top of it."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "this tree"
-    return f"the tree of commit {commit} with changes not yet committed" if changes else f"commit {commit}"
-
-
-def row_limit(figure, root=ROOT):
-    """("max" or "min", limit) of the row that judges `figure` (BENCH.NAME) in the sign-off files."""
-    for name in SPEC_FILES:
-        for row in tomllib.loads((root / name).read_text()).get("spec", []):
-            if row.get("figure") != figure:
-                continue
-            sides = [side for side in ("max", "min") if side in row]
-            if len(sides) != 1:
-                raise ValueError(f"{name}: the row of {figure} has {len(sides)} bounds, the crossings need one")
-            return sides[0], float(row[sides[0]])
-    raise KeyError(f"no row of {' or '.join(SPEC_FILES)} judges {figure}")
+from duibias.studies.common import CROSSINGS, ROOT, deck, row_limit, settle, write_section
 
 
 def maxima(figures):
@@ -61,24 +31,6 @@ LIMITS = maxima({"drift_pct": "bias.drift_pct", "settle_ns": "bias_settle.settle
                  "final_err_pct": "bias_settle.final_err_pct", "retrigger_ns": "bias_retrigger.settle_ns"})
 
 
-@dataclass(frozen=True)
-class Crossing:
-    name: str
-    mos: str
-    res: str
-    vdd: float
-    temp: float
-
-
-CROSSINGS = [
-    Crossing("ss_cold", "ss", "wcs", 1.14, -40),
-    Crossing("ff_hot_low", "ff", "bcs", 1.14, 125),
-    Crossing("ff_hot_high", "ff", "bcs", 1.26, 125),
-    Crossing("ss_bcs", "ss", "bcs", 1.14, 125),
-    Crossing("ff_wcs", "ff", "wcs", 1.26, -40),
-]
-
-
 def netlist_text(extracted):
     if extracted:
         path = ROOT / "build" / "extracted" / "bias.spice"
@@ -86,24 +38,6 @@ def netlist_text(extracted):
             raise FileNotFoundError(f"{path}: run 'signoff extract signoff/duibias.toml bias' first")
         return path.read_text(), "extracted"
     return render.bias_netlist(render.load_sizing()), "schematic"
-
-
-def corner_lines(crossing, capacitors=False):
-    """Models, temperature and supply of the crossing; the capacitor corner follows the resistors."""
-    models = spice.model_lines(crossing.mos, crossing.res, crossing.res if capacitors else None)
-    return "\n".join([models, f".temp {crossing.temp}", f".param vdd={crossing.vdd}"])
-
-
-def deck(bench_text, cells, crossing, capacitors=False):
-    """The bench with the crossing's models, temperature and supply and the cells after its title line."""
-    title, _, body = bench_text.partition("\n")
-    return "\n".join([title, corner_lines(crossing, capacitors), cells]) + "\n" + body
-
-
-def settle(bench_text, cells, crossing, folder, waveform, edge_ns, typical):
-    spice.run(deck(bench_text, cells, crossing), folder)
-    time, current = measure.read_waveform(folder / waveform)
-    return time, current, measure.settle_time(time, current, edge_ns * 1e-9, typical) * 1e9
 
 
 def run_one(crossing, cells, work):
@@ -136,32 +70,12 @@ RULE = "=============  ====  ====  ======  ======  =========  =======  =========
 HEADING = "The bias cell"
 
 
-def write_section(path, heading, text):
-    """Put `text` under the section `heading` of an rst file, keeping every other section."""
-    path = Path(path)
-    lines = path.read_text().splitlines() if path.is_file() else []
-
-    def is_heading(index):
-        return (index + 1 < len(lines) and lines[index].strip() and len(lines[index + 1]) >= len(lines[index])
-                and set(lines[index + 1]) == {"-"})
-
-    block = [heading, "-" * len(heading), "", *text.rstrip("\n").splitlines(), ""]
-    starts = [index for index, line in enumerate(lines) if line == heading and is_heading(index)]
-    if not starts:
-        body = lines + ([""] if lines and lines[-1] else []) + block
-    else:
-        start = starts[0]
-        end = next((index for index in range(start + 2, len(lines)) if is_heading(index)), len(lines))
-        body = lines[:start] + block + lines[end:]
-    path.write_text("\n".join(body).rstrip("\n") + "\n")
-
-
 def report(results, netlist):
     lines = [
-        f"Generated by ``python3 -m duibias.crossings`` on the {netlist} netlist. The drift is taken against the",
-        "datasheet's typical I_B over -40 to 125 degC at the crossing's process, supply and resistors, so its",
-        "temperature column applies to the settling runs only. The final current is held to the schematic's DC",
-        "operating point without the start-up leg at the crossing.",
+        f"Generated by ``python3 -m duibias.studies.crossings`` on the {netlist} netlist. The drift is taken",
+        "against the datasheet's typical I_B over -40 to 125 degC at the crossing's process, supply and resistors,",
+        "so its temperature column applies to the settling runs only. The final current is held to the schematic's",
+        "DC operating point without the start-up leg at the crossing.",
         "",
         RULE,
         "crossing       MOS   res   vdda    temp    drift (%)  I_B uA   settle ns  final (%)  retrigger ns  result",
@@ -180,7 +94,7 @@ def report(results, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m duibias.crossings")
+    parser = argparse.ArgumentParser(prog="python3 -m duibias.studies.crossings")
     parser.add_argument("--extracted", action="store_true", help="use build/extracted/bias.spice")
     parser.add_argument("--work", default=str(ROOT / "build" / "crossings"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.rst"))
