@@ -35,8 +35,10 @@ rebuild:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
+# one worker a core; tests that share an expensive fixture are marked to run on one worker
+JOBS ?= $(shell nproc)
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup tests
 
 # each step of the test run under GNU time, its wall and CPU (children included) appended to build/steps.txt
 STEPS = build/steps.txt

@@ -10,20 +10,20 @@ First review
 #  failing case                                            severity     fix, or reason for none                           test or run that covers it
 == ======================================================= ============ ================================================= ==========================================================
 1  Pairs sized for current add 0.37 pF, so a 1.5 nH tank   blocks the   The pairs are sized for start-up margin and L     ``tune`` on the ``vco_top`` schematic at tt, ss and ff
-   resonates at 6.8 GHz, below the band.                   tuning rows  comes from the capacitance budget (0.75 nH).      (VCO core notes, "Sign-off figures"): the band is 6.975 to
-                                                                                                                          7.861 GHz with 1.06 nH. ``tests/test_core.py`` holds the
+   resonates at 6.8 GHz, below the band.                   tuning rows  comes from the capacitance budget (0.75 nH).      (VCO core notes, "Sign-off figures"): the band is 6.903 to
+                                                                                                                          7.817 GHz with 1.06 nH. ``tests/test_core.py`` holds the
                                                                                                                           hand margin to a transient.
 2  R_T in the drain of M_T gives it 60 mV more drive than  blocks       R_T moves into the source of M_T.                 The project's ``tail_current`` row: the static core
-   M_R, so the core draws up to 2.9 mA.                    core_current                                                   current is within 0.49 / 1.31 / 1.45 % of the hand value
+   M_R, so the core draws up to 2.9 mA.                    core_current                                                   current is within 0.52 / 1.17 / 1.47 % of the hand value
                                                                                                                           at tt / ss / ff on the schematic, and ``idd_core_ma`` is
-                                                                                                                          at most 1.346 mA.
+                                                                                                                          at most 1.365 mA.
 3  Doubling R_T only takes the ss swing from 1.44 to 1.15  blocks the   The swing fault stays as an expected miss, and a  Both ``[[fault]]`` entries of
    Vpp, far above 0.8 Vpp.                                 faults check second entry holds it against ``tail_current``.   ``tail_resistor_doubled.patch`` in ``signoff run``, on the
-                                                                                                                          schematic. The patch leaves 1.352 / 1.048 / 1.486 Vpp at
-                                                                                                                          tt / ss / ff (1.495 / 1.250 / 1.607 Vpp without it), so
+                                                                                                                          schematic. The patch leaves 1.347 / 1.034 / 1.484 Vpp at
+                                                                                                                          tt / ss / ff (1.493 / 1.240 / 1.606 Vpp without it), so
                                                                                                                           the swing entry survives and is listed
                                                                                                                           (``misses:tail_resistor_doubled_swing``). ``tail_current``
-                                                                                                                          catches it at 15.3 / 11.7 / 17.7 %.
+                                                                                                                          catches it at 15.4 / 11.6 / 17.8 %.
 4  A kick at the enable edge dies in 0.4 ns, long before   minor        A trrandom current of 4kT/Rp across the tank for  The ``startup`` and ``tune`` benches.
    the tail current arrives.                                            the whole run.                                    ``tests/test_core.py`` halves the noise current at tt with
                                                                                                                           ``vctrl`` at 1.2 V, which delays ``t_settle_ns`` by 199 ps
@@ -39,7 +39,7 @@ First review
                                                                                                                           180 / 358 ns at tt / ss / ff on the schematic, so
                                                                                                                           ``spec:startup`` catches it at tt and ff.
 6  With ``en`` low, a 150 um M_T leaks 30 nA at ss and 125 costs the    A wide enable footer M_E in series.               ``pd`` of ``vco_top`` on the schematic, worst over
-   degC.                                                   powerdown                                                      ``vctrl``: 4.0 / 101.7 / 2.9 nA at tt / ss / ff. At ss
+   degC.                                                   powerdown                                                      ``vctrl``: 4.0 / 105.1 / 3.0 nA at tt / ss / ff. At ss
                                                            row                                                            on an earlier sizing 77.6 of 108.4 nA left ``vdd``
                                                                                                                           through the varactor wells and 20.6 nA the tail, so the
                                                                                                                           stretch row is missed and listed
@@ -50,7 +50,7 @@ First review
    of the same width in 5 um fingers.                      row          width. For the bias that is 2 um.                 4-finger device within 5 % and shows a single 8 um finger
                                                                                                                           outside it.
 9  At ss, 1.14 V and -40 degC the core is not expected to  a crossing   Run it, record it and list it if it fails.        ``doc/crossings.rst`` holds the bias and, from ``python3
-   start.                                                                                                                 -m duibias.vco_crossings``, ``tune`` and ``startup`` of
+   start.                                                                                                                 -m duibias.studies.vco_crossings``, ``tune`` and ``startup`` of
                                                                                                                           ``vco_top`` on the schematic, on the previous record
                                                                                                                           (k = 64). The core starts everywhere (39.6 ns at worst,
                                                                                                                           at ss, 1.14 V, -40 degC) and draws up to 2.179 mA at ff,
@@ -66,7 +66,7 @@ Second review
 == ======================================================= ================================================================ =================================================
 #  failing case                                            what we did                                                      status
 == ======================================================= ================================================================ =================================================
-1  The crossings would run only DC benches, so a bias      ``python3 -m duibias.crossings`` runs ``bias`` and               fixed for the bias. At every crossing the bias
+1  The crossings would run only DC benches, so a bias      ``python3 -m duibias.studies.crossings`` runs ``bias`` and               fixed for the bias. At every crossing the bias
    that never starts hot-fast or cold-slow could ship.     ``bias_settle`` at every crossing, and the settling figure is    settles within 51 ns on the extracted netlist
                                                            judged on its own. ``tune`` and ``startup`` join for             (``doc/crossings.rst``). The VCO part is not built
                                                            ``vco_top``.                                                     yet and is listed (``study:crossings``).
@@ -140,7 +140,7 @@ The plan's second round of review (findings 10 to 13) came with the change of th
                                                            found.
 == ======================================================= ================================================================ ==========================================================
 
-The review also reported that it found no extra stable state because the CTAT branch cannot run without the PTAT loop. Our search (``python3 -m duibias.states``, see ``doc/bias.rst``) found one without the start-up leg. From a start with ``na`` charged and ``pg`` off, the CTAT branch runs at 3.3 to 4.7 uA for more than 20 us at ss, -40 degC and at ff, held by the charge on ``na``. With the leg in place every start at every searched corner ends at the operating point.
+The review also reported that it found no extra stable state because the CTAT branch cannot run without the PTAT loop. Our search (``python3 -m duibias.studies.states``, see ``doc/bias.rst``) found one without the start-up leg. From a start with ``na`` charged and ``pg`` off, the CTAT branch runs at 3.3 to 4.7 uA for more than 20 us at ss, -40 degC and at ff, held by the charge on ``na``. With the leg in place every start at every searched corner ends at the operating point.
 
 The VCO operating point budget
 ------------------------------
@@ -150,16 +150,17 @@ The plan's third round (findings 14 to 19) reviewed the VCO's operating point bu
 == ======================================================= ================================================================ ==========================================================
 #  failing case                                            what we did                                                      test or run that covers it
 == ======================================================= ================================================================ ==========================================================
-14 A 1 um varactor cannot follow at 7 GHz, and the         Varactors of L = 0.25 um, drawn as devices of three fingers, the tune_rf in signoff run at every corner: the core
-   signed-off benches use the quasi-static card.           grouping with the RF card's best Q at the low end of the band    oscillates with 1.271 / 0.902 / 1.443 Vpp at tt / ss / ff,
-                                                           among those that keep the tuning range (see the varactor notes,  and the bench's 1 % check of the low end fails at tt and
-                                                           "Grouping"). The sizing takes the varactor's Q from the RF       ff, listed as misses:vco_rf_varactor.
+14 A 1 um varactor cannot follow at 7 GHz, and the         Varactors of L = 0.25 um, drawn as devices of three fingers, the tune_rf in signoff run at every corner: on the k = 62
+   signed-off benches use the quasi-static card.           grouping with the RF card's best Q at the low end of the band    record the core oscillates with 1.210 / 0.808 / 1.403 Vpp
+                                                           among those that keep the tuning range (see the varactor notes,  at tt / ss / ff, and both of the bench's checks pass (VCO
+                                                           "Grouping"). The sizing takes the varactor's Q from the RF       core notes, "Varactor loss").
                                                            card's table.
 15 The core current at the crossing ff, 1.26 V, 125 degC   No replica footer. k is now set at the locked corners (finding   tune.idd_core_ma at ff in signoff run;
    outgrows the budget once the bias drifts high.          24), and the crossing is recorded: 2.17 mA static by hand with   misses:vco_peak_crossing_current; the crossing in
-                                                           the bias 5.5 % high and 2.09 mA oscillating in a transient.      doc/crossings.rst.
+                                                           the bias 5.5 % high and 2.09 mA oscillating in a transient (2.21 doc/crossings.rst.
+                                                           and 2.12 mA on the k = 62 record).
 16 The low-end swing at ss does not survive the tank       The sizing takes the margin at the low end of the band with 2    The sizing record's margin per corner (netlists/vco.json,
-   wiring and the varactor loss.                           ohm of wiring and the spiral's resistance at the corner's        1.25 at ss, misses:vco_margin_budget); tune_rf in signoff
+   wiring and the varactor loss.                           ohm of wiring and the spiral's resistance at the corner's        1.24 at ss, misses:vco_margin_budget); tune_rf in signoff
                                                            temperature, and the varactor's Q from the RF card at the drawn  run; tune on the extracted netlist comes with the layout.
                                                            grouping.
 17 The spiral and wiring capacitance was 15 fF in the      The schematic carries 120 fF from each tank node to ground: the  ``tune`` at ss and ff in ``signoff run``; the hand check of
@@ -185,7 +186,7 @@ The plan's fifth round (findings 23 to 27) checked the shipped core against the 
 == ======================================================= ================================================================ ==========================================================
 23 The signed-off benches use the card that goes with a    The start-up margin takes the varactor's Q from the RF card's    rf_swing on tune_rf in signoff run at tt, ss and ff (VCO
    plain sg13_lv_pmos, whose varactor Q is in the          table at the drawn grouping (three fingers a device), at every   core notes, "Varactor loss"): the core oscillates at every
-   thousands. On the kit's RF card the core with k = 55    corner (1.25 at ss by hand). The tune_rf bench runs the sweep    corner. tests/test_varactor.py holds the channel formula
+   thousands. On the kit's RF card the core with k = 55    corner (1.24 at ss by hand). The tune_rf bench runs the sweep    corner. tests/test_varactor.py holds the channel formula
    did not oscillate at ss with vctrl at 1.2 V.            with both varactors on the RF card, and the project's row        to the RF card within 30 % and each RF table to a direct
                                                            rf_swing holds its smallest swing to 0.8 Vpp. The channel        run. The sizing record's margin per corner.
                                                            formula Q = 12 mu V_ov / (omega L^2) gives 9.1 against the RF
@@ -195,7 +196,7 @@ The plan's fifth round (findings 23 to 27) checked the shipped core against the 
    mA.                                                     current (1.24 to 1.33 mA oscillating at k = 61). The crossing is tests/test_core.py on the k search;
                                                            recorded: 2.17 mA static by hand with the bias 5.5 % high, 2.09  misses:vco_peak_crossing_current; the crossing in
                                                            mA oscillating in a transient.                                   doc/crossings.rst.
-25 The kit's MOS cards default to pre_layout=1, and the    Every rendered netlist writes pre_layout on each kit MOS (1 on   python3 -m duibias.prelayout in doc/vco.rst, "Pre-layout
+25 The kit's MOS cards default to pre_layout=1, and the    Every rendered netlist writes pre_layout on each kit MOS (1 on   python3 -m duibias.studies.prelayout in doc/vco.rst, "Pre-layout
    switch alone moves the band by about twenty times its   the schematic), and LVS of bias and primitives passes with it. A capacitance": the band moves up by about 1.0 GHz at the
    margin.                                                 study outside CI switches it off on the pairs and varactors.     bottom and 1.2 GHz at the top. tune on the extracted
                                                                                                                             netlist comes with the issue "VCO and vco_top layout".
@@ -208,9 +209,9 @@ The plan's fifth round (findings 23 to 27) checked the shipped core against the 
    spiral branch's Rp by 58 % at ss.
 28 The RF card also carries the RF device's extra          tune_rf scales m of each varactor until its capacitance at 10    tune_rf in signoff run; tests/test_tune_rf.py holds the
    capacitance, so tune_rf as first planned would fail a   MHz, averaged over a 0.5 V swing of the gate around 0.6 V with   shipped varactor, scaled, to a direct capacitance run
-   design that holds on silicon.                           vctrl at 1.2 V, equals the signed-off card's, and fails unless   within 1 %. The 1 % check fails at tt and ff, see the
-                                                           its lowest frequency lies within 1 % of a reference point on the review of the repair below.
-                                                           signed-off card.
+   design that holds on silicon.                           vctrl at 1.2 V, equals the signed-off card's, and fails unless   within 1 %, and tests/test_rfcard.py measures the match on
+                                                           its lowest frequency lies within 1 % of a reference point on the the rewritten lines (c_scale_err_pct). The 1 % check passes
+                                                           signed-off card.                                                 since the reference carries the loss (finding 32).
 29 The kit's LVS deck takes the IND area out of the top    Not built yet. Until the core is drawn the schematic carries the The lone-spiral extraction test comes with the issue "VCO
    metals, so klayout-pex never sees the winding, and the  winding's capacitance inside its 120 fF per node.                layout generators", the winding's capacitance in the
    model holds no capacitance.                                                                                              extracted netlist with the issue "VCO and vco_top layout";
@@ -229,11 +230,11 @@ A helper that had no part in the repair was given the plan and its fifth and six
 == ======================================================= ================================================================ ==========================================================
 #  failing case                                            what we did                                                      test or run that covers it
 == ======================================================= ================================================================ ==========================================================
-R1 The tune_rf check cannot pass at tt and ff with a       The notes and the pending row now give the mechanism. The check  misses:vco_rf_varactor; the helper's runs only.
-   correct scaling. The loss itself lowers the swing and   stays as the issue wrote it, and rf_swing stays open at tt and
-   raises the low end: the signed-off card with a resistor ff. A reference that carries the loss, or a large-signal check
-   of the varactors' large-signal conductance (2/G, G      of one scaled group, would test the scaling alone, which is a
-   measured at the reference's own swing) moves the low    change of the plan and is left for its review.
+R1 The tune_rf check cannot pass at tt and ff with a       The plan was changed in its seventh round: the reference carries tune_rf in signoff run: the low end lies +0.56 / +0.94 /
+   correct scaling. The loss itself lowers the swing and   the loss as one resistor of 2/G across the tank, with G averaged +0.28 % from the reference at tt / ss / ff on the k = 62
+   raises the low end: the signed-off card with a resistor over its own swing (finding 32), and the check passes at every   record (VCO core notes, "Varactor loss").
+   of the varactors' large-signal conductance (2/G, G      corner.
+   measured at the reference's own swing) moves the low
    end by +1.89 % at ff and +0.96 % at tt, against +2.10 %
    and +1.51 % on the RF card. The channel's own dynamics
    add only 0.2 to 0.5 %. Our notes had put the whole
@@ -251,3 +252,49 @@ R4 Two placeholders stood in the review table, the scaling The placeholders are 
 == ======================================================= ================================================================ ==========================================================
 
 Cases that held: the hand margin at ss from the tables and the record (1.0152 mA, gm 12.40 mS, Rp 205.6 ohm, margin 1.275, as recorded), the pairing of the quasi-static capacitance with the RF card's Q, the differential forms 2/G and C/2, the trim never keeping a negative slack, and the figures of the notes against the runs they name. The omega squared scaling is conservative, because the hand's frequency lies 8.6 % under the simulated one, and the margin at ss would read 1.42 at the simulated frequency.
+
+The seventh round
+-----------------
+
+The plan's seventh round (findings 32 to 41) read the ``tune_rf`` bench, the band on both varactor cards, the CI budget and, in a second part, the varactor bias that will widen the band. Rows 32 to 34 and 36 are covered by the repair "the VCO band judged on the varactor's RF card", row 35 by the repair "CI within the specification's 60 minutes", and rows 37 to 41 by the issue "VCO tuning centred in the control range", which builds the AC-coupled gates.
+
+== ======================================================= ================================================================ ==========================================================
+#  failing case                                            what we did                                                      test or run that covers it
+== ======================================================= ================================================================ ==========================================================
+32 A reference point whose shunt takes the varactors' Q    The reference is the signed-off card with one resistor of 2/G    tests/test_tune_rf_reference.py holds the resistor to the
+   at the static bias swings under the amplitude floor at  between outp and outn, G the mean of omega C / Q over the        tables by hand and the iteration to its own swing. The ss
+   ss, so a correct RF sweep would fail the 1 % check.     reference's own swing and common mode, scaled to its frequency   case is kept as written and fails on the k = 62 record:
+                                                           as omega squared. The first run takes the swing of the RF        the averaged reference swings 0.788 Vpp at ss, under the
+                                                           sweep's top point, and the reference runs again until its        floor too, so it is a strict expected failure
+                                                           resistor agrees with its own swing within 2 %. Its frequency is  (misses:tune_rf_reference_ss_floor). tune_rf in signoff
+                                                           read from 0.2 V of differential amplitude, half the swing row's. run at tt, ss and ff (VCO core notes, "Varactor loss").
+33 On an extracted netlist the varactors' terminals sit on tune_rf finds every sg13_lv_pmos with drain and source on vctrl,  tests/test_rfcard.py: 27 split groups a side (found), one
+   net pieces, so a search by instance name finds nothing  joining net pieces through the wire resistors of its subcircuit,  merged device a side (split), 26 and 28 groups, gate and
+   and a merged device lumps one gate resistance.          takes the side from the gate, requires the record's count and    vctrl swapped, a gate elsewhere, no varactor (each fails).
+                                                           geometry within 1 %, and splits a merged device back into its    The match, c_scale_err_pct, is measured on the rewritten
+                                                           drawn groups.                                                    lines and a copy with m 10 % high fails.
+34 At k = 61 no re-centring holds both cards' edges, and   The trim takes at each corner the higher bottom and the lower    tests/test_core.py on the edge choice (both orders, 0.1
+   the trim read the bottom from the wrong card at ss.     top of the two cards. k is the greatest that holds both bands,   MHz either side, a missing corner or card) and on the k
+                                                           the RF swing at ss and the current; where none does, the least   search with faked runs; netlists/vco.json ``band_edges``
+                                                           shortfall is shipped and recorded. The record is k = 62, 38.1    and ``band_shortfall``; misses:vco_band_both_cards. The
+                                                           MHz short at the ff top on the signed-off card and 33.5 MHz at   missing range comes from the issue "VCO tuning centred in
+                                                           the tt bottom on the RF card.                                    the control range".
+35 pytest runs in one process before signoff, so CI's      Not built in this repair.                                        The issue "Repair: CI within the specification's 60
+   serial part takes about 19 of the 60 minutes on two                                                                      minutes on a two-core machine".
+   cores.
+36 The 2 ps step reads the tt bottom 6.4 MHz under a 1 ps  Measured at tt: 2 ps reads the bottom 6.42 MHz and the top 8.02   A one-off run outside the tree, recorded in the VCO core
+   run, a fifth of the bottom's margin.                    MHz under 1 ps, with the swing within 0.26 %. The bench keeps    notes, "Simulator step". The sizing's 30 MHz edge margin
+                                                           2 ps and the sizing's edge margin carries the difference.        names the step's share.
+37 The AC-coupled gates' bus decays with R C for           Not built yet.                                                   The issue "VCO tuning centred in the control range":
+   microseconds after the enable edge, and the gate                                                                         ``f_settle_ns`` and the gate-stress row.
+   stress approaches 1.65 V.
+38 Holding the tank at its common mode while off draws     Not built yet; the plan drops the option.                        ``pd`` with the network, in the same issue.
+   mA through the PMOS pair.
+39 A band bench that starts with the bus at its bias and   Not built yet.                                                   ``tune`` and ``tune_rf`` from the hold, in the same issue.
+   measures within 50 ns reads a bias that has not
+   settled.
+40 An NMOS hold switch to vss conducts on the bus's        Not built yet.                                                   The switch's off current at ff and 125 degC, in the same
+   negative swing and pulls the bias.                                                                                       issue.
+41 One resistor per varactor group costs the phase noise   Not built yet.                                                   The noise hand estimate against ``.noise``, in the same
+   and area rows; the noise goes as K^2 / R.                                                                                issue.
+== ======================================================= ================================================================ ==========================================================

@@ -68,7 +68,7 @@ The model leaves out the fringe field at the track edges (31.2 aF/um for an isol
 Model and its test
 ~~~~~~~~~~~~~~~~~~
 
-``python3 -m duibias.render`` writes ``netlists/inductor2.spice`` from ``templates/inductor2.spice.j2``. The subcircuit computes L, the stated Q, R and C from its own parameters in ``.param`` expressions, with the same equations as ``duibias/sizing/tank.py``, so an extracted spiral of slightly different size gets its own values. R is split in two halves beside the inductor, and the capacitance sits at the two ends.
+``python3 -m duibias.render`` writes ``netlists/inductor2.spice`` from ``templates/inductor2.spice.j2``. The subcircuit computes L, the stated Q, R and C from its own parameters in ``.param`` expressions, with the same equations as ``duibias/spiral.py``, so an extracted spiral of slightly different size gets its own values. R is split in two halves beside the inductor, and the capacitance sits at the two ends.
 
 ================================ ==================
 shipped spiral                   value
@@ -96,10 +96,10 @@ quantity               shipped value (``netlists/vco.json``)
 inductance             1.060 nH, Q 14.2 at 7.3 GHz and 27 degC
 NMOS pair              64 um each, 32 fingers of 2 um, L = 0.13 um
 PMOS pair              128 um each, 64 fingers of 2 um, L = 0.13 um
-varactor, each side    164.0 um, 27 devices of three 2.025 um fingers, L = 0.25 um
-tail                   k = 61, M_T 244 um and M_R 4 um at L = 0.5 um
+varactor, each side    171.8 um, 29 devices of three 1.975 um fingers, L = 0.25 um
+tail                   k = 62, M_T 248 um and M_R 4 um at L = 0.5 um
 R_T                    16.0 ohm, four rppd pieces of 10 by 2.195 um in parallel
-R_R                    977 ohm, one rppd piece of 0.5 by 1.63 um
+R_R                    993 ohm, one rppd piece of 0.5 by 1.66 um
 footer M_E             200 um in 5 um fingers, L = 0.13 um
 ====================== ==============================================================
 
@@ -113,14 +113,14 @@ The pairs are sized for the small-signal margin (gm1 + gm3)/2 Rp at the low end 
 =====================================  ======  ======  ======
 low end, hand (``netlists/vco.json``)  tt      ss      ff
 =====================================  ======  ======  ======
-static core current                    1.109   0.995   1.146 mA
-varactor Q, RF card, at f              8.9     10.8    6.7
-Rp of the spiral and wiring            326     247     434 ohm
-Rp of the tank                         246     205     284 ohm
-margin (gm1 + gm3)/2 Rp                1.85    1.25    2.39
+static core current                    1.124   1.002   1.163 mA
+varactor Q, RF card, at f              9.1     10.9    6.8
+Rp of the spiral and wiring            320     243     426 ohm
+Rp of the tank                         241     201     278 ohm
+margin (gm1 + gm3)/2 Rp                1.83    1.24    2.36
 =====================================  ======  ======  ======
 
-The varactor's Q in the table is the RF card's at 7.3 GHz scaled to the hand's tank frequency f (6.4 to 6.5 GHz at the low end) as omega squared, so it is higher than the card's at 7.3 GHz (7.7, 9.4 and 5.9 at tt, ss and ff, with the gate at the static node voltage of 0.69, 0.63 and 0.78 V). The budget asks for 1.5 at every corner, and ss reaches 1.25. The spiral's hot resistance is the larger part of the loss there, and the varactors take the tank's Rp from 247 to 205 ohm. Wider pairs raise the margin only slowly, because their capacitance lowers the frequency and with it the spiral's Rp, and they take the tuning range that the band needs, so ``core.fingers_max`` holds them at 32. More current raises it slowly too, and it pulls the top of the band down at ff (see "Tail" below). We made three attempts, each a run of ``python3 -m duibias.sizing`` on a copy of ``specs/vco.toml``:
+The varactor's Q in the table is the RF card's at 7.3 GHz scaled to the hand's tank frequency f (6.4 to 6.5 GHz at the low end) as omega squared, so it is higher than the card's at 7.3 GHz (7.7, 9.4 and 5.9 at tt, ss and ff, with the gate at the static node voltage of 0.69, 0.63 and 0.78 V). The budget asks for 1.5 at every corner, and ss reaches 1.24 on the k = 62 record (1.25 on the k = 61 record that the attempts below started from). The spiral's hot resistance is the larger part of the loss there, and the varactors take the tank's Rp from 243 to 201 ohm. Wider pairs raise the margin only slowly, because their capacitance lowers the frequency and with it the spiral's Rp, and they take the tuning range that the band needs, so ``core.fingers_max`` holds them at 32. More current raises it slowly too, and it pulls the top of the band down at ff (see "Tail" below). We made three attempts, each a run of ``python3 -m duibias.sizing`` on a copy of ``specs/vco.toml``:
 
 =====================================  =============================================================
 attempt                                figures
@@ -136,7 +136,7 @@ attempt                                figures
                                        holds. The run was stopped before k = 53 to 56 were tried.
 =====================================  =============================================================
 
-Attempts 2 and 3 ran before the band runs took the tune bench's noise (review finding R2), which moves the edges by 9 to 14 MHz, so their band figures are those of the earlier trim. None reaches 1.5 with every row met. The third gains 0.07 at the cost of a larger spiral whose own capacitance (41.5 against 23.3 fF per end) was taken out of the wiring allowance, which flatters it, so the shipped core keeps the 14 um track. The case stays listed as ``misses:vco_margin_budget`` with the shipped figure, 1.25 at ss. The sign-off row that the margin protects is ``rf_swing`` (see "Varactor loss"), and it is met. The record carries the margin's target and shortfall (``margin_target``, ``margin_shortfall``), and ``tests/test_core.py`` holds the shortfall as an expected failure.
+Attempts 2 and 3 ran before the band runs took the tune bench's noise (review finding R2), which moves the edges by 9 to 14 MHz, so their band figures are those of the earlier trim. None reaches 1.5 with every row met. The third gains 0.07 at the cost of a larger spiral whose own capacitance (41.5 against 23.3 fF per end) was taken out of the wiring allowance, which flatters it, so the shipped core keeps the 14 um track. The case stays listed as ``misses:vco_margin_budget`` with the shipped figure, 1.24 at ss. The sign-off row that the margin protects is ``rf_swing`` (see "Varactor loss"). The record carries the margin's target and shortfall (``margin_target``, ``margin_shortfall``), and ``tests/test_core.py`` holds the shortfall as an expected failure.
 
 The hand margin is held to simulation in ``tests/test_core.py``. From the margin on the quasi-static card, the sizing derives the differential resistance that, placed across the tank, stops the core at ss (484 ohm). A transient with a resistor 20 % under it must die and one 20 % over it must oscillate.
 
@@ -145,94 +145,122 @@ Tail
 
 The static hand current solves the stack at the symmetric point: each pair device at V_GS = V_DS for half the current, M_T below them with R_T and the footer in its source, and the M_T gate at the voltage that ``itail`` sets on M_R and R_R. ``itail`` comes from an ngspice operating point of the bias cell with M_R and R_R as its load at each corner, because review finding 12 showed that an output's current depends on its voltage. The gm/ID tables reach down to 0.05 V drain-source, since the hand stack puts M_T at 0.10 V drain-source at ss.
 
-k is set at the locked corners. Each pass of the sizing sizes the pairs at one k, trims the varactor on transients (below) and reads the oscillating core current of every corner from the same runs. A k holds when some varactor meets both band edges with the specification's margin and the current stays 5 % under the 2.0 mA row. The passes step k from ``tail.k_start`` by ``tail.k_step`` and then halve the step between the greatest k that held and the least that did not. The band, not the current, sets k. A larger swing at ff holds the varactors deeper in inversion for more of the cycle, so the top of the band at ff falls as k grows, while the current at the locked corners is only 1.24 to 1.33 mA at k = 61. From 64 in steps of 1 the search took four passes (64, 63, 62 and 61). The shipped specification starts at 61, which reproduces the record in two passes (61 holds and 62 does not).
+k is set at the locked corners. Each pass of the sizing sizes the pairs at one k, trims the varactor on transients on both varactor cards (see "Band on both cards") and reads the oscillating core current of every corner from the same runs. A k holds when both cards' bands meet their edges with the specification's margin, the RF card's swing at ss with ``vctrl`` at 1.2 V reaches ``core.rf_swing_min_vpp`` (0.8 Vpp, the ``rf_swing`` row) and the current stays 5 % under the 2.0 mA row. While some k holds, the passes step up from ``tail.k_start`` and then halve the step between the greatest k that held and the least above it. While none holds, they walk one step at a time from the least band shortfall, the lower k first, and stop where the shortfall grows on both sides or the RF swing at ss falls under its floor. The band and the RF swing at ss set k, not the current. A larger swing at ff holds the varactors deeper in inversion for more of the cycle, so the top of the band at ff falls as k grows, while less current starves the RF swing at ss. The sizing of the shipped specification took three passes: k = 61 left 0.788 Vpp on the RF card at ss, k = 62 missed the band by 38.1 MHz and k = 63 by 40.5 MHz, so k = 62 is shipped. The current at the locked corners is only 1.27 to 1.35 mA there.
 
-The ff, 1.26 V, 125 degC crossing is recorded and binds nothing. With the bias 5.5 % high its static hand current is 2.17 mA, and a transient of the sizing with the bias cell in the deck reads 2.09 mA oscillating, the higher of ``vctrl`` 0 and 1.2 V (``peak_static_ma`` and ``peak_oscillating_ma``). Both pass the 2.0 mA row, so the crossing is listed as ``misses:vco_peak_crossing_current``.
+The ff, 1.26 V, 125 degC crossing is recorded and binds nothing. With the bias 5.5 % high its static hand current is 2.21 mA, and a transient of the sizing with the bias cell in the deck reads 2.12 mA oscillating, the higher of ``vctrl`` 0 and 1.2 V (``peak_static_ma`` and ``peak_oscillating_ma``). Both pass the 2.0 mA row, so the crossing is listed as ``misses:vco_peak_crossing_current``.
 
 =========== ============== ============== ==================== =================
 corner      ``itail``      static, hand   static, ngspice      oscillating
 =========== ============== ============== ==================== =================
-tt          22.47 uA       1.109 mA       1.103 mA             1.256 mA
-ss          25.56 uA       0.995 mA       0.982 mA             1.333 mA
-ff          21.03 uA       1.146 mA       1.129 mA             1.241 mA
+tt          22.47 uA       1.124 mA       1.118 mA             1.274 mA
+ss          25.56 uA       1.002 mA       0.990 mA             1.349 mA
+ff          21.03 uA       1.163 mA       1.146 mA             1.257 mA
 =========== ============== ============== ==================== =================
 
-The oscillating column is the mean supply current of the sizing's band transients, the higher of ``vctrl`` 0 and 1.2 V at ff and ``vctrl`` 1.2 V at tt and ss. The ngspice column is the operating point that the ``tune`` bench prints for ``tail_current``, in the sign-off run on commit d7b3342. The resistor tail for the tail study of the next release is sized to the same static current at tt: 144 ohm.
+The oscillating column is the mean supply current of the sizing's band transients, the higher of ``vctrl`` 0 and 1.2 V at ff and ``vctrl`` 1.2 V at tt and ss. The ngspice column is the operating point that the ``tune`` bench prints for ``tail_current``, in the sign-off run named under "Sign-off figures". The resistor tail for the tail study of the next release is sized to the same static current at tt: 140 ohm.
 
 Tuning
 ------
 
-The hand band uses the pairs' capacitance at the static point and the varactor averaged over the swing. It comes out about 10 % low against the transients, because the pairs' capacitance while switching is less than at the balanced point. The band edges leave a few fF per node, so the sizing trims the varactor on simulated band edges: a 40 ns transient at ff with ``vctrl`` at 0 for the top and one at every corner with ``vctrl`` at 1.2 V for the bottom, with secant steps until both edges have the same slack within 5 MHz. One group of three fingers moves the edges by about 25 and 55 MHz, more than their 30 MHz margin, so the trim keeps whole groups and moves the finger width (2.025 um here). The runs take the noise source of the ``tune`` bench, because the same density sampled every 2 ps instead of 10 ps put the edges 9 to 14 MHz higher (review finding R2). After two steps the two edges' lines also tell whether any width can meet both, and a band that cannot be met stops the pass. The hand value of 78 um became 164.0 um. ``tests/test_core.py`` holds the hand band at tt to two such transients within 10 %. On commit d7b3342 the hand gave 6.420 to 7.181 GHz against 7.059 to 7.740 GHz, 9.1 % and 7.2 % low, which is close to that tolerance.
+The hand band uses the pairs' capacitance at the static point and the varactor averaged over the swing. It comes out about 10 % low against the transients, because the pairs' capacitance while switching is less than at the balanced point. The band edges leave a few fF per node, so the sizing trims the varactor on simulated band edges: 40 ns transients at ff with ``vctrl`` at 0 for the top and at every corner with ``vctrl`` at 1.2 V for the bottom, each on both varactor cards, with secant steps until the binding top and the binding bottom have the same slack within 5 MHz. One group of three fingers moves the edges by about 25 and 55 MHz, more than their 30 MHz margin, so the trim keeps whole groups and moves the finger width (1.975 um here). The runs take the noise source of the ``tune`` bench, because the same density sampled every 2 ps instead of 10 ps put the edges 9 to 14 MHz higher (review finding R2). After two steps the two edges' lines also tell whether any width can meet both. Where none can, the trim takes one step to the width of equal slack and keeps the least miss. The hand value of 78 um became 171.8 um. ``tests/test_core.py`` holds the hand band at tt to two such transients within 10 %. On commit d7b3342 the hand gave 6.420 to 7.181 GHz against 7.059 to 7.740 GHz, 9.1 % and 7.2 % low, which is close to that tolerance.
+
+Band on both cards
+------------------
+
+The ``tune`` bench keeps the varactor card that goes with the drawn device, and ``tune_rf`` the kit's RF card, which adds the channel's loss (see "Varactor loss"). Silicon has the loss, so both bands count. At each corner the bottom of the band is the higher of the two cards' bottoms and the top the lower of the two tops, and the trim balances the binding edges. The RF card binds the bottom at tt and ff, where its lossy tank swings less and its varactors spend less of the cycle in full inversion, and the signed-off card binds it at ss. ``netlists/vco.json`` names the card, the frequency and the slack of each binding edge (``band_edges``) and the worst miss (``band_shortfall``). The figures below are the sizing's own 40 ns band runs of the shipped record, with the slack against the specification's edges less the 30 MHz margin (7.55 and 7.06 GHz).
+
+======  ================================  ================================
+corner  bottom, ``vctrl`` 1.2 V           top, ``vctrl`` 0
+======  ================================  ================================
+tt      7.0935 GHz, RF card, -33.5        7.6935 GHz, RF card, +143.5
+ss      6.9033 GHz, signed-off, +156.7    7.7918 GHz, RF card, +241.8
+ff      7.0799 GHz, RF card, -19.9        7.5119 GHz, signed-off, -38.1
+======  ================================  ================================
+
+Slack is in MHz. No k holds both edges, because the tank's ratio of the lowest top to the highest bottom falls short of the 1.0606 that the band needs before its margins. The sizing therefore ships k = 62 with its varactor at the width of equal slack, and the band misses by 38.1 MHz at the ff top on the signed-off card and by 33.5 MHz at the tt bottom on the RF card. Against the rows themselves that is 8 MHz under 7.52 GHz and 4 MHz over 7.09 GHz. The shortfall is listed as ``misses:vco_band_both_cards``. The range that is missing comes from the varactor's bias, which the issue "VCO tuning centred in the control range" builds: with the gates AC-coupled and biased near 0 V, the capacitance step moves into the middle of the control range.
+
+Simulator step
+--------------
+
+The band benches and the sizing's runs use gear integration at 2 ps. At tt we ran the ``vctrl`` 0 and 1.2 V points of the ``tune`` deck that signoff composes (``signoff sim signoff/duibias.toml tune --schematic --corner tt`` on commit c0dbcda, the k = 61 record) alone at other steps, outside the tree, and measured them with the bench's own functions:
+
+=========  ========  ============  ===============  ===========  ===============
+``vctrl``  step      f (GHz)       against 1 ps     swing (Vpp)  against 1 ps
+=========  ========  ============  ===============  ===========  ===============
+0 V        2 ps      7.7406        -8.02 MHz        1.6851       -0.26 %
+0 V        1.5 ps    7.7445        -4.07 MHz        1.6873       -0.13 %
+0 V        1 ps      7.7486                         1.6894
+1.2 V      2 ps      7.0593        -6.42 MHz        1.4953       -0.23 %
+1.2 V      1.5 ps    7.0624        -3.35 MHz        1.4974       -0.09 %
+1.2 V      1 ps      7.0658                         1.4988
+1.2 V      0.5 ps    7.0676        +1.89 MHz        1.5002       +0.10 %
+=========  ========  ============  ===============  ===========  ===============
+
+The 2 ps step reads both edges low, the bottom by 6.4 MHz as review finding 36 found. That is more than 3 MHz, a tenth of the edge margin, while the swing moves by only 0.26 %. A low top is on the safe side, but a low bottom flatters ``tune_low``. The error falls about as the square of the step, and 1 ps itself still reads the bottom about 2 MHz low against 0.5 ps. A 1 ps point costs 1.5 times the CPU of a 2 ps one (36.6 against 24.1 s), and CI's budget has no room for that in ``tune``, ``tune_rf`` and ``startup``. We therefore keep 2 ps and carry the difference in the sizing's edge margin: of the 30 MHz that ``band.edge_margin_ghz`` holds beyond each edge, up to 8.5 MHz at the bottom is the step's, which leaves about 21 MHz for the layout and the models.
 
 Sign-off figures
 ----------------
 
-The figures below are from ``signoff run signoff/duibias.toml`` on commit d7b3342, on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff therefore reports each row as met on the schematic and keeps it open in ``signoff/pending``. ``make plots`` draws the tuning curves from the same run.
+The figures below are from ``signoff run signoff/duibias.toml`` in ``.ci/run`` on a clean clone of commit 74ef2e6, on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff therefore keeps each row open in ``signoff/pending`` even where the schematic meets it. ``make plots`` draws the tuning curves from the last run.
 
 =================== ========= ========= ========= ===================
 figure              tt        ss        ff        row
 =================== ========= ========= ========= ===================
-f_low_ghz           7.059     6.975     6.989     at most 7.09 GHz
-f_high_ghz          7.741     7.861     7.553     at least 7.52 GHz
-swing_vpp           1.495     1.250     1.607     at least 0.8 Vpp
-idd_core_ma         1.255     1.346     1.239     at most 2.0 mA
-itail_err_pct       0.49      1.31      1.45      at most 5 %
+f_low_ghz           6.997     6.903     6.932     at most 7.09 GHz
+f_high_ghz          7.698     7.817     7.512     at least 7.52 GHz
+swing_vpp           1.493     1.240     1.606     at least 0.8 Vpp
+idd_core_ma         1.274     1.365     1.257     at most 2.0 mA
+itail_err_pct       0.52      1.17      1.47      at most 5 %
 =================== ========= ========= ========= ===================
 
-The thinnest margins are the band edges: the top at ff has 33 MHz to spare and the bottom at tt 31 MHz, about 4 fF per node either way. The tuning range at tt is 7.059 to 7.741 GHz. The swing at ss is 1.25 Vpp against the row's 0.8 Vpp, up from 1.10 Vpp with k = 55. The core draws at most 1.35 mA, well under the 1.9 mA that the row's 5 % margin leaves, because the band holds k down. The sizing's trim put both edges 30 MHz beyond the rows, and ``tune`` reads them within 3 MHz of that.
+The top of the band at ff misses ``tune_high`` by 8 MHz, because the varactor is trimmed so that both cards' edges miss by about the same amount (see "Band on both cards"). The bottom at tt on this card has 93 MHz to spare, which the RF card takes back. The swing at ss is 1.24 Vpp against the row's 0.8 Vpp, and the core draws at most 1.37 mA, well under the 1.9 mA that the row's 5 % margin leaves.
 
 .. image:: tuning_tt.png
 .. image:: tuning_ss.png
 .. image:: tuning_ff.png
 
-The tuning is flat below 0.6 V and steep between 0.9 and 1.2 V, where the varactors invert. A PLL designer should take the gain of each segment from the table below.
+The tuning is flat below 0.6 V and steep between 0.9 and 1.2 V, where the varactors invert. A PLL designer should take the gain of each segment from the table below (same run).
 
 ======================== ======== ======== ========
 segment of ``vctrl``     tt       ss       ff
 ======================== ======== ======== ========
-0 to 0.3 V (GHz/V)       -0.122   -0.113   -0.126
-0.3 to 0.6 V             -0.122   -0.111   -0.132
-0.6 to 0.9 V             -0.369   -0.632   -0.266
-0.9 to 1.2 V             -1.658   -2.100   -1.354
+0 to 0.3 V (GHz/V)       -0.126   -0.116   -0.130
+0.3 to 0.6 V             -0.126   -0.114   -0.136
+0.6 to 0.9 V             -0.384   -0.655   -0.278
+0.9 to 1.2 V             -1.701   -2.159   -1.389
 ======================== ======== ======== ========
 
 Varactor loss
 -------------
 
-The ``tune`` bench keeps the card that goes with the drawn varactor, whose Q is in the thousands. The ``tune_rf`` bench runs the same sweep with both varactors on the kit's RF card, at the drawn grouping, and the project's row ``rf_swing`` holds its smallest swing to 0.8 Vpp. signoff runs it as the command ``python3 -m duibias.tune_rf`` once for each corner, with its header and the netlist it simulates, so the bench follows the extracted netlist once the core is drawn. The command:
+The ``tune`` bench keeps the card that goes with the drawn varactor, whose Q is in the thousands. The ``tune_rf`` bench runs the same sweep with both varactors on the kit's RF card, at the drawn grouping, and the project's rows ``rf_swing``, ``rf_band_low`` and ``rf_band_high`` judge its swing and band as ``swing``, ``tune_low`` and ``tune_high`` judge those of ``tune``. signoff runs it as the command ``python3 -m duibias.tune_rf`` once for each corner, with its header and the netlist it simulates, so the bench follows the extracted netlist once the core is drawn. The command:
 
-1. finds XVP and XVN by instance name and refuses a netlist without exactly one of each, a varactor whose drain and source are on different nets, and a line without a plain ``m=``;
-2. scales m of both varactors so that the RF card's capacitance at 10 MHz, averaged over the gate swinging 0.5 V about 0.6 V with ``vctrl`` at 1.2 V, equals the drawn card's, in one ``.ac`` run with the corner's models. The RF card carries the kit's RF device's extra capacitance (17 to 28 % at three 2 um fingers), which the drawn device does not have. m scales the capacitance and the loss together, so the group keeps its Q;
-3. runs the five points of the sweep on the rewritten netlist (``benches/tune_rf0.sp`` to ``tune_rf4.sp``) and a reference point at ``vctrl`` 1.2 V on the unchanged netlist (``benches/tune_rf_ref.sp``), three ngspice processes at a time on one thread each, with the transient, noise, seed and integration of ``tune``;
-4. prints the figures of ``tune`` and the reference frequency, and fails when the lowest frequency lies more than 1 % from the reference. The check was meant to show that the scaling holds the capacitance, but the loss itself raises the low end too (see below). A point that does not oscillate prints a swing of 0, which fails the row.
+1. finds the varactors by their terminals: every sg13_lv_pmos whose drain and source are on ``vctrl``, whatever its name, with the side taken from its gate (``outp`` or ``outn``). On an extracted netlist the wire resistors cut a net into pieces, so the pieces of a subcircuit are joined through its plain resistors first, and drain and source may sit on two pieces of ``vctrl``. Each side must hold the record's count of groups (29) with the drawn finger width and length within 1 %. A device that LVS merged is split back into its drawn groups, and anything else ends the bench with an error that names the line;
+2. scales m of each side so that the RF card's capacitance at 10 MHz, averaged over the gate swinging 0.5 V about 0.6 V with ``vctrl`` at 1.2 V, equals the drawn card's, in one ``.ac`` run with the corner's models. The RF card carries the kit's RF device's extra capacitance, which the drawn device does not have. m scales the capacitance and the loss together, so the group keeps its Q;
+3. measures the match on the rewritten netlist itself: one rewritten group's lines against one drawn group at the same biases, printed as ``c_scale_err_pct``. Beyond 1 % the bench fails. A copy of the rewritten netlist with m 10 % high on one side reads about +10 % (``tests/test_rfcard.py``);
+4. runs the five points of the sweep on the rewritten netlist, the top of ``vctrl`` first, and a reference point at ``vctrl`` 1.2 V on the unchanged netlist with one resistor ``rloss`` between ``outp`` and ``outn``. The resistor is 2/G, with G the mean over the reference's own swing of omega C / Q of one side's varactors, C from the signed-off card's table and Q from the RF card's, scaled to the reference's frequency as omega squared, as the sizing's margin takes it. Its first run takes the swing, common mode and frequency of the RF sweep's top point, and it runs again, up to four times, until its resistor agrees with its own swing within 2 %. It has no DC path;
+5. prints the figures of ``tune``, the reference's frequency, resistor and offset, and fails when the lowest frequency lies more than 1 % from the reference. A point that does not oscillate prints a swing of 0, which fails the rows. The reference gives a frequency and no row, so it counts as running from 0.2 V of differential amplitude, half the swing row's.
 
-The figures are from the same signoff run (``build/signoff/duibias/spec/tune_rf/<corner>/command.log``).
+The figures are from the same run (``build/signoff/duibias/spec/tune_rf/<corner>/command.log``).
 
 =========================  ==========  ==========  ==========
 figure                     tt          ss          ff
 =========================  ==========  ==========  ==========
-f at ``vctrl`` 0 (GHz)     7.737       7.838       7.565
-f at ``vctrl`` 0.9         7.606       7.655       7.442
-f at ``vctrl`` 1.2         7.158       6.908       7.136
-reference at 1.2 V         7.059       6.974       6.989
-low end against reference  +1.40 %     -0.96 %     +2.10 %
-scale on m                 0.835       0.835       0.836
-smallest swing (Vpp)       1.220       0.831       1.408
-largest current (mA)       1.259       1.346       1.252
+f at ``vctrl`` 0 (GHz)     7.694       7.792       7.524
+f at ``vctrl`` 0.9         7.558       7.602       7.397
+f at ``vctrl`` 1.2         7.094       6.827       7.080
+reference at 1.2 V         7.054       6.763       7.060
+low end against reference  +0.56 %     +0.94 %     +0.28 %
+reference's resistor       1284 ohm    1017 ohm    1385 ohm
+scale on m                 0.831       0.831       0.832
+``c_scale_err_pct``        0.0000      0.0000      0.0000
+smallest swing (Vpp)       1.210       0.808       1.403
+largest current (mA)       1.278       1.365       1.270
 =========================  ==========  ==========  ==========
 
-The core now oscillates on the RF card at every corner, at ss with 0.83 Vpp at the low end, where k = 55 gave none. That is only 31 mV over the row, and the spiral-Q study below shows how little room it leaves. The bench's own check fails at tt and ff, though, so signoff takes no ``rf_swing`` there, and the row stays open. The offset is not the scaling's. The scaled varactor holds the drawn card's capacitance at 10 MHz within 1 % (``tests/test_tune_rf.py``), and small-signal at 7 GHz the RF card holds only 1 to 5 % less than at 10 MHz, the most just above the threshold (a one-off run outside the tree of one group at each corner). Most of it is the loss itself. The lossy tank swings less (1.41 against 1.61 Vpp at ff), so the varactors spend less of the cycle in full inversion and the low end rises. The review of the repair loaded the signed-off card with a resistor of the varactors' large-signal conductance instead, and that alone moved the low end by +1.89 % at ff and +0.96 % at tt on the previous record (k = 64), against +2.10 % and +1.51 % on the RF card. The channel's own dynamics add the remaining 0.2 to 0.5 %. Three one-off runs outside the tree of the ff point at ``vctrl`` 1.2 V, also on the previous record, show how the offset moves with m:
+Every reference stood after its first run. The low end lies within 1 % of the reference at every corner, so both of the bench's checks pass and its rows are judged. ``rf_band_low`` misses at tt by 3.6 MHz and the other two rows are met, ``rf_swing`` at ss by only 8 mV. The reference carries the loss, which is what the lossless reference of the earlier bench lacked. A lossy tank swings less, its varactors spend less of each cycle in full inversion, and its low end moves, so any correctly scaled RF sweep lay 1.4 to 2.1 % from a lossless reference. With the loss in the reference as well, what remains is the RF card's own large-signal dynamics, 0.3 to 0.9 % here, and the check now tests the scaling.
 
-=========================================================  ==========  =========
-varactor on the RF card at ff, ``vctrl`` 1.2 V              f (GHz)     against
-=========================================================  ==========  =========
-scaled as shipped, m = 22.55 (0.835 of 27)                 7.119       +2.10 %
-m = 24.3, 7.8 % more than the drawn card's capacitance     7.041       +0.98 %
-unscaled, m = 27                                           6.924       -0.69 %
-drawn card (the reference)                                 6.972
-=========================================================  ==========  =========
-
-A scaling that met the 1 % check would put capacitance back that the drawn device does not have, and any correctly scaled lossy bench lies above a lossless reference, so the check as written cannot pass at tt and ff. We keep the bench as the issue specified it and list the case (``misses:vco_rf_varactor``). A reference point that carries the loss, or a large-signal check of one scaled group, would test the scaling alone, and is left to a change of the plan. The check was also tried with the capacitance matched at a gate voltage of 0.6 V alone, on the earlier sizing with two-finger groups, which gave +0.85 % at tt and +2.57 % at ff. The finding matters for the band. On silicon the low end may sit 1.5 to 2 % above what ``tune`` shows, more than the 43 MHz (0.6 %) that ``tune_low`` leaves at tt, and the band's re-centring on the extracted netlist must allow for it.
+The review's ss case with the shunt taken at the static bias (finding 32) is kept in ``tests/test_tune_rf_reference.py``. On the k = 62 record at ss the static shunt (969 ohm) leaves 0.764 Vpp, but the averaged resistor (1017 ohm) also leaves only 0.788 Vpp, under the 0.4 V amplitude floor of the swing row. The case as the review wrote it therefore fails and is listed (``misses:tune_rf_reference_ss_floor``). The bench itself is not affected, because it reads the reference's frequency from 0.2 V of amplitude.
 
 Start-up and power-down
 -----------------------
@@ -244,15 +272,15 @@ The ``startup`` bench is three decks, ``benches/startup0.sp`` to ``startup2.sp``
 
 signoff runs the bench as a command, ``python3 -m duibias.startup``, once for each corner. It includes signoff's header (models, temperature, supply) and netlist in each deck and runs the three decks side by side, each in its own folder on one thread, so a corner takes about a third as long as one deck holding the three points in turn (``signoff sim signoff/duibias.toml startup --schematic --corner tt``: 3 min 14 s with the three decks, 10 min 35 s with the single deck before this change). A missing header, netlist or deck, or an ngspice error, ends it with a non-zero exit. It then measures the three waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 400 ns so that a dead core fails the row. The command prints every point and the worst of them as ``t_settle_ns``. A missing or garbled waveform makes it exit with an error. The crossings study renders the same three decks and measures them with the same function.
 
-The figures below are from ``signoff run signoff/duibias.toml`` on commit d7b3342, on the ``vco_top`` schematic. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds, and at tt and ff the amplitude overshoots by up to 11 % while the bias settles, which sets ``t_settle_ns`` there.
+The figures below are from the sign-off run named under "Sign-off figures", on the ``vco_top`` schematic. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds. On the k = 61 record (commit d7b3342) the amplitude at tt and ff overshot by up to 11 % while the bias settled, which set ``t_settle_ns`` there.
 
-======  =========  ===========  ===========  ========  ==================
-corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V  worst ns  amplitude at 1.2 V
-======  =========  ===========  ===========  ========  ==================
-tt      19.44      19.49        20.63        20.63     0.75 V
-ss      26.43      26.35        29.09        29.09     0.62 V
-ff      15.22      23.56        15.74        23.56     0.80 V
-======  =========  ===========  ===========  ========  ==================
+======  =========  ===========  ===========  ========
+corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V  worst ns
+======  =========  ===========  ===========  ========
+tt      19.61      19.67        20.99        20.99
+ss      26.64      26.56        29.83        29.83
+ff      15.40      15.72        15.89        15.89
+======  =========  ===========  ===========  ========
 
 The single deck that the bench was before this change ran the three points in turn and continued the trrandom sequence from one point to the next, so its second and third points saw other noise. Its ``signoff sim ... startup --schematic`` runs gave 18.70 and 20.42 ns at tt and 29.49 ns at ss for the last two points. The step was tried by a one-off script outside the tree, which rendered the tt deck with ``vctrl`` at 1.2 V at other steps: 3 ps steps gave 20.40 ns against 20.42 ns and ran in 168 s (a 2 ps point takes about 210 s), while 4 ps steps ran in 68 s but delayed the growth by almost 10 ns (29.89 ns), so the 2 ps steps stay.
 
@@ -277,7 +305,7 @@ The first version of the test took tau as C_diff/G, which is the time constant o
 Crossings
 ~~~~~~~~~
 
-``python3 -m duibias.vco_crossings`` runs ``tune``, ``tune_rf`` and the three ``startup`` decks at every crossing of the plan, on the schematic, and writes the table of the crossing notes. On commit f3c7359, which holds the record before the band runs took the tune bench's noise (k = 64 and 163.2 um of varactor against the shipped k = 61 and 164.0 um), the core starts at every crossing and every ``vctrl`` point, within 39.6 ns at worst (ss, 1.14 V, -40 degC), and oscillates on the RF card everywhere with at least 0.84 Vpp. The band does not hold at three crossings. At ss, 1.14 V and -40 degC the bottom edge is 7.175 GHz, 85 MHz over the row, and at ff and 125 degC the top edge is 7.473 GHz at 1.14 V and 7.453 GHz at 1.26 V, 47 and 67 MHz under it. Cooling ss moves its bottom edge up by 198 MHz (from 6.977 GHz) and heating ff moves its top edge down by 85 MHz (from 7.538 GHz), while the locked corners leave 18 to 43 MHz at the edges. Covering the crossings would need more tuning range, which the capacitance budget does not have, so the misses are listed rather than mended. At ff and 125 degC the core also draws 2.179 mA (1.26 V) and 2.010 mA (1.14 V) while it oscillates, over the 2.0 mA row, and ``tune_rf``'s low end lies outside its 1 % check at four of the five crossings, as at tt and ff. Each is listed in ``signoff/pending``.
+``python3 -m duibias.studies.vco_crossings`` runs ``tune``, ``tune_rf`` and the three ``startup`` decks at every crossing of the plan, on the schematic, and writes the table of the crossing notes. On commit f3c7359, which holds the record before the band runs took the tune bench's noise (k = 64 and 163.2 um of varactor against the k = 61 record of commit d7b3342 with 164.0 um), the core starts at every crossing and every ``vctrl`` point, within 39.6 ns at worst (ss, 1.14 V, -40 degC), and oscillates on the RF card everywhere with at least 0.84 Vpp. The band does not hold at three crossings. At ss, 1.14 V and -40 degC the bottom edge is 7.175 GHz, 85 MHz over the row, and at ff and 125 degC the top edge is 7.473 GHz at 1.14 V and 7.453 GHz at 1.26 V, 47 and 67 MHz under it. Cooling ss moves its bottom edge up by 198 MHz (from 6.977 GHz) and heating ff moves its top edge down by 85 MHz (from 7.538 GHz), while the locked corners leave 18 to 43 MHz at the edges. Covering the crossings would need more tuning range, which the capacitance budget does not have, so the misses are listed rather than mended. At ff and 125 degC the core also draws 2.179 mA (1.26 V) and 2.010 mA (1.14 V) while it oscillates, over the 2.0 mA row, and ``tune_rf``'s low end lies outside its 1 % check at four of the five crossings, as it then did at tt and ff against a lossless reference. Each is listed in ``signoff/pending``.
 
 Power-down
 ~~~~~~~~~~
@@ -287,42 +315,42 @@ Power-down
 ======  =========  ===========  ===========
 corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V
 ======  =========  ===========  ===========
-tt      4.00 nA    3.51 nA      3.36 nA
-ss      101.73 nA  65.58 nA     22.49 nA
-ff      2.89 nA    2.00 nA      1.68 nA
+tt      4.04 nA    3.53 nA      3.36 nA
+ss      105.09 nA  67.24 nA     22.11 nA
+ff      2.95 nA    2.02 nA      1.69 nA
 ======  =========  ===========  ===========
 
-On the earlier sizing (k = 55, varactors of 180 um as one device, 108.41 nA at ss and ``vctrl`` 0 V), a one-off script outside the tree ran the ``pd`` deck with each source and the tail nodes printed on their own, which splits the ss figure at ``vctrl`` 0 V. Of the 98.3 nA from ``vdd``, 77.6 nA leaves through ``vctrl``: the varactors' p+ drains and sources sit on ``vctrl`` and their n-well on ``vdd``, so each well junction is reverse biased by the whole supply at 125 degC. The other 20.6 nA passes the tail stack. With M_T and the footer both off, the node between them rises to 0.13 V, and the 200 um footer at 0.13 um passes that current with its gate at ``vss``. The bias draws 10.2 nA from ``vdda``. The stretch row is missed at ss and listed. Even with ``vctrl`` at 1.2 V the tail and the bias alone exceed it. A switched well for the varactors and a longer footer would change the plan's core, so they are left for a design review. The resized core reads 101.73 nA there, with 164 um of varactor and a 244 um M_T, and was not split again.
+On the earlier sizing (k = 55, varactors of 180 um as one device, 108.41 nA at ss and ``vctrl`` 0 V), a one-off script outside the tree ran the ``pd`` deck with each source and the tail nodes printed on their own, which splits the ss figure at ``vctrl`` 0 V. Of the 98.3 nA from ``vdd``, 77.6 nA leaves through ``vctrl``: the varactors' p+ drains and sources sit on ``vctrl`` and their n-well on ``vdd``, so each well junction is reverse biased by the whole supply at 125 degC. The other 20.6 nA passes the tail stack. With M_T and the footer both off, the node between them rises to 0.13 V, and the 200 um footer at 0.13 um passes that current with its gate at ``vss``. The bias draws 10.2 nA from ``vdda``. The stretch row is missed at ss and listed. Even with ``vctrl`` at 1.2 V the tail and the bias alone exceed it. A switched well for the varactors and a longer footer would change the plan's core, so they are left for a design review. The k = 62 core reads 105.09 nA there, with 171.8 um of varactor and a 248 um M_T, and was not split again.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-Two faults of the plan are held against the VCO rows, each by two ``[[fault]]`` entries. ``tests/faults/tail_resistor_doubled.patch`` lengthens every R_T segment in ``netlists/vco.json`` until its resistance doubles with the heads counted (``tests/test_core.py`` checks the ratio at all three resistor corners), and leaves the sizing record's static current as it was. ``tests/faults/startup_leg_removed.patch`` takes the injector out of the bias, as for ``bias_settle``. The figures are from the fault runs of the same signoff run, on patched copies of the tree and the ``vco_top`` schematic.
+Two faults of the plan are held against the VCO rows, each by two ``[[fault]]`` entries. ``tests/faults/tail_resistor_doubled.patch`` lengthens every R_T segment in ``netlists/vco.json`` until its resistance doubles with the heads counted (``tests/test_core.py`` checks the ratio at all three resistor corners), and leaves the sizing record's static current as it was. ``tests/faults/startup_leg_removed.patch`` takes the injector out of the bias, as for ``bias_settle``. The figures are from the fault runs of the sign-off run named under "Sign-off figures", on patched copies of the tree and the ``vco_top`` schematic.
 
 =======================  ========================  ==============  ==============  ==============
 fault                    row                       tt              ss              ff
 =======================  ========================  ==============  ==============  ==============
-none                     ``swing``                 1.495 Vpp       1.250 Vpp       1.607 Vpp
-R_T doubled              ``swing``                 1.352 Vpp       1.048 Vpp       1.486 Vpp
-none                     ``tail_current``          0.49 %          1.31 %          1.45 %
-R_T doubled              ``tail_current``          15.30 %         11.68 %         17.66 %
-none                     ``startup``               20.63 ns        29.09 ns        23.56 ns
-start-up leg removed     ``startup``               264.12 ns       179.87 ns       358.02 ns
+none                     ``swing``                 1.493 Vpp       1.240 Vpp       1.606 Vpp
+R_T doubled              ``swing``                 1.347 Vpp       1.034 Vpp       1.484 Vpp
+none                     ``tail_current``          0.52 %          1.17 %          1.47 %
+R_T doubled              ``tail_current``          15.41 %         11.58 %         17.82 %
+none                     ``startup``               20.99 ns        29.83 ns        15.89 ns
+start-up leg removed     ``startup``               264.17 ns       180.43 ns       358.09 ns
 =======================  ========================  ==============  ==============  ==============
 
-The doubled R_T lowers the ss swing by 16 %, not the third the plan expected, which leaves it 248 mV over the 0.8 Vpp row. The swing entry therefore survives at every corner and is listed, while ``tail_current`` catches the fault everywhere. Without its start-up leg the bias still starts from leakage, fastest at ss where it is hot, so ``startup`` catches that fault at tt and ff but not at ss. ``bias_settle`` catches it at every corner.
+The doubled R_T lowers the ss swing by 17 %, not the third the plan expected, which leaves it 234 mV over the 0.8 Vpp row. The swing entry therefore survives at every corner and is listed, while ``tail_current`` catches the fault everywhere. Without its start-up leg the bias still starts from leakage, fastest at ss where it is hot, so ``startup`` catches that fault at tt and ff but not at ss. ``bias_settle`` catches it at every corner.
 
 Studies outside CI
 ------------------
 
-The pre-layout and spiral-Q studies below, like the crossings, ran on the record before the band runs of the sizing took the ``tune`` bench's noise (review finding R2). That record held k = 64 and 163.2 um of varactor, against the shipped k = 61 and 164.0 um, and ``tune`` put its band edges 12 to 15 MHz lower (the top at ff 7.538 against 7.553 GHz, the bottom at tt 7.047 against 7.059 GHz). The studies were not run again on the shipped record. Each section names the commit it ran on.
+The pre-layout and spiral-Q studies below, like the crossings, ran on the record before the band runs of the sizing took the ``tune`` bench's noise (review finding R2). That record held k = 64 and 163.2 um of varactor, against the k = 61 record of commit d7b3342 with 164.0 um, and ``tune`` put its band edges 12 to 15 MHz lower (the top at ff 7.538 against 7.553 GHz, the bottom at tt 7.047 against 7.059 GHz). The studies were not run again on the k = 61 or the k = 62 record. Each section names the commit it ran on.
 
 Pre-layout capacitance
 ----------------------
 
 The kit's MOS cards carry a ``pre_layout`` switch, 1 by default, which stands in for the layout's capacitance. On the quasi-static cards that the benches use it lengthens the gate's capacitance length (``dlq``) and its overlap (``lov``) in ``sg13g2_moslv_parm.lib``. The schematic keeps it at 1. An extracted netlist sets it to 0 with the drawn ``as``, ``ad``, ``ps`` and ``pd``, and takes that capacitance from the extraction instead. We switch it off on the pairs (``XM1`` to ``XM4``) and the varactors (``XVP``, ``XVN``) of ``vco`` for a first guess of the band that the extracted core will show.
 
-The figures were made by ``python3 -m duibias.prelayout`` (``make prelayout``) on commit 224029c. It renders ``tune`` from ``netlists/vco.json`` and runs it on the ``vco_top`` schematic at the locked corners, with models, temperature and supply put in front as in the crossings study. The two runs of a corner differ only in the six ``pre_layout=0`` words. The last column judges the four figures against the locked rows (``f_low_ghz`` at most 7.09 GHz, ``f_high_ghz`` at least 7.52 GHz, ``swing_vpp`` at least 0.8 Vpp, ``idd_core_ma`` at most 2 mA).
+The figures were made by ``python3 -m duibias.studies.prelayout`` (``make prelayout``) on commit 224029c. It renders ``tune`` from ``netlists/vco.json`` and runs it on the ``vco_top`` schematic at the locked corners, with models, temperature and supply put in front as in the crossings study. The two runs of a corner differ only in the six ``pre_layout=0`` words. The last column judges the four figures against the locked rows (``f_low_ghz`` at most 7.09 GHz, ``f_high_ghz`` at least 7.52 GHz, ``swing_vpp`` at least 0.8 Vpp, ``idd_core_ma`` at most 2 mA).
 
 ======  ==========  =======  =======  =====  ======  =====
 corner  pre_layout  f low    f high   swing  I core  rows
@@ -352,7 +380,7 @@ Tolerance to the spiral's Q
 
 The spiral's stated Q of 14.18 rests on a substrate allowance of Q 50 that is not derived (see "Stated Q"). We look for the lowest stated Q at which ``tune`` and ``tune_rf`` still meet their rows at every locked corner. The gap down to it is what the field solver's figure for the drawn spiral may take away.
 
-The figures were made by ``python3 -m duibias.spiral_q`` (``make spiral-q``) on the tree of commit f95023d with changes not yet committed. Each step writes a copy of ``netlists/inductor2.spice`` with ``qstated`` held at the step's Q, so that the series resistance is 2 pi f L / Q at 7.3 GHz and 27 degC, with L and the tc1 of the model unchanged. The copy takes the place of the rendered model in the ``vco_top`` cells, and ``tune`` and ``tune_rf`` run at tt, ss and ff as in the crossings study. The rows are those of sign-off (``f_low_ghz`` at most 7.09 GHz, ``f_high_ghz`` at least 7.52 GHz, ``swing_vpp`` at least 0.8 Vpp, ``idd_core_ma`` at most 2 mA, ``rf_swing_vpp`` at least 0.8 Vpp). The band check of ``tune_rf`` is shown in the last column but not judged, because it already fails at tt and ff at the shipped Q (see "Varactor loss"). The search tries the shipped Q and 6 first, then bisects between them on a grid of 0.25, on the assumption that a lower Q never helps a row.
+The figures were made by ``python3 -m duibias.studies.spiral_q`` (``make spiral-q``) on the tree of commit f95023d with changes not yet committed. Each step writes a copy of ``netlists/inductor2.spice`` with ``qstated`` held at the step's Q, so that the series resistance is 2 pi f L / Q at 7.3 GHz and 27 degC, with L and the tc1 of the model unchanged. The copy takes the place of the rendered model in the ``vco_top`` cells, and ``tune`` and ``tune_rf`` run at tt, ss and ff as in the crossings study. The rows are those of sign-off (``f_low_ghz`` at most 7.09 GHz, ``f_high_ghz`` at least 7.52 GHz, ``swing_vpp`` at least 0.8 Vpp, ``idd_core_ma`` at most 2 mA, ``rf_swing_vpp`` at least 0.8 Vpp). The band check of ``tune_rf`` is shown in the last column but not judged, because it already fails at tt and ff at the shipped Q (see "Varactor loss"). The search tries the shipped Q and 6 first, then bisects between them on a grid of 0.25, on the assumption that a lower Q never helps a row.
 
 ====  ========  ==========  =====
 step  stated Q  R, 27 degC  rows

@@ -668,6 +668,8 @@ def half_noise_delay(tmp_path_factory):
 # 2 C_diff/G and half the seed current costs 2 C_diff/G ln 2. The first test was
 # written with tau = C_diff/G, the stored energy's time constant, and fails by
 # that factor; it stays as a listed miss.
+# both tests of the pair of start-up runs on one worker, so the runs are made once
+@pytest.mark.xdist_group("half_noise")
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="C_diff/G is the energy's time constant, and the delay is about twice C_diff/G ln 2 "
                           "(misses:startup_hand_tau)")
@@ -677,6 +679,7 @@ def test_half_the_noise_delays_start_up_by_tau_ln_2(half_noise_delay):
     assert delay == pytest.approx(tau * math.log(2), rel=0.3)
 
 
+@pytest.mark.xdist_group("half_noise")
 def test_half_the_noise_delays_start_up_by_the_envelope_constant(half_noise_delay):
     delay, tau = half_noise_delay
     print(f"delay {delay * 1e12:.0f} ps against 2 tau ln 2 = {2 * tau * math.log(2) * 1e12:.0f} ps")

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import struct
 from pathlib import Path
 
@@ -10,7 +9,6 @@ import pytest
 from duibias import gmid
 
 ROOT = Path(__file__).resolve().parents[1]
-RUN_DIR = ROOT / "build" / "gmid" / "handcheck"
 
 
 # fake tables
@@ -128,10 +126,8 @@ write divider.raw
 
 
 @pytest.fixture(scope="module")
-def divider_raw():
-    folder = RUN_DIR.parent / "divider"
-    if folder.exists():
-        shutil.rmtree(folder)
+def divider_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("divider")
     gmid.run_ngspice(folder, "divider.cir", DIVIDER_DECK)
     return (folder / "divider.raw").read_bytes()
 
@@ -228,10 +224,10 @@ def test_build_needs_a_job(tmp_path):
     assert not list(tmp_path.iterdir())
 
 
-def test_run_reports_simulator_errors():
+def test_run_reports_simulator_errors(tmp_path):
     deck = "* unknown device\nvg g 0 0\nx1 g g 0 0 nokit_nmos w=1u l=1u\n.control\nop\n.endc\n.end\n"
     with pytest.raises(RuntimeError, match="nokit_nmos"):
-        gmid.run_ngspice(RUN_DIR.parent / "errors", "unknown.cir", deck)
+        gmid.run_ngspice(tmp_path / "errors", "unknown.cir", deck)
 
 
 # lookup
@@ -398,10 +394,8 @@ print id_four gm_four id_one gm_one
 
 
 @pytest.fixture(scope="module")
-def drawn():
-    if RUN_DIR.exists():
-        shutil.rmtree(RUN_DIR)
-    log = gmid.run_ngspice(RUN_DIR, "handcheck.cir", HAND_DECK)
+def drawn(tmp_path_factory):
+    log = gmid.run_ngspice(tmp_path_factory.mktemp("handcheck"), "handcheck.cir", HAND_DECK)
     values = dict(re.findall(r"^(id_four|gm_four|id_one|gm_one)\s*=\s*(\S+)", log, re.MULTILINE))
     assert sorted(values) == ["gm_four", "gm_one", "id_four", "id_one"], log[-2000:]
     return {name: float(value) / 8e-6 for name, value in values.items()}

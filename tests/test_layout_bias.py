@@ -17,6 +17,9 @@ SIZING = json.loads((ROOT / "netlists" / "bias.json").read_text())
 MIRROR = SIZING["mirror"]
 
 
+# one worker draws the cell once for every test of the file
+pytestmark = pytest.mark.xdist_group("layout_bias")
+
 @pytest.fixture(scope="module")
 def drawn():
     return bias.build(SIZING)
