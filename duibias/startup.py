@@ -2,7 +2,7 @@
 
 signoff runs this as the command of the startup bench, once for each corner.
 Each committed deck holds one vctrl point, and deck k writes startupk.txt, so
-the three 400 ns transients run as three ngspice processes of one thread each,
+the three 300 ns transients run as three ngspice processes of one thread each,
 in folders point0 to point2 of $SIGNOFF_DIR. A corner then takes as long as its
 slowest point instead of the sum of the three.
 

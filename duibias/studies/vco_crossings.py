@@ -93,7 +93,7 @@ def report(results, made_on="this tree"):
             f"(``make vco-crossings``) on {made_on}. The decks are the ``tune``, ``tune_rf`` and ``startup`` "
             "benches with the crossing's models, temperature and supply, and the capacitor corner follows the resistor corner. A "
             "core that does not oscillate at some ``vctrl`` point has no tuning figures (shown as dead), and its "
-            "start-up reads the whole 400 ns run, so the settling time of ``bias_settle`` on the schematic is given "
+            f"start-up reads the whole {render.STARTUP['run_ns']} ns run, so the settling time of ``bias_settle`` on the schematic is given "
             "beside it to show whether the bias is to blame. The static current is the core's operating point with "
             "``vctrl`` at 0, before the tuning runs."),
         "",
