@@ -270,7 +270,7 @@ Start-up bench
 
 The ``startup`` bench is three decks, ``benches/startup0.sp`` to ``startup2.sp``, one for each of ``vctrl`` = 0, 0.6 and 1.2 V. Each solves the operating point of ``vco_top`` with ``en`` low, raises ``en`` at 10 ns and runs for 300 ns after the edge, writing ``v(outp) - v(outn)``. A symmetric core never leaves its balanced point in a noiseless simulation, and a kick at the edge rings down in about 0.4 ns, long before the tail current arrives. The decks therefore drive the tank's own thermal current, 4kT/Rp with Rp from the sizing record, across ``outp`` and ``outn`` for the whole run as a trrandom source with a new value every 10 ps. Each deck sets ``.option seed=11``, because trrandom repeats only with a seed in the deck. Integration is gear with steps of at most 2 ps, as in ``tune``.
 
-signoff runs the bench as a command, ``python3 -m duibias.startup``, once for each corner. It includes signoff's header (models, temperature, supply) and netlist in each deck and runs the three decks side by side, each in its own folder on one thread, so a corner takes about a third as long as one deck holding the three points in turn (``signoff sim signoff/duibias.toml startup --schematic --corner tt``: 3 min 14 s with the three decks, 10 min 35 s with the single deck before this change). A missing header, netlist or deck, or an ngspice error, ends it with a non-zero exit. It then measures the three waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 300 ns so that a dead core fails the row. The run was 400 ns long until the CI repair, and 300 ns gives the same ``t_settle_ns`` to 1 ps at every corner for a quarter less CPU (``signoff sim ... startup --schematic`` on commit 32cc9c9, a one-off comparison outside the tree). A start at 250 ns is still followed by the 40 ns window of the settled amplitude. The command prints every point and the worst of them as ``t_settle_ns``. A missing or garbled waveform makes it exit with an error. The crossings study renders the same three decks and measures them with the same function.
+signoff runs the bench as a command, ``python3 -m duibias.startup``, once for each corner. It includes signoff's header (models, temperature, supply) and netlist in each deck and runs the three decks side by side, each in its own folder on one thread, so a corner takes about a third as long as one deck holding the three points in turn (``signoff sim signoff/duibias.toml startup --schematic --corner tt``: 3 min 14 s with the three decks, 10 min 35 s with the single deck before this change). A missing header, netlist or deck, or an ngspice error, ends it with a non-zero exit. It then measures the three waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 300 ns so that a dead core fails the row. The run was 400 ns long until the CI repair, and 300 ns gives the same ``t_settle_ns`` to 1 ps at every corner for a quarter less CPU (``signoff sim ... startup --schematic`` with KLU on a copy of commit 74ef2e6, a one-off comparison outside the tree). A start at 250 ns is still followed by the 40 ns window of the settled amplitude. The command prints every point and the worst of them as ``t_settle_ns``. A missing or garbled waveform makes it exit with an error. The crossings study renders the same three decks and measures them with the same function.
 
 The figures below are from the sign-off run named under "Sign-off figures", on the ``vco_top`` schematic. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds. On the k = 61 record (commit d7b3342) the amplitude at tt and ff overshot by up to 11 % while the bias settled, which set ``t_settle_ns`` there.
 
