@@ -268,7 +268,7 @@ Start-up and power-down
 Start-up bench
 ~~~~~~~~~~~~~~
 
-The ``startup`` bench is three decks, ``benches/startup0.sp`` to ``startup2.sp``, one for each of ``vctrl`` = 0, 0.6 and 1.2 V. Each solves the operating point of ``vco_top`` with ``en`` low, raises ``en`` at 10 ns and runs for 300 ns after the edge, writing ``v(outp) - v(outn)``. A symmetric core never leaves its balanced point in a noiseless simulation, and a kick at the edge rings down in about 0.4 ns, long before the tail current arrives. The decks therefore drive the tank's own thermal current, 4kT/Rp with Rp from the sizing record, across ``outp`` and ``outn`` for the whole run as a trrandom source with a new value every 10 ps. Each deck sets ``.option seed=11``, because trrandom repeats only with a seed in the deck. Integration is gear with steps of at most 2 ps, as in ``tune``.
+The ``startup`` bench is three decks, ``benches/startup0.sp`` to ``startup2.sp``, one for each of ``vctrl`` = 0, 0.6 and 1.2 V. Each solves the operating point of ``vco_top`` with ``en`` low, raises ``en`` at 10 ns and runs for 300 ns after the edge, writing ``v(outp) - v(outn)``. A symmetric core never leaves its balanced point in a noiseless simulation, and a kick at the edge rings down in about 0.4 ns, long before the tail current arrives. The decks therefore drive the tank's own thermal current, 4kT/Rp with Rp from the sizing record, across ``outp`` and ``outn`` for the whole run as a trrandom source with a new value every 10 ps. Each deck sets ``.option seed=11``, because trrandom repeats only with a seed in the deck. Integration is gear with steps of at most 3 ps, where ``tune`` takes 2 ps (see below).
 
 signoff runs the bench as a command, ``python3 -m duibias.startup``, once for each corner. It includes signoff's header (models, temperature, supply) and netlist in each deck and runs the three decks side by side, each in its own folder on one thread, so a corner takes about a third as long as one deck holding the three points in turn (``signoff sim signoff/duibias.toml startup --schematic --corner tt``: 3 min 14 s with the three decks, 10 min 35 s with the single deck before this change). A missing header, netlist or deck, or an ngspice error, ends it with a non-zero exit. It then measures the three waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 300 ns so that a dead core fails the row. The run was 400 ns long until the CI repair, and 300 ns gives the same ``t_settle_ns`` to 1 ps at every corner for a quarter less CPU (``signoff sim ... startup --schematic`` with KLU on a copy of commit 74ef2e6, a one-off comparison outside the tree). A start at 250 ns is still followed by the 40 ns window of the settled amplitude. The command prints every point and the worst of them as ``t_settle_ns``. A missing or garbled waveform makes it exit with an error. The crossings study renders the same three decks and measures them with the same function.
 
@@ -282,7 +282,7 @@ ss      26.64      26.56        29.83        29.83
 ff      15.40      15.72        15.89        15.89
 ======  =========  ===========  ===========  ========
 
-The single deck that the bench was before this change ran the three points in turn and continued the trrandom sequence from one point to the next, so its second and third points saw other noise. Its ``signoff sim ... startup --schematic`` runs gave 18.70 and 20.42 ns at tt and 29.49 ns at ss for the last two points. The step was tried by a one-off script outside the tree, which rendered the tt deck with ``vctrl`` at 1.2 V at other steps: 3 ps steps gave 20.40 ns against 20.42 ns and ran in 168 s (a 2 ps point takes about 210 s), while 4 ps steps ran in 68 s but delayed the growth by almost 10 ns (29.89 ns), so the 2 ps steps stay.
+The single deck that the bench was before this change ran the three points in turn and continued the trrandom sequence from one point to the next, so its second and third points saw other noise. Its ``signoff sim ... startup --schematic`` runs gave 18.70 and 20.42 ns at tt and 29.49 ns at ss for the last two points. The step was first tried by a one-off script outside the tree on the k = 55 record, which rendered the tt deck with ``vctrl`` at 1.2 V at other steps: 3 ps steps gave 20.40 ns against 20.42 ns, while 4 ps steps delayed the growth by almost 10 ns (29.89 ns). For the CI repair the whole bench ran at 3 ps on a copy of commit 1e17706 (``signoff sim signoff/duibias.toml startup --schematic``, outside the tree): ``t_settle_ns`` moved from 20.985 to 21.046 ns at tt, from 29.833 to 29.959 ns at ss and from 15.889 to 15.898 ns at ff, at most 0.13 ns, and the CPU of a corner fell from about 400 s to 260 to 300 s. The start-up-leg fault read 257.49 ns at tt against 257.44 ns at 2 ps, so it is still caught there. The cycle amplitude that the measure reads needs no finer step, so the bench runs at 3 ps. ``tune`` keeps 2 ps, because its band edges move by more than 3 MHz even then (see "Simulator step").
 
 Growth time constant
 ~~~~~~~~~~~~~~~~~~~~

@@ -24,7 +24,7 @@ TUNE = {"vctrl": (0.0, 0.3, 0.6, 0.9, 1.2), "settle_ns": 40, "stop_ns": 60, "ste
 RETRIGGER = {"on_ns": 20, "off_ns": 220, "edge_ns": 222, "stop_ns": 522, "points": 5220}
 # en rises 10 ns into each point and the run goes on for 300 ns after it, long enough for a start at
 # 250 ns to be followed by the 40 ns window of the settled amplitude
-STARTUP = {"vctrl": (0.0, 0.6, 1.2), "edge_ns": 10, "run_ns": 300, "step_ps": 2, "noise_ps": 10, "noise_scale": 1.0}
+STARTUP = {"vctrl": (0.0, 0.6, 1.2), "edge_ns": 10, "run_ns": 300, "step_ps": 3, "noise_ps": 10, "noise_scale": 1.0}
 PD = {"vctrl": (0.0, 0.6, 1.2)}
 
 
