@@ -459,6 +459,12 @@ def static_currents(spec, sizing, reference):
 
 
 PASSES = 8
+
+
+def band_targets(spec):
+    """The top and bottom the trim aims at (GHz): the specification's edges with its margin beyond each."""
+    band = spec["band"]
+    return band["f_high_min_ghz"] + band["edge_margin_ghz"], band["f_low_max_ghz"] - band["edge_margin_ghz"]
 STATUS = {"holds": "holds", "band": "misses the band", "swing": "RF swing at ss under its floor",
           "current": "current over its limit", "dead": "a dead core"}
 
@@ -531,9 +537,8 @@ def size_vco(spec, bias, work, progress=print, trim=True):
     check_spec(spec)
     tank = tank_model.design(spec)
     reference = Reference(bias, work)
-    core, band, tail = spec["core"], spec["band"], spec["tail"]
-    high_target = band["f_high_min_ghz"] + band["edge_margin_ghz"]
-    low_target = band["f_low_max_ghz"] - band["edge_margin_ghz"]
+    core, tail = spec["core"], spec["tail"]
+    high_target, low_target = band_targets(spec)
     varactor_w = float(spec["varactor"]["w_start_um"])
 
     k, step = int(tail["k_start"]), int(tail["k_step"])
@@ -598,9 +603,8 @@ def size_vco(spec, bias, work, progress=print, trim=True):
 def complete(spec, sizing, bias, work, tank, reference, hand_width, progress=print, trim=True):
     """The record's figures that follow from the chosen k, pairs and varactor: the hand figures of every
     corner, the peak crossing, and with `trim` the tops at tt and ss beside the peak's transients."""
-    core, band = spec["core"], spec["band"]
-    high_target = band["f_high_min_ghz"] + band["edge_margin_ghz"]
-    low_target = band["f_low_max_ghz"] - band["edge_margin_ghz"]
+    core = spec["core"]
+    high_target, low_target = band_targets(spec)
     sizing["hand_varactor_w_um"] = hand_width
     sizing["corners"] = {name: corner_figures(spec, sizing, tank, reference, name, corner)
                          for name, corner in CORNERS.items()}
@@ -645,9 +649,8 @@ def confirm_vco(spec, bias, work, committed, progress=print):
     check_spec(spec)
     tank = tank_model.design(spec)
     reference = Reference(bias, work)
-    core, band, tail = spec["core"], spec["band"], spec["tail"]
-    high_target = band["f_high_min_ghz"] + band["edge_margin_ghz"]
-    low_target = band["f_low_max_ghz"] - band["edge_margin_ghz"]
+    core, tail = spec["core"], spec["tail"]
+    high_target, low_target = band_targets(spec)
     try:
         k, width = int(committed["tail"]["k"]), float(committed["varactor"]["w_um"])
         carried = {key: committed[key] for key in CARRIED}
