@@ -1,6 +1,6 @@
 * primitives: one of each device generator, drawn by python3 -m duibias.layout.primitives
 * written by hand from the generator's calls, apart from the layout
-.subckt primitives ib0 ib1 ic0 ic1 mc mg mp nd ng pd pg ra rb sa sb vdd vdda vp vss
+.subckt primitives cb ct ha hb ib0 ib1 ic0 ic1 mc mg mp nd ng pd pg ra rb sa sb vdd vdda vp vss
 
 * fingered MOS, the PMOS with dummies and a well tie
 XN1 nd ng vss vss sg13_lv_nmos w=4u l=0.13u ng=4 pre_layout=1
@@ -14,6 +14,13 @@ XRS1 sa rs1 vss rsil w=0.5u l=3u
 XRS2 rs1 rs2 vss rsil w=0.5u l=3u
 XRS3 rs2 rs3 vss rsil w=0.5u l=3u
 XRS4 rs3 sb vss rsil w=0.5u l=3u
+XRH1 ha rh1 vss rhigh w=0.5u l=5u
+XRH2 rh1 rh2 vss rhigh w=0.5u l=5u
+XRH3 rh2 rh3 vss rhigh w=0.5u l=5u
+XRH4 rh3 hb vss rhigh w=0.5u l=5u
+
+* MIM capacitor, top plate first
+XC1 ct cb cap_cmim w=10u l=10u
 
 * mirror row D A B D
 XA ib0 mg vdda vdda sg13_lv_pmos w=4u l=1u ng=2 pre_layout=1

@@ -53,6 +53,17 @@ def centre(box):
     return point.x * tech.DBU, point.y * tech.DBU
 
 
+def off_grid(device):
+    """Corners of the device's shapes, on every layer, that miss the manufacturing grid."""
+    step = round(tech.GRID / tech.DBU)
+    layout = device.cell.layout()
+    return [(point.x, point.y)
+            for index in layout.layer_indexes()
+            for polygon in db.Region(device.cell.begin_shapes_rec(index)).each()
+            for point in polygon.each_point_hull()
+            if point.x % step or point.y % step]
+
+
 # MOS
 
 def test_nmos_fingers_and_terminals():
@@ -239,6 +250,115 @@ def test_resistor_limits():
             generator(layout, 0.5, 2.0, segments=2, space=0.215)
         with pytest.raises(ValueError):
             generator(layout, 0.5, 2.0, nets={"plus": "x"})
+
+
+@pytest.mark.parametrize("w, l, segments", [(0.5, 5.0, 4), (0.5, 0.96, 1), (1.15, 2.35, 3)])
+def test_rhigh_string(w, l, segments):
+    layout = new_layout()
+    device = dv.rhigh(layout, w, l, segments=segments, nets={"a": "p", "b": "n"})
+    assert not off_grid(device)
+    bodies = region(device, "PolyRes").merged()
+    assert bodies.count() == segments
+    assert {(b.bbox().width(), b.bbox().height()) for b in bodies.each()} == {(um(w), um(l))}
+    assert not region(device, "RES")
+    assert region(device, "SalBlock").bbox().height() == um(l)
+
+    # pSD and nSD identical (Rhi.b), both 0.18 um round the poly (Rhi.c), EXTBlock too (Rhi.e)
+    poly = region(device, "GatPoly") + region(device, "PolyRes")
+    implant = region(device, "pSD")
+    assert implant and (implant ^ region(device, "nSD")).is_empty()
+    assert (poly.sized(um(0.18)) - implant).is_empty()
+    assert (poly.sized(um(0.18)) - region(device, "EXTBlock")).is_empty()
+
+    net_at = extract(layout, device.cell)
+    assert net_at("Metal1", *centre(device.terminals["a"].boxes[0])) != \
+        net_at("Metal1", *centre(device.terminals["b"].boxes[0]))
+    assert device.params["model"] == "rhigh"
+    assert device.params["ohms"] == pytest.approx(segments * l / w * 1360.0)
+
+
+def test_rhigh_contacts_sit_at_the_salblock_distance():
+    device = dv.rhigh(new_layout(), 1.0, 2.0)
+    salblock = region(device, "SalBlock").bbox()
+    for cut in region(device, "Cont").each():
+        box = cut.bbox()
+        assert min(abs(box.top - salblock.bottom), abs(box.bottom - salblock.top)) == 200
+
+
+def test_rhigh_limits():
+    layout = new_layout()
+    dv.rhigh(layout, 0.5, 0.96)
+    with pytest.raises(ValueError, match="rhigh segment length 0.955 um is under 0.96 um"):
+        dv.rhigh(layout, 0.5, 0.955)
+    with pytest.raises(ValueError, match="rhigh width 0.495 um is under 0.5 um"):
+        dv.rhigh(layout, 0.495, 2.0)
+    with pytest.raises(ValueError):
+        dv.rhigh(layout, 0.5, 2.0, segments=0)
+    with pytest.raises(ValueError):
+        dv.rhigh(layout, 0.5, 2.0, segments=2, space=0.215)
+    with pytest.raises(ValueError):
+        dv.rhigh(layout, 0.5, 2.0, nets={"plus": "x"})
+
+
+# MIM capacitor
+
+def test_cmim_plates_and_cuts():
+    device = dv.cmim(new_layout(), 10.0, 10.0, nets={"top": "gate", "bottom": "tank"})
+    mim = region(device, "MIM")
+    assert mim.count() == 1 and mim.bbox() == db.Box(0, 0, 10000, 10000)
+    assert region(device, "Metal5").merged().count() == 1
+    assert region(device, "Metal5").bbox() == mim.bbox().enlarged(600, 600)
+
+    # cuts of 0.42 um on the kit's 1.26 um pitch, 0.36 um inside the MIM (MIM.d)
+    cuts = region(device, "Vmim")
+    assert cuts.count() == 64 and device.params["cuts"] == 64
+    assert {(c.bbox().width(), c.bbox().height()) for c in cuts.each()} == {(420, 420)}
+    assert (cuts - mim.sized(-360)).is_empty()
+    assert cuts.space_check(840).is_empty()
+    assert not region(device, "TopVia1")
+
+    plate = region(device, "TopMetal1")
+    assert plate.count() == 1
+    assert (cuts.sized(420) - plate).is_empty()
+
+    top, bottom = device.terminals["top"], device.terminals["bottom"]
+    assert (top.net, top.layer) == ("gate", "TopMetal1")
+    assert (bottom.net, bottom.layer) == ("tank", "Metal5")
+    assert top.boxes == [plate.bbox()]
+    assert (db.Region(bottom.boxes[0]) - region(device, "Metal5")).is_empty()
+    assert (db.Region(bottom.boxes[0]) & mim).is_empty()
+    assert device.params["model"] == "cap_cmim"
+    assert device.params["farads"] == pytest.approx(151.6e-15)
+
+
+@pytest.mark.parametrize("w, l", [(1.14, 1.2), (1.6, 1.6), (2.4, 2.4), (7.35, 3.1), (75.0, 75.0)])
+def test_cmim_sizes_on_the_grid(w, l):
+    device = dv.cmim(new_layout(), w, l)
+    assert not off_grid(device)
+    assert region(device, "MIM").bbox() == db.Box(0, 0, um(w), um(l))
+    cuts = region(device, "Vmim")
+    assert cuts.count() >= 1
+    assert (cuts - region(device, "MIM").sized(-360)).is_empty()
+    plate = region(device, "TopMetal1").bbox()
+    assert min(plate.width(), plate.height()) >= um(tech.METAL_MIN_WIDTH["TopMetal1"])
+    assert (cuts.sized(420) - region(device, "TopMetal1")).is_empty()
+
+
+def test_cmim_limits():
+    layout = new_layout()
+    dv.cmim(layout, 1.14, 1.15)
+    with pytest.raises(ValueError, match="under the 1.14 um MIM width"):
+        dv.cmim(layout, 1.135, 2.0)
+    with pytest.raises(ValueError, match="under the 1.3 um2 MIM area"):
+        dv.cmim(layout, 1.14, 1.14)
+    with pytest.raises(ValueError, match="over the 5625 um2 MIM area"):
+        dv.cmim(layout, 75.0, 75.005)
+    with pytest.raises(ValueError, match="grid"):
+        dv.cmim(layout, 10.002, 10.0)
+    with pytest.raises(ValueError, match="unknown cmim terminals"):
+        dv.cmim(layout, 10.0, 10.0, nets={"plus": "x"})
+    with pytest.raises(ValueError, match="must differ"):
+        dv.cmim(layout, 10.0, 10.0, nets={"top": "x", "bottom": "x"})
 
 
 # taps

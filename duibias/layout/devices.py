@@ -1,4 +1,4 @@
-"""Device generators for SG13G2: MOS, poly resistors, taps and via stacks, drawn with klayout.db."""
+"""Device generators for SG13G2: MOS, poly resistors, MIM capacitors, taps and via stacks, drawn with klayout.db."""
 
 from __future__ import annotations
 
@@ -454,8 +454,9 @@ def _resistor(layout: db.Layout, kind: str, w: float, l: float, segments: int,
         raise ValueError("a resistor needs at least one segment")
     if w < tech.RES_MIN_WIDTH:
         raise ValueError(f"{kind} width {w} um is under {tech.RES_MIN_WIDTH} um")
-    if l < tech.RES_MIN_LENGTH:
-        raise ValueError(f"{kind} segment length {l} um is under {tech.RES_MIN_LENGTH} um")
+    shortest = tech.RHIGH_MIN_LENGTH if kind == "rhigh" else tech.RES_MIN_LENGTH
+    if l < shortest:
+        raise ValueError(f"{kind} segment length {l} um is under {shortest} um")
     width, length, gap = to_dbu(w), to_dbu(l), to_dbu(space)
     if gap < M1_SPACE:
         raise ValueError(f"segment space {space} um is under the Metal1 space")
@@ -469,6 +470,8 @@ def _resistor(layout: db.Layout, kind: str, w: float, l: float, segments: int,
     cell = unique_cell(layout, name or f"{kind}_w{w:g}_l{l:g}_s{segments}".replace(".", "p"))
     if kind == "rsil":
         head_gap = _u(tech.RSIL_RES_CONT_SPACE)
+    elif kind == "rhigh":
+        head_gap = _u(tech.RHIGH_SALBLOCK_CONT_SPACE)
     else:
         head_gap = _u(tech.RPPD_SALBLOCK_CONT_SPACE)
     head = head_gap + CONT + POLY_ENC
@@ -496,6 +499,15 @@ def _resistor(layout: db.Layout, kind: str, w: float, l: float, segments: int,
     if kind == "rsil":
         enclosure = _u(tech.RSIL_EXTBLOCK_ENCLOSURE)
         draw(cell, "EXTBlock", outline.enlarged(enclosure, enclosure))
+    elif kind == "rhigh":
+        # Rhi.b wants nSD exactly on pSD, and Magic reads xres only where both are
+        salblock = _u(tech.SALBLOCK_POLY_EXTENSION)
+        draw(cell, "SalBlock", db.Box(-salblock, 0, outline.right + salblock, length))
+        implant = _u(tech.RHIGH_IMPLANT_ENCLOSURE)
+        draw(cell, "pSD", outline.enlarged(implant, implant))
+        draw(cell, "nSD", outline.enlarged(implant, implant))
+        block = _u(tech.RHIGH_EXTBLOCK_ENCLOSURE)
+        draw(cell, "EXTBlock", outline.enlarged(max(block, salblock), block))
     else:
         salblock = _u(tech.SALBLOCK_POLY_EXTENSION)
         draw(cell, "SalBlock", db.Box(-salblock, 0, outline.right + salblock, length))
@@ -520,7 +532,7 @@ def _resistor(layout: db.Layout, kind: str, w: float, l: float, segments: int,
     metal.append(("Metal1", last, names["b"]))
 
     squares = segments * l / w
-    sheet = tech.RSIL_SHEET if kind == "rsil" else tech.RPPD_SHEET
+    sheet = {"rsil": tech.RSIL_SHEET, "rppd": tech.RPPD_SHEET, "rhigh": tech.RHIGH_SHEET}[kind]
     return Device(
         cell=cell,
         terminals={"a": Terminal(names["a"], "Metal1", [first]),
@@ -546,6 +558,78 @@ def rsil(layout: db.Layout, w: float, l: float, segments: int = 1, space: float 
          nets: dict[str, str] | None = None, name: str | None = None) -> Device:
     """Draw an rsil resistor of segments straight bodies w by l um in series; see rppd."""
     return _resistor(layout, "rsil", w, l, segments, space, nets, name)
+
+
+def rhigh(layout: db.Layout, w: float, l: float, segments: int = 1, space: float = 0.5,
+          nets: dict[str, str] | None = None, name: str | None = None) -> Device:
+    """Draw an rhigh resistor of segments straight bodies w by l um in series; see rppd.
+
+    Bodies are at least 0.96 um long, the kit PCell's shortest. The nSD and
+    EXTBlock that Magic leaves out of its own rhigh are drawn here.
+    """
+    return _resistor(layout, "rhigh", w, l, segments, space, nets, name)
+
+
+# MIM capacitor
+
+def cmim(layout: db.Layout, w: float, l: float, nets: dict[str, str] | None = None,
+         name: str | None = None) -> Device:
+    """Draw a cap_cmim whose MIM is w by l um, with its lower left corner at the origin.
+
+    Metal5 under the MIM is the bottom plate and TopMetal1 over its Vmim cuts
+    the top plate. Terminals "top" (the TopMetal1 plate) and "bottom" (the
+    Metal5 strip below the MIM, clear of it, where a label or a via lands on
+    the bottom plate's own net).
+    """
+    names = {"top": "top", "bottom": "bottom"}
+    if nets:
+        unknown = set(nets) - set(names)
+        if unknown:
+            raise ValueError(f"unknown cmim terminals {sorted(unknown)}")
+        names.update(nets)
+    if names["top"] == names["bottom"]:
+        raise ValueError("the plates of a cmim must differ")
+    if min(w, l) < tech.MIM_MIN_WIDTH:
+        raise ValueError(f"cmim of {w} by {l} um is under the {tech.MIM_MIN_WIDTH} um MIM width")
+    if w * l < tech.MIM_MIN_AREA:
+        raise ValueError(f"cmim of {w} by {l} um is under the {tech.MIM_MIN_AREA} um2 MIM area")
+    if w * l > tech.MIM_MAX_AREA:
+        raise ValueError(f"cmim of {w} by {l} um is over the {tech.MIM_MAX_AREA:g} um2 MIM area")
+    width, length = to_dbu(w), to_dbu(l)
+
+    cell = unique_cell(layout, name or f"cmim_{w:g}x{l:g}".replace(".", "p"))
+    mim = draw(cell, "MIM", db.Box(0, 0, width, length))
+    enclosure = _u(tech.MIM_METAL5_ENCLOSURE)
+    bottom = draw(cell, "Metal5", mim.enlarged(enclosure, enclosure))
+
+    # Vmim cuts at the kit's pitch, centred in the MIM
+    inset = _u(tech.MIM_VMIM_ENCLOSURE)
+    inner = mim.enlarged(-inset, -inset)
+    size, space = _u(tech.VMIM_SIZE), _u(tech.VMIM_SPACE)
+    cuts = [db.Box(x, y, x + size, y + size)
+            for y in cut_positions(inner.bottom, inner.top, size, space)
+            for x in cut_positions(inner.left, inner.right, size, space)]
+    for cut in cuts:
+        draw(cell, "Vmim", cut)
+
+    # The plate keeps the kit's margin around the cuts, and below two cuts a
+    # side it is widened to TM1.a, even past a narrow MIM.
+    margin = _u(tech.TOPMETAL1_VMIM_ENCLOSURE)
+    plate = _bounding(cuts).enlarged(margin, margin)
+    least = _u(tech.METAL_MIN_WIDTH["TopMetal1"])
+    grow_x = -(-max(0, least - plate.width()) // 10) * 5
+    grow_y = -(-max(0, least - plate.height()) // 10) * 5
+    top = draw(cell, "TopMetal1", plate.enlarged(grow_x, grow_y))
+
+    strip = db.Box(bottom.left, bottom.bottom, bottom.right, mim.bottom)
+    farads = w * l * tech.CMIM_PER_AREA + 2 * (w + l) * tech.CMIM_PER_PERIMETER
+    return Device(
+        cell=cell,
+        terminals={"top": Terminal(names["top"], "TopMetal1", [top]),
+                   "bottom": Terminal(names["bottom"], "Metal5", [strip])},
+        shapes=[("Metal5", bottom, names["bottom"]), ("TopMetal1", top, names["top"])],
+        params={"model": "cap_cmim", "w": w, "l": l, "cuts": len(cuts), "farads": farads},
+    )
 
 
 # taps

@@ -30,6 +30,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "MIM": (36, 0),
     "Substrate": (40, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
@@ -46,6 +47,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
     "PolyRes": (128, 0),
+    "Vmim": (129, 0),
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
     "TopMetal2.pin": (134, 2),
@@ -153,9 +155,28 @@ SALBLOCK_POLY_EXTENSION = 0.20
 SALBLOCK_SPACE = 0.42
 EXTBLOCK_PSD_SPACE = 0.31
 
+# rhigh (Rhi.*): pSD and nSD drawn identical, the rest as rppd
+RHIGH_MIN_LENGTH = 0.96   # the kit PCell's least l, over Rhi.f's 0.5 um
+RHIGH_IMPLANT_ENCLOSURE = 0.18
+RHIGH_EXTBLOCK_ENCLOSURE = 0.18
+RHIGH_SALBLOCK_CONT_SPACE = 0.20   # a minimum and a maximum
+
 # sheet resistance of the resistor bodies, ohm per square (kit model values)
 RSIL_SHEET = 7.0
 RPPD_SHEET = 260.0
+RHIGH_SHEET = 1360.0
+
+# MIM capacitor (MIM.*); the Vmim pitch and the TopMetal1 margin are the kit PCell's
+MIM_MIN_WIDTH = 1.14
+MIM_MIN_AREA = 1.3
+MIM_MAX_AREA = 5625.0
+MIM_METAL5_ENCLOSURE = 0.60
+MIM_VMIM_ENCLOSURE = 0.36
+VMIM_SIZE = 0.42
+VMIM_SPACE = 0.84
+TOPMETAL1_VMIM_ENCLOSURE = 0.42
+CMIM_PER_AREA = 1.5e-15        # F/um2
+CMIM_PER_PERIMETER = 0.04e-15  # F/um
 
 # MOS generator limits
 MOS_MAX_FINGER_WIDTH = 5.0
