@@ -230,6 +230,8 @@ segment of ``vctrl``     tt       ss       ff
 0.9 to 1.2 V             -1.701   -2.159   -1.389
 ======================== ======== ======== ========
 
+The ``tune`` bench also prints ``gate_stress_v``, the largest gate-to-channel voltage of the varactors over the measured window of every point, held by the project's row ``gate_stress`` to the 1.65 V that the SG13G2 process specification (section 2.2, PMOS) allows the thin-oxide PMOS at 125 degC. The template names the probed gate nodes in one list (today ``outp`` and ``outn``), and the deck writes each sample's largest |v(gate) - v(vctrl)|, so the measure does not change when the gates move onto a bias bus. A dead point reads 1000 V, which fails the row as every other figure of the sweep does. On the same clone (``signoff sim ... tune --schematic``) the core reads 1.197 V at tt, 1.089 V at ss and 1.286 V at ff, each at ``vctrl`` 0 V, where the tank node swings up towards ``vdd``.
+
 Varactor loss
 -------------
 
@@ -283,6 +285,23 @@ ff      15.40      15.72        15.89        15.89
 ======  =========  ===========  ===========  ========
 
 The single deck that the bench was before this change ran the three points in turn and continued the trrandom sequence from one point to the next, so its second and third points saw other noise. Its ``signoff sim ... startup --schematic`` runs gave 18.70 and 20.42 ns at tt and 29.49 ns at ss for the last two points. The step was first tried by a one-off script outside the tree on the k = 55 record, which rendered the tt deck with ``vctrl`` at 1.2 V at other steps: 3 ps steps gave 20.40 ns against 20.42 ns, while 4 ps steps delayed the growth by almost 10 ns (29.89 ns). For the CI repair the whole bench ran at 3 ps on a copy of commit 1e17706 (``signoff sim signoff/duibias.toml startup --schematic``, outside the tree): ``t_settle_ns`` moved from 20.985 to 21.046 ns at tt, from 29.833 to 29.959 ns at ss and from 15.889 to 15.898 ns at ff, at most 0.13 ns, and the CPU of a corner fell from about 400 s to 260 to 300 s. The start-up-leg fault read 257.49 ns at tt against 257.44 ns at 2 ps, so it is still caught there. The cycle amplitude that the measure reads needs no finer step, so the bench runs at 3 ps. ``tune`` keeps 2 ps, because its band edges move by more than 3 MHz even then (see "Simulator step").
+
+Frequency settling
+~~~~~~~~~~~~~~~~~~
+
+A duty-cycled radio needs the carrier on frequency after the enable edge, not only at full amplitude, so the ``startup`` command also prints ``f_settle_ns``, held by the project's row ``freq_settle`` to 250 ns. For each point it is the time from the edge until the frequency, averaged over a sliding window of 20 whole cycles between rising zero crossings, stays within 0.1 % of its final value. The final value is the mean frequency of the whole cycles that start in the last 40 ns. Each average is dated at its later crossing, when a counter would read it. A point that never starts, by the rule of ``t_settle_ns``, or whose last average lies outside the band, reads the run length of 300 ns. The worst of the three points is the figure.
+
+The figures below were measured by ``signoff sim signoff/duibias.toml startup --schematic`` at each corner on a clone of commit dd9d8cb with the measure added, the k = 62 core with its gates on the tank.
+
+======  ===============================  ===============================
+corner  ``t_settle_ns`` 0 / 0.6 / 1.2 V  ``f_settle_ns`` 0 / 0.6 / 1.2 V
+======  ===============================  ===============================
+tt      19.62 / 19.68 / 21.05            62.42 / 61.44 / 65.16
+ss      26.65 / 26.61 / 29.96            35.80 / 35.19 / 32.81
+ff      15.43 / 15.78 / 15.90            68.96 / 68.34 / 72.66
+======  ===============================  ===============================
+
+The frequency settles 45 to 57 ns after the amplitude at tt and ff. It approaches its final value about exponentially, with a time constant near 20 ns (0.45 % low 30 ns after the edge, 0.11 % low at 60 ns at tt), which looks like the slow tail of the amplitude moving the varactors' mean capacitance. We have not confirmed the cause. Every point is inside the 250 ns row. These are the DC-coupled core's figures, against which the AC-coupled gates of the next design step will be compared.
 
 Growth time constant
 ~~~~~~~~~~~~~~~~~~~~

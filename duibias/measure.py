@@ -104,13 +104,14 @@ def reference_current(path, corner):
 
 SENTINEL_GHZ = 1000.0
 SENTINEL_MA = 1000.0
+SENTINEL_V = 1000.0
 # half the swing row's 0.8 Vpp, as a differential amplitude
 SWING_FLOOR = 0.4
 
 
 @dataclass
 class TunePoint:
-    """One vctrl point of the tune bench. A dead point has no frequency, swing or current."""
+    """One vctrl point of the tune bench. A dead point has no frequency, swing, current or gate stress."""
 
     vctrl: float
     cycles: int
@@ -118,20 +119,38 @@ class TunePoint:
     frequency: float = None
     swing: float = None
     current: float = None
+    stress: float = None
 
     @property
     def alive(self):
         return self.frequency is not None
 
 
-def read_tune_waveform(path, stop):
-    """Time, v(outp)-v(outn) and the vdd current of one tune point, checked to reach `stop` seconds."""
-    data = _read_rows(path, 4)
-    if not np.allclose(data[:, 0], data[:, 2], rtol=1e-9, atol=1e-18):
-        raise MeasureError(f"{path}: the two time columns disagree")
+def _tune_rows(path, stop, columns):
+    data = _read_rows(path, columns)
+    for column in range(2, columns, 2):
+        if not np.allclose(data[:, 0], data[:, column], rtol=1e-9, atol=1e-18):
+            raise MeasureError(f"{path}: the time columns disagree")
     if data[-1, 0] < stop * (1 - 1e-6):
         raise MeasureError(f"{path}: the run ends at {data[-1, 0] * 1e9:g} ns, before {stop * 1e9:g} ns")
+    return data
+
+
+def read_tune_waveform(path, stop):
+    """Time, v(outp)-v(outn) and the vdd current of one tune point, checked to reach `stop` seconds."""
+    data = _tune_rows(path, stop, 4)
     return data[:, 0], data[:, 1], data[:, 3]
+
+
+def read_tune_point(path, stop):
+    """As read_tune_waveform, with the varactors' largest |v(gate) - v(vctrl)| of each sample as a fourth array.
+
+    The deck takes the largest over the gate nodes it names, so the measure never needs to know them.
+    """
+    data = _tune_rows(path, stop, 6)
+    if np.any(data[:, 5] < 0):
+        raise MeasureError(f"{path}: the gate stress column holds negative values, so it is not |v(gate) - v(vctrl)|")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 
 def rising_crossings(time, value, start):
@@ -142,12 +161,14 @@ def rising_crossings(time, value, start):
     return crossings[crossings >= start]
 
 
-def tune_point(time, difference, current, vctrl, settle, cycles=100, floor=SWING_FLOOR):
+def tune_point(time, difference, current, vctrl, settle, cycles=100, floor=SWING_FLOOR, stress=None):
     """Frequency, swing and mean current over the first `cycles` whole cycles after `settle`.
 
     A point with fewer cycles than that, or whose differential amplitude (half the
     peak-to-peak) is under `floor` volts, is dead. Noise around zero crosses often,
-    so the amplitude is what tells a quiet tank from a running one.
+    so the amplitude is what tells a quiet tank from a running one. Given the
+    gate stress of each sample, the point also holds its largest value over the
+    same window.
     """
     crossings = rising_crossings(time, difference, settle)
     whole = max(len(crossings) - 1, 0)
@@ -166,7 +187,8 @@ def tune_point(time, difference, current, vctrl, settle, cycles=100, floor=SWING
     times = np.concatenate([[start], time[inside], [end]])
     currents = np.concatenate([[edges[0]], current[inside], [edges[1]]])
     mean = float(np.trapezoid(currents, times)) / (end - start)
-    return TunePoint(vctrl, cycles, swing / 2, cycles / (end - start), swing, mean)
+    largest = None if stress is None else float(np.max(stress[inside]))
+    return TunePoint(vctrl, cycles, swing / 2, cycles / (end - start), swing, mean, largest)
 
 
 def tune_figures(points):
@@ -187,6 +209,15 @@ def tune_figures(points):
     else:
         figures.update(f_low_ghz=SENTINEL_GHZ, f_high_ghz=0.0, swing_vpp=0.0, idd_core_ma=SENTINEL_MA)
     return figures
+
+
+def gate_stress(points):
+    """Largest gate-to-channel voltage of the sweep; a dead point fails the row, as it fails every other."""
+    if not all(point.alive for point in points):
+        return SENTINEL_V
+    if any(point.stress is None for point in points):
+        raise MeasureError("a tune point was measured without its gate stress")
+    return max(point.stress for point in points)
 
 
 def read_static(path):
@@ -244,8 +275,8 @@ def measure_tune(folder, corner, record, settings):
     settle, stop = settings["settle_ns"] * 1e-9, settings["stop_ns"] * 1e-9
     points = []
     for index, vctrl in enumerate(settings["vctrl"]):
-        time, difference, current = read_tune_waveform(folder / f"tune{index}.txt", stop)
-        point = tune_point(time, difference, current, vctrl, settle, settings["cycles"])
+        time, difference, current, stress = read_tune_point(folder / f"tune{index}.txt", stop)
+        point = tune_point(time, difference, current, vctrl, settle, settings["cycles"], stress=stress)
         if not point.alive:
             print(f"measure: point {index} (vctrl {vctrl:g} V) does not oscillate, {point.cycles} whole cycles "
                   f"and {point.amplitude:.3g} V differential amplitude after {settings['settle_ns']:g} ns",
@@ -254,6 +285,7 @@ def measure_tune(folder, corner, record, settings):
 
     figures = tune_figures(points)
     figures["itail_err_pct"] = itail_error(static, reference)
+    figures["gate_stress_v"] = gate_stress(points)
     return figures
 
 
@@ -310,8 +342,39 @@ def settle_from_edge(time, difference, edge, hold=40e-9, band=0.1, floor=0.4, cy
     return float(starts[index] + fraction * (starts[index + 1] - starts[index]) - edge)
 
 
+def frequency_settle_from_edge(time, difference, edge, hold=40e-9, band=1e-3, floor=0.4, cycles=100, window=20):
+    """Seconds from `edge` until the frequency averaged over `window` cycles stays within `band` of its final value.
+
+    The final value is the mean frequency of the whole cycles that start in the
+    last `hold`. Each average runs between rising crossings `window` cycles
+    apart and is dated at its later crossing, when a counter would read it. A
+    core that never started by the rule of settle_from_edge, or whose last
+    average lies outside the band, returns the whole run after the edge.
+    """
+    if not time[0] <= edge < time[-1]:
+        raise MeasureError(f"edge at {edge * 1e9:g} ns lies outside the run")
+    length = time[-1] - edge
+    starts, amplitudes = cycle_amplitudes(time, difference, edge)
+    last = starts >= time[-1] - hold
+    if np.count_nonzero(last) < cycles or float(np.mean(amplitudes[last])) < floor:
+        return length
+
+    crossings = rising_crossings(time, difference, edge)
+    tail = crossings[crossings >= time[-1] - hold]
+    final = (tail.size - 1) / (tail[-1] - tail[0])
+    ends = crossings[window:]
+    averages = window / (ends - crossings[:-window])
+    outside = np.abs(averages / final - 1) > band
+    if not outside.any():
+        return float(ends[0] - edge)
+    index = np.nonzero(outside)[0][-1]
+    if index + 1 >= len(ends):
+        return length
+    return float(ends[index + 1] - edge)
+
+
 def measure_startup(paths, settings):
-    """t_settle_ns of each vctrl point and the worst of them, with dead points named on stderr.
+    """t_settle_ns and f_settle_ns of each vctrl point and the worst of each, with unsettled points named on stderr.
 
     `paths` holds one waveform file for each vctrl point of `settings`, in order.
     """
@@ -319,16 +382,22 @@ def measure_startup(paths, settings):
         raise MeasureError(f"{len(paths)} startup waveforms for {len(settings['vctrl'])} vctrl points")
     edge = settings["edge_ns"] * 1e-9
     run = settings["run_ns"] * 1e-9
-    figures = {}
+    amplitude, frequency = {}, {}
     for index, (vctrl, path) in enumerate(zip(settings["vctrl"], paths)):
         time, difference = read_startup_waveform(path, edge + run)
         seconds = min(settle_from_edge(time, difference, edge), run)
         if seconds >= run * (1 - 1e-6):
             print(f"measure: point {index} (vctrl {vctrl:g} V) has not settled {settings['run_ns']:g} ns after "
                   f"the enable edge", file=sys.stderr)
-        figures[f"t_settle_ns_{index}"] = seconds * 1e9
-    figures["t_settle_ns"] = max(figures.values())
-    return figures
+        amplitude[f"t_settle_ns_{index}"] = seconds * 1e9
+
+        seconds = min(frequency_settle_from_edge(time, difference, edge), run)
+        if seconds >= run * (1 - 1e-6):
+            print(f"measure: point {index} (vctrl {vctrl:g} V) is not on frequency {settings['run_ns']:g} ns after "
+                  f"the enable edge", file=sys.stderr)
+        frequency[f"f_settle_ns_{index}"] = seconds * 1e9
+    return {**amplitude, "t_settle_ns": max(amplitude.values()),
+            **frequency, "f_settle_ns": max(frequency.values())}
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-"""Run the startup decks side by side under signoff's header and netlist, then print t_settle_ns.
+"""Run the startup decks side by side under signoff's header and netlist, then print t_settle_ns and f_settle_ns.
 
 signoff runs this as the command of the startup bench, once for each corner.
 Each committed deck holds one vctrl point, and deck k writes startupk.txt, so

@@ -1,9 +1,10 @@
 import json
+import re
 
 import numpy as np
 import pytest
 
-from duibias import measure, render
+from duibias import measure, render, spice
 
 EDGE = 20e-9
 TYPICAL = 20e-6
@@ -230,11 +231,21 @@ def test_itail_error_either_side_of_the_hand_value():
         assert (measure.itail_error(static, 1.6) <= 5.0) == inside
 
 
-def tune_folder(folder, frequencies=(7.61, 7.57, 7.52, 7.31, 6.93), amplitude=0.6, static=1.62):
+def gate_wave(time, peak, spike=48e-9):
+    """Gate stress of 1.1 V with one sample at `peak` inside the measured window and 3 V outside it."""
+    stress = np.full_like(time, 1.1)
+    for moment, value in ((20e-9, 3.0), (spike, peak), (59e-9, 3.0)):
+        stress[np.searchsorted(time, moment)] = value
+    return stress
+
+
+def tune_folder(folder, frequencies=(7.61, 7.57, 7.52, 7.31, 6.93), amplitude=0.6, static=1.62,
+                stresses=(1.2, 1.3, 1.4, 1.45, 1.5)):
     folder.mkdir(exist_ok=True)
-    for index, frequency in enumerate(frequencies):
+    for index, (frequency, peak) in enumerate(zip(frequencies, stresses)):
         time, difference, supply = tank(frequency * 1e9, amplitude, seed=index)
-        np.savetxt(folder / f"tune{index}.txt", np.column_stack([time, difference, time, supply]))
+        np.savetxt(folder / f"tune{index}.txt",
+                   np.column_stack([time, difference, time, supply, time, gate_wave(time, peak)]))
     (folder / "static.txt").write_text(f"idd_static_ma = {static:.10e}\n")
     record = folder / "vco.json"
     record.write_text(json.dumps({"static_ma": {"tt": 1.6, "ss": 1.5, "ff": 1.7}}))
@@ -254,18 +265,78 @@ def test_tune_command_line(tmp_path, capsys):
     assert figures["swing_vpp"] == pytest.approx(1.2, rel=1e-2)
     assert figures["idd_core_ma"] == pytest.approx(1.5, rel=1e-3)
     assert figures["itail_err_pct"] == pytest.approx(1.25, abs=1e-3)
+    assert figures["gate_stress_v"] == pytest.approx(1.5)
 
 
 def test_tune_command_line_names_a_dead_point(tmp_path, capsys):
     folder, record = tune_folder(tmp_path / "run")
     time = np.linspace(0, STOP, 30001)
-    np.savetxt(folder / "tune2.txt", np.column_stack([time, 1e-6 * np.sin(time * 1e11), time, time * 0 + 1e-4]))
+    np.savetxt(folder / "tune2.txt", np.column_stack([time, 1e-6 * np.sin(time * 1e11), time, time * 0 + 1e-4,
+                                                      time, time * 0 + 1.2]))
     assert measure.main(["tune", str(folder), "--corner", "tt", "--record", str(record)]) == 0
     output = capsys.readouterr()
     figures = printed(output.out)
     assert figures["f_high_ghz"] == 0 and figures["swing_vpp"] == 0
     assert figures["f_low_ghz"] >= 1000 and figures["idd_core_ma"] >= 1000
+    assert figures["gate_stress_v"] >= 1000
     assert "point 2 (vctrl 0.6 V) does not oscillate" in output.err
+
+
+# varactor gate stress
+
+def test_gate_stress_is_the_largest_in_the_measured_window():
+    time, difference, supply = tank(7.3e9, 0.6)
+    point = measure.tune_point(time, difference, supply, 1.2, SETTLE, stress=gate_wave(time, 1.42))
+    assert point.alive and point.stress == pytest.approx(1.42)
+    # without a stress column, as tune_rf measures, the point holds none
+    assert measure.tune_point(time, difference, supply, 1.2, SETTLE).stress is None
+
+
+@pytest.mark.parametrize("peak, inside", [(1.649, True), (1.651, False)])
+def test_gate_stress_just_either_side_of_the_limit(tmp_path, capsys, peak, inside):
+    folder, record = tune_folder(tmp_path / "run", stresses=(1.2, 1.3, 1.4, 1.45, peak))
+    assert measure.main(["tune", str(folder), "--corner", "tt", "--record", str(record)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["gate_stress_v"] == pytest.approx(peak)
+    assert (figures["gate_stress_v"] <= 1.65) == inside
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_stress_is_the_largest_point_in_either_order(tmp_path, capsys, order):
+    stresses = (1.21, 1.52, 1.38, 1.47, 1.29)[::order]
+    sweep = points([7.61, 7.57, 7.52, 7.31, 6.93])
+    for point, stress in zip(sweep, stresses):
+        point.stress = stress
+    assert measure.gate_stress(sweep) == pytest.approx(1.52)
+    folder, record = tune_folder(tmp_path / "run", stresses=stresses)
+    assert measure.main(["tune", str(folder), "--corner", "tt", "--record", str(record)]) == 0
+    assert printed(capsys.readouterr().out)["gate_stress_v"] == pytest.approx(1.52)
+
+
+def test_gate_stress_of_a_live_point_without_its_column_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.gate_stress(points([7.61, 7.57, 7.52, 7.31, 6.93]))
+
+
+def test_the_tune_deck_writes_the_largest_gate_stress(tmp_path):
+    # the last point's lines of the committed deck, run on sines standing in for the gate nodes it names
+    deck = render.vco_benches(render.load_sizing(render.VCO_SIZING))["tune.sp"]
+    point = deck.split("alter vctrl dc = 1.2\n")[1].split("destroy all")[0]
+    gates = re.findall(r"abs\(v\(([^)]+)\) - v\(vctrl\)\)", point)
+    assert len(gates) >= 2
+    amplitudes = [0.3 + 0.2 * index for index in range(len(gates))]
+    nodes = {"outp": "0.6", "outn": "0.5"}
+    for index, (gate, amplitude) in enumerate(zip(gates, amplitudes)):
+        nodes[gate] = f"sin(0.6 {amplitude} 1G 0 0 {90 * index})"
+    circuit = ["* gate stress lines of the tune deck", "Vdd vdd 0 1.2", "Rdd vdd 0 1k", "Vctrl vctrl 0 1.2",
+               *(f"V{index} {node} 0 {value}" for index, (node, value) in enumerate(nodes.items()))]
+    control = re.sub(r"(?m)^tran .*$", "tran 10p 3n 0 10p", point)
+    spice.run("\n".join(circuit) + f"\n.control\n{control}\n.endc\n.end\n", tmp_path)
+
+    time, _, _, stress = measure.read_tune_point(tmp_path / "tune4.txt", 3e-9)
+    expected = np.max([np.abs(0.6 + amplitude * np.sin(2 * np.pi * 1e9 * time + np.pi / 2 * index) - 1.2)
+                       for index, amplitude in enumerate(amplitudes)], axis=0)
+    assert np.allclose(stress, expected, atol=1e-6)
 
 
 def garble(folder, record, case):
@@ -298,11 +369,31 @@ def garble(folder, record, case):
         record.write_text("{")
     elif case == "zero reference":
         record.write_text('{"static_ma": {"tt": 0}}')
+    elif case == "no stress column":
+        data = np.loadtxt(folder / "tune3.txt")
+        np.savetxt(folder / "tune3.txt", data[:, :4])
+    elif case == "stress text":
+        rows = (folder / "tune3.txt").read_text().splitlines()
+        rows[len(rows) // 2] = " ".join(rows[len(rows) // 2].split()[:5] + ["abc"])
+        (folder / "tune3.txt").write_text("\n".join(rows) + "\n")
+    elif case == "stress nan":
+        data = np.loadtxt(folder / "tune3.txt")
+        data[len(data) // 2, 5] = np.nan
+        np.savetxt(folder / "tune3.txt", data)
+    elif case == "stress negative":
+        data = np.loadtxt(folder / "tune3.txt")
+        data[:, 5] = data[:, 1]
+        np.savetxt(folder / "tune3.txt", data)
+    elif case == "stress times disagree":
+        data = np.loadtxt(folder / "tune3.txt")
+        data[:, 4] *= 1.01
+        np.savetxt(folder / "tune3.txt", data)
 
 
 @pytest.mark.parametrize("case", ["missing", "truncated", "cut line", "text", "times disagree", "no static",
                                   "static text", "static twice", "static nan", "no record", "record without table",
-                                  "record not json", "zero reference"])
+                                  "record not json", "zero reference", "no stress column", "stress text",
+                                  "stress nan", "stress negative", "stress times disagree"])
 def test_tune_missing_or_garbled_input_fails(tmp_path, capsys, case):
     folder, record = tune_folder(tmp_path / "run")
     garble(folder, record, case)
@@ -415,6 +506,107 @@ def test_startup_edge_outside_the_run_fails():
         measure.settle_from_edge(time, difference, ON + RUN + 1e-9)
 
 
+# frequency settling from the enable edge
+
+BAND = 1e-3
+
+
+def grid(seed=0):
+    steps = np.random.default_rng(seed).uniform(2e-12, 5e-12, int((ON + RUN) / 2e-12))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < ON + RUN], ON + RUN)
+
+
+def swept(*pieces, final=CARRIER, seed=0):
+    """Sine of 0.6 V from the edge whose frequency steps through `pieces`, then holds `final`.
+
+    Each piece is (end time after the edge, frequency) and is cut at a whole cycle of its own, so a
+    boundary falls on a rising crossing. Returns time, difference and the boundaries.
+    """
+    time = grid(seed)
+    begin, before, segments = ON, 0, []
+    for end, frequency in pieces:
+        cycles = round((ON + end - begin) * frequency)
+        segments.append((begin, frequency, before))
+        begin, before = begin + cycles / frequency, before + cycles
+    segments.append((begin, final, before))
+    phase = np.zeros_like(time)
+    for start, frequency, cycles in segments:
+        phase = np.where(time >= start, cycles + (time - start) * frequency, phase)
+    difference = np.where(time < ON, 0.0, 0.6 * np.sin(2 * np.pi * phase))
+    return time, difference, [start for start, _, _ in segments[1:]]
+
+
+def test_frequency_settles_at_its_hand_value():
+    # f = f0 (1 + d exp(-t/tau)) after the edge; its mean over the window W ending at T is
+    # f0 (1 + d tau exp(-T/tau) (exp(W/tau) - 1) / W), which meets the band at the T below
+    d, tau, window = 0.01, 20e-9, 20 / CARRIER
+    time = grid()
+    after = np.maximum(time - ON, 0)
+    phase = CARRIER * (after + d * tau * (1 - np.exp(-after / tau)))
+    difference = growth(30e-9, 8e-9)(time) * np.sin(2 * np.pi * phase)
+    expected = tau * np.log(d * tau * (np.exp(window / tau) - 1) / (BAND * window))
+    seconds = measure.frequency_settle_from_edge(time, difference, ON)
+    assert expected == pytest.approx(47.5e-9, abs=0.1e-9)
+    assert expected <= seconds <= expected + 1 / CARRIER
+
+
+def test_frequency_still_drifting_at_the_end_reports_the_run():
+    # 5 % over the run puts the last averages 0.3 % off the mean of the last 40 ns
+    time = grid()
+    after = np.maximum(time - ON, 0)
+    phase = CARRIER * (after + 0.05 / RUN * after ** 2 / 2)
+    difference = np.where(time < ON, 0.0, 0.6 * np.sin(2 * np.pi * phase))
+    assert measure.frequency_settle_from_edge(time, difference, ON) == pytest.approx(RUN)
+
+
+def test_frequency_of_a_dead_run_reports_the_run():
+    time = np.linspace(0, ON + RUN, 200001)
+    noise = 1e-4 * np.random.default_rng(2).standard_normal(time.size)
+    assert measure.frequency_settle_from_edge(time, noise, ON) == pytest.approx(RUN)
+
+
+@pytest.mark.parametrize("final, frequency, settled", [
+    (0.396, CARRIER, False), (0.404, CARRIER, True), (0.6, 2.45e9, False), (0.6, 2.55e9, True)])
+def test_frequency_uses_the_amplitude_rule_for_a_dead_core(final, frequency, settled):
+    time, difference = startup_wave(growth(30e-9, 8e-9, final=final), frequency=frequency)
+    seconds = measure.frequency_settle_from_edge(time, difference, ON)
+    assert (seconds < 60e-9) == settled
+    if not settled:
+        assert seconds == pytest.approx(RUN)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_frequency_band_just_outside_then_settled(side):
+    # 0.102 % off until 100 ns: the last average outside ends at the boundary, the next one cycle later
+    time, difference, bounds = swept((100e-9, CARRIER * (1 + 0.00102 * side)))
+    seconds = measure.frequency_settle_from_edge(time, difference, ON)
+    assert seconds == pytest.approx(bounds[0] + 1 / CARRIER - ON, abs=0.05 / CARRIER)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_frequency_band_just_inside_then_just_outside(side):
+    time, difference, bounds = swept((100e-9, CARRIER * (1 + 0.00098 * side)),
+                                     (150e-9, CARRIER * (1 + 0.00102 * side)))
+    seconds = measure.frequency_settle_from_edge(time, difference, ON)
+    assert seconds == pytest.approx(bounds[1] + 1 / CARRIER - ON, abs=0.05 / CARRIER)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_frequency_band_just_inside_is_settled_at_the_first_average(side):
+    # the first rising crossing is one cycle after the edge, so the first average ends 21 cycles after it
+    frequency = CARRIER * (1 + 0.00098 * side)
+    time, difference, _ = swept((150e-9, frequency))
+    seconds = measure.frequency_settle_from_edge(time, difference, ON)
+    assert seconds == pytest.approx(21 / frequency, abs=0.05 / CARRIER)
+
+
+def test_frequency_edge_outside_the_run_fails():
+    time, difference, _ = swept((100e-9, CARRIER * 1.01))
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_settle_from_edge(time, difference, ON + RUN + 1e-9)
+
+
 def startup_folder(folder, delays=(30e-9, 60e-9, 45e-9)):
     """One waveform file for each vctrl point, in order."""
     folder.mkdir(exist_ok=True)
@@ -442,10 +634,39 @@ def test_startup_names_a_dead_point(tmp_path, capsys):
     paths = startup_folder(tmp_path / "run")
     time = np.linspace(0, ON + RUN, 100001)
     np.savetxt(paths[1], np.column_stack([time, 1e-4 * np.sin(time * 4e10)]))
-    # a dead point reads the run length, 300 ns, which fails the 250 ns row
-    assert measure.measure_startup(paths, render.STARTUP)["t_settle_ns"] == pytest.approx(300)
+    # a dead point reads the run length, 300 ns, which fails both 250 ns rows
+    figures = measure.measure_startup(paths, render.STARTUP)
+    assert figures["t_settle_ns"] == pytest.approx(300) and figures["f_settle_ns"] == pytest.approx(300)
+    assert figures["f_settle_ns_1"] == pytest.approx(300) and figures["f_settle_ns_0"] < 250
     assert render.STARTUP["run_ns"] > 250
-    assert "point 1 (vctrl 0.6 V) has not settled" in capsys.readouterr().err
+    errors = capsys.readouterr().err
+    assert "point 1 (vctrl 0.6 V) has not settled" in errors
+    assert "point 1 (vctrl 0.6 V) is not on frequency" in errors
+
+
+def swept_folder(folder, ends):
+    """One waveform file for each vctrl point, 0.3 % fast until its end; returns the paths and the boundaries."""
+    folder.mkdir(exist_ok=True)
+    paths, bounds = [], []
+    for index, end in enumerate(ends):
+        time, difference, boundary = swept((end, CARRIER * 1.003), seed=index)
+        paths.append(folder / f"startup{index}.txt")
+        bounds.append(boundary[0])
+        np.savetxt(paths[-1], np.column_stack([time, difference]))
+    return paths, bounds
+
+
+@pytest.mark.parametrize("ends", [(160e-9, 100e-9, 130e-9), (100e-9, 130e-9, 160e-9)])
+def test_startup_worst_frequency_point_in_either_order(tmp_path, ends):
+    # an average that holds 7 of its 20 cycles from the fast piece is 0.105 % off and 6 are 0.090 %, so the
+    # last average outside ends 13 cycles after the boundary
+    paths, bounds = swept_folder(tmp_path / "run", ends)
+    figures = measure.measure_startup(paths, render.STARTUP)
+    for index, boundary in enumerate(bounds):
+        assert figures[f"f_settle_ns_{index}"] == pytest.approx((boundary + 14 / CARRIER - ON) * 1e9, abs=0.01)
+    assert figures["f_settle_ns"] == pytest.approx((max(bounds) + 14 / CARRIER - ON) * 1e9, abs=0.01)
+    assert list(figures) == ["t_settle_ns_0", "t_settle_ns_1", "t_settle_ns_2", "t_settle_ns",
+                             "f_settle_ns_0", "f_settle_ns_1", "f_settle_ns_2", "f_settle_ns"]
 
 
 def test_startup_needs_one_waveform_for_each_point(tmp_path):

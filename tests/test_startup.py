@@ -6,6 +6,9 @@ from duibias import render, startup
 
 EDGE_NS = render.STARTUP["edge_ns"]
 STOP_NS = EDGE_NS + render.STARTUP["run_ns"]
+# a sine source starts rising at its delay, so its first rising crossing is a cycle later and the
+# first 20-cycle average ends 21 cycles of 7 GHz after the delay
+FIRST_AVERAGE_NS = 21 / 7
 
 
 def fake_deck(index, delay_ns, amplitude=0.6):
@@ -61,7 +64,9 @@ def test_points_run_and_the_worst_is_printed(inputs, capsys):
     # each point settles at the first whole cycle after its delay
     for index, delay in enumerate((30, 60, 45)):
         assert figures[f"t_settle_ns_{index}"] == pytest.approx(delay - EDGE_NS, abs=0.3)
+        assert figures[f"f_settle_ns_{index}"] == pytest.approx(delay - EDGE_NS + FIRST_AVERAGE_NS, abs=0.05)
     assert figures["t_settle_ns"] == figures["t_settle_ns_1"]
+    assert figures["f_settle_ns"] == figures["f_settle_ns_1"]
     assert (folder / "run" / "point1" / "startup1.txt").is_file()
 
 
@@ -71,14 +76,18 @@ def test_worst_point_in_either_order(inputs, capsys, delays):
     for index, delay in enumerate(delays):
         decks[index].write_text(fake_deck(index, delay))
     assert startup.main(arguments(folder, header, netlist, decks)) == 0
-    assert printed(capsys.readouterr().out)["t_settle_ns"] == pytest.approx(60 - EDGE_NS, abs=0.3)
+    figures = printed(capsys.readouterr().out)
+    assert figures["t_settle_ns"] == pytest.approx(60 - EDGE_NS, abs=0.3)
+    assert figures["f_settle_ns"] == pytest.approx(60 - EDGE_NS + FIRST_AVERAGE_NS, abs=0.05)
 
 
 def test_a_dead_point_reads_the_run_length(inputs, capsys):
     folder, header, netlist, decks = inputs
     decks[2].write_text(fake_deck(2, 45, amplitude=0.1))
     assert startup.main(arguments(folder, header, netlist, decks)) == 0
-    assert printed(capsys.readouterr().out)["t_settle_ns"] == pytest.approx(render.STARTUP["run_ns"])
+    figures = printed(capsys.readouterr().out)
+    assert figures["t_settle_ns"] == pytest.approx(render.STARTUP["run_ns"])
+    assert figures["f_settle_ns"] == pytest.approx(render.STARTUP["run_ns"])
 
 
 @pytest.mark.parametrize("missing", ["header", "netlist", "deck"])

@@ -28,7 +28,7 @@ The project needs these tools on PATH: ngspice 45, KLayout with its Python modul
 | `tests/` | pytest, with `tests/faults/` for the deliberate test bugs |
 | `doc/` | design notes, the design review and the study results |
 
-Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make rebuild` and `make pytest`. The studies outside sign-off are `make crossings` (the bias cell), `make vco-crossings` (`tune`, `tune_rf` and `startup` of `vco_top`), `make prelayout` (`tune` of `vco_top` with the kit's `pre_layout` estimate switched off in the core, see `doc/vco.rst`), `make spiral-q` (the lowest stated Q of the spiral at which `tune` and `tune_rf` still meet their rows, see `doc/vco.rst`), `make states` (the search for extra stable states of the bias, about ten minutes on four cores), `make drift` (the drift study table), `make nqs` (the varactor on the kit's RF card against the quasi-static card, see `doc/vco_tables.rst`) and `make plots` (the tuning curves of the last signoff run into `doc/`). The layout goes to `build/gds/bias.gds`, with a picture of it in `build/gds/bias.png`, and neither is committed. `make layout` also draws `primitives`, a test cell with one of each device generator (MOS, rppd, rsil, both taps, a via stack up to TopMetal2 and a mirror row), which signoff holds to `netlists/primitives.spice` in DRC and LVS.
+Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `make rebuild` and `make pytest`. The studies outside sign-off are `make crossings` (the bias cell), `make vco-crossings` (`tune`, `tune_rf` and `startup` of `vco_top`), `make prelayout` (`tune` of `vco_top` with the kit's `pre_layout` estimate switched off in the core, see `doc/vco.rst`), `make spiral-q` (the lowest stated Q of the spiral at which `tune` and `tune_rf` still meet their rows, see `doc/vco.rst`), `make states` (the search for extra stable states of the bias, about ten minutes on four cores), `make drift` (the drift study table), `make nqs` (the varactor on the kit's RF card against the quasi-static card, see `doc/vco_tables.rst`) and `make plots` (the tuning curves of the last signoff run into `doc/`). The layout goes to `build/gds/bias.gds`, with a picture of it in `build/gds/bias.png`, and neither is committed. `make layout` also draws `primitives`, a test cell with one of each device generator (MOS, rppd, rsil, rhigh, cap_cmim, both taps, a via stack up to TopMetal2 and a mirror row), which signoff holds to `netlists/primitives.spice` in DRC and LVS.
 
 ## State
 
