@@ -230,7 +230,7 @@ segment of ``vctrl``     tt       ss       ff
 0.9 to 1.2 V             -1.701   -2.159   -1.389
 ======================== ======== ======== ========
 
-The ``tune`` bench also prints ``gate_stress_v``, the largest gate-to-channel voltage of the varactors over the measured window of every point, held by the project's row ``gate_stress`` to the 1.65 V that the SG13G2 process specification (section 2.2, PMOS) allows the thin-oxide PMOS at 125 degC. The template names the probed gate nodes in one list (today ``outp`` and ``outn``), and the deck writes each sample's largest |v(gate) - v(vctrl)|, so the measure does not change when the gates move onto a bias bus. A dead point reads 1000 V, which fails the row as every other figure of the sweep does. On the same clone (``signoff sim ... tune --schematic``) the core reads 1.197 V at tt, 1.089 V at ss and 1.286 V at ff, each at ``vctrl`` 0 V, where the tank node swings up towards ``vdd``.
+The ``tune`` bench also prints ``gate_stress_v``, the largest gate-to-channel voltage of the varactors over the measured window of every point, held by the project's row ``gate_stress`` to the 1.65 V that the SG13G2 process specification (section 2.2, PMOS) allows the thin-oxide PMOS at 125 degC. The template names the probed gate nodes in one list (today ``outp`` and ``outn``), and the deck writes each sample's largest ``abs(v(gate) - v(vctrl))``, so the measure does not change when the gates move onto a bias bus. A dead point reads 1000 V, which fails the row as every other figure of the sweep does. On the same clone (``signoff sim ... tune --schematic``) the core reads 1.197 V at tt, 1.089 V at ss and 1.286 V at ff, each at ``vctrl`` 0 V, where the tank node swings up towards ``vdd``.
 
 Varactor loss
 -------------
