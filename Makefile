@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/duibias.toml
 
-.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings vco-crossings prelayout spiral-q states drift nqs clean
+.PHONY: plots all size render layout tables rebuild checks signoff test pytest crossings vco-crossings prelayout spiral-q states drift nqs varactor-bus clean
 
 all: size render layout tables rebuild signoff
 
@@ -75,6 +75,10 @@ drift:
 	$(PYTHON) -m duibias.studies.drift_study
 
 # the varactor on the kit's RF card against the quasi-static one, quoted in doc/vco_tables.rst
+# hand checks of the varactor bus against vco_top runs: about 15 minutes on four cores
+varactor-bus:
+	$(PYTHON) -m duibias.studies.varactor_bus
+
 nqs:
 	$(PYTHON) -m duibias.varactor nqs
 

@@ -285,16 +285,50 @@ The plan's seventh round (findings 32 to 41) read the ``tune_rf`` bench, the ban
 36 The 2 ps step reads the tt bottom 6.4 MHz under a 1 ps  Measured at tt: 2 ps reads the bottom 6.42 MHz and the top 8.02   A one-off run outside the tree, recorded in the VCO core
    run, a fifth of the bottom's margin.                    MHz under 1 ps, with the swing within 0.26 %. The bench keeps    notes, "Simulator step". The sizing's 30 MHz edge margin
                                                            2 ps and the sizing's edge margin carries the difference.        names the step's share.
-37 The AC-coupled gates' bus decays with R C for           Not built yet.                                                   The issue "VCO tuning centred in the control range":
-   microseconds after the enable edge, and the gate                                                                         ``f_settle_ns`` and the gate-stress row.
-   stress approaches 1.65 V.
-38 Holding the tank at its common mode while off draws     Not built yet; the plan drops the option.                        ``pd`` with the network, in the same issue.
-   mA through the PMOS pair.
-39 A band bench that starts with the bus at its bias and   Not built yet.                                                   ``tune`` and ``tune_rf`` from the hold, in the same issue.
-   measures within 50 ns reads a bias that has not
-   settled.
-40 An NMOS hold switch to vss conducts on the bus's        Not built yet.                                                   The switch's off current at ff and 125 degC, in the same
-   negative swing and pulls the bias.                                                                                       issue.
-41 One resistor per varactor group costs the phase noise   Not built yet.                                                   The noise hand estimate against ``.noise``, in the same
-   and area rows; the noise goes as K^2 / R.                                                                                issue.
+37 The AC-coupled gates' bus decays with R C for           A switch holds each bus at vss behind a filter while en is low   startup and tune in signoff run on the vco_top schematic
+   microseconds after the enable edge, and the gate stress and for about 60 ns after the edge. startup prints f_settle_ns   at tt, ss and ff; the gate to the well is listed (review
+   approaches 1.65 V.                                      (row freq_settle, 250 ns) and tune prints the gate-to-vctrl      V2).
+                                                           stress (row gate_stress, 1.65 V).
+38 Holding the tank at its common mode while off draws mA  Dropped. Only the gates are held, and the tank sits at vdd while pd in signoff run at tt, ss and ff with the network.
+   through the PMOS pair.                                  en is low.
+39 A band bench that starts with the bus at its bias and   tune, tune_rf and the sizing's band runs start with en low,      render.TUNE; the hold times in doc/varactor_bus.rst.
+   measures within 50 ns reads a bias that has not         raise it at 1 ns and measure from 66 ns, after the release at
+   settled.                                                every locked corner.
+40 An NMOS hold switch to vss conducts on the bus's        The switch sits on the hold node behind a 3 kOhm rhigh, with a   The switch's current and the hold node's ripple at ff,
+   negative swing and pulls the bias.                      cap_cmim that divides the bus swing by about 26 there, and has   1.26 V, 125 degC in doc/varactor_bus.rst.
+                                                           no diffusion on the bus.
+41 One resistor per varactor group costs the phase noise   One bus a side with one rhigh serpentine, sized for the hand     The bus noise at 1 MHz against .noise in
+   and area rows; the noise goes as K^2 / R.               estimate 10 dB under the phase-noise row at the hand peak gain   doc/varactor_bus.rst.
+                                                           at tt, and at least 1 MOhm (K / 1 GHz/V)^2.
 == ======================================================= ================================================================ ==========================================================
+
+Review of the varactor bias network
+-----------------------------------
+
+The network of the issue "VCO tuning centred in the control range" has parts that the plan left to us: the filter between the bus and the hold switch, the switch itself, the hold level and the delay. Before their results were taken, a helper that had no part in them read the specification, the plan and a page of the choices with the first prototype's figures (the k = 62 core with 21 groups and 2.0 pF of coupling a side, Ra 5 kOhm, Rb 3.4 MOhm, Ch 100 fF, a 1 um switch, the bus held at ``vss``). It rebuilt the network in its own decks on kit devices, with a delay of its own choosing (190 kOhm and 1 pF, a 1 um discharge device), and ran single-thread transients at tt, ss, ff and at ff and tt at 125 degC. It reported six faults, each with its run.
+
+== ======================================================= ================================================================ ==========================================================
+#  failing case                                            what we did                                                      test or run that covers it
+== ======================================================= ================================================================ ==========================================================
+V1 After a long on time, a 2 to 3 ns off pulse left no     The shipped delay is 1.2 MOhm into 43 fF, emptied by a 1 um      ``python3 -m duibias.studies.varactor_bus``: the hold after
+   hold at all at ss, because the 1 um discharge device    device on ``enb`` in well under a nanosecond, so the RC of the   the first edge and after a 2 ns off time at tt, ss, ff and
+   could not empty a 1 pF delay capacitor. The frequency   review's case does not arise. The startup bench still never      ff at 1.26 V and 125 degC (``doc/varactor_bus.rst``). The
+   was 0.16 to 0.32 % low 250 ns after the re-enable.      pulses ``en``.                                                   ``startup`` bench does not run a short off time.
+V2 The gate to the n-well on ``vdd`` reaches 1.653 V at    Not mended. The row ``gate_stress`` holds the gate to the        The study prints both voltages over the whole tune point
+   ff, 125 degC and 1.676 V at ff, -40 degC with ``vctrl`` channel, as the issue asks, and reads only the settled window.    and over its window at every corner; listed as
+   0, and at the enable edge, while the bus is still       A bias about 0.1 V above ``vss`` would lower both by 0.1 V, but  ``misses:varactor_gate_well_stress``.
+   kicked below ``vss``, gate to ``vctrl`` and gate to     it needs a reference that is on while ``en`` is high and a
+   well peak at 1.63 to 1.88 V for a few ns.               hold to it, which we have not built.
+V3 21 groups miss ``tune_low`` at tt and ss.               The varactor is the sizing's trim on both cards from the hand    ``netlists/vco.json`` ``band_trim`` and ``band_edges``;
+                                                           width, not the prototype's count.                                ``tune`` and ``tune_rf`` in signoff run.
+V4 The prototype's resistor lengths left out the kit's     The sizing draws rhigh from a fit to kit runs of the drawn       ``tests/test_network.py`` holds the fit to kit operating
+   narrower effective width and its heads, so its values   widths at each corner, heads and bends included; the bus         points of three drawn resistors, a 13-body serpentine
+   were 19 % high.                                         resistor is one serpentine of ``b`` bends.                       among them, within 1 %.
+V5 The plan's rule of 1 MOhm (K / 1 GHz/V)^2 assumes       The sizing takes the larger of the rule and the hand estimate    The study's noise on the bus at 1 MHz against
+   about 3.2 pF on the bus; at 2.4 pF the hand estimate    with the bus's own capacitance, 4kT / (R (2 pi f C)^2) times     ``.noise`` (``doc/varactor_bus.rst``); ``pnoise`` is not
+   needs 1.8 MOhm (K / 1 GHz/V)^2.                         K^2 / (4 f^2) for two sides.                                     built.
+V6 The filter branch loads each bus with 0.20 mS, which    The hand tank counts the filter's conductance through the        ``netlists/vco.json`` margins at every corner.
+   lowers the ss margin by about 1.5 %.                    coupling divider in the start-up margin.
+== ======================================================= ================================================================ ==========================================================
+
+Cases that held in the review: the settled gate to ``vctrl`` stays between 1.49 and 1.54 V at every corner, the frequency is within 0.1 % after 32 to 74 ns with the bus held and the release moves it by at most 0.03 %, off pulses that arrive while the delay is still charging leave at most 0.033 % at 250 ns, the mean gate current lifts the settled bus by 6 to 33 mV at ``vctrl`` 1.2 V where the gain is about 0.01 GHz/V (at worst +0.057 % at ff, 125 degC and 0.6 V), the hold node sees 35 to 39 mV peak to peak at ff and 125 degC and the switch rectifies about 0.1 nA, and with ``en`` low the bus and the hold node sit within 60 uV of ``vss``, so the network adds no measurable power-down current. Not run in the review: ``tune_rf`` with the network, an extracted bus, the phase-noise bench, ss at -40 degC with ``vctrl`` at 1.2 V, and mismatch in the delay.

@@ -88,39 +88,72 @@ The terminal figures are what the tank sees across LA and LB with ``sub`` ground
 Core
 ----
 
-The NMOS pair M1, M2 and the PMOS pair M3, M4 run at minimum length in 2 um fingers, with the PMOS twice as wide. Both pairs carry the core current, so the tank sees a negative resistance of -2/(gm1 + gm3). The NMOS sources meet at node ``s``, which the tail holds. The two varactors (XVP, XVN) have their gate on a tank node, drain and source on ``vctrl`` and the n-well on ``vdd``. Each is drawn as devices of three fingers, each device with its own diffusion and its gate contacted at both ends (see the varactor notes, "Grouping"). No MIM capacitor is placed, because the pairs, the varactors and the 120 fF per node of spiral and wiring take the whole capacitance budget.
+The NMOS pair M1, M2 and the PMOS pair M3, M4 run at minimum length in 2 um fingers, with the PMOS twice as wide. Both pairs carry the core current, so the tank sees a negative resistance of -2/(gm1 + gm3). The NMOS sources meet at node ``s``, which the tail holds. The two varactors (XVP, XVN) have drain and source on ``vctrl``, the n-well on ``vdd`` and their gates on a bus of their side, which a cap_cmim per group couples to the tank node (see "Varactor bias network"). Each is drawn as devices of three fingers, each device with its own diffusion and its gate contacted at both ends (see the varactor notes, "Grouping"). The schematic writes each side's groups and their coupling capacitors with ``m``, because that is the same circuit. No MIM capacitor is placed, because the pairs, the varactors and the 120 fF per node of spiral and wiring take the whole capacitance budget.
 
 ====================== ==============================================================
 quantity               shipped value (``netlists/vco.json``)
 ====================== ==============================================================
 inductance             1.060 nH, Q 14.2 at 7.3 GHz and 27 degC
-NMOS pair              64 um each, 32 fingers of 2 um, L = 0.13 um
-PMOS pair              128 um each, 64 fingers of 2 um, L = 0.13 um
-varactor, each side    171.8 um, 29 devices of three 1.975 um fingers, L = 0.25 um
-tail                   k = 62, M_T 248 um and M_R 4 um at L = 0.5 um
+NMOS pair              44 um each, 22 fingers of 2 um, L = 0.13 um
+PMOS pair              88 um each, 44 fingers of 2 um, L = 0.13 um
+varactor, each side    225.7 um, 38 devices of three 1.98 um fingers, L = 0.25 um
+tail                   k = 99, M_T 396 um and M_R 4 um at L = 0.5 um
 R_T                    16.0 ohm, four rppd pieces of 10 by 2.195 um in parallel
-R_R                    993 ohm, one rppd piece of 0.5 by 1.66 um
+R_R                    1584 ohm, one rppd piece of 0.5 by 2.81 um
 footer M_E             200 um in 5 um fingers, L = 0.13 um
 ====================== ==============================================================
 
+The record before the varactor network (commit d156326) held k = 62, pairs of 64 and 128 um and 171.8 um of varactor on the tank nodes. Its figures stand beside the new core's under "Sign-off figures".
+
 Every kit MOS line of the rendered netlists carries ``pre_layout=1`` explicitly, the kit's default for a schematic. Until the core is drawn, the schematic ``vco`` carries the layout allowance of the budget: 1 ohm of wiring in series with each end of the spiral (2 ohm in all, with the aluminium's 3.5e-3/K) and 96.7 fF from each tank node to ground, which with the spiral's own 23.3 fF makes 120 fF per node. These ideal elements must go when the extracted netlist takes over.
+
+Varactor bias network
+---------------------
+
+The varactors' gates no longer sit on the tank nodes. Each side's varactor groups hang on one bus (``busp``, ``busn``), and each group's gate is coupled to its tank node by its own cap_cmim with the top plate on the tank. The bus is biased at ``vss`` through a filter resistor into the hold node (``holdp``, ``holdn``) and one rhigh serpentine from there to ``vss``. With its gate near 0 V, the varactor inverts once ``vctrl`` passes about 0.4 V, so its capacitance step lies in the middle of the control range instead of above 0.9 V, and the whole ratio of the device is used. The band then needs a smaller varactor, and the capacitance it frees lets the pairs carry more current for the start-up margin.
+
+========================  ==================================================================================
+part                      shipped (``netlists/vco.json``, ``network``)
+========================  ==================================================================================
+coupling                  one cap_cmim a group, NETWORK_COUPLING
+bus resistor              NETWORK_BIAS
+filter                    NETWORK_FILTER
+hold switch               sg13_lv_nmos NETWORK_SWITCH, L = 0.13 um, from the hold node to ``vss``
+hold delay                NETWORK_DELAY
+bus                       NETWORK_BUS
+========================  ==================================================================================
+
+The coupling capacitor is five times the group's largest capacitance (``network.coupling_ratio``), so the bus follows the tank node with a divider of about 0.85. The bus resistor is sized for its own noise. Above the bus pole its noise density is 4kT / (R (2 pi f C)^2), C being the bus's whole capacitance, and it modulates the frequency with the tuning gain K. Each bus moves half the tank with K / 2, so the two sides give L(f) = K^2 kT / (4 pi^2 R C^2 f^4). The sizing takes the hand tuning curve at tt (``hand_gain_ghz_per_v``), its steepest segment, and the least R for which this lies 10 dB under the -100 dBc/Hz phase-noise row at 1 MHz, or the plan's 1 MOhm (K / 1 GHz/V)^2 where that is larger.
+
+Hold switch and delay
+~~~~~~~~~~~~~~~~~~~~~
+
+At the enable edge the tank's common mode falls from ``vdd`` to about 0.75 V, and as the amplitude builds it rises again by 50 to 80 mV. The coupling capacitors carry both steps onto the bus, where they would decay with the bus's R C of about 12 us. A switch therefore holds each bus at ``vss`` while ``en`` is low and for a fixed delay after the edge. It sits behind the filter resistor, on the hold node, where a cap_cmim divides the bus swing by omega R C = 26 (``network.filter_attenuation``). On the bus itself the swing would take its drain about 0.35 V below ``vss`` every cycle, so an off NMOS would conduct on each negative half cycle and pull the bias (review finding 40). The filter branch loads the bus with about 1/R at the band, which the hand tank counts in the start-up margin.
+
+``hold`` is the output of an inverter whose input, ``ramp``, charges from ``en`` through a 1.2 MOhm rhigh into a cap_cmim. While ``en`` is low, an NMOS on ``enb`` keeps ``ramp`` empty, so a short off time re-arms the full delay. The hold lasts about 1.1 R C, which is DELAY_TIMES. The tune, tune_rf and band-trim runs start with ``en`` low, raise it at 1 ns and measure from 66 ns, after the release at every locked corner. The hold is short next to the bias's own settling, so the release freezes on the bus whatever common-mode step is still to come. How much that moves the top of the band at ff is measured in ``doc/varactor_bus.rst`` against a hold four times as long.
+
+The hold level is ``vss`` and the bus settles a few mV higher, by the varactors' gate current through the bus resistor. Where that current is largest, at ``vctrl`` 1.2 V, the varactors are in full inversion and the tuning gain is nearly zero, so the two levels give the same frequency within the figures of ``doc/varactor_bus.rst``.
 
 Start-up margin
 ---------------
 
 The pairs are sized for the small-signal margin (gm1 + gm3)/2 Rp at the low end of the band (``vctrl`` = 1.2 V), where Rp is lowest. Rp holds the spiral's series resistance at the corner's temperature, the 2 ohm of wiring at the same temperature and the varactors' loss. The varactor's capacitance comes from the quasi-static table and its Q from the RF card's table at the drawn grouping, both at the static node voltage, and its parallel conductance omega C/Q is scaled to the tank's frequency as omega squared, as a channel's loss goes. gm comes from the gm/ID tables at the static point, with each pair device at V_GS = V_DS. The sizing starts at 20 fingers and adds two until every locked corner reaches the specification's margin or the pairs reach ``core.fingers_max``.
 
-=====================================  ======  ======  ======
-low end, hand (``netlists/vco.json``)  tt      ss      ff
-=====================================  ======  ======  ======
-static core current                    1.124   1.002   1.163 mA
-varactor Q, RF card, at f              9.1     10.9    6.8
-Rp of the spiral and wiring            320     243     426 ohm
-Rp of the tank                         241     201     278 ohm
-margin (gm1 + gm3)/2 Rp                1.83    1.24    2.36
-=====================================  ======  ======  ======
+With the varactor network the varactors sit behind their coupling capacitors, so the tank sees their capacitance in series with the coupling and their conductance reduced by the square of the divider, plus the filter resistor's conductance through the same divider (``core.coupled_mean``). The bus swings around 0 V, which the tables now cover down to -0.5 V.
 
-The varactor's Q in the table is the RF card's at 7.3 GHz scaled to the hand's tank frequency f (6.4 to 6.5 GHz at the low end) as omega squared, so it is higher than the card's at 7.3 GHz (7.7, 9.4 and 5.9 at tt, ss and ff, with the gate at the static node voltage of 0.69, 0.63 and 0.78 V). The budget asks for 1.5 at every corner, and ss reaches 1.24 on the k = 62 record (1.25 on the k = 61 record that the attempts below started from). The spiral's hot resistance is the larger part of the loss there, and the varactors take the tank's Rp from 243 to 201 ohm. Wider pairs raise the margin only slowly, because their capacitance lowers the frequency and with it the spiral's Rp, and they take the tuning range that the band needs, so ``core.fingers_max`` holds them at 32. More current raises it slowly too, and it pulls the top of the band down at ff (see "Tail" below). We made three attempts, each a run of ``python3 -m duibias.sizing`` on a copy of ``specs/vco.toml``:
+=====================================  ======  ======  ======  =========================
+low end, hand (``netlists/vco.json``)  tt      ss      ff      k = 62, gates on the tank
+=====================================  ======  ======  ======  =========================
+static core current (mA)               1.313   0.892   1.695   1.124 / 1.002 / 1.163
+varactor Q at the tank, at f           26.4    24.4    28.4    9.1 / 10.9 / 6.8
+Rp of the spiral and wiring (ohm)      375     290     472     320 / 243 / 426
+Rp of the tank (ohm)                   307     246     374     241 / 201 / 278
+margin (gm1 + gm3)/2 Rp                2.28    1.24    3.58    1.83 / 1.24 / 2.36
+=====================================  ======  ======  ======  =========================
+
+The network raised the varactors' Q at the tank about threefold, but it did not raise the margin at ss. The k search walks k up to the current row, and each pass sizes the pairs for the margin at the hand varactor of its k. At k = 99 the hand gives 150 um and pairs of 22 fingers, which meet 1.5 by hand at that width, while the band trim then takes the varactor to 225.7 um, because the two edges have 265 MHz of slack each and the trim balances them. The larger varactor loads the tank, and the margin at ss falls to 1.24. The ss static current is also low, 0.89 mA, because the tail sits in triode there. The case stays listed as ``misses:vco_margin_budget``. The hand varactor is 34 % under the trimmed one at this k, which ``tests/test_core.py`` holds as an expected failure (``misses:vco_hand_varactor``). Re-sizing the pairs after the trim, or using the band's excess range for a fixed capacitor instead of more varactor, would move the margin and has not been tried.
+
+On the k = 62 core, the varactor's Q in the table was the RF card's at 7.3 GHz scaled to the hand's tank frequency f (6.4 to 6.5 GHz at the low end) as omega squared, so it is higher than the card's at 7.3 GHz (7.7, 9.4 and 5.9 at tt, ss and ff, with the gate at the static node voltage of 0.69, 0.63 and 0.78 V). The budget asks for 1.5 at every corner, and ss reached 1.24 on the k = 62 record (1.25 on the k = 61 record that the attempts below started from). The spiral's hot resistance is the larger part of the loss there, and the varactors take the tank's Rp from 243 to 201 ohm. Wider pairs raise the margin only slowly, because their capacitance lowers the frequency and with it the spiral's Rp, and they take the tuning range that the band needs, so ``core.fingers_max`` holds them at 32. More current raises it slowly too, and it pulls the top of the band down at ff (see "Tail" below). We made three attempts, each a run of ``python3 -m duibias.sizing`` on a copy of ``specs/vco.toml``:
 
 =====================================  =============================================================
 attempt                                figures
@@ -145,39 +178,43 @@ Tail
 
 The static hand current solves the stack at the symmetric point: each pair device at V_GS = V_DS for half the current, M_T below them with R_T and the footer in its source, and the M_T gate at the voltage that ``itail`` sets on M_R and R_R. ``itail`` comes from an ngspice operating point of the bias cell with M_R and R_R as its load at each corner, because review finding 12 showed that an output's current depends on its voltage. The gm/ID tables reach down to 0.05 V drain-source, since the hand stack puts M_T at 0.10 V drain-source at ss.
 
-k is set at the locked corners. Each pass of the sizing sizes the pairs at one k, trims the varactor on transients on both varactor cards (see "Band on both cards") and reads the oscillating core current of every corner from the same runs. A k holds when both cards' bands meet their edges with the specification's margin, the RF card's swing at ss with ``vctrl`` at 1.2 V reaches ``core.rf_swing_min_vpp`` (0.8 Vpp, the ``rf_swing`` row) and the current stays 5 % under the 2.0 mA row. While some k holds, the passes step up from ``tail.k_start`` and then halve the step between the greatest k that held and the least above it. While none holds, they walk one step at a time from the least band shortfall, the lower k first, and stop where the shortfall grows on both sides or the RF swing at ss falls under its floor. The band and the RF swing at ss set k, not the current. A larger swing at ff holds the varactors deeper in inversion for more of the cycle, so the top of the band at ff falls as k grows, while less current starves the RF swing at ss. The sizing of the shipped specification took three passes: k = 61 left 0.788 Vpp on the RF card at ss, k = 62 missed the band by 38.1 MHz and k = 63 by 40.5 MHz, so k = 62 is shipped. The current at the locked corners is only 1.27 to 1.35 mA there.
+k is set at the locked corners. Each pass of the sizing sizes the pairs at one k, trims the varactor on transients on both varactor cards (see "Band on both cards") and reads the oscillating core current of every corner from the same runs. A k holds when both cards' bands meet their edges with the specification's margin, the RF card's swing at ss with ``vctrl`` at 1.2 V reaches ``core.rf_swing_min_vpp`` (0.8 Vpp, the ``rf_swing`` row) and the current stays 5 % under the 2.0 mA row. While some k holds, the passes step up from ``tail.k_start`` and then halve the step between the greatest k that held and the least above it. While none holds, they walk one step at a time from the least band shortfall, the lower k first, and stop where the shortfall grows on both sides or the RF swing at ss falls under its floor. On the k = 62 core, with its gates on the tank, the band and the RF swing at ss set k, not the current: a larger swing at ff held the varactors deeper in inversion for more of the cycle, so the top of the band at ff fell as k grew, while less current starved the RF swing at ss. With the varactor network the band holds at every k tried, so the current row sets k. The shipped specification steps k by 8 from 61: k = 61, 69, 77, 85 and 93 hold, k = 101 draws 1.923 mA at tt, over the 1.9 mA that the row less its 5 % margin allows, and the halving gives 97 and 99, which hold. Eight passes end the search at k = 99, which draws 1.891, 1.745 and 1.861 mA at tt, ss and ff while it oscillates. The k = 62 core drew 1.27 to 1.35 mA. The higher current follows from the sizing's rule that k is the greatest that holds, and it buys swing and RF swing at ss, not start-up margin (see "Start-up margin").
 
-The ff, 1.26 V, 125 degC crossing is recorded and binds nothing. With the bias 5.5 % high its static hand current is 2.21 mA, and a transient of the sizing with the bias cell in the deck reads 2.12 mA oscillating, the higher of ``vctrl`` 0 and 1.2 V (``peak_static_ma`` and ``peak_oscillating_ma``). Both pass the 2.0 mA row, so the crossing is listed as ``misses:vco_peak_crossing_current``.
+The ff, 1.26 V, 125 degC crossing is recorded and binds nothing. With the bias 5.5 % high its static hand current is 2.93 mA, and a transient of the sizing with the bias cell in the deck reads 3.05 mA oscillating, the higher of ``vctrl`` 0 and 1.2 V (``peak_static_ma`` and ``peak_oscillating_ma``). Both pass the 2.0 mA row by half again, against 2.21 and 2.12 mA on the k = 62 core, so the crossing is listed as ``misses:vco_peak_crossing_current``.
 
 =========== ============== ============== ==================== =================
 corner      ``itail``      static, hand   static, ngspice      oscillating
 =========== ============== ============== ==================== =================
-tt          22.47 uA       1.124 mA       1.118 mA             1.274 mA
-ss          25.56 uA       1.002 mA       0.990 mA             1.349 mA
-ff          21.03 uA       1.163 mA       1.146 mA             1.257 mA
+tt          22.46 uA       1.313 mA       1.292 mA             1.891 mA
+ss          25.54 uA       0.892 mA       0.945 mA             1.745 mA
+ff          21.02 uA       1.695 mA       1.673 mA             1.861 mA
 =========== ============== ============== ==================== =================
 
-The oscillating column is the mean supply current of the sizing's band transients, the higher of ``vctrl`` 0 and 1.2 V at ff and ``vctrl`` 1.2 V at tt and ss. The ngspice column is the operating point that the ``tune`` bench prints for ``tail_current``, in the sign-off run named under "Sign-off figures". The resistor tail for the tail study of the next release is sized to the same static current at tt: 140 ohm.
+At ss the hand stack puts M_T at 0.050 V drain-source, the floor of the gm/ID tables, where its solver stops, while ngspice puts it deeper in triode and draws 6.0 % more, over the 5 % of ``tail_current``. A linear extension of the tail device's current under the floor (its current goes with its drain voltage there) gives 0.953 mA by hand, within 0.8 % of ngspice, but it also raises the hand margin at ss, so the pairs come out at 20 fingers instead of 22 and the record would need a new search. We tried it on the committed record with ``--confirm``, which refused it for that reason, and left it out. The row is listed with the miss (``misses:vco_tail_hand_triode``).
+
+The oscillating column is the mean supply current of the sizing's band transients, the higher of ``vctrl`` 0 and 1.2 V at ff and ``vctrl`` 1.2 V at tt and ss. The ngspice column is the operating point that the ``tune`` bench prints for ``tail_current``, in the sign-off run named under "Sign-off figures". The resistor tail for the tail study of the next release is sized to the same static current at tt: 58.5 ohm.
 
 Tuning
 ------
 
-The hand band uses the pairs' capacitance at the static point and the varactor averaged over the swing. It comes out about 10 % low against the transients, because the pairs' capacitance while switching is less than at the balanced point. The band edges leave a few fF per node, so the sizing trims the varactor on simulated band edges: 40 ns transients at ff with ``vctrl`` at 0 for the top and at every corner with ``vctrl`` at 1.2 V for the bottom, each on both varactor cards, with secant steps until the binding top and the binding bottom have the same slack within 5 MHz. One group of three fingers moves the edges by about 25 and 55 MHz, more than their 30 MHz margin, so the trim keeps whole groups and moves the finger width (1.975 um here). The runs take the noise source of the ``tune`` bench, because the same density sampled every 2 ps instead of 10 ps put the edges 9 to 14 MHz higher (review finding R2). After two steps the two edges' lines also tell whether any width can meet both. Where none can, the trim takes one step to the width of equal slack and keeps the least miss. The hand value of 78 um became 171.8 um. ``tests/test_core.py`` holds the hand band at tt to two such transients within 10 %. On commit d7b3342 the hand gave 6.420 to 7.181 GHz against 7.059 to 7.740 GHz, 9.1 % and 7.2 % low, which is close to that tolerance.
+The hand band takes the varactor averaged over the swing of its gate and the pairs' capacitance averaged over their own swing, from the gm/ID tables scaled to the drawn devices. The tables hold a single 2 um finger with its own diffusions, while the pairs are drawn as 22 and 44 fingers that share them. One AC run at 7.3 GHz of each drawn pair device against the same width in single fingers, at the static V_GS = V_DS (``core.finger_factors``), gives the ratio of cgg, cgd and cdd, 0.64 to 0.85 at tt. Before this, the hand band read 7 to 9 % low, which the notes put down to the pairs' capacitance at the balanced point. Averaging over the swing moved it by under 1 %, while the drawn-device ratio brought it within about 1 %: the k = 62 core's small-signal resonance by hand became 7.777 and 6.668 GHz at ``vctrl`` 0 and 1.2 V at tt against 7.675 and 6.579 GHz from an AC run of the whole ``vco_top`` (a one-off deck outside the tree), where it had been 7.149 and 6.259 GHz. On a trial record of the network (25 groups, 2.3 pF a side) the hand band came within 0.1 to 1.0 % of the band transients at the three corners. ``tests/test_core.py`` holds the record's hand band at tt to two transients within 3 %.
+
+The band edges leave a few fF per node, so the sizing still trims the varactor on simulated band edges: transients from the enable edge, measured after the varactor bus is released, at ff with ``vctrl`` at 0 for the top and at every corner with ``vctrl`` at 1.2 V for the bottom, each on both varactor cards, with secant steps until the binding top and the binding bottom have the same slack within 5 MHz. The trim keeps whole groups of three fingers and moves the finger width (1.98 um here) to reach a width between whole groups. The runs take the noise source of the ``tune`` bench, because the same density sampled every 2 ps instead of 10 ps put the edges 9 to 14 MHz higher (review finding R2). After two steps the two edges' lines also tell whether any width can meet both. Where none can, the trim takes one step to the width of equal slack and keeps the least miss. Each pass of the k search now starts from the hand varactor of its own k and sizes its pairs there, so that the search and its confirmation in CI agree. The hand value at k = 99 is 150 um and the trim's 225.7 um (see "Start-up margin").
 
 Band on both cards
 ------------------
 
-The ``tune`` bench keeps the varactor card that goes with the drawn device, and ``tune_rf`` the kit's RF card, which adds the channel's loss (see "Varactor loss"). Silicon has the loss, so both bands count. At each corner the bottom of the band is the higher of the two cards' bottoms and the top the lower of the two tops, and the trim balances the binding edges. The RF card binds the bottom at tt and ff, where its lossy tank swings less and its varactors spend less of the cycle in full inversion, and the signed-off card binds it at ss. ``netlists/vco.json`` names the card, the frequency and the slack of each binding edge (``band_edges``) and the worst miss (``band_shortfall``). The figures below are the sizing's own 40 ns band runs of the shipped record, with the slack against the specification's edges less the 30 MHz margin (7.55 and 7.06 GHz).
+The ``tune`` bench keeps the varactor card that goes with the drawn device, and ``tune_rf`` the kit's RF card, which adds the channel's loss (see "Varactor loss"). Silicon has the loss, so both bands count. At each corner the bottom of the band is the higher of the two cards' bottoms and the top the lower of the two tops, and the trim balances the binding edges. With the gates on the buses the RF card binds both edges at every corner. ``netlists/vco.json`` names the card, the frequency and the slack of each binding edge (``band_edges``) and the worst miss (``band_shortfall``). The figures below are the sizing's own band runs of the shipped record, from the enable edge and measured from 66 ns, with the slack against the specification's edges less the 30 MHz margin (7.55 and 7.06 GHz).
 
 ======  ================================  ================================
 corner  bottom, ``vctrl`` 1.2 V           top, ``vctrl`` 0
 ======  ================================  ================================
-tt      7.0935 GHz, RF card, -33.5        7.6935 GHz, RF card, +143.5
-ss      6.9033 GHz, signed-off, +156.7    7.7918 GHz, RF card, +241.8
-ff      7.0799 GHz, RF card, -19.9        7.5119 GHz, signed-off, -38.1
+tt      6.7354 GHz, RF card, +324.6       7.9976 GHz, RF card, +447.5
+ss      6.7947 GHz, RF card, +265.3       8.1561 GHz, RF card, +606.1
+ff      6.6309 GHz, RF card, +429.1       7.8159 GHz, RF card, +265.9
 ======  ================================  ================================
 
-Slack is in MHz. No k holds both edges, because the tank's ratio of the lowest top to the highest bottom falls short of the 1.0606 that the band needs before its margins. The sizing therefore ships k = 62 with its varactor at the width of equal slack, and the band misses by 38.1 MHz at the ff top on the signed-off card and by 33.5 MHz at the tt bottom on the RF card. Against the rows themselves that is 8 MHz under 7.52 GHz and 4 MHz over 7.09 GHz. The shortfall is listed as ``misses:vco_band_both_cards``. The range that is missing comes from the varactor's bias, which the issue "VCO tuning centred in the control range" builds: with the gates AC-coupled and biased near 0 V, the capacitance step moves into the middle of the control range.
+Slack is in MHz. The band now holds on both cards with more than 265 MHz to spare at each edge, where the k = 62 core with its gates on the tank missed by 38.1 MHz at the ff top and by 33.5 MHz at the tt bottom. ``misses:vco_band_both_cards`` is gone. The spare range is more than the crossings and the layout are expected to take, and part of it could be given back as a fixed capacitor or a smaller coupling ratio for the start-up margin (see "Start-up margin").
 
 Simulator step
 --------------
@@ -201,68 +238,77 @@ The 2 ps step reads both edges low, the bottom by 6.4 MHz as review finding 36 f
 Sign-off figures
 ----------------
 
-The figures below are from ``signoff run signoff/duibias.toml`` in ``.ci/run`` on a clean clone of commit 74ef2e6, on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff therefore keeps each row open in ``signoff/pending`` even where the schematic meets it. ``make plots`` draws the tuning curves from the last run.
+The figures below are from ``signoff run signoff/duibias.toml -j 6`` on a copy of the tree that became commit NETCOMMIT, on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff keeps each row open in ``signoff/pending`` even where the schematic meets it. The column "k = 62" is the core with its gates on the tank, from the clean-clone CI run of commit d156326 (``taskset -c 0,1``). ``make plots`` draws the tuning curves from the last run.
 
-=================== ========= ========= ========= ===================
-figure              tt        ss        ff        row
-=================== ========= ========= ========= ===================
-f_low_ghz           6.997     6.903     6.932     at most 7.09 GHz
-f_high_ghz          7.698     7.817     7.512     at least 7.52 GHz
-swing_vpp           1.493     1.240     1.606     at least 0.8 Vpp
-idd_core_ma         1.274     1.365     1.257     at most 2.0 mA
-itail_err_pct       0.52      1.17      1.47      at most 5 %
-=================== ========= ========= ========= ===================
+=================== ============================ ============================ ===================
+figure              tt / ss / ff, network        tt / ss / ff, k = 62         row
+=================== ============================ ============================ ===================
+f_low_ghz           6.703 / 6.785 / 6.591        6.997 / 6.903 / 6.932        at most 7.09 GHz
+f_high_ghz          8.058 / 8.239 / 7.854        7.698 / 7.817 / 7.512        at least 7.52 GHz
+swing_vpp           1.859 / 1.446 / 2.013        1.493 / 1.240 / 1.606        at least 0.8 Vpp
+idd_core_ma         1.891 / 1.744 / 1.862        1.274 / 1.365 / 1.257        at most 2.0 mA
+itail_err_pct       1.61 / 6.01 / 1.28           0.52 / 1.17 / 1.47           at most 5 %
+gate_stress_v       1.607 / 1.532 / 1.624        1.197 / 1.089 / 1.286        at most 1.65 V
+t_settle_ns         29.95 / 40.95 / 23.29        21.05 / 29.96 / 15.90        at most 250 ns
+f_settle_ns         111.52 / 79.62 / 143.06      65.16 / 35.80 / 72.66        at most 250 ns
+rf swing_vpp        1.618 / 0.840 / 1.755        1.210 / 0.808 / 1.403        at least 0.8 Vpp
+rf f_low_ghz        6.735 / 6.795 / 6.631        7.094 / 6.827 / 7.080        at most 7.09 GHz
+rf f_high_ghz       7.997 / 8.156 / 7.815        7.694 / 7.792 / 7.524        at least 7.52 GHz
+hand margin         2.28 / 1.24 / 3.58           1.83 / 1.24 / 2.36           1.5, the plan's
+=================== ============================ ============================ ===================
 
-The top of the band at ff misses ``tune_high`` by 8 MHz, because the varactor is trimmed so that both cards' edges miss by about the same amount (see "Band on both cards"). The bottom at tt on this card has 93 MHz to spare, which the RF card takes back. The swing at ss is 1.24 Vpp against the row's 0.8 Vpp, and the core draws at most 1.37 mA, well under the 1.9 mA that the row's 5 % margin leaves.
+Every row of the band is met at every corner on both cards, with at least 265 MHz to spare beyond the specification's 30 MHz edge margin. The core draws up to 1.89 mA, because k is the greatest that holds, and the swing grows with it. ``tail_current`` misses at ss, where the hand stack cannot follow M_T under the gm/ID tables' 0.05 V drain-source floor (see "Tail"). The gate stress, taken over each point's measured window, stays under 1.65 V with 26 mV to spare at ff. ``rf_swing`` at ss keeps 40 mV over its row: its smallest point now lies in the middle of the control range, where the varactor's channel is lossiest, while the sizing checks it only at ``vctrl`` 1.2 V. ``f_settle_ns`` is longest at ``vctrl`` 0.6 V, the steepest part of the curve, because the bus is released about 47 to 62 ns after the edge while the bias is still settling (see "Frequency settling").
 
 .. image:: tuning_tt.png
 .. image:: tuning_ss.png
 .. image:: tuning_ff.png
 
-The tuning is flat below 0.6 V and steep between 0.9 and 1.2 V, where the varactors invert. A PLL designer should take the gain of each segment from the table below (same run).
+The capacitance step now lies between 0.3 and 0.9 V. A PLL designer should take the gain of each segment from the table below (same run).
 
-======================== ======== ======== ========
-segment of ``vctrl``     tt       ss       ff
-======================== ======== ======== ========
-0 to 0.3 V (GHz/V)       -0.126   -0.116   -0.130
-0.3 to 0.6 V             -0.126   -0.114   -0.136
-0.6 to 0.9 V             -0.384   -0.655   -0.278
-0.9 to 1.2 V             -1.701   -2.159   -1.389
-======================== ======== ======== ========
+======================== ======== ======== ======== ===========================
+segment of ``vctrl``     tt       ss       ff       k = 62, tt / ss / ff
+======================== ======== ======== ======== ===========================
+0 to 0.3 V (GHz/V)       -1.168   -1.256   -1.127   -0.126 / -0.116 / -0.130
+0.3 to 0.6 V             -2.079   -2.462   -1.916   -0.126 / -0.114 / -0.136
+0.6 to 0.9 V             -1.191   -1.037   -1.114   -0.384 / -0.655 / -0.278
+0.9 to 1.2 V             -0.080   -0.091   -0.051   -1.701 / -2.159 / -1.389
+======================== ======== ======== ======== ===========================
 
-The ``tune`` bench also prints ``gate_stress_v``, the largest gate-to-channel voltage of the varactors over the measured window of every point, held by the project's row ``gate_stress`` to the 1.65 V that the SG13G2 process specification (section 2.2, PMOS) allows the thin-oxide PMOS at 125 degC. The template names the probed gate nodes in one list (today ``outp`` and ``outn``), and the deck writes each sample's largest ``abs(v(gate) - v(vctrl))``, so the measure does not change when the gates move onto a bias bus. A dead point reads 1000 V, which fails the row as every other figure of the sweep does. On the same clone (``signoff sim ... tune --schematic``) the core reads 1.197 V at tt, 1.089 V at ss and 1.286 V at ff, each at ``vctrl`` 0 V, where the tank node swings up towards ``vdd``.
+Over 0.2 to 1.0 V the gain of the three segments that lie inside it runs from 1.04 to 2.46 GHz/V, a spread of 2.4 to 1 across corners, where the k = 62 core spread 0.11 to 2.16 GHz/V. The last segment is nearly flat, because the varactors are fully inverted above 0.9 V. The hand curve at tt (``hand_gain_ghz_per_v``) peaks at 2.20 GHz/V in 0.6 to 0.7 V, against 2.08 GHz/V over 0.3 to 0.6 V in the run, and the bus resistor is sized from the hand peak.
+
+The ``tune`` bench prints ``gate_stress_v``, the largest gate-to-channel voltage of the varactors over the measured window of every point, held by the project's row ``gate_stress`` to the 1.65 V that the SG13G2 process specification (section 2.2, PMOS) allows the thin-oxide PMOS at 125 degC. The template names the probed gate nodes, now ``busp`` and ``busn`` inside the core, and the deck writes each sample's largest ``abs(v(gate) - v(vctrl))``. A dead point reads 1000 V, which fails the row as every other figure of the sweep does. Over the whole run from the enable edge, and from the gate to the n-well on ``vdd``, the voltages are higher. ``doc/varactor_bus.rst`` gives both, and the gate to the well over the window reaches 1.78 V at ff with ``vctrl`` 0, which is listed as ``misses:varactor_gate_well_stress`` (review V2).
 
 Varactor loss
 -------------
 
 The ``tune`` bench keeps the card that goes with the drawn varactor, whose Q is in the thousands. The ``tune_rf`` bench runs the same sweep with both varactors on the kit's RF card, at the drawn grouping, and the project's rows ``rf_swing``, ``rf_band_low`` and ``rf_band_high`` judge its swing and band as ``swing``, ``tune_low`` and ``tune_high`` judge those of ``tune``. signoff runs it as the command ``python3 -m duibias.tune_rf`` once for each corner, with its header and the netlist it simulates, so the bench follows the extracted netlist once the core is drawn. The command:
 
-1. finds the varactors by their terminals: every sg13_lv_pmos whose drain and source are on ``vctrl``, whatever its name, with the side taken from its gate (``outp`` or ``outn``). On an extracted netlist the wire resistors cut a net into pieces, so the pieces of a subcircuit are joined through its plain resistors first, and drain and source may sit on two pieces of ``vctrl``. Each side must hold the record's count of groups (29) with the drawn finger width and length within 1 %. A device that LVS merged is split back into its drawn groups, and anything else ends the bench with an error that names the line;
-2. scales m of each side so that the RF card's capacitance at 10 MHz, averaged over the gate swinging 0.5 V about 0.6 V with ``vctrl`` at 1.2 V, equals the drawn card's, in one ``.ac`` run with the corner's models. The RF card carries the kit's RF device's extra capacitance, which the drawn device does not have. m scales the capacitance and the loss together, so the group keeps its Q;
+1. finds the varactors by their terminals: every sg13_lv_pmos whose drain and source are on ``vctrl``, whatever its name, with the side taken from its gate: a tank node itself, or a bus whose coupling capacitors all reach one tank node. On an extracted netlist the wire resistors cut a net into pieces, so the pieces of a subcircuit are joined through its plain resistors first, and drain and source may sit on two pieces of ``vctrl``. Each side must hold the record's count of groups (38) with the drawn finger width and length within 1 %. A device that LVS merged is split back into its drawn groups, and anything else ends the bench with an error that names the line;
+2. scales m of each side so that the RF card's capacitance at 10 MHz, averaged over the gate swinging 0.35 V about 0 V (0.5 V about 0.6 V where the gates sit on the tank) with ``vctrl`` at 1.2 V, equals the drawn card's, in one ``.ac`` run with the corner's models. The RF card carries the kit's RF device's extra capacitance, which the drawn device does not have. m scales the capacitance and the loss together, so the group keeps its Q;
 3. measures the match on the rewritten netlist itself: one rewritten group's lines against one drawn group at the same biases, printed as ``c_scale_err_pct``. Beyond 1 % the bench fails. A copy of the rewritten netlist with m 10 % high on one side reads about +10 % (``tests/test_rfcard.py``);
-4. runs the five points of the sweep on the rewritten netlist, the top of ``vctrl`` first, and a reference point at ``vctrl`` 1.2 V on the unchanged netlist with one resistor ``rloss`` between ``outp`` and ``outn``. The resistor is 2/G, with G the mean over the reference's own swing of omega C / Q of one side's varactors, C from the signed-off card's table and Q from the RF card's, scaled to the reference's frequency as omega squared, as the sizing's margin takes it. Its first run takes the swing, common mode and frequency of the RF sweep's top point, and it runs again, up to four times, until its resistor agrees with its own swing within 2 %. It has no DC path;
+4. runs the five points of the sweep on the rewritten netlist, the top of ``vctrl`` first, and a reference point at ``vctrl`` 1.2 V on the unchanged netlist with one resistor ``rloss`` between ``outp`` and ``outn``. The resistor is 2/G, with G the mean over the reference's own swing of omega C / Q of one side's varactors, C from the signed-off card's table and Q from the RF card's, scaled to the reference's frequency as omega squared, as the sizing's margin takes it. Behind the coupling capacitors G is taken at the bus's swing and reduced by the square of the divider, and the filter resistor stays out of it, because the reference's netlist holds it. Its first run takes the swing, common mode and frequency of the RF sweep's top point, and it runs again, up to four times, until its resistor agrees with its own swing within 2 %. It has no DC path;
 5. prints the figures of ``tune``, the reference's frequency, resistor and offset, and fails when the lowest frequency lies more than 1 % from the reference. A point that does not oscillate prints a swing of 0, which fails the rows. The reference gives a frequency and no row, so it counts as running from 0.2 V of differential amplitude, half the swing row's.
 
 The figures are from the same run (``build/signoff/duibias/spec/tune_rf/<corner>/command.log``).
 
-=========================  ==========  ==========  ==========
-figure                     tt          ss          ff
-=========================  ==========  ==========  ==========
-f at ``vctrl`` 0 (GHz)     7.694       7.792       7.524
-f at ``vctrl`` 0.9         7.558       7.602       7.397
-f at ``vctrl`` 1.2         7.094       6.827       7.080
-reference at 1.2 V         7.054       6.763       7.060
-low end against reference  +0.56 %     +0.94 %     +0.28 %
-reference's resistor       1284 ohm    1017 ohm    1385 ohm
-scale on m                 0.831       0.831       0.832
-``c_scale_err_pct``        0.0000      0.0000      0.0000
-smallest swing (Vpp)       1.210       0.808       1.403
-largest current (mA)       1.278       1.365       1.270
-=========================  ==========  ==========  ==========
+=========================  ==========  ==========  ==========  ===========================
+figure                     tt          ss          ff          k = 62, tt / ss / ff
+=========================  ==========  ==========  ==========  ===========================
+f at ``vctrl`` 0 (GHz)     7.997       8.156       7.815       7.694 / 7.792 / 7.524
+f at ``vctrl`` 0.9         6.767       6.821       6.656       7.558 / 7.602 / 7.397
+f at ``vctrl`` 1.2         6.735       6.795       6.631       7.094 / 6.827 / 7.080
+reference at 1.2 V         6.734       6.790       6.632       7.054 / 6.763 / 7.060
+low end against reference  +0.03 %     +0.06 %     -0.02 %     +0.56 / +0.94 / +0.28 %
+reference's resistor       2079 ohm    2031 ohm    2180 ohm    1284 / 1017 / 1385 ohm
+scale on m                 0.846       0.845       0.846       0.831 / 0.831 / 0.832
+``c_scale_err_pct``        -0.0001     -0.0001     0.0001      0.0000 each
+smallest swing (Vpp)       1.618       0.840       1.755       1.210 / 0.808 / 1.403
+largest current (mA)       1.911       1.772       1.894       1.278 / 1.365 / 1.270
+=========================  ==========  ==========  ==========  ===========================
 
-Every reference stood after its first run. The low end lies within 1 % of the reference at every corner, so both of the bench's checks pass and its rows are judged. ``rf_band_low`` misses at tt by 3.6 MHz and the other two rows are met, ``rf_swing`` at ss by only 8 mV. The reference carries the loss, which is what the lossless reference of the earlier bench lacked. A lossy tank swings less, its varactors spend less of each cycle in full inversion, and its low end moves, so any correctly scaled RF sweep lay 1.4 to 2.1 % from a lossless reference. With the loss in the reference as well, what remains is the RF card's own large-signal dynamics, 0.3 to 0.9 % here, and the check now tests the scaling.
+Every reference stood after its first run, and the low end now lies within 0.1 % of it, where the k = 62 core's lay 0.3 to 0.9 % away: behind the coupling capacitors the varactors' loss reaches the tank reduced, and the bus swings less than the tank, so the RF card's own large-signal dynamics move the low end less. Every row is met. ``rf_swing`` at ss keeps only 40 mV (see "Sign-off figures").
 
-The review's ss case with the shunt taken at the static bias (finding 32) is kept in ``tests/test_tune_rf_reference.py``. On the k = 62 record at ss the static shunt (969 ohm) leaves 0.764 Vpp, but the averaged resistor (1017 ohm) also leaves only 0.788 Vpp, under the 0.4 V amplitude floor of the swing row. The case as the review wrote it therefore fails and is listed (``misses:tune_rf_reference_ss_floor``). The bench itself is not affected, because it reads the reference's frequency from 0.2 V of amplitude.
+The review's ss case with the shunt taken at the static bias (finding 32) is kept in ``tests/test_tune_rf_reference.py``, now with the network's loss. With the gates on the bus the static shunt (1.19 Vpp) no longer kills the reference, and the averaged one swings 1.17 Vpp. The case as the review wrote it, that the static shunt must die, therefore fails and stays listed (``misses:tune_rf_reference_ss_floor``). The bench is not affected.
 
 Start-up and power-down
 -----------------------
@@ -274,15 +320,15 @@ The ``startup`` bench is three decks, ``benches/startup0.sp`` to ``startup2.sp``
 
 signoff runs the bench as a command, ``python3 -m duibias.startup``, once for each corner. It includes signoff's header (models, temperature, supply) and netlist in each deck and runs the three decks side by side, each in its own folder on one thread, so a corner takes about a third as long as one deck holding the three points in turn (``signoff sim signoff/duibias.toml startup --schematic --corner tt``: 3 min 14 s with the three decks, 10 min 35 s with the single deck before this change). A missing header, netlist or deck, or an ngspice error, ends it with a non-zero exit. It then measures the three waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 300 ns so that a dead core fails the row. The run was 400 ns long until the CI repair, and 300 ns gives the same ``t_settle_ns`` to 1 ps at every corner for a quarter less CPU (``signoff sim ... startup --schematic`` with KLU on a copy of commit 74ef2e6, a one-off comparison outside the tree). A start at 250 ns is still followed by the 40 ns window of the settled amplitude. The command prints every point and the worst of them as ``t_settle_ns``. A missing or garbled waveform makes it exit with an error. The crossings study renders the same three decks and measures them with the same function.
 
-The figures below are from the sign-off run named under "Sign-off figures", on the ``vco_top`` schematic. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds. On the k = 61 record (commit d7b3342) the amplitude at tt and ff overshot by up to 11 % while the bias settled, which set ``t_settle_ns`` there.
+The figures below are from the sign-off run named under "Sign-off figures", on the ``vco_top`` schematic, with the k = 62 core's for comparison. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds.
 
-======  =========  ===========  ===========  ========
-corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V  worst ns
-======  =========  ===========  ===========  ========
-tt      19.61      19.67        20.99        20.99
-ss      26.64      26.56        29.83        29.83
-ff      15.40      15.72        15.89        15.89
-======  =========  ===========  ===========  ========
+======  =========  ===========  ===========  ========  ===============
+corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V  worst ns  k = 62, worst
+======  =========  ===========  ===========  ========  ===============
+tt      29.95      29.49        28.99        29.95     21.05
+ss      36.03      40.27        40.95        40.95     29.96
+ff      23.29      21.89        22.14        23.29     15.90
+======  =========  ===========  ===========  ========  ===============
 
 The single deck that the bench was before this change ran the three points in turn and continued the trrandom sequence from one point to the next, so its second and third points saw other noise. Its ``signoff sim ... startup --schematic`` runs gave 18.70 and 20.42 ns at tt and 29.49 ns at ss for the last two points. The step was first tried by a one-off script outside the tree on the k = 55 record, which rendered the tt deck with ``vctrl`` at 1.2 V at other steps: 3 ps steps gave 20.40 ns against 20.42 ns, while 4 ps steps delayed the growth by almost 10 ns (29.89 ns). For the CI repair the whole bench ran at 3 ps on a copy of commit 1e17706 (``signoff sim signoff/duibias.toml startup --schematic``, outside the tree): ``t_settle_ns`` moved from 20.985 to 21.046 ns at tt, from 29.833 to 29.959 ns at ss and from 15.889 to 15.898 ns at ff, at most 0.13 ns, and the CPU of a corner fell from about 400 s to 260 to 300 s. The start-up-leg fault read 257.49 ns at tt against 257.44 ns at 2 ps, so it is still caught there. The cycle amplitude that the measure reads needs no finer step, so the bench runs at 3 ps. ``tune`` keeps 2 ps, because its band edges move by more than 3 MHz even then (see "Simulator step").
 
@@ -291,17 +337,17 @@ Frequency settling
 
 A duty-cycled radio needs the carrier on frequency after the enable edge, not only at full amplitude, so the ``startup`` command also prints ``f_settle_ns``, held by the project's row ``freq_settle`` to 250 ns. For each point it is the time from the edge until the frequency, averaged over a sliding window of 20 whole cycles between rising zero crossings, stays within 0.1 % of its final value. The final value is the mean frequency of the whole cycles that start in the last 40 ns. Each average is dated at its later crossing, when a counter would read it. A point that never starts, by the rule of ``t_settle_ns``, or whose last average lies outside the band, reads the run length of 300 ns. The worst of the three points is the figure.
 
-The figures below were measured by ``signoff sim signoff/duibias.toml startup --schematic`` at each corner on a clone of commit dd9d8cb with the measure added, the k = 62 core with its gates on the tank.
+With the varactor network the bus is held at ``vss`` until about 47 (ff) to 62 ns (ss) after the edge. The figures below are from the sign-off run named under "Sign-off figures". The k = 62 core's, with its gates on the tank, were measured by ``signoff sim signoff/duibias.toml startup --schematic`` on a clone of commit dd9d8cb.
 
-======  ===============================  ===============================
-corner  ``t_settle_ns`` 0 / 0.6 / 1.2 V  ``f_settle_ns`` 0 / 0.6 / 1.2 V
-======  ===============================  ===============================
-tt      19.62 / 19.68 / 21.05            62.42 / 61.44 / 65.16
-ss      26.65 / 26.61 / 29.96            35.80 / 35.19 / 32.81
-ff      15.43 / 15.78 / 15.90            68.96 / 68.34 / 72.66
-======  ===============================  ===============================
+======  ===============================  ===============================  ========================
+corner  ``t_settle_ns`` 0 / 0.6 / 1.2 V  ``f_settle_ns`` 0 / 0.6 / 1.2 V  k = 62, ``f_settle_ns``
+======  ===============================  ===============================  ========================
+tt      29.95 / 29.49 / 28.99            53.01 / 111.52 / 38.48           62.42 / 61.44 / 65.16
+ss      36.03 / 40.27 / 40.95            40.66 / 79.62 / 41.99            35.80 / 35.19 / 32.81
+ff      23.29 / 21.89 / 22.14            76.10 / 143.06 / 65.88           68.96 / 68.34 / 72.66
+======  ===============================  ===============================  ========================
 
-The frequency settles 45 to 57 ns after the amplitude at tt and ff. It approaches its final value about exponentially, with a time constant near 20 ns (0.45 % low 30 ns after the edge, 0.11 % low at 60 ns at tt), which looks like the slow tail of the amplitude moving the varactors' mean capacitance. We have not confirmed the cause. Every point is inside the 250 ns row. These are the DC-coupled core's figures, against which the AC-coupled gates of the next design step will be compared.
+Every point is inside the 250 ns row. The middle of the control range settles last, because its gain is the steepest (2 GHz/V), and the common-mode drift that reaches the bus after the release stays on it for the bus's 21 us instead of following the bias as the DC-coupled gates did. A longer hold at ff puts the top of the band 12.3 MHz higher than ``tune`` reads it (``doc/varactor_bus.rst``), so the band's figures carry that much of the release. The hold is kept short because every band transient of CI runs through it, and holding until the bias has settled would lengthen each of them by about half.
 
 Growth time constant
 ~~~~~~~~~~~~~~~~~~~~
@@ -319,7 +365,7 @@ delay                                           199 ps
 C_diff/G ln 2                                   94 ps
 ==============================================  =====================
 
-The first version of the test took tau as C_diff/G, which is the time constant of the stored energy, and missed by a factor of two. It stays in the test file as an expected failure and is listed in ``signoff/pending``.
+The first version of the test took tau as C_diff/G, which is the time constant of the stored energy, and missed by a factor of two. It stays in the test file as an expected failure and is listed in ``signoff/pending``. On the k = 99 record with the varactor network, half the noise moved ``t_settle`` by -126 ps against 2 C_diff/G ln 2 = 156 ps, so the second test fails too and is listed (``misses:startup_noise_delay``). There the settling is set by the tail current's arrival and the hold rather than by the growth from the noise floor, and the hand check no longer isolates the growth.
 
 Crossings
 ~~~~~~~~~
@@ -331,13 +377,15 @@ Power-down
 
 ``benches/pd.sp`` holds ``en`` low and prints the current of ``vdd`` and ``vdda`` together at each of the three ``vctrl`` points, and each value is judged by the stretch row of 10 nA. The figures are from the same signoff run.
 
-======  =========  ===========  ===========
-corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V
-======  =========  ===========  ===========
-tt      4.04 nA    3.53 nA      3.36 nA
-ss      105.09 nA  67.24 nA     22.11 nA
-ff      2.95 nA    2.02 nA      1.69 nA
-======  =========  ===========  ===========
+======  =========  ===========  ===========  ========================
+corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V  k = 62, 0 / 0.6 / 1.2 V
+======  =========  ===========  ===========  ========================
+tt      3.86 nA    3.85 nA      3.84 nA      4.04 / 3.53 / 3.36
+ss      128.68 nA  79.50 nA     20.31 nA     105.09 / 67.24 / 22.11
+ff      2.88 nA    2.88 nA      2.88 nA      2.95 / 2.03 / 1.69
+======  =========  ===========  ===========  ========================
+
+While ``en`` is low the hold switch keeps both buses and their hold nodes at ``vss``. In review (V-round, "Review of the varactor bias network" in ``doc/design_review.rst``) the network added no measurable current with ``en`` low, the bus and the hold node sitting within 60 uV of ``vss``. The ss figure at ``vctrl`` 0 V grew with the varactor, from 171.8 to 225.7 um, whose n-wells on ``vdd`` leak into ``vctrl``.
 
 On the earlier sizing (k = 55, varactors of 180 um as one device, 108.41 nA at ss and ``vctrl`` 0 V), a one-off script outside the tree ran the ``pd`` deck with each source and the tail nodes printed on their own, which splits the ss figure at ``vctrl`` 0 V. Of the 98.3 nA from ``vdd``, 77.6 nA leaves through ``vctrl``: the varactors' p+ drains and sources sit on ``vctrl`` and their n-well on ``vdd``, so each well junction is reverse biased by the whole supply at 125 degC. The other 20.6 nA passes the tail stack. With M_T and the footer both off, the node between them rises to 0.13 V, and the 200 um footer at 0.13 um passes that current with its gate at ``vss``. The bias draws 10.2 nA from ``vdda``. The stretch row is missed at ss and listed. Even with ``vctrl`` at 1.2 V the tail and the bias alone exceed it. A switched well for the varactors and a longer footer would change the plan's core, so they are left for a design review. The k = 62 core reads 105.09 nA there, with 171.8 um of varactor and a 248 um M_T, and was not split again.
 

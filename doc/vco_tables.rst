@@ -29,7 +29,7 @@ Im(Y)/w of the gate admittance and Q is Im(Y)/Re(Y).
 device             sg13_lv_pmos, L = 0.25 um, ``pre_layout=1``
 cards              quasi-static (rfmode=0) and RF (rfmode=1)
 drawn as           96 fingers of 2 um in devices of three fingers (``w=6u ng=3 m=32``), stored per um
-gate voltage       0 to 1.2 V in 0.1 V steps
+gate voltage       -0.5 to 1.2 V in 0.1 V steps, because the gates sit on a bus biased at ``vss``
 ``vctrl``          0 to 1.2 V in 0.1 V steps
 frequency          7.3 GHz
 =================  ==============================================================
@@ -145,7 +145,7 @@ Reading the tables
 ``varactor.load(corner, card="rf")`` the RF card's. Its ``capacitance(v_gate,
 v_ctrl, width_um)`` gives the gate capacitance in F and ``quality(v_gate, v_ctrl)`` gives Q. Both
 interpolate bilinearly between grid points, Q as 1/Q. Scalars give a float and
-arrays give an array. A voltage outside 0 to 1.2 V raises ``ValueError``, and a missing or garbled
+arrays give an array. A gate voltage outside -0.5 to 1.2 V or a ``vctrl`` outside 0 to 1.2 V raises ``ValueError``, and a missing or garbled
 table file raises ``FileNotFoundError`` or ``ValueError`` with the file named.
 
 .. code-block:: python

@@ -15,6 +15,7 @@ import numpy as np
 from duibias import spice
 
 DEVICE = "sg13_lv_pmos"
+CAPACITOR = "cap_cmim"
 SIDES = {"outp": "XVP", "outn": "XVN"}
 KINDS = tuple(SIDES.values())
 CONTROL = "vctrl"
@@ -30,6 +31,8 @@ LOW_FREQUENCY = 10e6
 # the gate swings about the tank's common mode, so the capacitances are matched as means over a
 # sinusoid of 0.5 V around 0.6 V rather than at one bias, where the steep C-V edge is seen at one point
 GATE_PHASES = tuple(round(0.6 + 0.5 * math.sin(2 * math.pi * step / 8), 4) for step in range(8))
+# a gate on a bus sits near 0 V behind its coupling capacitor and sees a smaller swing
+BUS_PHASES = tuple(round(0.35 * math.sin(2 * math.pi * step / 8), 4) for step in range(8))
 CONTROL_V = 1.2
 SCALES = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 MATCH_PCT = 1.0
@@ -141,6 +144,7 @@ class Varactor:
     groups: int = 0
     merged: int = 1
     group_w_um: float = 0
+    bus: str = ""
 
     @property
     def name(self):
@@ -189,7 +193,7 @@ class Varactor:
         return " ".join(words + ["rfmode=1"])
 
 
-def _parse(card, kind):
+def _parse(card, kind, bus):
     words = card.words
     name = words[0]
     parameters = []
@@ -203,13 +207,54 @@ def _parse(card, kind):
         raise NetlistError(f"varactor {name} holds {len(multipliers)} m= parameters, and m is what gets scaled")
     if multipliers and not spice_number(multipliers[0]) > 0:
         raise NetlistError(f"varactor {name} has m={multipliers[0]}, which must be positive")
-    return Varactor(kind, card.first, card.last, words[:6], parameters)
+    return Varactor(kind, card.first, card.last, words[:6], parameters, bus=bus)
+
+
+def coupled_sides(cards, nets):
+    """The tank sides that each net reaches through a cap_cmim, by subcircuit and net piece."""
+    reached = {}
+    for card in cards:
+        words = card.words
+        if words[0][0].lower() != "x" or CAPACITOR not in (word.lower() for word in words[1:]):
+            continue
+        if len(words) < 4 or words[3].lower() != CAPACITOR:
+            raise NetlistError(f"{words[0]} needs both plates ahead of {CAPACITOR}")
+        pieces = nets.setdefault(card.scope, Nets())
+        plates = words[1:3]
+        for plate, other in (plates, plates[::-1]):
+            if any(pieces.same(plate, node) for node in SIDES):
+                continue
+            tank = {kind for node, kind in SIDES.items() if pieces.same(other, node)}
+            if tank:
+                reached.setdefault((card.scope, pieces.find(plate)), set()).update(tank)
+    return reached
+
+
+def _side(card, pieces, reached):
+    """The side of a varactor by its gate, and the bus its gate sits on (empty for a gate on a tank node)."""
+    name, drain, gate, source = card.words[:4]
+    tank = [kind for node, kind in SIDES.items() if pieces.same(gate, node)]
+    if tank:
+        return tank[0], ""
+    sides = reached.get((card.scope, pieces.find(gate)), set())
+    if not sides:
+        raise NetlistError(f"{name} has drain {drain} and source {source} on {CONTROL} but its gate on {gate}, "
+                           f"which is neither outp nor outn nor a bus coupled to one of them through {CAPACITOR}")
+    if len(sides) > 1:
+        raise NetlistError(f"{name} has its gate on the bus {gate}, whose {CAPACITOR} capacitors reach both outp "
+                           "and outn")
+    return next(iter(sides)), gate
 
 
 def varactor_lines(text):
-    """Every sg13_lv_pmos with drain and source on vctrl, net pieces resolved, by side, in netlist order."""
+    """Every sg13_lv_pmos with drain and source on vctrl, net pieces resolved, by side, in netlist order.
+
+    The side is that of the tank node the gate sits on, or for a gate on a bus, that of the tank node
+    which the bus's coupling capacitors reach.
+    """
     cards = statements(text)
     nets = scope_nets(cards)
+    reached = coupled_sides(cards, nets)
     found = {kind: [] for kind in KINDS}
     for card in cards:
         words = card.words
@@ -221,17 +266,24 @@ def varactor_lines(text):
         drain, gate, source = words[1:4]
         if not (pieces.same(drain, CONTROL) and pieces.same(source, CONTROL)):
             continue
-        tank = [kind for node, kind in SIDES.items() if pieces.same(gate, node)]
         if pieces.same(CONTROL, "outp") or pieces.same(CONTROL, "outn") or pieces.same("outp", "outn"):
             raise NetlistError(f"{words[0]}: the resistors of its subcircuit join {CONTROL}, outp and outn into "
                                "fewer than three nets")
-        if not tank:
-            raise NetlistError(f"{words[0]} has drain {drain} and source {source} on {CONTROL} but its gate on "
-                               f"{gate}, which is neither outp nor outn")
-        found[tank[0]].append(_parse(card, tank[0]))
+        kind, bus = _side(card, pieces, reached)
+        found[kind].append(_parse(card, kind, bus))
     if not any(found.values()):
         raise NetlistError(f"the netlist holds no varactor, no {DEVICE} with drain and source on {CONTROL}")
+
+    # one bias a side, because each side is matched at one set of gate voltages
+    for kind, lines in found.items():
+        if len({bool(line.bus) for line in lines}) > 1:
+            raise NetlistError(f"the {kind} side holds gates both on its tank node and on a bus")
     return found
+
+
+def gate_phases(lines):
+    """The gate voltages at which one side's capacitance is matched, after the bias of its gates."""
+    return BUS_PHASES if lines and lines[0].bus else GATE_PHASES
 
 
 def _table(varactor):
@@ -273,7 +325,7 @@ def _drawn_groups(line, table):
 
 
 def find_varactors(text, varactor):
-    """The varactor lines of each side, XVP (gate on outp) and XVN (gate on outn), each with its drawn
+    """The varactor lines of each side, XVP (gate on or coupled to outp) and XVN (outn), each with its drawn
     groups. `varactor` is the sizing record's varactor table, whose count and geometry each side must hold."""
     table = _table(varactor)
     found = varactor_lines(text)
@@ -315,7 +367,7 @@ def written_devices(lines):
 
 def capacitance_deck(varactors, header):
     """Each side's drawn lines as written on the signed-off card, and one group of its first line on the RF
-    card at every scale of SCALES, at every gate voltage of GATE_PHASES.
+    card at every scale of SCALES, at every gate voltage of the side's gate_phases.
 
     The signed-off side is taken as written, not as the split group, because a device that LVS merged
     has less edge capacitance than its groups drawn apart, and tune runs it as merged.
@@ -329,10 +381,11 @@ def capacitance_deck(varactors, header):
         groups = sum(line.groups for line in varactors[kind])
         drawn = [(device, count / groups, "m=1") for device, count in written_devices(varactors[kind]).items()]
         group = varactors[kind][0].group()
+        phases = gate_phases(varactors[kind])
         for scale in (None, *SCALES):
             instances = drawn if scale is None else [(group, 1.0, f"m={scale:g} rfmode=1")]
             for device, weight, card in instances:
-                for gate in sorted(set(GATE_PHASES)):
+                for gate in sorted(set(phases)):
                     index = len(cases)
                     lines += [f"vg{index} g{index} 0 dc {gate:g} ac 1",
                               f"xg{index} ctl g{index} ctl well {device} {card}"]
@@ -376,7 +429,7 @@ def capacitance_scales(varactors, header, folder):
         capacitance[kind, scale, gate] = capacitance.get((kind, scale, gate), 0.0) + weight * value
 
     def mean(kind, scale):
-        return float(np.mean([capacitance[kind, scale, gate] for gate in GATE_PHASES]))
+        return float(np.mean([capacitance[kind, scale, gate] for gate in gate_phases(varactors[kind])]))
 
     return {kind: scale_factor(mean(kind, None), [mean(kind, scale) for scale in SCALES]) for kind in KINDS}
 
@@ -397,7 +450,8 @@ def rf_lines(text):
 
 def match_deck(drawn, rewritten, header):
     """Every varactor line of both netlists as written, its nets on the test nets, at every gate voltage of
-    GATE_PHASES. Identical lines run once and count as many times as they occur."""
+    the drawn side's gate_phases. Identical lines run once and count as many times as they occur, and each
+    case carries its weight in the side's mean."""
     lines = [f"* tune_rf capacitance at {LOW_FREQUENCY / 1e6:g} MHz, drawn varactor lines against the rewritten ones",
              f'.include "{header}"',
              "vwell well 0 {vdd}",
@@ -405,15 +459,16 @@ def match_deck(drawn, rewritten, header):
     cases = []
     for card, found in (("drawn", drawn), ("rf", rewritten)):
         for kind in KINDS:
+            phases = gate_phases(drawn[kind])
             counts = {}
             for line in found[kind]:
                 device = " ".join([line.words[5], *(f"{key}={value}" for key, value in line.parameters)])
                 counts[device] = counts.get(device, 0) + 1
             for device, count in counts.items():
-                for gate in sorted(set(GATE_PHASES)):
+                for gate in sorted(set(phases)):
                     index = len(cases)
                     lines += [f"vg{index} g{index} 0 dc {gate:g} ac 1", f"xg{index} ctl g{index} ctl well {device}"]
-                    cases.append((card, kind, gate, count))
+                    cases.append((card, kind, gate, count * phases.count(gate) / len(phases)))
     return _ac(lines, len(cases)), cases
 
 
@@ -425,11 +480,14 @@ def capacitance_match(drawn_text, rewritten_text, varactor, header, folder):
     """
     drawn = find_varactors(drawn_text, varactor)
     rewritten = rf_lines(rewritten_text)
+    for kind in KINDS:
+        if gate_phases(drawn[kind]) != gate_phases(rewritten[kind]):
+            raise NetlistError(f"the {kind} gates of the rewritten netlist are biased apart from the drawn ones, "
+                               "one side on its tank node and the other on a bus")
     deck, cases = match_deck(drawn, rewritten, header)
     total = {}
-    for (card, kind, gate, count), value in zip(cases, _capacitances(deck, len(cases), folder)):
-        weight = GATE_PHASES.count(gate) / len(GATE_PHASES)
-        total[card, kind] = total.get((card, kind), 0.0) + count * weight * value
+    for (card, kind, gate, weight), value in zip(cases, _capacitances(deck, len(cases), folder)):
+        total[card, kind] = total.get((card, kind), 0.0) + weight * value
     errors = {}
     for kind in KINDS:
         groups = sum(line.groups for line in drawn[kind])

@@ -14,7 +14,7 @@ import numpy as np
 from duibias import measure, render, spice, varactor
 from duibias.rfcard import (CONTROL_V, GATE_PHASES, SCALES, MatchError, NetlistError, ScalingError, capacitance_match,
                             capacitance_scales, check_match, find_varactors, rf_netlist, scale_factor, worst_error)
-from duibias.sizing.core import varactor_mean
+from duibias.sizing.core import coupled_mean, varactor_mean
 from duibias.startup import RunError, compose, required_file
 
 BAND = 0.01
@@ -96,9 +96,41 @@ REFERENCE_RUNS = 4
 REFERENCE_FLOOR = 0.2
 
 
-def loss_resistance(corner, width_um, swing_vpp, node_v, f_ghz, vctrl=CONTROL_V):
+# the gates of an AC-coupled varactor are held here by the bus bias resistors
+BUS_V = 0.0
+
+
+def gate_network(network, devices):
+    """The coupling capacitance of one side in F and the bus's filter resistor in ohm, from the sizing
+    record's network table and the side's varactor groups, one coupling capacitor each."""
+    if not isinstance(network, dict):
+        raise RunError(f"the sizing record's network table is {network!r}, not a table")
+    values = {}
+    for path in (("coupling", "c_ff"), ("filter", "r", "ohm")):
+        value = network
+        try:
+            for key in path:
+                value = value[key]
+            value = float(value)
+        except (KeyError, TypeError, ValueError):
+            raise RunError(f"the sizing record's network table lacks a number at {'.'.join(path)}") from None
+        if not (math.isfinite(value) and value > 0):
+            raise RunError(f"the sizing record's network {'.'.join(path)} is {value!r}, not a positive number")
+        values[path[0]] = value
+    if not (isinstance(devices, (int, float)) and math.isfinite(devices) and devices >= 1
+            and devices == round(devices)):
+        raise RunError(f"the sizing record's varactor devices is {devices!r}, not a whole number of groups")
+    return devices * values["coupling"] * 1e-15, values["filter"]
+
+
+def loss_resistance(corner, width_um, swing_vpp, node_v, f_ghz, vctrl=CONTROL_V, *, network, devices=None):
     """2/G between outp and outn, with G the conductance omega C / Q of one side's varactors averaged over
     a sinusoidal swing of its gate: C from the signed-off card's table, Q from the RF card's.
+
+    With the record's `network` table the gates sit on a bus at BUS_V behind a coupling capacitor a
+    group, `devices` of them a side, and G is the varactors' conductance that reaches the tank node.
+    The bus's filter resistor is left out, because the reference runs the netlist that holds it.
+    With None the gates sit on the tank node at node_v.
 
     The tables hold Q at their own frequency, and a channel's loss goes as omega squared,
     so G is scaled to f_ghz as the sizing scales it.
@@ -108,10 +140,15 @@ def loss_resistance(corner, width_um, swing_vpp, node_v, f_ghz, vctrl=CONTROL_V)
     for name, value in (("width", width_um), ("swing", swing_vpp), ("frequency", f_ghz)):
         if not (math.isfinite(value) and value > 0):
             raise RunError(f"the reference's {name} {value!r} must be a positive number")
-    signed_off = varactor.load(corner)
-    _, conductance = varactor_mean(signed_off, node_v, swing_vpp / 4, vctrl, width_um, varactor.load(corner, card="rf"))
-    conductance *= (f_ghz * 1e9 / signed_off.frequency) ** 2
-    return 2 / conductance
+    signed_off, rf = varactor.load(corner), varactor.load(corner, card="rf")
+    scale = (f_ghz * 1e9 / signed_off.frequency) ** 2
+    if network is None:
+        _, conductance = varactor_mean(signed_off, node_v, swing_vpp / 4, vctrl, width_um, rf)
+        return 2 / (conductance * scale)
+
+    coupling_f, _ = gate_network(network, devices)
+    _, conductance, _ = coupled_mean(signed_off, rf, swing_vpp / 4, vctrl, width_um, coupling_f, bus_v=BUS_V)
+    return 2 / (conductance * scale)
 
 
 def common_mode(path, settings=render.TUNE):
@@ -132,8 +169,9 @@ def swing_of(waveform, settings=render.TUNE):
 
 
 def run_reference(deck, header, netlist, folder, corner, width_um, settings=render.TUNE, required=True,
-                  guess=REFERENCE_GUESS):
+                  guess=REFERENCE_GUESS, network=None, devices=None):
     """Run the reference point until its resistor agrees with its own swing, common mode and frequency.
+    `network` and `devices` go to loss_resistance, None for gates on the tank nodes.
 
     The first run takes the resistor of `guess`, each further one the resistor that the run
     before gives, and a run whose resistor lies within REFERENCE_TOLERANCE of the one it gives
@@ -144,7 +182,8 @@ def run_reference(deck, header, netlist, folder, corner, width_um, settings=rend
     text = compose(deck.read_text(), header, netlist)
     title, _, body = text.partition("\n")
     vctrl = settings["vctrl"][-1]
-    ohm = loss_resistance(corner, width_um, **guess, vctrl=vctrl)
+    gates = {"network": network, "devices": devices}
+    ohm = loss_resistance(corner, width_um, **guess, vctrl=vctrl, **gates)
     for run in range(1, REFERENCE_RUNS + 1):
         run_folder = Path(folder) / f"{deck.stem}_{run}"
         waveform = run_folder / f"{deck.stem}.txt"
@@ -160,7 +199,7 @@ def run_reference(deck, header, netlist, folder, corner, width_um, settings=rend
                                            "tank, so the capacitance scaling can't be checked")
             return waveform, ohm, run
         following = loss_resistance(corner, width_um, point.swing, common_mode(waveform, settings),
-                                    point.frequency / 1e9, vctrl)
+                                    point.frequency / 1e9, vctrl, **gates)
         if abs(following / ohm - 1) <= REFERENCE_TOLERANCE:
             return waveform, ohm, run
         ohm = following
@@ -174,7 +213,8 @@ RECORD = render.VCO_SIZING
 
 
 def read_record(path):
-    """The VCO sizing record, with the varactor table that the bench needs."""
+    """The VCO sizing record, with the varactor table that the bench needs and a network table, where it
+    holds one, that the reference can read."""
     path = Path(path)
     if not path.is_file():
         raise RunError(f"the sizing record {path} does not exist")
@@ -185,6 +225,9 @@ def read_record(path):
         raise RunError(f"the sizing record {path} holds no varactor width ({error})") from None
     if not (math.isfinite(width) and width > 0):
         raise RunError(f"the sizing record {path} gives a varactor width of {width} um")
+    # checked here rather than at the reference, which starts only after the top point has run
+    if "network" in record:
+        gate_network(record["network"], record["varactor"].get("devices"))
     return record
 
 
@@ -235,7 +278,9 @@ def main(argv=None):
                      for index in order[:jobs]}
             pending = pool.submit(lambda: run_reference(reference, header, netlist, folder, args.corner,
                                                         record["varactor"]["w_um"],
-                                                        guess=swing_of(sweep[order[0]].result()[0])))
+                                                        guess=swing_of(sweep[order[0]].result()[0]),
+                                                        network=record.get("network"),
+                                                        devices=record["varactor"].get("devices")))
             sweep.update({index: pool.submit(run_points, [(decks[index], rf)], header, folder, 1)
                           for index in order[jobs:]})
             paths = [sweep[index].result()[0] for index in range(len(decks))]

@@ -33,8 +33,9 @@ FINGER_WIDTH_UM = 2.0
 GROUP_FINGERS = 3
 SWEEP_FINGERS = 96
 CARDS = ("qs", "rf")
-V_GATE = tuple(round(0.1 * step, 1) for step in range(13))
-V_CTRL = V_GATE
+# the gate axis reaches below ground for gates on an AC-coupled bus biased near 0 V
+V_GATE = tuple(round(0.1 * step, 1) for step in range(-5, 13))
+V_CTRL = tuple(round(0.1 * step, 1) for step in range(13))
 
 # w by l in um, spread in perimeter over area so the fit can tell the two apart
 CMIM_SIZES = ((10.0, 10.0), (20.0, 20.0), (40.0, 10.0))
@@ -372,15 +373,27 @@ class VaractorTable:
         data = fields["DATA"]
         if not isinstance(data, dict) or set(data) != {"capacitance", "quality"}:
             raise ValueError(f"garbled table {path}: DATA must hold exactly capacitance and quality")
-        shape = (self.v_ctrl.size, self.v_gate.size)
-        self.capacitance_per_um = _numbers(path, "capacitance", data["capacitance"], shape)
-        self.quality_grid = _numbers(path, "quality", data["quality"], shape)
+        self.capacitance_per_um = self._grid(path, "capacitance", data["capacitance"])
+        self.quality_grid = self._grid(path, "quality", data["quality"])
         if np.any(self.capacitance_per_um <= 0) or np.any(self.quality_grid <= 0):
             raise ValueError(f"garbled table {path}: capacitance and quality must be positive")
 
         axes = (self.v_ctrl, self.v_gate)
         self._capacitance = RegularGridInterpolator(axes, self.capacitance_per_um, method="linear")
         self._loss = RegularGridInterpolator(axes, 1 / self.quality_grid, method="linear")
+
+    def _grid(self, path, name, rows):
+        # Check the row count and every row's length before numpy sees them, because a ragged list
+        # only gives numpy's own complaint about inhomogeneous shapes.
+        if not isinstance(rows, (list, tuple)) or len(rows) != self.v_ctrl.size:
+            count = len(rows) if isinstance(rows, (list, tuple)) else 0
+            raise ValueError(f"garbled table {path}: {name} holds {count} rows, V_CTRL has {self.v_ctrl.size} voltages")
+        for v_ctrl, row in zip(self.v_ctrl, rows):
+            if not isinstance(row, (list, tuple)) or len(row) != self.v_gate.size:
+                count = len(row) if isinstance(row, (list, tuple)) else 0
+                raise ValueError(f"garbled table {path}: {name} row at v_ctrl {v_ctrl:g} V holds {count} values, "
+                                 f"V_GATE has {self.v_gate.size} voltages")
+        return _numbers(path, name, rows, (self.v_ctrl.size, self.v_gate.size))
 
     def _points(self, v_gate, v_ctrl):
         points = []
@@ -571,7 +584,7 @@ def main(argv=None):
         if arguments.jobs < 1:
             parser.error("--jobs must be at least 1")
         build(arguments.out, jobs=arguments.jobs, work_dir=arguments.work)
-        print(f"wrote {len(CORNERS) + 1} tables to {arguments.out} in {time.perf_counter() - start:.1f} s")
+        print(f"wrote {len(CORNERS) * len(CARDS) + 1} tables to {arguments.out} in {time.perf_counter() - start:.1f} s")
     else:
         print(study_report(study(arguments.work)))
         print(f"ran in {time.perf_counter() - start:.1f} s")

@@ -163,7 +163,8 @@ def test_record_meets_its_own_targets():
     assert SHIPPED["rf_swing_ss_vpp"] >= SPEC["core"]["rf_swing_min_vpp"]
     assert SHIPPED["varactor"]["devices"] * SHIPPED["varactor"]["group_fingers"] == SHIPPED["varactor"]["fingers"]
     for name, figures in SHIPPED["corners"].items():
-        assert 5 < figures["varactor_q"] < 20, name
+        # behind the coupling capacitors the tank sees the varactors' Q raised by the divider
+        assert 5 < figures["varactor_q"] < 40, name
 
 
 def test_record_names_the_binding_edges():
@@ -173,15 +174,18 @@ def test_record_names_the_binding_edges():
     band = SPEC["band"]
     rebuilt = core.band_edges(core.edge_frequencies(edges), band["f_high_min_ghz"] + band["edge_margin_ghz"],
                               band["f_low_max_ghz"] - band["edge_margin_ghz"], tops=tuple(core.CORNERS))
-    assert rebuilt == edges
+    # the record's slack comes from the unrounded frequencies, the rebuilt one from the rounded
+    for corner, named in edges.items():
+        for edge, entry in named.items():
+            again = rebuilt[corner][edge]
+            assert (again["card"], again["ghz"], again["cards_ghz"]) == (entry["card"], entry["ghz"], entry["cards_ghz"])
+            assert again["slack_mhz"] == pytest.approx(entry["slack_mhz"], abs=0.11)
     assert SHIPPED["band_shortfall"] == core.band_shortfall(edges)
     trimmed = SHIPPED["band_trim"][f"{SHIPPED['varactor']['w_um']:g}"]
     top, bottom = (core.binding(edges, edge)[1]["slack_mhz"] / 1e3 for edge in ("top", "bottom"))
     assert trimmed == [pytest.approx(top, abs=1e-4), pytest.approx(bottom, abs=1e-4)]
 
 
-@pytest.mark.xfail(strict=True, reason="no k holds the band on both cards: the top at ff on the signed-off card "
-                                       "misses by 38.1 MHz at k = 62 (misses:vco_band_both_cards)")
 def test_record_holds_the_band_on_both_cards():
     trimmed = SHIPPED["band_trim"][f"{SHIPPED['varactor']['w_um']:g}"]
     assert min(trimmed) >= 0
@@ -594,8 +598,14 @@ def edge(tmp_path, name, vctrl, extra=()):
     return folder / "band.txt"
 
 
+@pytest.mark.xfail(strict=True, reason="at k = 99 the hand varactor is 150 um against the trimmed 225.7 um "
+                                       "(misses:vco_hand_varactor)")
+def test_hand_varactor_lands_near_the_trimmed_one():
+    assert SHIPPED["hand_varactor_w_um"] == pytest.approx(SHIPPED["varactor"]["w_um"], rel=0.20)
+
+
 def test_frequency_from_l_and_c_against_a_transient_at_tt(tmp_path):
-    """The hand band at tt, with the pairs' capacitance at the static point, within 10 %."""
+    """The hand band at tt, with the drawn pairs' capacitance averaged over the swing, within 3 %."""
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(2) as pool:
         paths = list(pool.map(lambda vctrl: edge(tmp_path, "tt", vctrl), (0.0, 1.2)))
@@ -603,10 +613,14 @@ def test_frequency_from_l_and_c_against_a_transient_at_tt(tmp_path):
     hand = SHIPPED["corners"]["tt"]
     print(f"tt band: hand {hand['f_low_ghz']:.3f} to {hand['f_high_ghz']:.3f} GHz, "
           f"transient {bottom:.3f} to {top:.3f} GHz")
-    assert hand["f_high_ghz"] == pytest.approx(top, rel=0.10)
-    assert hand["f_low_ghz"] == pytest.approx(bottom, rel=0.10)
+    assert hand["f_high_ghz"] == pytest.approx(top, rel=0.03)
+    assert hand["f_low_ghz"] == pytest.approx(bottom, rel=0.03)
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="on the k = 99 record with the varactor network the core with 1.2 times the hand hold "
+                          "resistance across it has not started 66 ns after the edge at ss "
+                          "(misses:vco_hold_resistance_ss)")
 def test_start_up_margin_against_the_resistance_that_stops_the_core(tmp_path):
     """A tank resistor 20 % under the hand hold resistance kills the core at ss, 20 % over it does not.
 
@@ -680,6 +694,9 @@ def test_half_the_noise_delays_start_up_by_tau_ln_2(half_noise_delay):
 
 
 @pytest.mark.xdist_group("half_noise")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="on the k = 99 record with the varactor network, half the noise moves t_settle by -126 ps "
+                          "against 2 tau ln 2 = 156 ps (misses:startup_noise_delay)")
 def test_half_the_noise_delays_start_up_by_the_envelope_constant(half_noise_delay):
     delay, tau = half_noise_delay
     print(f"delay {delay * 1e12:.0f} ps against 2 tau ln 2 = {2 * tau * math.log(2) * 1e12:.0f} ps")

@@ -135,11 +135,11 @@ def test_garbled_reference_fails(tmp_path, text):
 
 # tuning sweep
 
-SETTLE = 40e-9
-STOP = 60e-9
+SETTLE = render.TUNE["settle_ns"] * 1e-9
+STOP = render.TUNE["stop_ns"] * 1e-9
 
 
-def tank(frequency, amplitude, first=40.05e-9, current=1.5e-3, seed=0):
+def tank(frequency, amplitude, first=SETTLE + 0.05e-9, current=1.5e-3, seed=0):
     """Differential sine rising through zero at `first`, on a jittered grid of 1 to 2 ps like ngspice's."""
     steps = np.random.default_rng(seed).uniform(1e-12, 2e-12, int(STOP / 1e-12))
     time = np.concatenate([[0.0], np.cumsum(steps)])
@@ -162,7 +162,7 @@ def test_sine_gives_its_frequency_swing_and_current():
 def test_window_starts_at_the_first_rising_crossing_after_settling():
     time, difference, supply = tank(7e9, 0.6)
     crossings = measure.rising_crossings(time, difference, SETTLE)
-    assert crossings[0] == pytest.approx(40.05e-9, abs=1e-14)
+    assert crossings[0] == pytest.approx(SETTLE + 0.05e-9, abs=1e-14)
     assert crossings[100] - crossings[0] == pytest.approx(100 / 7e9, rel=1e-5)
 
 
@@ -175,9 +175,9 @@ def test_dead_point():
 
 def test_ninety_nine_cycles_is_dead_and_a_hundred_is_not():
     # 5 GHz from 40.1 ns puts crossing 100 at 60.1 ns, past the run; 199.8 ps from 40.01 ns puts it at 59.99 ns
-    short = measure.tune_point(*tank(5e9, 0.6, first=40.1e-9), 1.2, SETTLE)
+    short = measure.tune_point(*tank(5e9, 0.6, first=SETTLE + 0.1e-9), 1.2, SETTLE)
     assert not short.alive and short.cycles == 99
-    full = measure.tune_point(*tank(1 / 199.8e-12, 0.6, first=40.01e-9), 1.2, SETTLE)
+    full = measure.tune_point(*tank(1 / 199.8e-12, 0.6, first=SETTLE + 0.01e-9), 1.2, SETTLE)
     assert full.alive and full.cycles == 100
 
 
@@ -231,10 +231,10 @@ def test_itail_error_either_side_of_the_hand_value():
         assert (measure.itail_error(static, 1.6) <= 5.0) == inside
 
 
-def gate_wave(time, peak, spike=48e-9):
+def gate_wave(time, peak, spike=SETTLE + 8e-9):
     """Gate stress of 1.1 V with one sample at `peak` inside the measured window and 3 V outside it."""
     stress = np.full_like(time, 1.1)
-    for moment, value in ((20e-9, 3.0), (spike, peak), (59e-9, 3.0)):
+    for moment, value in ((SETTLE - 20e-9, 3.0), (spike, peak), (STOP - 1e-9, 3.0)):
         stress[np.searchsorted(time, moment)] = value
     return stress
 

@@ -16,8 +16,10 @@ RECORDED = json.loads((ROOT / "netlists" / "vco.json").read_text())["varactor"]
 # the cases below hold the varactor of an earlier record, 27 groups of three 2.025 um fingers a side, in the
 # shipped netlist, so that they do not move with the sizing
 TABLE = {"devices": 27, "device_w_um": 6.075, "group_fingers": 3, "l_um": 0.25}
-SHIPPED = re.sub(r"(?m)^(XV[PN] vctrl out[pn] vctrl vdd sg13_lv_pmos) w=.*$",
+SHIPPED = re.sub(r"(?m)^(XV[PN] vctrl (?:out|bus)[pn] vctrl vdd sg13_lv_pmos) w=.*$",
                  r"\1 w=6.075u l=0.25u ng=3 m=27 pre_layout=1", RECORDED_TEXT)
+# the same groups with their gates on the tank nodes, the form of the records before the varactor network
+ON_TANK = re.sub(r"(?m)^(XV([PN]) vctrl )bus[pn]", lambda match: match.group(1) + "out" + match.group(2).lower(), SHIPPED)
 
 # an extracted core: wire resistors cut vctrl, outp and outn into pieces, LVS rounds w to 10 nm
 HEAD = """* vco extracted
@@ -56,6 +58,27 @@ def names(found):
     return {side: [line.name for line in lines] for side, lines in found.items()}
 
 
+# AC-coupled gates: three groups a side, each gate coupled to its tank node by its own cap_cmim, the gates of
+# a side on one bus behind a filter
+BUS_TABLE = {"devices": 3, "device_w_um": 5.925, "group_fingers": 3, "l_um": 0.25}
+
+
+def coupled(side, node, bus, count=3):
+    lines = []
+    for index in range(count):
+        lines += [f"XV{side}{index} vctrl {bus} vctrl vdd sg13_lv_pmos w=5.925u l=0.25u ng=3 pre_layout=1",
+                  f"XCC{side}{index} {node} {bus} cap_cmim w=7.77u l=7.77u"]
+    lines += [f"XRF{side} {bus} hold{side} vss rhigh w=1.0u l=1.92u",
+              f"XCF{side} hold{side} vss cap_cmim w=11.175u l=11.175u"]
+    return "\n".join(lines) + "\n"
+
+
+BUSES = (".subckt vco vdd vss en vctrl outp outn iref\n"
+         "XL la lb vss inductor2 w=14.0u s=2.1u d=127.955u nr_r=2\n"
+         "RWP outp la 1 tc1=0.0035\nRWN outn lb 1 tc1=0.0035\n"
+         + coupled("p", "la", "busp") + coupled("n", "outn", "busn") + ".ends vco\n")
+
+
 # finding by terminals
 
 def test_the_shipped_netlist_holds_one_line_a_side():
@@ -71,7 +94,7 @@ def test_split_nets_are_resolved_through_the_wire_resistors():
 
 
 def test_names_and_case_do_not_matter():
-    text = SHIPPED.replace("XVP vctrl outp vctrl", "XC1 VCTRL OutP Vctrl").replace("XVN vctrl", "xvco.m2 vctrl")
+    text = ON_TANK.replace("XVP vctrl outp vctrl", "XC1 VCTRL OutP Vctrl").replace("XVN vctrl", "xvco.m2 vctrl")
     text = text.replace("sg13_lv_pmos w=6.075u l=0.25u ng=3 m=27", "SG13_LV_PMOS W=6.075U L=0.25U NG=3 M=27")
     assert names(rfcard.find_varactors(text, TABLE)) == {"XVP": ["XC1"], "XVN": ["xvco.m2"]}
 
@@ -89,6 +112,52 @@ def test_merged_devices_with_m_count_both():
     assert (found["XVP"][0].groups, found["XVP"][0].merged) == (27, 9)
 
 
+def test_coupled_gates_count_for_the_tank_node_of_their_bus():
+    found = rfcard.find_varactors(BUSES, BUS_TABLE)
+    assert names(found) == {"XVP": ["XVp0", "XVp1", "XVp2"], "XVN": ["XVn0", "XVn1", "XVn2"]}
+    # a line without m= is one group
+    assert all(line.groups == 1 and line.merged == 1 for lines in found.values() for line in lines)
+    assert {line.bus for line in found["XVP"]} == {"busp"} and {line.bus for line in found["XVN"]} == {"busn"}
+    assert rfcard.gate_phases(found["XVP"]) == rfcard.BUS_PHASES
+
+
+def test_gates_on_the_tank_nodes_keep_the_tank_bias():
+    found = rfcard.find_varactors(ON_TANK, TABLE)
+    assert all(line.bus == "" for lines in found.values() for line in lines)
+    assert rfcard.gate_phases(found["XVN"]) == rfcard.GATE_PHASES
+
+
+def test_coupled_gates_are_matched_about_0_v():
+    deck, cases = rfcard.capacitance_deck(rfcard.find_varactors(BUSES, BUS_TABLE), "header.spice")
+    assert "dc -0.35 ac 1" in deck and "dc 1.1 ac 1" not in deck
+    assert sorted({gate for _, _, gate, _ in cases}) == sorted(set(rfcard.BUS_PHASES))
+    deck, _ = rfcard.capacitance_deck(rfcard.find_varactors(ON_TANK, TABLE), "header.spice")
+    assert "dc 1.1 ac 1" in deck and "dc -0.35 ac 1" not in deck
+
+
+def test_rewrite_of_coupled_gates_keeps_the_capacitors():
+    text = rfcard.rf_netlist(BUSES, {"XVP": 0.8, "XVN": 0.7}, BUS_TABLE)
+    assert "XVp1 vctrl busp vctrl vdd sg13_lv_pmos w=5.925u l=0.25u ng=3 pre_layout=1 m=0.8 rfmode=1" in text
+    assert "XVn2 vctrl busn vctrl vdd sg13_lv_pmos w=5.925u l=0.25u ng=3 pre_layout=1 m=0.7 rfmode=1" in text
+    assert "XCCn2 outn busn cap_cmim w=7.77u l=7.77u" in text
+    assert {side: len(lines) for side, lines in rfcard.rf_lines(text).items()} == {"XVP": 3, "XVN": 3}
+
+
+@pytest.mark.parametrize("text, message", [
+    (BUSES.replace("XCCn1 outn busn", "XCCn1 outp busn"),
+     "XVn0 has its gate on the bus busn, whose cap_cmim capacitors reach both outp and outn"),
+    (re.sub(r"(?m)^XCCn\d.*\n", "", BUSES), "XVn0 has drain vctrl and source vctrl on vctrl but its gate on busn, "
+                                            "which is neither outp nor outn nor a bus"),
+    (BUSES.replace("XVn2 vctrl busn", "XVn2 vctrl holdn"), "XVn2 .* its gate on holdn, which is neither"),
+    (BUSES.replace("XVn2 vctrl busn", "XVn2 vctrl outn"), "XVN side holds gates both on its tank node and on a bus"),
+    (BUSES.replace("XCCp0 la busp cap_cmim", "XCCp0 la cap_cmim"), "XCCp0 needs both plates ahead of cap_cmim"),
+    (BUSES.replace("XVp2 vctrl", "* XVp2 vctrl"), "XVP side holds 2 varactor groups"),
+])
+def test_coupled_gates_refuse(text, message):
+    with pytest.raises(rfcard.NetlistError, match=message):
+        rfcard.find_varactors(text, BUS_TABLE)
+
+
 def test_resistors_of_another_subcircuit_join_nothing():
     other = ".subckt other vctrl outp\nR9 vctrl vctrl__1 0.1\nR8 outp outp__1 0.1\n.ends other\n"
     text = other + SPLIT.replace("R1 vctrl vctrl__1 0.42\n", "")
@@ -104,13 +173,13 @@ def test_resistors_of_another_subcircuit_join_nothing():
     # gate and vctrl swapped on one side: its devices no longer sit on vctrl
     (SPLIT.replace("Xa5 vctrl__1 outp__1 vctrl__2", "Xa5 outp__1 vctrl__1 outp").replace(
         "Xa12 vctrl__2 outp__1 vctrl ", "Xa12 outp__1 vctrl__2 outp "), "XVP side holds 25"),
-    (SHIPPED.replace("XVP vctrl outp vctrl", "XVP outp vctrl outp").replace("XVN vctrl outn vctrl",
+    (ON_TANK.replace("XVP vctrl outp vctrl", "XVP outp vctrl outp").replace("XVN vctrl outn vctrl",
                                                                             "XVN outn vctrl outn"), "no varactor"),
     (SPLIT.replace("Xb3 vctrl__1 outn__1", "Xb3 vctrl__1 vss"), "Xb3 has drain vctrl__1 and source vctrl__2 on "
                                                                 "vctrl but its gate on vss"),
     (SPLIT.replace("R3 outp outp__1 0.21", "R3 outp vctrl__2 0.21"), "join vctrl, outp and outn"),
     (SHIPPED.replace("sg13_lv_pmos w=6.075u", "sg13_lv_nmos w=6.075u"), "no varactor"),
-    (SHIPPED.replace("XVN vctrl outn vctrl vdd", "XVN vctrl outn vctrl"), "needs drain, gate, source and well"),
+    (ON_TANK.replace("XVN vctrl outn vctrl vdd", "XVN vctrl outn vctrl"), "needs drain, gate, source and well"),
     ("* nothing\n.subckt vco vdd vctrl outp outn\nR1 outp outn 1k\n.ends vco\n", "no varactor"),
     ("", "no varactor"),
 ])
@@ -134,16 +203,16 @@ def test_finding_refuses(text, message):
     ("w=6.075u l=0.25u", "l=0.25u", "no w="),
 ])
 def test_geometry_off_the_drawn_group_fails(old, new, message):
-    xvn = next(line for line in SHIPPED.splitlines() if line.startswith("XVN"))
-    text = SHIPPED.replace(xvn, xvn.replace(old, new))
-    assert text != SHIPPED
+    xvn = next(line for line in ON_TANK.splitlines() if line.startswith("XVN"))
+    text = ON_TANK.replace(xvn, xvn.replace(old, new))
+    assert text != ON_TANK
     with pytest.raises(rfcard.NetlistError, match=message):
         rfcard.find_varactors(text, TABLE)
 
 
 @pytest.mark.parametrize("width, length", [(6.13, 0.2524), (6.02, 0.2476)])
 def test_geometry_just_inside_holds(width, length):
-    text = SHIPPED.replace("XVN vctrl outn vctrl vdd sg13_lv_pmos w=6.075u l=0.25u",
+    text = ON_TANK.replace("XVN vctrl outn vctrl vdd sg13_lv_pmos w=6.075u l=0.25u",
                            f"XVN vctrl outn vctrl vdd sg13_lv_pmos w={width}u l={length}u")
     assert rfcard.find_varactors(text, TABLE)["XVN"][0].groups == 27
 
@@ -201,8 +270,8 @@ def test_rewrite_of_a_merged_device_with_m_keeps_m_in_place():
 
 def test_rewrite_of_the_shipped_netlist():
     assert rewritten(SHIPPED, 0.75) == [
-        "XVP vctrl outp vctrl vdd sg13_lv_pmos w=6.075u l=0.25u ng=3 m=20.25 pre_layout=1 rfmode=1",
-        "XVN vctrl outn vctrl vdd sg13_lv_pmos w=6.075u l=0.25u ng=3 m=20.25 pre_layout=1 rfmode=1"]
+        "XVP vctrl busp vctrl vdd sg13_lv_pmos w=6.075u l=0.25u ng=3 m=20.25 pre_layout=1 rfmode=1",
+        "XVN vctrl busn vctrl vdd sg13_lv_pmos w=6.075u l=0.25u ng=3 m=20.25 pre_layout=1 rfmode=1"]
 
 
 def test_rewrite_refuses_what_finding_refuses():
@@ -233,9 +302,9 @@ def test_rf_lines_need_the_rf_card():
     rf = rfcard.rf_netlist(SPLIT, {"XVP": 0.8, "XVN": 0.8}, TABLE)
     assert {side: len(lines) for side, lines in rfcard.rf_lines(rf).items()} == {"XVP": 27, "XVN": 27}
     with pytest.raises(rfcard.NetlistError, match="XVN of the rewritten netlist is not on the RF card"):
-        rfcard.rf_lines(SHIPPED.replace("pre_layout=1\nXVN", "pre_layout=1 rfmode=1\nXVN"))
+        rfcard.rf_lines(ON_TANK.replace("pre_layout=1\nXVN", "pre_layout=1 rfmode=1\nXVN"))
     with pytest.raises(rfcard.NetlistError, match="no varactor on its XVN side"):
-        rfcard.rf_lines(rewritten(SHIPPED)[0])
+        rfcard.rf_lines(rewritten(ON_TANK)[0])
 
 
 # capacitance match, against the kit at tt
@@ -279,6 +348,19 @@ def test_a_wrong_m_fails(kit):
     assert errors["XVN"] == pytest.approx(10, abs=1) and abs(errors["XVP"]) < 1
     with pytest.raises(rfcard.MatchError):
         rfcard.check_match(rfcard.worst_error(errors))
+
+
+def test_coupled_gates_match_within_the_limit(kit):
+    folder, header, _ = kit
+    scales = rfcard.capacitance_scales(rfcard.find_varactors(BUSES, BUS_TABLE), header, folder / "bus_scale")
+    rf = rfcard.rf_netlist(BUSES, scales, BUS_TABLE)
+    errors = rfcard.capacitance_match(BUSES, rf, BUS_TABLE, header, folder / "bus")
+    assert set(errors) == {"XVP", "XVN"} and abs(rfcard.worst_error(errors)) < 1
+    assert 0.5 < scales["XVP"] < 1.2 and scales["XVN"] == pytest.approx(scales["XVP"], rel=1e-6)
+    # the same groups with their gates on the tank nodes, matched at the tank's bias, take another factor
+    direct = BUSES.replace("busp", "la").replace("busn", "outn")
+    tank = rfcard.capacitance_scales(rfcard.find_varactors(direct, BUS_TABLE), header, folder / "bus_direct")
+    assert abs(scales["XVP"] / tank["XVP"] - 1) > 0.005
 
 
 @pytest.mark.parametrize("text, message", [(SHIPPED, "not on the RF card"), (HEAD + TAIL, "no varactor")])

@@ -218,6 +218,8 @@ def test_a_capacitance_match_just_inside_holds(inputs, capsys, monkeypatch):
     ("{ garbled", "sizing record"),
     (json.dumps({"core": {}}), "sizing record"),
     (json.dumps({"varactor": {"w_um": 164.025}}), "varactor table lacks a number: 'devices'"),
+    (json.dumps({"varactor": dict(TABLE, w_um=164.025), "network": {"filter": {"r": {"ohm": 3000}}}}),
+     "network table lacks a number at coupling.c_ff"),
 ])
 def test_a_missing_or_garbled_record_fails(inputs, capsys, record, message):
     path = inputs[0] / "vco.json"
@@ -227,6 +229,15 @@ def test_a_missing_or_garbled_record_fails(inputs, capsys, record, message):
         path.write_text(record)
     assert tune_rf.main(arguments(*inputs)) == 2
     assert message in capsys.readouterr().err
+
+
+def test_a_record_with_a_network_puts_the_coupled_loss_across_the_tank(inputs, capsys):
+    network = {"coupling": {"c_ff": 91.8}, "filter": {"r": {"ohm": 2998.8}}}
+    (inputs[0] / "vco.json").write_text(json.dumps({"varactor": dict(TABLE, w_um=164.025), "network": network}))
+    assert tune_rf.main(arguments(*inputs)) == 0
+    # the fake reference swings 1.2 Vpp at 7.02 GHz
+    coupled = tune_rf.loss_resistance("tt", 164.025, 1.2, 0.6, 7.02, network=network, devices=45)
+    assert printed(capsys.readouterr().out)["ref_ohm"] == pytest.approx(coupled, rel=tune_rf.REFERENCE_TOLERANCE)
 
 
 def test_rf_points_include_the_rewritten_netlist_and_the_reference_the_given_one(inputs):

@@ -14,8 +14,8 @@ RUN_DIR = ROOT / "build" / "varactor" / "handcheck"
 
 def fake_grids():
     v_ctrl, v_gate = np.meshgrid(varactor.V_CTRL, varactor.V_GATE, indexing="ij")
-    capacitance = (1 + v_ctrl + 2 * v_gate) * 1e-15
-    quality = 1 / (0.01 + 0.02 * v_ctrl + 0.04 * v_gate)
+    capacitance = (2 + v_ctrl + 2 * v_gate) * 1e-15
+    quality = 1 / (0.03 + 0.02 * v_ctrl + 0.04 * v_gate)
     return capacitance, quality
 
 
@@ -39,14 +39,27 @@ def test_interpolation_against_hand_values(tmp_path):
     write_fake(tmp_path)
     table = varactor.load("tt", directory=tmp_path)
 
-    # (1 + 0.65 + 2 * 0.25) fF/um over 10 um
-    assert table.capacitance(0.25, 0.65, 10) == pytest.approx(21.5e-15, rel=1e-3)
+    # (2 + 0.65 + 2 * 0.25) fF/um over 10 um
+    assert table.capacitance(0.25, 0.65, 10) == pytest.approx(31.5e-15, rel=1e-3)
 
-    # 1/Q is linear in the fake, so the midpoint holds 0.01 + 0.013 + 0.01
-    assert table.quality(0.25, 0.65) == pytest.approx(1 / 0.033, rel=1e-3)
+    # 1/Q is linear in the fake, so the midpoint holds 0.03 + 0.013 + 0.01
+    assert table.quality(0.25, 0.65) == pytest.approx(1 / 0.053, rel=1e-3)
 
     rows = table.capacitance([0.0, 0.05, 1.2], 1.2, 1)
-    assert list(rows) == pytest.approx([2.2e-15, 2.3e-15, 4.6e-15], rel=1e-3)
+    assert list(rows) == pytest.approx([3.2e-15, 3.3e-15, 5.6e-15], rel=1e-3)
+
+
+def test_interpolation_below_ground(tmp_path):
+    write_fake(tmp_path)
+    table = varactor.load("tt", directory=tmp_path)
+
+    # (2 + 0.65 - 2 * 0.25) fF/um over 10 um, and 1/Q of 0.03 + 0.013 - 0.01
+    assert table.capacitance(-0.25, 0.65, 10) == pytest.approx(21.5e-15, rel=1e-3)
+    assert table.quality(-0.25, 0.65) == pytest.approx(1 / 0.033, rel=1e-3)
+
+    # both ends of the gate axis
+    assert table.capacitance(-0.5, 0.0, 1) == pytest.approx(1e-15, rel=1e-3)
+    assert table.capacitance([-0.5, -0.45, 0.0], 1.2, 1) == pytest.approx([2.2e-15, 2.3e-15, 3.2e-15], rel=1e-3)
 
 
 def test_interpolation_on_the_shipped_table():
@@ -56,14 +69,26 @@ def test_interpolation_on_the_shipped_table():
     assert table.capacitance(0.55, 1.15, 180) == pytest.approx(517.10e-15, rel=1e-3)
 
 
-@pytest.mark.parametrize("v_gate, v_ctrl, axis", [
-    (-0.05, 0.6, "v_gate"), (1.25, 0.6, "v_gate"),
-    (0.6, -0.01, "v_ctrl"), (0.6, 1.3, "v_ctrl"),
-    (float("nan"), 0.6, "v_gate"),
-])
-def test_outside_the_grid(v_gate, v_ctrl, axis):
+def test_interpolation_on_the_shipped_table_below_ground():
+    # halfway between gate -0.3 and -0.2 V, vctrl 1.1 and 1.2 V: (3.084 + 3.092 + 3.075 + 3.084) / 4 fF/um
     table = varactor.load("tt")
-    with pytest.raises(ValueError, match=rf"^{axis}=.* is outside the varactor tt table, 0 to 1.2 V"):
+    assert table.capacitance(-0.25, 1.15, 1) == pytest.approx(3.08375e-15, rel=1e-6)
+    assert table.capacitance(-0.25, 1.15, 180) == pytest.approx(555.08e-15, rel=1e-3)
+
+    # a gate swinging 0.35 V about a 0 V bus reaches -0.35 V
+    assert table.capacitance(-0.35, 0.0, 1) > table.capacitance(0.0, 0.0, 1)
+    assert table.quality(-0.35, 0.6) > 1000
+
+
+@pytest.mark.parametrize("v_gate, v_ctrl, axis, span", [
+    (-0.51, 0.6, "v_gate", "-0.5 to 1.2 V"), (1.25, 0.6, "v_gate", "-0.5 to 1.2 V"),
+    (0.6, -0.01, "v_ctrl", "0 to 1.2 V"), (0.6, 1.3, "v_ctrl", "0 to 1.2 V"),
+    (-0.35, -0.01, "v_ctrl", "0 to 1.2 V"),
+    (float("nan"), 0.6, "v_gate", "-0.5 to 1.2 V"),
+])
+def test_outside_the_grid(v_gate, v_ctrl, axis, span):
+    table = varactor.load("tt")
+    with pytest.raises(ValueError, match=rf"^{axis}=.* is outside the varactor tt table, {span}$"):
         table.capacitance(v_gate, v_ctrl, 190)
     with pytest.raises(ValueError, match=rf"^{axis}="):
         table.quality(v_gate, v_ctrl)
@@ -107,7 +132,7 @@ def _garble(text, kind):
     if kind == "no quality":
         return text.replace("'quality': [", "'qualty': [")
     if kind == "unsorted axis":
-        return text.replace("V_GATE = (0, 0.1, 0.2,", "V_GATE = (0, 0.2, 0.1,")
+        return text.replace("V_GATE = (-0.5, -0.4, -0.3,", "V_GATE = (-0.5, -0.3, -0.4,")
     raise AssertionError(kind)
 
 
@@ -122,6 +147,38 @@ def test_garbled_table(tmp_path, kind):
     assert garbled != text
     path.write_text(garbled)
     with pytest.raises(ValueError, match="garbled"):
+        varactor.load("tt", directory=tmp_path)
+
+
+# Each case must name the quantity and the axis that disagree, not just fail.
+@pytest.mark.parametrize("kind, message", [
+    ("short row", r"capacitance row at v_ctrl 0 V holds 17 values, V_GATE has 18"),
+    ("long row", r"quality row at v_ctrl 0.6 V holds 19 values, V_GATE has 18"),
+    ("missing row", r"capacitance holds 12 rows, V_CTRL has 13"),
+    ("old gate axis", r"capacitance row at v_ctrl 0 V holds 18 values, V_GATE has 13"),
+    ("equal axes", r"capacitance holds 13 rows, V_CTRL has 18"),
+])
+def test_grid_against_axes(tmp_path, kind, message):
+    path = write_fake(tmp_path)
+    text = path.read_text()
+    old_axis = "(0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2)"
+    gate_axis = "(-0.5, -0.4, -0.3, -0.2, -0.1, " + old_axis[1:]
+    assert f"V_GATE = {gate_axis}" in text and f"V_CTRL = {old_axis}" in text
+    if kind == "short row":
+        garbled = re.sub(r", [^,\[\]]+\],", "],", text, count=1)
+    elif kind == "long row":
+        # the last row at 0.6 V is the quality row
+        head, row_end, tail = text.rpartition("],  # v_ctrl 0.6\n")
+        garbled = head + ", 1.000e+03" + row_end + tail
+    elif kind == "missing row":
+        garbled = re.sub(r"\n.*# v_ctrl 0.3\n", "\n", text, count=1)
+    elif kind == "old gate axis":
+        garbled = text.replace(f"V_GATE = {gate_axis}", f"V_GATE = {old_axis}")
+    else:
+        garbled = text.replace(f"V_CTRL = {old_axis}", f"V_CTRL = {gate_axis}")
+    assert garbled != text
+    path.write_text(garbled)
+    with pytest.raises(ValueError, match=rf"^garbled table .*: {message} voltages$"):
         varactor.load("tt", directory=tmp_path)
 
 
@@ -150,6 +207,7 @@ def test_shipped_tables(card):
         assert table.path.read_text().splitlines()[0] == varactor.HEADER.rstrip("\n")
         assert list(table.v_gate) == pytest.approx(varactor.V_GATE)
         assert list(table.v_ctrl) == pytest.approx(varactor.V_CTRL)
+        assert table.capacitance_per_um.shape == table.quality_grid.shape == (13, 18)
         assert table.supply == varactor.SUPPLIES[corner]
         assert table.temperature == varactor.TEMPERATURES[corner]
     path = varactor.TABLE_DIR / "cmim.py"
@@ -163,15 +221,18 @@ def test_capacitance_rises_with_vctrl(corner):
 
     # In inversion mode the channel forms once vctrl - v_gate passes |V_tp|, so C rises with vctrl
     # and the tank frequency falls. The columns flatten in full inversion and dip there by up to
-    # 0.16 % (ff, gate at 0 V), so a step may fall by no more than 0.2 %.
+    # 0.16 % (ff, gate at 0 V), so a step may fall by no more than 0.2 %. Below ground the gate sits
+    # deeper in inversion and the dip grows to 0.44 % (ff, gate at -0.5 V), so those columns get 0.5 %.
     steps = np.diff(grid, axis=0) / grid[:-1]
-    assert steps.min() > -2e-3
+    below_ground = table.v_gate < 0
+    assert steps[:, ~below_ground].min() > -2e-3
+    assert steps[:, below_ground].min() > -5e-3
     assert table.capacitance(0.6, 1.2, 1) > 2.3 * table.capacitance(0.6, 0.0, 1)
 
     # the same rise seen against vctrl - v_gate
-    low_overdrive = [grid[ctrl, gate] for ctrl in range(13) for gate in range(13) if ctrl - gate <= -3]
-    high_overdrive = [grid[ctrl, gate] for ctrl in range(13) for gate in range(13) if ctrl - gate >= 8]
-    assert min(high_overdrive) > 2 * max(low_overdrive)
+    v_ctrl, v_gate = np.meshgrid(table.v_ctrl, table.v_gate, indexing="ij")
+    overdrive = np.round(v_ctrl - v_gate, 6)
+    assert grid[overdrive >= 0.8].min() > 2 * grid[overdrive <= -0.3].max()
 
 
 # direct simulation
@@ -194,11 +255,14 @@ print cgate qgate
 
 
 @pytest.mark.parametrize("card", varactor.CARDS)
-@pytest.mark.parametrize("corner, v_gate, v_ctrl", [("tt", 0.6, 1.2), ("ss", 0.3, 0.9), ("ff", 0.6, 0.0)])
+@pytest.mark.parametrize("corner, v_gate, v_ctrl", [
+    ("tt", 0.6, 1.2), ("ss", 0.3, 0.9), ("ff", 0.6, 0.0), ("tt", -0.4, 0.0), ("ff", -0.35, 0.6),
+])
 def test_table_against_direct_simulation(corner, v_gate, v_ctrl, card):
     deck = HAND_DECK.format(mos=corner, temperature=varactor.TEMPERATURES[corner], supply=varactor.SUPPLIES[corner],
                             v_gate=v_gate, v_ctrl=v_ctrl, rf="rfmode=1" if card == "rf" else "")
-    found = spice.values(spice.run(deck, RUN_DIR / f"{card}_{corner}"))
+    # one folder a case, because xdist runs the cases of one corner side by side
+    found = spice.values(spice.run(deck, RUN_DIR / f"{card}_{corner}_{v_gate:g}_{v_ctrl:g}"))
     table = varactor.load(corner, card=card)
     assert table.capacitance(v_gate, v_ctrl, 120) == pytest.approx(found["cgate"], rel=0.02)
     if card == "rf":

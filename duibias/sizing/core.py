@@ -9,12 +9,15 @@ locked corners.
 
 import json
 import math
+import tempfile
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
 from duibias import render, rfcard, spice, varactor
+from duibias.sizing import network as gate_network
 from duibias.sizing import tank as tank_model
 from duibias.sizing.common import RPPD, ROOT, DeviceView, Field, SpecError, check_fields, rppd_scale, snap
 
@@ -45,7 +48,6 @@ FIELDS = tank_model.FIELDS + [
     Field("varactor", "l_um", 0.13, 1.0, "um"),
     Field("varactor", "group_fingers", 1, 20, whole=True),
     Field("varactor", "finger_w_um", 0.5, 5.0, "um"),
-    Field("varactor", "w_start_um", 10.0, 1000.0, "um"),
     Field("tail", "l_um", 0.13, 2.0, "um"),
     Field("tail", "finger_w_um", 0.5, 5.0, "um"),
     Field("tail", "mr_fingers", 1, 20, whole=True),
@@ -59,6 +61,17 @@ FIELDS = tank_model.FIELDS + [
     Field("tail", "k_max", 2, 400, whole=True),
     Field("tail", "k_start", 2, 400, whole=True),
     Field("tail", "k_step", 1, 100, whole=True),
+    Field("network", "coupling_ratio", 1.0, 50.0),
+    Field("network", "filter_ohm", 500.0, 1e5, "ohm"),
+    Field("network", "filter_attenuation", 2.0, 200.0),
+    Field("network", "switch_fingers", 1, 20, whole=True),
+    Field("network", "switch_ohm", 10.0, 1e5, "ohm"),
+    Field("network", "delay_ohm", 1e4, 1e7, "ohm"),
+    Field("network", "delay_rc_ns", 1.0, 1000.0, "ns"),
+    Field("network", "pn_row_dbc", -200.0, 0.0, "dBc/Hz"),
+    Field("network", "noise_margin_db", 0.0, 40.0, "dB"),
+    Field("network", "offset_mhz", 0.001, 100.0, "MHz"),
+    Field("network", "segment_um", 5.0, 1000.0, "um"),
 ]
 
 
@@ -150,6 +163,50 @@ def loaded_itail(bias, corner, sizing, folder):
 
 # static stack
 
+FINGER_QUANTITIES = ("cgg", "cgd", "cdd")
+
+
+@lru_cache(maxsize=None)
+def finger_factors(mos, temp, vdd, nmos_fingers, pmos_fingers, finger_um, length_um, vn, vp):
+    """Drawn over table capacitance of each pair device, cgg, cgd and cdd, from one AC run at 7.3 GHz.
+
+    The gm/ID tables hold a single 2 um finger with its own diffusions and fringe, while the pairs
+    are drawn with shared diffusions, which carry 25 to 35 % less capacitance. The ratio is taken
+    at the static V_GS = V_DS of each device, rounded to 10 mV for the cache.
+    """
+    lines = ["* pair capacitance: drawn devices against single fingers", spice.model_lines(mos), f".temp {temp}",
+             f"vdd vdd 0 {vdd}"]
+    devices = {"n": ("sg13_lv_nmos", nmos_fingers, vn), "p": ("sg13_lv_pmos", pmos_fingers, vp)}
+    for kind, (model, count, bias) in devices.items():
+        level, bulk = (bias, "0") if kind == "n" else (vdd - bias, "vdd")
+        for shape, geometry in (("drawn", f"w={count * finger_um:g}u l={length_um:g}u ng={count} m=1"),
+                                ("table", f"w={finger_um:g}u l={length_um:g}u ng=1 m={count}")):
+            name = f"{kind}{shape}"
+            lines += [f"vd{name} d{name} 0 dc {level:g} ac 1", f"vg{name} g{name} 0 dc {level:g}",
+                      f"x{name} d{name} g{name} {bulk} {bulk} {model} {geometry} pre_layout=1",
+                      f"ve{name} e{name} 0 dc {level:g}", f"vh{name} h{name} 0 dc {level:g} ac 1",
+                      f"xx{name} e{name} h{name} {bulk} {bulk} {model} {geometry} pre_layout=1"]
+    lines += [".control", "set num_threads=1", "set numdgt=8", "ac lin 1 7.3g 7.3g"]
+    for kind in devices:
+        for shape in ("drawn", "table"):
+            name = f"{kind}{shape}"
+            lines += [f"let cdd_{name} = imag(-i(vd{name})) / (2 * pi * 7.3e9)",
+                      f"let cgg_{name} = imag(-i(vh{name})) / (2 * pi * 7.3e9)",
+                      f"let cgd_{name} = -imag(-i(ve{name})) / (2 * pi * 7.3e9)",
+                      f"print cdd_{name} cgg_{name} cgd_{name}"]
+    lines += [".endc", ".end", ""]
+    with tempfile.TemporaryDirectory(prefix="fingers_") as folder:
+        found = spice.values(spice.run("\n".join(lines), folder))
+    factors = {}
+    for kind in devices:
+        for quantity in FINGER_QUANTITIES:
+            drawn, table = found.get(f"{quantity}_{kind}drawn"), found.get(f"{quantity}_{kind}table")
+            if not (drawn and table and drawn > 0 and table > 0):
+                raise SpecError(f"core: the pair capacitance run printed no positive {quantity} for the {kind} device")
+            factors[kind, quantity] = drawn / table
+    return factors
+
+
 class Core:
     """Tables of the core's devices at one corner."""
 
@@ -210,16 +267,28 @@ class Core:
             gm += abs(float(np.ravel(density)[0])) * part["w_um"] * 1e-6
         return gm
 
-    def pair_capacitance(self, current):
-        """Per tank node to ground, and between the nodes (F), at the static point."""
+    def pair_capacitance(self, current, amplitude=0.0):
+        """Per tank node to ground, and between the nodes (F), averaged over a swing of each node.
+
+        Each device of a pair sees its gate and drain swing in opposite senses about the static
+        V_GS = V_DS, so over a cycle it spends time from cut-off to triode. At zero amplitude
+        this is the static point.
+        """
         pair = self.sizing["pair"]
         vn, vp = self.pair_voltages(current)
+        finger_um = pair["nmos"]["w_um"] / pair["nmos"]["fingers"]
+        factors = finger_factors(self.mos, self.temp, self.vdd, pair["nmos"]["fingers"], pair["pmos"]["fingers"],
+                                 finger_um, pair["nmos"]["l_um"], round(vn, 2), round(vp, 2))
+        swing = amplitude * np.sin(np.linspace(0, 2 * math.pi, 32, endpoint=False))
         node, between = 0.0, 0.0
-        for device, part, v in ((self.nmos, pair["nmos"], vn), (self.pmos, pair["pmos"], vp)):
+        for kind, device, part, v in (("n", self.nmos, pair["nmos"], vn), ("p", self.pmos, pair["pmos"], vp)):
+            table = device.table()
+            gate = np.clip(v - swing, table.vgs[0], table.vgs[-1])
+            drain = np.clip(v + swing, table.vds[0], table.vds[-1])
             values = {}
-            for name in ("cgg", "cgd", "cdd"):
-                density = device.table().lookup(name, temp=self.temp, l=part["l_um"] * 1e-6, vgs=v, vds=v)
-                values[name] = abs(float(np.ravel(density)[0])) * part["w_um"] * 1e-6
+            for name in FINGER_QUANTITIES:
+                density = table.lookup(name, temp=self.temp, l=part["l_um"] * 1e-6, vgs=gate, vds=drain)
+                values[name] = float(np.mean(np.abs(np.ravel(density)))) * part["w_um"] * 1e-6 * factors[kind, name]
             node += (values["cgg"] - values["cgd"]) + (values["cdd"] - values["cgd"])
             between += 2 * values["cgd"]
         return node, between
@@ -234,12 +303,30 @@ def varactor_mean(table, node, amplitude, vctrl, width_um, loss=None):
     capacitance from `table` and the Q from `loss`.
     """
     phases = np.linspace(0, 2 * math.pi, 64, endpoint=False)
-    gate = np.clip(node + amplitude * np.sin(phases), 0.0, 1.2)
+    gate = np.clip(node + amplitude * np.sin(phases), float(table.v_gate[0]), float(table.v_gate[-1]))
     capacitance = np.asarray(table.capacitance(gate, vctrl, width_um))
     if loss is None:
         return float(np.mean(capacitance))
     omega = 2 * math.pi * table.frequency
     return float(np.mean(capacitance)), float(np.mean(omega * capacitance / np.asarray(loss.quality(gate, vctrl))))
+
+
+def coupled_mean(table, loss, node_amplitude, vctrl, width_um, coupling_f, bus_v=0.0, filter_ohm=None, rounds=3):
+    """Capacitance and conductance at the tank node of one side's varactors behind their coupling capacitors.
+
+    The bus swings by the capacitive divider Cc / (Cc + Cv) of the node's amplitude, around
+    bus_v. For a Q well above one, Cc in series with Cv || G gives Cc Cv / (Cc + Cv) and
+    G (Cc / (Cc + Cv))^2 at the node. The filter resistor loads the bus with 1/R, because its
+    capacitor is nearly a short at the band. Returns the node's capacitance and conductance,
+    and the bus's amplitude.
+    """
+    divider = 1.0
+    for _ in range(rounds):
+        c_var, g_var = varactor_mean(table, bus_v, divider * node_amplitude, vctrl, width_um, loss)
+        divider = coupling_f / (coupling_f + c_var)
+    if filter_ohm:
+        g_var += 1 / filter_ohm
+    return coupling_f * c_var / (coupling_f + c_var), g_var * divider ** 2, divider * node_amplitude
 
 
 def tank_at(spec, sizing, tank, core, current, vctrl, corner_name, rounds=6, card="rf"):
@@ -254,22 +341,29 @@ def tank_at(spec, sizing, tank, core, current, vctrl, corner_name, rounds=6, car
     table = varactor.load(corner_name)
     loss = varactor.load(corner_name, card=card)
     inductance = tank.inductance
-    node_c, between_c = core.pair_capacitance(current)
     node_v = core.node_voltage(current)
     gm = core.pair_gm(current)
-    fixed_node = node_c + allowance["node_ff"] * 1e-15
     mim = sizing["mim"]["count"] * sizing["mim"].get("c_ff", 0.0) * 1e-15
 
+    network = sizing.get("network")
     amplitude = 0.0
     for _ in range(rounds):
-        c_var, g_var = varactor_mean(table, node_v, amplitude, vctrl, sizing["varactor"]["w_um"], loss)
+        node_c, between_c = core.pair_capacitance(current, amplitude)
+        fixed_node = node_c + allowance["node_ff"] * 1e-15
+        if network:
+            coupling = sizing["varactor"]["devices"] * network["coupling"]["c_ff"] * 1e-15
+            c_var, g_var, _ = coupled_mean(table, loss, amplitude, vctrl, sizing["varactor"]["w_um"], coupling)
+            g_filter = (1 - c_var / coupling) ** 2 / network["filter"]["r"]["ohm"]
+        else:
+            c_var, g_var = varactor_mean(table, node_v, amplitude, vctrl, sizing["varactor"]["w_um"], loss)
+            g_filter = 0.0
         capacitance = (fixed_node + c_var) / 2 + between_c + mim
         omega = 1 / math.sqrt(inductance * capacitance)
         series = tank.resistance(core.temp) + allowance["wire_ohm"] * tank_model.temperature_scale(core.temp, tank.tc1)
         rp_spiral = (omega * inductance) ** 2 / series
         # the table's conductance is at its own frequency, and a channel's loss goes as omega^2
         g_var *= (omega / (2 * math.pi * table.frequency)) ** 2
-        rp_varactor = 2 / g_var
+        rp_varactor = 2 / (g_var + g_filter)
         rp = 1 / (1 / rp_spiral + 1 / rp_varactor)
         swing = min(2 * 4 / math.pi * current * rp, 2 * core.vdd)
         amplitude = swing / 4
@@ -318,6 +412,10 @@ def assemble(spec, pair_fingers, varactor_w, k, tank):
                  "footer_w_um": snap(tail["footer_fingers"] * tail["footer_finger_um"])},
     }
     sizing["tail"].update(size_tail_resistors(spec, k))
+    if "network" in spec:
+        # the bus resistor needs the tuning gain, which complete() finds by hand; until then it is
+        # sized for 1 GHz/V, and it does not move a band run, which holds the bus for its first 115 ns
+        sizing["network"] = gate_network.size_network(spec, sizing["varactor"], 1e9)
     return sizing
 
 
@@ -399,6 +497,21 @@ def growth_constant(spec, sizing, name, vctrl):
                                  "margin": small["margin"], "f_ghz": small["f_ghz"]}
 
 
+GAIN_STEP = 0.1
+
+
+def hand_gain(spec, sizing, tank, reference, name="tt"):
+    """Tuning gain (GHz/V) of each GAIN_STEP segment of vctrl at one corner, by the large-signal hand tank."""
+    corner = CORNERS[name]
+    point = Core(spec, sizing, corner)
+    current = point.static_current(reference.at(name, corner, sizing)[1])
+    steps = int(round(1.2 / GAIN_STEP))
+    frequencies = [tank_at(spec, sizing, tank, point, current, index * GAIN_STEP, name, card="qs")["f_ghz"]
+                   for index in range(steps + 1)]
+    return {f"{index * GAIN_STEP:.1f}-{(index + 1) * GAIN_STEP:.1f}":
+            round((frequencies[index + 1] - frequencies[index]) / GAIN_STEP, 4) for index in range(steps)}
+
+
 def peak_current(spec, sizing, reference):
     """Static core current at ff, 1.26 V, 125 degC with the bias running high (A)."""
     core = Core(spec, sizing, PEAK)
@@ -430,16 +543,19 @@ def size_pairs(spec, tank, reference, pair_fingers, varactor_w, k, progress):
     return pair_fingers
 
 
-def hand_varactor(spec, tank, reference, pair_fingers, varactor_w, k, high_target, low_target, progress):
+HAND_GROUPS = 120
+
+
+def hand_varactor(spec, tank, reference, pair_fingers, k, high_target, low_target, progress):
     """Varactor width with the most band slack at both edges by the hand tank model, in whole groups."""
-    sizing = assemble(spec, pair_fingers, varactor_w, k, tank)
     step = spec["varactor"]["group_fingers"] * spec["varactor"]["finger_w_um"]
+    sizing = assemble(spec, pair_fingers, 3 * step, k, tank)
     statics = {}
     for name, corner in CORNERS.items():
         point = Core(spec, sizing, corner)
         statics[name] = (point, point.static_current(reference.at(name, corner, sizing)[1]))
     best = None
-    for groups in range(3, int(3 * varactor_w / step)):
+    for groups in range(3, HAND_GROUPS + 1):
         trial = assemble(spec, pair_fingers, groups * step, k, tank)
         top, bottom = math.inf, math.inf
         for name, (point, current) in statics.items():
@@ -450,6 +566,22 @@ def hand_varactor(spec, tank, reference, pair_fingers, varactor_w, k, high_targe
             best = (min(top, bottom), trial["varactor"]["w_um"])
     progress(f"sizing: varactor of {best[1]:g} um by hand, band slack {best[0] * 1e3:+.0f} MHz")
     return best[1]
+
+
+START_ROUNDS = 4
+
+
+def start_varactor(spec, tank, reference, k, high_target, low_target, progress):
+    """The trim's first varactor, by hand: the width for the band and the pairs for the margin at that width,
+    in turn from the least pairs until the pairs stay the same, at most START_ROUNDS times."""
+    fingers = int(spec["core"]["fingers_start"])
+    for _ in range(START_ROUNDS):
+        width = hand_varactor(spec, tank, reference, fingers, k, high_target, low_target, progress)
+        following = size_pairs(spec, tank, reference, int(spec["core"]["fingers_start"]), width, k, progress)
+        if following == fingers:
+            break
+        fingers = following
+    return width
 
 
 def static_currents(spec, sizing, reference):
@@ -539,17 +671,13 @@ def size_vco(spec, bias, work, progress=print, trim=True):
     reference = Reference(bias, work)
     core, tail = spec["core"], spec["tail"]
     high_target, low_target = band_targets(spec)
-    varactor_w = float(spec["varactor"]["w_start_um"])
-
     k, step = int(tail["k_start"]), int(tail["k_step"])
-    outcomes, trimmed, passes = {}, {}, []
-    hand_width = None
+    outcomes, trimmed, passes, hands = {}, {}, [], {}
     for attempt in range(PASSES):
-        pair_fingers = size_pairs(spec, tank, reference, int(core["fingers_start"]), varactor_w, k, progress)
-        if hand_width is None:
-            hand_width = hand_varactor(spec, tank, reference, pair_fingers, varactor_w, k,
-                                       high_target, low_target, progress)
-        sizing = assemble(spec, pair_fingers, varactor_w, k, tank)
+        # each pass starts from the hand varactor of its own k, so its pairs and its trim agree
+        hands[k] = start_varactor(spec, tank, reference, k, high_target, low_target, progress)
+        pair_fingers = size_pairs(spec, tank, reference, int(core["fingers_start"]), hands[k], k, progress)
+        sizing = assemble(spec, pair_fingers, hands[k], k, tank)
         if not trim:
             break
         record = {"k": k, "pair_fingers": pair_fingers}
@@ -597,7 +725,7 @@ def size_vco(spec, bias, work, progress=print, trim=True):
             raise SpecError("core: no k tried holds the RF swing at ss and the current: "
                             + "; ".join(f"k = {record['k']}: {STATUS[record['outcome']]}" for record in passes))
         sizing["k_passes"] = passes
-    return complete(spec, sizing, bias, work, tank, reference, hand_width, progress, trim)
+    return complete(spec, sizing, bias, work, tank, reference, hands[sizing["tail"]["k"]], progress, trim)
 
 
 def complete(spec, sizing, bias, work, tank, reference, hand_width, progress=print, trim=True):
@@ -624,6 +752,10 @@ def complete(spec, sizing, bias, work, tank, reference, hand_width, progress=pri
         sizing["band_edges"] = band_edges(frequencies, high_target, low_target, tops=tuple(CORNERS))
         sizing["band_shortfall"] = band_shortfall(sizing["band_edges"])
         progress(f"sizing: band on both cards: {band_text(sizing)}")
+    if "network" in spec:
+        sizing["hand_gain_ghz_per_v"] = hand_gain(spec, sizing, tank, reference)
+        peak = max(abs(value) for value in sizing["hand_gain_ghz_per_v"].values())
+        sizing["network"] = gate_network.size_network(spec, sizing["varactor"], peak * 1e9)
     sizing["rp_ohm"] = sizing["corners"]["tt"]["rp_ohm"]
     sizing["hold_ohm"] = {name: round(hold_resistance(spec, sizing, tank, reference, name, corner), 1)
                           for name, corner in CORNERS.items()}
@@ -658,12 +790,8 @@ def confirm_vco(spec, bias, work, committed, progress=print):
     except (KeyError, TypeError, ValueError) as error:
         raise SpecError(f"the committed record lacks what a confirmation needs ({error})") from None
 
-    # the first pass of the search gives the hand varactor, at tail.k_start and the specification's start width
-    start = float(spec["varactor"]["w_start_um"])
-    first = size_pairs(spec, tank, reference, int(core["fingers_start"]), start, int(tail["k_start"]), progress)
-    hand_width = hand_varactor(spec, tank, reference, first, start, int(tail["k_start"]), high_target, low_target,
-                               progress)
-    pair_fingers = size_pairs(spec, tank, reference, int(core["fingers_start"]), width, k, progress)
+    hand_width = start_varactor(spec, tank, reference, k, high_target, low_target, progress)
+    pair_fingers = size_pairs(spec, tank, reference, int(core["fingers_start"]), hand_width, k, progress)
     if pair_fingers != committed_fingers:
         raise SpecError(f"confirm: the pairs come out at {pair_fingers} fingers at k = {k}, the committed record "
                         f"holds {committed_fingers}")
@@ -700,7 +828,9 @@ class DeadCoreError(SpecError):
         self.case = case
 
 
-BAND_RUN = {"step_ps": 2, "stop_ns": 40, "from_ns": 25, "noise_ps": 10}
+# from the enable edge, as the tune bench runs, measured after the varactor bus is released
+BAND_RUN = {"step_ps": 2, "edge_ns": render.TUNE["edge_ns"], "stop_ns": render.TUNE["settle_ns"] + 16,
+            "from_ns": render.TUNE["settle_ns"], "noise_ps": 10}
 CARDS = ("qs", "rf")
 RF_SWING_CASE = ("ss", 1.2, "rf")
 TRIM_STEPS = 5
@@ -724,7 +854,8 @@ def band_deck(sizing, bias, corner, vctrl, run=BAND_RUN, extra=(), scales=None):
         "* band edge of the VCO core, for the sizing", spice.model_lines(mos, res, res),
         (ROOT / "netlists" / "inductor2.spice").read_text(), render.bias_netlist(bias),
         cells, templates.get_template("vco_top.spice.j2").render(),
-        f"Vdd vdd 0 {vdd}", f"Vdda vdda 0 {vdd}", f"Ven en 0 {vdd}", f"Vctrl vctrl 0 {vctrl}",
+        f"Vdd vdd 0 {vdd}", f"Vdda vdda 0 {vdd}", f"Ven en 0 pulse(0 {vdd} {run['edge_ns']}n 100p 100p 1 2)",
+        f"Vctrl vctrl 0 {vctrl}",
         *[f"Vo{index} ib{index} 0 {vdd - 0.5}" for index in range(bias["branches"])],
         f"Inoise outp outn dc 0 trrandom(2 {run['noise_ps']}p 0 {sigma:.4g} 0)",
         f"Xdut vdd vdda 0 en vctrl outp outn {' '.join(f'ib{index}' for index in range(bias['branches']))} vco_top",

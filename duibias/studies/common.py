@@ -158,9 +158,11 @@ class RfBench:
         future of scale(), which must have been handed to the pool ahead of it."""
         if index is None:
             # the varactor tables stand at the locked corners, so a crossing takes its MOS corner's
-            width = render.load_sizing(render.VCO_SIZING)["varactor"]["w_um"]
+            record = render.load_sizing(render.VCO_SIZING)
             waveform, _, _ = tune_rf.run_reference(self.decks[None], self.header, self.netlist, self.folder,
-                                                   self.corner.mos, width, required=False)
+                                                   self.corner.mos, record["varactor"]["w_um"], required=False,
+                                                   network=record.get("network"),
+                                                   devices=record["varactor"]["devices"])
             return waveform
         scaled.result()
         (waveform,) = tune_rf.run_points([(self.decks[index], self.rf)], self.header, self.folder, 1)
