@@ -115,12 +115,12 @@ The varactors' gates no longer sit on the tank nodes. Each side's varactor group
 ========================  ==================================================================================
 part                      shipped (``netlists/vco.json``, ``network``)
 ========================  ==================================================================================
-coupling                  one cap_cmim a group, NETWORK_COUPLING
-bus resistor              NETWORK_BIAS
-filter                    NETWORK_FILTER
-hold switch               sg13_lv_nmos NETWORK_SWITCH, L = 0.13 um, from the hold node to ``vss``
-hold delay                NETWORK_DELAY
-bus                       NETWORK_BUS
+coupling                  one cap_cmim a group, 7.78 by 7.78 um, 92.0 fF, 38 a side (3.50 pF)
+bus resistor              rhigh 0.5 um wide, 15 bodies of 98.65 um in one serpentine (``b=14``), 4.82 MOhm at tt
+filter                    rhigh 1 by 1.92 um (3.0 kOhm) from the bus to the hold node, cap_cmim 11.18 um square (189 fF) to ``vss``
+hold switch               sg13_lv_nmos 4 um in two fingers, L = 0.13 um, from the hold node to ``vss``
+hold delay                rhigh 0.5 by 370.5 um (1.2 MOhm) from ``en`` into a 5.30 um cap_cmim (42.9 fF), one inverter
+bus                       4.39 pF each, R C 21.1 us, hold time constant 17.5 ns by hand
 ========================  ==================================================================================
 
 The coupling capacitor is five times the group's largest capacitance (``network.coupling_ratio``), so the bus follows the tank node with a divider of about 0.85. The bus resistor is sized for its own noise. Above the bus pole its noise density is 4kT / (R (2 pi f C)^2), C being the bus's whole capacitance, and it modulates the frequency with the tuning gain K. Each bus moves half the tank with K / 2, so the two sides give L(f) = K^2 kT / (4 pi^2 R C^2 f^4). The sizing takes the hand tuning curve at tt (``hand_gain_ghz_per_v``), its steepest segment, and the least R for which this lies 10 dB under the -100 dBc/Hz phase-noise row at 1 MHz, or the plan's 1 MOhm (K / 1 GHz/V)^2 where that is larger.
@@ -130,7 +130,7 @@ Hold switch and delay
 
 At the enable edge the tank's common mode falls from ``vdd`` to about 0.75 V, and as the amplitude builds it rises again by 50 to 80 mV. The coupling capacitors carry both steps onto the bus, where they would decay with the bus's R C of about 12 us. A switch therefore holds each bus at ``vss`` while ``en`` is low and for a fixed delay after the edge. It sits behind the filter resistor, on the hold node, where a cap_cmim divides the bus swing by omega R C = 26 (``network.filter_attenuation``). On the bus itself the swing would take its drain about 0.35 V below ``vss`` every cycle, so an off NMOS would conduct on each negative half cycle and pull the bias (review finding 40). The filter branch loads the bus with about 1/R at the band, which the hand tank counts in the start-up margin.
 
-``hold`` is the output of an inverter whose input, ``ramp``, charges from ``en`` through a 1.2 MOhm rhigh into a cap_cmim. While ``en`` is low, an NMOS on ``enb`` keeps ``ramp`` empty, so a short off time re-arms the full delay. The hold lasts about 1.1 R C, which is DELAY_TIMES. The tune, tune_rf and band-trim runs start with ``en`` low, raise it at 1 ns and measure from 66 ns, after the release at every locked corner. The hold is short next to the bias's own settling, so the release freezes on the bus whatever common-mode step is still to come. How much that moves the top of the band at ff is measured in ``doc/varactor_bus.rst`` against a hold four times as long.
+``hold`` is the output of an inverter whose input, ``ramp``, charges from ``en`` through a 1.2 MOhm rhigh into a cap_cmim. While ``en`` is low, an NMOS on ``enb`` keeps ``ramp`` empty, so a short off time re-arms the full delay. The hold lasts about 1.1 R C, which is 58.9 ns at tt, 62.6 ns at ss, 48.5 ns at ff and 33.7 ns at ff, 1.26 V, 125 degC (``doc/varactor_bus.rst``). The tune, tune_rf and band-trim runs start with ``en`` low, raise it at 1 ns and measure from 66 ns, after the release at every locked corner. The hold is short next to the bias's own settling, so the release freezes on the bus whatever common-mode step is still to come. How much that moves the top of the band at ff is measured in ``doc/varactor_bus.rst`` against a hold four times as long.
 
 The hold level is ``vss`` and the bus settles a few mV higher, by the varactors' gate current through the bus resistor. Where that current is largest, at ``vctrl`` 1.2 V, the varactors are in full inversion and the tuning gain is nearly zero, so the two levels give the same frequency within the figures of ``doc/varactor_bus.rst``.
 
@@ -238,7 +238,7 @@ The 2 ps step reads both edges low, the bottom by 6.4 MHz as review finding 36 f
 Sign-off figures
 ----------------
 
-The figures below are from ``signoff run signoff/duibias.toml -j 6`` on a copy of the tree that became commit NETCOMMIT, on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff keeps each row open in ``signoff/pending`` even where the schematic meets it. The column "k = 62" is the core with its gates on the tank, from the clean-clone CI run of commit d156326 (``taskset -c 0,1``). ``make plots`` draws the tuning curves from the last run.
+The figures below are from ``signoff run signoff/duibias.toml -j 6`` on a copy of the tree that became commit df9e90f, on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff keeps each row open in ``signoff/pending`` even where the schematic meets it. The column "k = 62" is the core with its gates on the tank, from the clean-clone CI run of commit d156326 (``taskset -c 0,1``). ``make plots`` draws the tuning curves from the last run.
 
 =================== ============================ ============================ ===================
 figure              tt / ss / ff, network        tt / ss / ff, k = 62         row
@@ -370,7 +370,7 @@ The first version of the test took tau as C_diff/G, which is the time constant o
 Crossings
 ~~~~~~~~~
 
-``python3 -m duibias.studies.vco_crossings`` runs ``tune``, ``tune_rf`` and the three ``startup`` decks at every crossing of the plan, on the schematic, and writes the table of the crossing notes. On commit f3c7359, which holds the record before the band runs took the tune bench's noise (k = 64 and 163.2 um of varactor against the k = 61 record of commit d7b3342 with 164.0 um), the core starts at every crossing and every ``vctrl`` point, within 39.6 ns at worst (ss, 1.14 V, -40 degC), and oscillates on the RF card everywhere with at least 0.84 Vpp. The band does not hold at three crossings. At ss, 1.14 V and -40 degC the bottom edge is 7.175 GHz, 85 MHz over the row, and at ff and 125 degC the top edge is 7.473 GHz at 1.14 V and 7.453 GHz at 1.26 V, 47 and 67 MHz under it. Cooling ss moves its bottom edge up by 198 MHz (from 6.977 GHz) and heating ff moves its top edge down by 85 MHz (from 7.538 GHz), while the locked corners leave 18 to 43 MHz at the edges. Covering the crossings would need more tuning range, which the capacitance budget does not have, so the misses are listed rather than mended. At ff and 125 degC the core also draws 2.179 mA (1.26 V) and 2.010 mA (1.14 V) while it oscillates, over the 2.0 mA row, and ``tune_rf``'s low end lies outside its 1 % check at four of the five crossings, as it then did at tt and ff against a lossless reference. Each is listed in ``signoff/pending``.
+``python3 -m duibias.studies.vco_crossings`` runs ``tune``, ``tune_rf`` and the three ``startup`` decks at every crossing of the plan, on the schematic, and writes the table of the crossing notes. On the k = 99 record with the varactor network (the tree of commit abf5c5a with the changes that became df9e90f), the band of ``tune`` holds at every crossing, from 6.564 to 6.833 GHz at the bottom and 7.767 to 8.250 GHz at the top, where the k = 64 record missed it at three crossings by up to 85 MHz. The core starts at every crossing within 52.4 ns (ss, 1.14 V, -40 degC). ``tune_rf`` does not oscillate at ss, 1.14 V, -40 degC with ``vctrl`` at 0.6 V, where the varactor's channel is lossiest in the middle of its step, and at ff and 125 degC the core draws 2.653 mA (1.14 V) and 3.051 mA (1.26 V) while it oscillates, over the 2.0 mA row, because k is now the greatest under the row at the locked corners. Each is listed in ``signoff/pending``.
 
 Power-down
 ~~~~~~~~~~
@@ -397,15 +397,15 @@ Two faults of the plan are held against the VCO rows, each by two ``[[fault]]`` 
 =======================  ========================  ==============  ==============  ==============
 fault                    row                       tt              ss              ff
 =======================  ========================  ==============  ==============  ==============
-none                     ``swing``                 1.493 Vpp       1.240 Vpp       1.606 Vpp
-R_T doubled              ``swing``                 1.347 Vpp       1.034 Vpp       1.484 Vpp
-none                     ``tail_current``          0.52 %          1.17 %          1.47 %
-R_T doubled              ``tail_current``          15.41 %         11.58 %         17.82 %
-none                     ``startup``               20.99 ns        29.83 ns        15.89 ns
-start-up leg removed     ``startup``               264.17 ns       180.43 ns       358.09 ns
+none                     ``swing``                 1.859 Vpp       1.446 Vpp       2.013 Vpp
+R_T doubled              ``swing``                 1.616 Vpp       1.222 Vpp       1.789 Vpp
+none                     ``tail_current``          1.61 %          6.01 %          1.28 %
+R_T doubled              ``tail_current``          13.58 %         3.36 %          20.74 %
+none                     ``startup``               29.95 ns        40.95 ns        23.29 ns
+start-up leg removed     ``startup``               260.93 ns       176.16 ns       300 ns
 =======================  ========================  ==============  ==============  ==============
 
-The doubled R_T lowers the ss swing by 17 %, not the third the plan expected, which leaves it 234 mV over the 0.8 Vpp row. The swing entry therefore survives at every corner and is listed, while ``tail_current`` catches the fault everywhere. Without its start-up leg the bias still starts from leakage, fastest at ss where it is hot, so ``startup`` catches that fault at tt and ff but not at ss. ``bias_settle`` catches it at every corner.
+The doubled R_T lowers the ss swing by 15 %, which leaves it 422 mV over the 0.8 Vpp row, so the swing entry survives at every corner and is listed. ``tail_current`` catches the fault at tt and ff. At ss the unfaulted core already reads 6.01 % against the hand value, over the row, so signoff counts the entry as catching nothing, and with the fault ss reads 3.36 %, because the fault moves the static current towards the low hand value; both are listed (``duibias:faults:tail_resistor_doubled_current``, ``misses:tail_resistor_doubled_current_ss``). On the k = 62 core the entry caught the fault at every corner (15.41, 11.58 and 17.82 %). Without its start-up leg the bias still starts from leakage, fastest at ss where it is hot, so ``startup`` catches that fault at tt and ff but not at ss. ``bias_settle`` catches it at every corner.
 
 Studies outside CI
 ------------------

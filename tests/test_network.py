@@ -175,3 +175,15 @@ def test_hand_noise_on_the_bus():
     record = {"bias": {"ohm": 4e6}, "bus_pf": 2.9}
     expected = 4 * 1.380649e-23 * 300.15 / (4e6 * (2 * math.pi * 1e6 * 2.9e-12) ** 2)
     assert varactor_bus.hand_noise(record) == pytest.approx(expected, rel=1e-12)
+
+
+def test_hand_gain_of_the_record_gives_its_bus_resistor(tmp_path):
+    record = render.load_sizing(render.VCO_SIZING)
+    tank = core.tank_model.design(SPEC)
+    reference = core.Reference(render.load_sizing(), tmp_path)
+    gains = core.hand_gain(SPEC, record, tank, reference)
+    assert len(gains) == 12 and all(value < 0 for value in gains.values())
+    assert gains == record["hand_gain_ghz_per_v"]
+    peak = max(abs(value) for value in gains.values())
+    assert record["network"]["gain_ghz_per_v"] == pytest.approx(peak, abs=1e-4)
+    assert network.size_network(SPEC, record["varactor"], peak * 1e9) == record["network"]
