@@ -110,7 +110,7 @@ Every kit MOS line of the rendered netlists carries ``pre_layout=1`` explicitly,
 Varactor bias network
 ---------------------
 
-The varactors' gates no longer sit on the tank nodes. Each side's varactor groups hang on one bus (``busp``, ``busn``), and each group's gate is coupled to its tank node by its own cap_cmim with the top plate on the tank. The bus is biased at ``vss`` through a filter resistor into the hold node (``holdp``, ``holdn``) and one rhigh serpentine from there to ``vss``. With its gate near 0 V, the varactor inverts once ``vctrl`` passes about 0.4 V, so its capacitance step lies in the middle of the control range instead of above 0.9 V, and the whole ratio of the device is used. The band then needs a smaller varactor, and the capacitance it frees lets the pairs carry more current for the start-up margin.
+The varactors' gates no longer sit on the tank nodes. Each side's varactor groups hang on one bus (``busp``, ``busn``), and each group's gate is coupled to its tank node by its own cap_cmim with the top plate on the tank. The bus is biased at ``vss`` through a filter resistor into the hold node (``holdp``, ``holdn``) and one rhigh serpentine from there to ``vss``. With its gate near 0 V, the varactor inverts once ``vctrl`` passes about 0.4 V, so its capacitance step lies in the middle of the control range instead of above 0.9 V, and the whole ratio of the device is used. The band then has range to spare, and the sizing's trim spends it on a balanced band with a larger varactor than the k = 62 core's (see "Start-up margin").
 
 ========================  ==================================================================================
 part                      shipped (``netlists/vco.json``, ``network``)
@@ -123,16 +123,16 @@ hold delay                rhigh 0.5 by 370.5 um (1.2 MOhm) from ``en`` into a 5.
 bus                       4.39 pF each, R C 21.1 us, hold time constant 17.5 ns by hand
 ========================  ==================================================================================
 
-The coupling capacitor is five times the group's largest capacitance (``network.coupling_ratio``), so the bus follows the tank node with a divider of about 0.85. The bus resistor is sized for its own noise. Above the bus pole its noise density is 4kT / (R (2 pi f C)^2), C being the bus's whole capacitance, and it modulates the frequency with the tuning gain K. Each bus moves half the tank with K / 2, so the two sides give L(f) = K^2 kT / (4 pi^2 R C^2 f^4). The sizing takes the hand tuning curve at tt (``hand_gain_ghz_per_v``), its steepest segment, and the least R for which this lies 10 dB under the -100 dBc/Hz phase-noise row at 1 MHz, or the plan's 1 MOhm (K / 1 GHz/V)^2 where that is larger.
+The coupling capacitor is five times the group's largest capacitance (``network.coupling_ratio``), so the bus follows the tank node with a divider of 0.8 to 0.9, depending on how far the varactors are inverted. The bus resistor is sized for its own noise. Above the bus pole its noise density is 4kT / (R (2 pi f C)^2), C being the bus's whole capacitance, and it modulates the frequency with the tuning gain K. Each bus moves half the tank with K / 2, so the two sides give L(f) = K^2 kT / (4 pi^2 R C^2 f^4). The sizing takes the hand tuning curve at tt (``hand_gain_ghz_per_v``), its steepest segment, and the least R for which this lies 10 dB under the -100 dBc/Hz phase-noise row at 1 MHz, or the plan's 1 MOhm (K / 1 GHz/V)^2 where that is larger.
 
 Hold switch and delay
 ~~~~~~~~~~~~~~~~~~~~~
 
-At the enable edge the tank's common mode falls from ``vdd`` to about 0.75 V, and as the amplitude builds it rises again by 50 to 80 mV. The coupling capacitors carry both steps onto the bus, where they would decay with the bus's R C of about 12 us. A switch therefore holds each bus at ``vss`` while ``en`` is low and for a fixed delay after the edge. It sits behind the filter resistor, on the hold node, where a cap_cmim divides the bus swing by omega R C = 26 (``network.filter_attenuation``). On the bus itself the swing would take its drain about 0.35 V below ``vss`` every cycle, so an off NMOS would conduct on each negative half cycle and pull the bias (review finding 40). The filter branch loads the bus with about 1/R at the band, which the hand tank counts in the start-up margin.
+At the enable edge the tank's common mode falls from ``vdd`` to about 0.75 V, and as the amplitude builds it rises again by 50 to 80 mV. The coupling capacitors carry both steps onto the bus, where they would decay with the bus's R C of about 21 us. A switch therefore holds each bus at ``vss`` while ``en`` is low and for a fixed delay after the edge. It sits behind the filter resistor, on the hold node, where a cap_cmim divides the bus swing by omega R C = 26 (``network.filter_attenuation``). On the bus itself the swing would take its drain about 0.35 V below ``vss`` every cycle, so an off NMOS would conduct on each negative half cycle and pull the bias (review finding 40). The filter branch loads the bus with about 1/R at the band, which the hand tank counts in the start-up margin.
 
 ``hold`` is the output of an inverter whose input, ``ramp``, charges from ``en`` through a 1.2 MOhm rhigh into a cap_cmim. While ``en`` is low, an NMOS on ``enb`` keeps ``ramp`` empty, so a short off time re-arms the full delay. The hold lasts about 1.1 R C, which is 58.9 ns at tt, 62.6 ns at ss, 48.5 ns at ff and 33.7 ns at ff, 1.26 V, 125 degC (``doc/varactor_bus.rst``). The tune, tune_rf and band-trim runs start with ``en`` low, raise it at 1 ns and measure from 66 ns, after the release at every locked corner. The hold is short next to the bias's own settling, so the release freezes on the bus whatever common-mode step is still to come. How much that moves the top of the band at ff is measured in ``doc/varactor_bus.rst`` against a hold four times as long.
 
-The hold level is ``vss`` and the bus settles a few mV higher, by the varactors' gate current through the bus resistor. Where that current is largest, at ``vctrl`` 1.2 V, the varactors are in full inversion and the tuning gain is nearly zero, so the two levels give the same frequency within the figures of ``doc/varactor_bus.rst``.
+The hold level is ``vss``, and the bus settles higher by the varactors' gate current through the bus resistor: with the core at rest 12 to 42 mV at the locked corners and 50 mV at ff, 1.26 V, 125 degC with ``vctrl`` at 1.2 V, where the varactors are fully inverted and the gain is under 0.1 GHz/V, and 0.8 to 4.4 mV at 0.6 V, where 4.4 mV at about 2 GHz/V is 9 MHz, 0.13 %. ``doc/varactor_bus.rst`` gives each corner. The band benches measure before the bus has moved from the hold level, because its R C is 21 us.
 
 Start-up margin
 ---------------

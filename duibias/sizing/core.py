@@ -547,25 +547,44 @@ HAND_GROUPS = 120
 
 
 def hand_varactor(spec, tank, reference, pair_fingers, k, high_target, low_target, progress):
-    """Varactor width with the most band slack at both edges by the hand tank model, in whole groups."""
+    """Varactor width with the most band slack at both edges by the hand tank model, in whole groups.
+
+    The top's slack falls and the bottom's rises as the varactor grows, so the least of the two is
+    largest where they cross, which a bisection on their difference finds between 3 and HAND_GROUPS.
+    """
     step = spec["varactor"]["group_fingers"] * spec["varactor"]["finger_w_um"]
     sizing = assemble(spec, pair_fingers, 3 * step, k, tank)
     statics = {}
     for name, corner in CORNERS.items():
         point = Core(spec, sizing, corner)
         statics[name] = (point, point.static_current(reference.at(name, corner, sizing)[1]))
-    best = None
-    for groups in range(3, HAND_GROUPS + 1):
-        trial = assemble(spec, pair_fingers, groups * step, k, tank)
-        top, bottom = math.inf, math.inf
-        for name, (point, current) in statics.items():
-            point.sizing = trial
-            top = min(top, tank_at(spec, trial, tank, point, current, 0.0, name)["f_ghz"] - high_target)
-            bottom = min(bottom, low_target - tank_at(spec, trial, tank, point, current, 1.2, name)["f_ghz"])
-        if best is None or min(top, bottom) > best[0]:
-            best = (min(top, bottom), trial["varactor"]["w_um"])
-    progress(f"sizing: varactor of {best[1]:g} um by hand, band slack {best[0] * 1e3:+.0f} MHz")
-    return best[1]
+    slacks = {}
+
+    def slack(groups):
+        if groups not in slacks:
+            trial = assemble(spec, pair_fingers, groups * step, k, tank)
+            top, bottom = math.inf, math.inf
+            for name, (point, current) in statics.items():
+                point.sizing = trial
+                top = min(top, tank_at(spec, trial, tank, point, current, 0.0, name)["f_ghz"] - high_target)
+                bottom = min(bottom, low_target - tank_at(spec, trial, tank, point, current, 1.2, name)["f_ghz"])
+            slacks[groups] = (top, bottom, trial["varactor"]["w_um"])
+        return slacks[groups]
+
+    low, high = 3, HAND_GROUPS
+    if slack(low)[0] < slack(low)[1]:
+        high = low
+    elif slack(high)[0] >= slack(high)[1]:
+        low = high
+    while high - low > 1:
+        middle = (low + high) // 2
+        top, bottom, _ = slack(middle)
+        low, high = (middle, high) if top >= bottom else (low, middle)
+    # ties go to the fewer groups, as a scan from 3 upwards keeps the first
+    best = max(sorted({low, high}), key=lambda groups: (min(slack(groups)[:2]), -groups))
+    top, bottom, width = slack(best)
+    progress(f"sizing: varactor of {width:g} um by hand, band slack {min(top, bottom) * 1e3:+.0f} MHz")
+    return width
 
 
 START_ROUNDS = 4
