@@ -276,12 +276,13 @@ The plan's seventh round (findings 32 to 41) read the ``tune_rf`` bench, the ban
 34 At k = 61 no re-centring holds both cards' edges, and   The trim takes at each corner the higher bottom and the lower    tests/test_core.py on the edge choice (both orders, 0.1
    the trim read the bottom from the wrong card at ss.     top of the two cards. k is the greatest that holds both bands,   MHz either side, a missing corner or card) and on the k
                                                            the RF swing at ss and the current; where none does, the least   search with faked runs; netlists/vco.json ``band_edges``
-                                                           shortfall is shipped and recorded. The record is k = 62, 38.1    and ``band_shortfall``; misses:vco_band_both_cards. The
-                                                           MHz short at the ff top on the signed-off card and 33.5 MHz at   missing range comes from the issue "VCO tuning centred in
+                                                           shortfall is shipped and recorded. The record is k = 62, 38.1    and ``band_shortfall``; misses:vco_band_both_cards until the
+                                                           MHz short at the ff top on the signed-off card and 33.5 MHz at   missing range came from the issue "VCO tuning centred in
                                                            the tt bottom on the RF card.                                    the control range".
-35 pytest runs in one process before signoff, so CI's      Not built in this repair.                                        The issue "Repair: CI within the specification's 60
-   serial part takes about 19 of the 60 minutes on two                                                                      minutes on a two-core machine".
-   cores.
+35 pytest runs in one process before signoff, so CI's      pytest runs one worker a core (pytest-xdist), with the tests     The two-core clean-clone runs in the README, "CI time".
+   serial part takes about 19 of the 60 minutes on two     that share an expensive fixture grouped; KLU, startup at 300 ns
+   cores.                                                  and 3 ps, and a sizing rebuild that confirms the committed trim;
+                                                           .ci/run prints each step's wall and CPU time.
 36 The 2 ps step reads the tt bottom 6.4 MHz under a 1 ps  Measured at tt: 2 ps reads the bottom 6.42 MHz and the top 8.02   A one-off run outside the tree, recorded in the VCO core
    run, a fifth of the bottom's margin.                    MHz under 1 ps, with the swing within 0.26 %. The bench keeps    notes, "Simulator step". The sizing's 30 MHz edge margin
                                                            2 ps and the sizing's edge margin carries the difference.        names the step's share.

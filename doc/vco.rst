@@ -238,7 +238,7 @@ The 2 ps step reads both edges low, the bottom by 6.4 MHz as review finding 36 f
 Sign-off figures
 ----------------
 
-The figures below are from ``signoff run signoff/duibias.toml -j 6`` on a copy of the tree that became commit df9e90f, on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff keeps each row open in ``signoff/pending`` even where the schematic meets it. The column "k = 62" is the core with its gates on the tank, from the clean-clone CI run of commit d156326 (``taskset -c 0,1``). ``make plots`` draws the tuning curves from the last run.
+The figures below are from ``signoff run signoff/duibias.toml`` in ``.ci/run`` on a clean clone of commit 5b9a6dc (``taskset -c 2-7``), which gave every figure of an earlier ``signoff run -j 6`` on a copy of the tree of df9e90f to the last digit, on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff keeps each row open in ``signoff/pending`` even where the schematic meets it. The column "k = 62" is the core with its gates on the tank, from the clean-clone CI run of commit d156326 (``taskset -c 0,1``). ``make plots`` draws the tuning curves from the last run.
 
 =================== ============================ ============================ ===================
 figure              tt / ss / ff, network        tt / ss / ff, k = 62         row
@@ -410,7 +410,7 @@ The doubled R_T lowers the ss swing by 15 %, which leaves it 422 mV over the 0.8
 Studies outside CI
 ------------------
 
-The pre-layout and spiral-Q studies below, like the crossings, ran on the record before the band runs of the sizing took the ``tune`` bench's noise (review finding R2). That record held k = 64 and 163.2 um of varactor, against the k = 61 record of commit d7b3342 with 164.0 um, and ``tune`` put its band edges 12 to 15 MHz lower (the top at ff 7.538 against 7.553 GHz, the bottom at tt 7.047 against 7.059 GHz). The studies were not run again on the k = 61 or the k = 62 record. Each section names the commit it ran on.
+The pre-layout and spiral-Q studies below ran on the record before the band runs of the sizing took the ``tune`` bench's noise (review finding R2), with the varactor gates on the tank. That record held k = 64 and 163.2 um of varactor, against the k = 61 record of commit d7b3342 with 164.0 um, and ``tune`` put its band edges 12 to 15 MHz lower (the top at ff 7.538 against 7.553 GHz, the bottom at tt 7.047 against 7.059 GHz). The studies were not run again on the k = 61, k = 62 or k = 99 record. Each section names the commit it ran on.
 
 Pre-layout capacitance
 ----------------------

@@ -32,19 +32,19 @@ Smaller steps are `make size`, `make render`, `make layout`, `make tables`, `mak
 
 ## CI time
 
-`.ci/run` prints the wall and CPU time (user plus system, children included) of each of its steps. The table is a clean clone of commit d156326, the DC-coupled k = 62 core before the varactor network, run as `HOME= CI=true taskset -c 0,1 bash .ci/run` under GNU time on this machine (two cores of eight).
+`.ci/run` prints the wall and CPU time (user plus system, children included) of each of its steps. The table holds three runs on clean clones on this machine under GNU time, each `HOME= CI=true taskset -c ... bash .ci/run`: commit d156326 (the DC-coupled k = 62 core) and commit df9e90f (the varactor network, k = 99) on two cores, and commit 5b9a6dc (df9e90f with the hand varactor found by bisection) on six.
 
-| step | wall (s) | CPU (s) |
-|---|---|---|
-| install | 1.7 | 1.5 |
-| render and layout | 13.8 | 13.9 |
-| tables | 6.3 | 10.5 |
-| sizing rebuild | 172.0 | 329.8 |
-| pytest | 308.1 | 614.6 |
-| signoff run | 2089.2 | 3937.5 |
-| whole run | 2591 (43 min 11 s) | 4908 (81.8 min) |
+| step | d156326, 2 cores: wall / CPU (s) | df9e90f, 2 cores: wall / CPU (s) | 5b9a6dc, 6 cores: wall / CPU (s) |
+|---|---|---|---|
+| install | 1.7 / 1.5 | 1.7 / 1.7 | 2.0 / 1.9 |
+| render and layout | 13.8 / 13.9 | 15.2 / 15.3 | 19.1 / 20.1 |
+| tables | 6.3 / 10.5 | 9.7 / 15.7 | 12.5 / 23.3 |
+| sizing rebuild | 172.0 / 329.8 | 483.7 / 881.6 | 158.8 / 741.0 |
+| pytest | 308.1 / 614.6 | 469.8 / 885.5 | 178.8 / 792.1 |
+| signoff run | 2089.2 / 3937.5 | 2928.4 / 5574.4 | 1234.4 / 5523.4 |
+| whole run | 2591 (43 min 11 s) / 4908 (81.8 min) | 3908 (65 min 8 s) / 7374 (122.9 min) | 1606 (26 min 46 s) / 7102 (118.4 min) |
 
-Inside `signoff run` the spec check took 1067 s and the faults 1022 s of wall time. That run ended in `SIGNOFF FAIL` on the lock, because `signoff/pending` held a row that the locked list does not allow; the row was taken out in the next commit. The figures of the network's commit are in the closing note of its issue and below once measured.
+The d156326 run met the CI budget (50 minutes of wall time and 85 minutes of CPU on two cores) but ended in `SIGNOFF FAIL` on the lock, because `signoff/pending` held a row that the locked list does not allow; the next commit took it out. With the varactor network CI misses the budget and the specification's 60 minutes on two cores: every band transient now starts with `en` low and runs through the bus's hold, so a `tune` and `tune_rf` point runs 86 ns instead of 60 ns and a band run of the sizing 82 ns instead of 40 ns, while `startup` is unchanged. Inside `signoff run` on two cores the spec check took 1567 s and the faults 1361 s. This is open; the levers not yet taken are a faster hold path that releases the bus earlier and a shorter measurement start, the band runs of the sizing's confirmation, and pytest's own band runs.
 
 ## State
 
