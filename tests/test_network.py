@@ -95,9 +95,9 @@ def test_coupled_varactor_is_the_series_pair_at_rest():
     assert node == pytest.approx(coupling * alone / (coupling + alone), rel=1e-9)
     assert conductance == pytest.approx(g_alone * (coupling / (coupling + alone)) ** 2, rel=1e-9)
     assert bus == 0.0
-    # the filter resistor adds its own conductance through the same divider
-    _, with_filter, _ = core.coupled_mean(table, loss, 0.0, 1.2, 148.1, coupling, filter_ohm=3000.0)
-    assert with_filter - conductance == pytest.approx((coupling / (coupling + alone)) ** 2 / 3000.0, rel=1e-9)
+    # the filter resistor loads the node through the same divider
+    assert core.filter_conductance(3000.0, node, coupling) == pytest.approx(
+        (coupling / (coupling + alone)) ** 2 / 3000.0, rel=1e-9)
 
 
 def test_pair_capacitance_of_the_drawn_devices_is_less_than_the_tables():

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from duibias import measure, render, tune_rf, varactor
-from duibias.sizing.core import coupled_mean
+from duibias.sizing.core import coupled_mean, filter_conductance
 from duibias.studies.common import Crossing, cells, corner_lines
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -85,13 +85,12 @@ def test_coupled_gates_load_the_tank_less():
 
 def test_coupled_resistor_against_the_divider_by_hand():
     signed_off, rf = varactor.load("tt"), varactor.load("tt", card="rf")
-    _, conductance, _ = coupled_mean(signed_off, rf, 0.2, 1.2, WIDTH, DEVICES * 91.8e-15)
+    node, conductance, _ = coupled_mean(signed_off, rf, 0.2, 1.2, WIDTH, DEVICES * 91.8e-15)
     at_table = signed_off.frequency / 1e9
     assert tune_rf.loss_resistance("tt", WIDTH, 0.8, 0.6, at_table, network=NETWORK,
                                    devices=DEVICES) == pytest.approx(2 / conductance, rel=1e-9)
     # the filter resistor is in the reference's own netlist, so it stays out of the added loss
-    _, with_filter, _ = coupled_mean(signed_off, rf, 0.2, 1.2, WIDTH, DEVICES * 91.8e-15, filter_ohm=2998.8)
-    assert with_filter > 1.2 * conductance
+    assert filter_conductance(2998.8, node, DEVICES * 91.8e-15) > 0.2 * conductance
     lower = tune_rf.loss_resistance("tt", WIDTH, 0.8, 0.6, 0.9 * at_table, network=NETWORK, devices=DEVICES)
     assert lower * conductance / 2 == pytest.approx(1 / 0.81, rel=1e-9)
 

@@ -311,22 +311,25 @@ def varactor_mean(table, node, amplitude, vctrl, width_um, loss=None):
     return float(np.mean(capacitance)), float(np.mean(omega * capacitance / np.asarray(loss.quality(gate, vctrl))))
 
 
-def coupled_mean(table, loss, node_amplitude, vctrl, width_um, coupling_f, bus_v=0.0, filter_ohm=None, rounds=3):
+def coupled_mean(table, loss, node_amplitude, vctrl, width_um, coupling_f, bus_v=0.0, rounds=3):
     """Capacitance and conductance at the tank node of one side's varactors behind their coupling capacitors.
 
     The bus swings by the capacitive divider Cc / (Cc + Cv) of the node's amplitude, around
     bus_v. For a Q well above one, Cc in series with Cv || G gives Cc Cv / (Cc + Cv) and
-    G (Cc / (Cc + Cv))^2 at the node. The filter resistor loads the bus with 1/R, because its
-    capacitor is nearly a short at the band. Returns the node's capacitance and conductance,
-    and the bus's amplitude.
+    G (Cc / (Cc + Cv))^2 at the node. Returns the node's capacitance and conductance, and the
+    bus's amplitude.
     """
     divider = 1.0
     for _ in range(rounds):
         c_var, g_var = varactor_mean(table, bus_v, divider * node_amplitude, vctrl, width_um, loss)
         divider = coupling_f / (coupling_f + c_var)
-    if filter_ohm:
-        g_var += 1 / filter_ohm
     return coupling_f * c_var / (coupling_f + c_var), g_var * divider ** 2, divider * node_amplitude
+
+
+def filter_conductance(filter_ohm, node_f, coupling_f):
+    """The filter branch's load at the tank node: 1/R on the bus, because its capacitor is nearly a short at
+    the band, through the coupling divider, which node_f (the coupled varactors' C at the node) gives."""
+    return (1 - node_f / coupling_f) ** 2 / filter_ohm
 
 
 def tank_at(spec, sizing, tank, core, current, vctrl, corner_name, rounds=6, card="rf"):
@@ -353,7 +356,7 @@ def tank_at(spec, sizing, tank, core, current, vctrl, corner_name, rounds=6, car
         if network:
             coupling = sizing["varactor"]["devices"] * network["coupling"]["c_ff"] * 1e-15
             c_var, g_var, _ = coupled_mean(table, loss, amplitude, vctrl, sizing["varactor"]["w_um"], coupling)
-            g_filter = (1 - c_var / coupling) ** 2 / network["filter"]["r"]["ohm"]
+            g_filter = filter_conductance(network["filter"]["r"]["ohm"], c_var, coupling)
         else:
             c_var, g_var = varactor_mean(table, node_v, amplitude, vctrl, sizing["varactor"]["w_um"], loss)
             g_filter = 0.0
