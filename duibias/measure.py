@@ -342,28 +342,28 @@ def settle_from_edge(time, difference, edge, hold=40e-9, band=0.1, floor=0.4, cy
     return float(starts[index] + fraction * (starts[index + 1] - starts[index]) - edge)
 
 
-def frequency_settle_from_edge(time, difference, edge, hold=40e-9, band=1e-3, floor=0.4, cycles=100, window=20):
+def frequency_settle_from_edge(time, difference, edge, hold=40e-9, band=1e-3, floor=0.4, cycles=100, window=20,
+                               final=None):
     """Seconds from `edge` until the frequency averaged over `window` cycles stays within `band` of its final value.
 
-    The final value is the mean frequency of the whole cycles that start in the
-    last `hold`. Each average runs between rising crossings `window` cycles
-    apart and is dated at its later crossing, when a counter would read it. A
-    core that never started by the rule of settle_from_edge, or whose last
-    average lies outside the band, returns the whole run after the edge.
+    The final value is `final`, the settled frequency, or without it the mean
+    frequency of the whole cycles that start in the last `hold`. Each average
+    runs between rising crossings `window` cycles apart and is dated at its
+    later crossing, when a counter would read it. A core that never started by
+    the rule of settle_from_edge, or whose last average lies outside the band,
+    returns the whole run after the edge.
     """
     if not time[0] <= edge < time[-1]:
         raise MeasureError(f"edge at {edge * 1e9:g} ns lies outside the run")
     length = time[-1] - edge
-    starts, amplitudes = cycle_amplitudes(time, difference, edge)
-    last = starts >= time[-1] - hold
-    if np.count_nonzero(last) < cycles or float(np.mean(amplitudes[last])) < floor:
+    if not alive_at_end(time, difference, edge, hold, floor, cycles):
         return length
 
     crossings = rising_crossings(time, difference, edge)
-    tail = crossings[crossings >= time[-1] - hold]
-    final = (tail.size - 1) / (tail[-1] - tail[0])
-    ends = crossings[window:]
-    averages = window / (ends - crossings[:-window])
+    if final is None:
+        tail = crossings[crossings >= time[-1] - hold]
+        final = (tail.size - 1) / (tail[-1] - tail[0])
+    ends, averages = window_averages(crossings, window)
     outside = np.abs(averages / final - 1) > band
     if not outside.any():
         return float(ends[0] - edge)
@@ -373,17 +373,69 @@ def frequency_settle_from_edge(time, difference, edge, hold=40e-9, band=1e-3, fl
     return float(ends[index + 1] - edge)
 
 
-def measure_startup(paths, settings):
-    """t_settle_ns and f_settle_ns of each vctrl point and the worst of each, with unsettled points named on stderr.
+def alive_at_end(time, difference, start, hold=40e-9, floor=0.4, cycles=100):
+    """Whether the last `hold` of the run holds `cycles` whole cycles of at least `floor` volts of amplitude."""
+    starts, amplitudes = cycle_amplitudes(time, difference, start)
+    last = starts >= time[-1] - hold
+    return np.count_nonzero(last) >= cycles and float(np.mean(amplitudes[last])) >= floor
 
-    `paths` holds one waveform file for each vctrl point of `settings`, in order.
+
+def window_averages(crossings, window=20):
+    """The frequency averaged over `window` cycles between rising crossings, each dated at its later crossing."""
+    ends = crossings[window:]
+    return ends, window / (ends - crossings[:-window])
+
+
+def settled_frequency(time, difference, hold=40e-9, floor=0.4, cycles=100):
+    """Mean frequency of the whole cycles that start in the last `hold` of a reference run."""
+    if not alive_at_end(time, difference, time[0], hold, floor, cycles):
+        raise MeasureError(f"the reference holds fewer than {cycles} cycles of at least {floor:g} V in its last "
+                           f"{hold * 1e9:g} ns, so it gives no settled frequency")
+    crossings = rising_crossings(time, difference, time[0])
+    tail = crossings[crossings >= time[-1] - hold]
+    return (tail.size - 1) / (tail[-1] - tail[0])
+
+
+def carrier_error(time, difference, edge, final, start=250e-9, window=20, hold=40e-9, floor=0.4, cycles=100):
+    """Largest distance, as a fraction, of the `window`-cycle averages dated from `start` after `edge` on from
+    `final`; None where the core has not started by the rule of settle_from_edge."""
+    if not time[0] <= edge + start < time[-1]:
+        raise MeasureError(f"the carrier's window from {(edge + start) * 1e9:g} ns lies outside the run")
+    if not alive_at_end(time, difference, edge, hold, floor, cycles):
+        return None
+    ends, averages = window_averages(rising_crossings(time, difference, edge), window)
+    judged = averages[ends >= edge + start]
+    if judged.size == 0:
+        raise MeasureError(f"no {window}-cycle average ends after {(edge + start) * 1e9:g} ns")
+    return float(np.max(np.abs(judged / final - 1)))
+
+
+# a point that never starts reads this carrier error, which fails the row
+DEAD_CARRIER_PCT = 100.0
+
+
+def measure_startup(paths, settings, references, reference_ns=None):
+    """t_settle_ns, f_settle_ns and carrier_err_pct of each vctrl point and the worst of each, with the settled
+    frequency of each point, and unsettled points named on stderr.
+
+    `paths` holds one waveform file for each vctrl point of `settings`, in order, and `references` the
+    waveform of each point's settled reference run, which gives its final frequency.
     """
-    if len(paths) != len(settings["vctrl"]):
-        raise MeasureError(f"{len(paths)} startup waveforms for {len(settings['vctrl'])} vctrl points")
+    count = len(settings["vctrl"])
+    if len(paths) != count:
+        raise MeasureError(f"{len(paths)} startup waveforms for {count} vctrl points")
+    if len(references) != count:
+        raise MeasureError(f"{len(references)} reference waveforms for {count} vctrl points")
+    if reference_ns is None:
+        from duibias import render
+        reference_ns = render.REFERENCE["run_ns"]
     edge = settings["edge_ns"] * 1e-9
     run = settings["run_ns"] * 1e-9
-    amplitude, frequency = {}, {}
-    for index, (vctrl, path) in enumerate(zip(settings["vctrl"], paths)):
+    start = settings["carrier_ns"] * 1e-9
+    amplitude, frequency, carrier, settled = {}, {}, {}, {}
+    for index, (vctrl, path, reference) in enumerate(zip(settings["vctrl"], paths, references)):
+        final = settled_frequency(*read_startup_waveform(reference, reference_ns * 1e-9))
+        settled[f"f_settled_ghz_{index}"] = final / 1e9
         time, difference = read_startup_waveform(path, edge + run)
         seconds = min(settle_from_edge(time, difference, edge), run)
         if seconds >= run * (1 - 1e-6):
@@ -391,13 +443,20 @@ def measure_startup(paths, settings):
                   f"the enable edge", file=sys.stderr)
         amplitude[f"t_settle_ns_{index}"] = seconds * 1e9
 
-        seconds = min(frequency_settle_from_edge(time, difference, edge), run)
+        seconds = min(frequency_settle_from_edge(time, difference, edge, final=final), run)
         if seconds >= run * (1 - 1e-6):
             print(f"measure: point {index} (vctrl {vctrl:g} V) is not on frequency {settings['run_ns']:g} ns after "
                   f"the enable edge", file=sys.stderr)
         frequency[f"f_settle_ns_{index}"] = seconds * 1e9
+
+        error = carrier_error(time, difference, edge, final, start)
+        if error is None:
+            print(f"measure: point {index} (vctrl {vctrl:g} V) does not oscillate, so its carrier reads "
+                  f"{DEAD_CARRIER_PCT:g} %", file=sys.stderr)
+        carrier[f"carrier_err_pct_{index}"] = DEAD_CARRIER_PCT if error is None else error * 100
     return {**amplitude, "t_settle_ns": max(amplitude.values()),
-            **frequency, "f_settle_ns": max(frequency.values())}
+            **frequency, "f_settle_ns": max(frequency.values()),
+            **carrier, "carrier_err_pct": max(carrier.values()), **settled}
 
 
 def main(argv=None):

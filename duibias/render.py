@@ -24,8 +24,16 @@ TUNE = {"vctrl": (0.0, 0.3, 0.6, 0.9, 1.2), "edge_ns": 1, "settle_ns": 66, "stop
         "cycles": 100, "noise_ps": 10}
 RETRIGGER = {"on_ns": 20, "off_ns": 220, "edge_ns": 222, "stop_ns": 522, "points": 5220}
 # en rises 10 ns into each point and the run goes on for 300 ns after it, long enough for a start at
-# 250 ns to be followed by the 40 ns window of the settled amplitude
-STARTUP = {"vctrl": (0.0, 0.6, 1.2), "edge_ns": 10, "run_ns": 300, "step_ps": 3, "noise_ps": 10, "noise_scale": 1.0}
+# 250 ns to be followed by the 40 ns window of the settled amplitude; the carrier is judged from 250 ns
+STARTUP = {"vctrl": (0.0, 0.3, 0.6, 0.9, 1.2), "edge_ns": 10, "run_ns": 300, "step_ps": 3, "noise_ps": 10,
+           "noise_scale": 1.0, "reltol": 1e-4, "carrier_ns": 250}
+# The reference of each point is the core settled with en high from the operating point, each bus resistor
+# bypassed by 1 kOhm to a source at the bus's DC level, so the bus settles in tens of ns instead of tens of
+# us. The run's last 40 ns give the settled frequency. The duibias.startup command adds the bypasses,
+# named here, to the netlist it is given.
+REFERENCE = {"ohm": 1000, "run_ns": 200, "path": "xdut.xvco",
+             "sides": ({"hold": "holdp", "resistor": "rrefp", "source": "vrefp"},
+                       {"hold": "holdn", "resistor": "rrefn", "source": "vrefn"})}
 PD = {"vctrl": (0.0, 0.6, 1.2)}
 
 
@@ -63,11 +71,14 @@ def vco_netlists(vco, allowance=True):
             "vco_top.spice": templates.get_template("vco_top.spice.j2").render()}
 
 
-def startup_bench(vco, index, **changes):
-    """The startup deck of vctrl point `index`, which writes startup<index>.txt; `changes` override STARTUP."""
+def startup_bench(vco, index, reference=False, **changes):
+    """The startup deck of vctrl point `index`, which writes startup<index>.txt, or its reference, which writes
+    startup_ref<index>.txt; `changes` override STARTUP."""
     settings = dict(STARTUP, **changes)
     return environment().get_template("bench_startup.sp.j2").render(
-        sizing=vco, index=index, **dict(settings, vctrl=settings["vctrl"][index]))
+        sizing=vco, index=index, reference=reference, reference_ns=REFERENCE["run_ns"],
+        reference_ohm=REFERENCE["ohm"], reference_path=REFERENCE["path"], reference_sides=REFERENCE["sides"],
+        **dict(settings, vctrl=settings["vctrl"][index]))
 
 
 def tune_rf_bench(vco, index=None):
@@ -88,6 +99,8 @@ def vco_benches(vco):
     return {"tune.sp": templates.get_template("bench_tune.sp.j2").render(sizing=vco, **TUNE),
             # one deck for each vctrl point, so that the startup command runs them side by side
             **{f"startup{index}.sp": startup_bench(vco, index) for index in range(len(STARTUP["vctrl"]))},
+            **{f"startup_ref{index}.sp": startup_bench(vco, index, reference=True)
+               for index in range(len(STARTUP["vctrl"]))},
             **{f"tune_rf{index}.sp": tune_rf_bench(vco, index) for index in range(len(TUNE["vctrl"]))},
             "tune_rf_ref.sp": tune_rf_bench(vco),
             "pd.sp": templates.get_template("bench_pd.sp.j2").render(**PD)}

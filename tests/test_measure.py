@@ -607,6 +607,28 @@ def test_frequency_edge_outside_the_run_fails():
         measure.frequency_settle_from_edge(time, difference, ON + RUN + 1e-9)
 
 
+# three points keep the cases short; the bench's own five are held by test_startup.py
+THREE = dict(render.STARTUP, vctrl=(0.0, 0.6, 1.2))
+REFERENCE_RUN = render.REFERENCE["run_ns"] * 1e-9
+
+
+def reference_wave(frequency=CARRIER, amplitude=0.6, seed=0):
+    """A settled sine over the reference run, on a jittered grid."""
+    steps = np.random.default_rng(seed + 100).uniform(2e-12, 5e-12, int(REFERENCE_RUN / 2e-12))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = np.append(time[time < REFERENCE_RUN], REFERENCE_RUN)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
+
+
+def reference_files(folder, frequencies):
+    folder.mkdir(exist_ok=True)
+    paths = []
+    for index, frequency in enumerate(frequencies):
+        paths.append(folder / f"startup_ref{index}.txt")
+        np.savetxt(paths[-1], np.column_stack(reference_wave(frequency, seed=index)))
+    return paths
+
+
 def startup_folder(folder, delays=(30e-9, 60e-9, 45e-9)):
     """One waveform file for each vctrl point, in order."""
     folder.mkdir(exist_ok=True)
@@ -618,15 +640,22 @@ def startup_folder(folder, delays=(30e-9, 60e-9, 45e-9)):
     return paths
 
 
+def measured(paths, frequencies=(CARRIER,) * 3, settings=THREE):
+    references = reference_files(paths[0].parent / "references", frequencies)
+    return measure.measure_startup(paths, settings, references)
+
+
 def test_startup_prints_each_point_and_the_worst(tmp_path):
-    figures = measure.measure_startup(startup_folder(tmp_path / "run"), render.STARTUP)
+    figures = measured(startup_folder(tmp_path / "run"))
     assert figures["t_settle_ns"] == pytest.approx(60 + 8 * np.log(10), abs=0.2)
     assert figures["t_settle_ns"] == max(figures[f"t_settle_ns_{index}"] for index in range(3))
+    assert figures["f_settled_ghz_1"] == pytest.approx(CARRIER / 1e9, rel=1e-6)
+    assert figures["carrier_err_pct"] < 1e-3
 
 
 @pytest.mark.parametrize("delays", [(60e-9, 30e-9, 45e-9), (30e-9, 45e-9, 60e-9)])
 def test_startup_worst_point_in_either_order(tmp_path, delays):
-    figures = measure.measure_startup(startup_folder(tmp_path / "run", delays), render.STARTUP)
+    figures = measured(startup_folder(tmp_path / "run", delays))
     assert figures["t_settle_ns"] == pytest.approx(60 + 8 * np.log(10), abs=0.2)
 
 
@@ -634,14 +663,16 @@ def test_startup_names_a_dead_point(tmp_path, capsys):
     paths = startup_folder(tmp_path / "run")
     time = np.linspace(0, ON + RUN, 100001)
     np.savetxt(paths[1], np.column_stack([time, 1e-4 * np.sin(time * 4e10)]))
-    # a dead point reads the run length, 300 ns, which fails both 250 ns rows
-    figures = measure.measure_startup(paths, render.STARTUP)
+    # a dead point reads the run length, 300 ns, which fails both 250 ns rows, and 100 % of carrier
+    figures = measured(paths)
     assert figures["t_settle_ns"] == pytest.approx(300) and figures["f_settle_ns"] == pytest.approx(300)
     assert figures["f_settle_ns_1"] == pytest.approx(300) and figures["f_settle_ns_0"] < 250
+    assert figures["carrier_err_pct_1"] == figures["carrier_err_pct"] == measure.DEAD_CARRIER_PCT
     assert render.STARTUP["run_ns"] > 250
     errors = capsys.readouterr().err
     assert "point 1 (vctrl 0.6 V) has not settled" in errors
     assert "point 1 (vctrl 0.6 V) is not on frequency" in errors
+    assert "point 1 (vctrl 0.6 V) does not oscillate" in errors
 
 
 def swept_folder(folder, ends):
@@ -661,21 +692,96 @@ def test_startup_worst_frequency_point_in_either_order(tmp_path, ends):
     # an average that holds 7 of its 20 cycles from the fast piece is 0.105 % off and 6 are 0.090 %, so the
     # last average outside ends 13 cycles after the boundary
     paths, bounds = swept_folder(tmp_path / "run", ends)
-    figures = measure.measure_startup(paths, render.STARTUP)
+    figures = measured(paths)
     for index, boundary in enumerate(bounds):
         assert figures[f"f_settle_ns_{index}"] == pytest.approx((boundary + 14 / CARRIER - ON) * 1e9, abs=0.01)
     assert figures["f_settle_ns"] == pytest.approx((max(bounds) + 14 / CARRIER - ON) * 1e9, abs=0.01)
-    assert list(figures) == ["t_settle_ns_0", "t_settle_ns_1", "t_settle_ns_2", "t_settle_ns",
-                             "f_settle_ns_0", "f_settle_ns_1", "f_settle_ns_2", "f_settle_ns"]
+    names = [f"{figure}_{index}" for figure in ("t_settle_ns", "f_settle_ns", "carrier_err_pct") for index in
+             range(3)]
+    assert list(figures) == [*names[:3], "t_settle_ns", *names[3:6], "f_settle_ns", *names[6:],
+                             "carrier_err_pct", "f_settled_ghz_0", "f_settled_ghz_1", "f_settled_ghz_2"]
 
 
 def test_startup_needs_one_waveform_for_each_point(tmp_path):
     with pytest.raises(measure.MeasureError, match="2 startup waveforms for 3 vctrl points"):
-        measure.measure_startup(startup_folder(tmp_path / "run")[:2], render.STARTUP)
+        measured(startup_folder(tmp_path / "run")[:2])
 
 
-def garble_startup(folder, case):
-    path = folder / "startup1.txt"
+def test_startup_needs_one_reference_for_each_point(tmp_path):
+    paths = startup_folder(tmp_path / "run")
+    references = reference_files(tmp_path / "references", (CARRIER,) * 2)
+    with pytest.raises(measure.MeasureError, match="2 reference waveforms for 3 vctrl points"):
+        measure.measure_startup(paths, THREE, references)
+
+
+# the carrier against the settled reference
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("offset, fails", [(0.00098, False), (0.00102, True)])
+def test_carrier_just_inside_and_just_past_the_row(tmp_path, side, offset, fails):
+    # the run holds one frequency throughout, and the reference settles elsewhere
+    paths = startup_folder(tmp_path / "run")
+    figures = measured(paths, frequencies=(CARRIER * (1 + offset * side),) * 3)
+    assert figures["carrier_err_pct"] == pytest.approx(offset / (1 + offset * side) * 100, abs=1e-3)
+    assert (figures["carrier_err_pct"] > 0.1) == fails
+    # the run is on no frequency of the reference's, so freq_settle reads the whole run when it fails
+    assert (figures["f_settle_ns"] == pytest.approx(300)) == fails
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_carrier_is_the_worst_point_in_any_order(tmp_path, order):
+    offsets = [0.0002, 0.0005, 0.0012]
+    frequencies = [CARRIER * (1 + offsets[index]) for index in order]
+    figures = measured(startup_folder(tmp_path / "run"), frequencies=frequencies)
+    assert figures["carrier_err_pct"] == pytest.approx(0.12, rel=1e-2)
+    assert figures[f"carrier_err_pct_{order.index(2)}"] == figures["carrier_err_pct"]
+
+
+def test_carrier_judges_only_the_averages_after_its_start(tmp_path):
+    # 0.3 % fast until 240 ns: the last fast cycles leave the averages by 243 ns, before the 250 ns start
+    folder = tmp_path / "run"
+    folder.mkdir()
+    paths = []
+    for index, end in enumerate((240e-9, 240e-9, 265e-9)):
+        time, difference, _ = swept((end, CARRIER * 1.003), seed=index)
+        paths.append(folder / f"startup{index}.txt")
+        np.savetxt(paths[-1], np.column_stack([time, difference]))
+    figures = measured(paths)
+    assert figures["carrier_err_pct_0"] < 1e-3 and figures["carrier_err_pct_1"] < 1e-3
+    assert figures["carrier_err_pct_2"] > 0.1
+
+
+@pytest.mark.parametrize("amplitude", [0.39, 0.1])
+def test_a_dead_reference_fails(tmp_path, amplitude):
+    paths = startup_folder(tmp_path / "run")
+    references = reference_files(tmp_path / "references", (CARRIER,) * 3)
+    time, _ = reference_wave()
+    np.savetxt(references[2], np.column_stack(reference_wave(amplitude=amplitude)))
+    with pytest.raises(measure.MeasureError, match="no settled frequency"):
+        measure.measure_startup(paths, THREE, references)
+
+
+def test_a_short_reference_fails(tmp_path):
+    paths = startup_folder(tmp_path / "run")
+    references = reference_files(tmp_path / "references", (CARRIER,) * 3)
+    time, difference = reference_wave()
+    keep = time < REFERENCE_RUN - 10e-9
+    np.savetxt(references[0], np.column_stack([time[keep], difference[keep]]))
+    with pytest.raises(measure.MeasureError, match="before"):
+        measure.measure_startup(paths, THREE, references)
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "text", "one column", "nan", "backwards"])
+def test_a_missing_or_garbled_reference_fails(tmp_path, case):
+    paths = startup_folder(tmp_path / "run")
+    references = reference_files(tmp_path / "references", (CARRIER,) * 3)
+    garble_startup(references[1].parent, case, name="startup_ref1.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_startup(paths, THREE, references)
+
+
+def garble_startup(folder, case, name="startup1.txt"):
+    path = folder / name
     if case == "missing":
         path.unlink()
     elif case == "empty":
@@ -701,4 +807,4 @@ def test_startup_missing_or_garbled_waveform_fails(tmp_path, case):
     paths = startup_folder(tmp_path / "run")
     garble_startup(paths[1].parent, case)
     with pytest.raises(measure.MeasureError):
-        measure.measure_startup(paths, render.STARTUP)
+        measured(paths)

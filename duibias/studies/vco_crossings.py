@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from duibias import measure, render, spice, tune_rf
-from duibias.startup import RunError
+from duibias.startup import RunError, reference_netlist
 from duibias.studies import common
 from duibias.studies.common import (
     CROSSINGS, RF_POINTS, ROOT, VCO_LIMITS, RfBench, band_cell, cells, miss_parts, misses_of, rf_figures, results,
@@ -34,6 +34,12 @@ def run_job(job, netlist, work, decks, benches, scaled):
     elif bench.startswith("tune_rf"):
         index = None if bench == "tune_rf_ref" else int(bench.removeprefix("tune_rf"))
         found = {"rf_paths": {index: benches[crossing].point(index, scaled[crossing])}}
+    elif bench.startswith("startup_ref"):
+        # the settled reference of a point runs on the netlist with its bus resistors bypassed
+        index = int(bench.removeprefix("startup_ref"))
+        spice.run(common.deck(decks[f"startup_ref{index}.sp"], reference_netlist(netlist), crossing,
+                              capacitors=True), folder)
+        found = {"reference_paths": {index: folder / f"startup_ref{index}.txt"}}
     elif bench.startswith("startup"):
         # one deck for each vctrl point, as in sign-off; the points are measured together once all have run
         index = int(bench.removeprefix("startup"))
@@ -149,6 +155,7 @@ def main(argv=None):
 
     # the long startup and tune runs go first, so the pool ends together
     startup = [f"startup{index}" for index in range(len(render.STARTUP["vctrl"]))]
+    startup += [f"startup_ref{index}" for index in range(len(render.STARTUP["vctrl"]))]
     rf = [f"tune_rf{index}" for index in range(len(render.TUNE["vctrl"]))] + ["tune_rf_ref"]
     jobs = [(crossing, bench) for bench in (*startup, "tune", *rf, "bias_settle") for crossing in chosen]
     try:
@@ -165,16 +172,17 @@ def main(argv=None):
         print(f"vco_crossings: {error}", file=sys.stderr)
         return 2
 
-    figures = {crossing.name: {"startup_paths": {}, "rf_paths": {}} for crossing in chosen}
+    figures = {crossing.name: {"startup_paths": {}, "reference_paths": {}, "rf_paths": {}} for crossing in chosen}
     for (crossing, _), found in done:
-        for key in ("startup_paths", "rf_paths"):
+        for key in ("startup_paths", "reference_paths", "rf_paths"):
             figures[crossing.name][key].update(found.pop(key, {}))
         figures[crossing.name].update(found)
     try:
         for crossing in chosen:
             entry = figures[crossing.name]
-            paths = entry.pop("startup_paths")
-            entry.update(measure.measure_startup([paths[index] for index in sorted(paths)], render.STARTUP))
+            paths, references = entry.pop("startup_paths"), entry.pop("reference_paths")
+            entry.update(measure.measure_startup([paths[index] for index in sorted(paths)], render.STARTUP,
+                                                 [references[index] for index in sorted(references)]))
             waveforms = entry.pop("rf_paths")
             entry.update(rf_figures([waveforms[index] for index in RF_POINTS]))
     except measure.MeasureError as error:
