@@ -287,13 +287,13 @@ The plan's seventh round (findings 32 to 41) read the ``tune_rf`` bench, the ban
    run, a fifth of the bottom's margin.                    MHz under 1 ps, with the swing within 0.26 %. The bench keeps    notes, "Simulator step". The sizing's 30 MHz edge margin
                                                            2 ps and the sizing's edge margin carries the difference.        names the step's share.
 37 The AC-coupled gates' bus decays with R C for           A switch holds each bus at vss behind a filter while en is low   startup and tune in signoff run on the vco_top schematic
-   microseconds after the enable edge, and the gate stress and for about 60 ns after the edge. startup prints f_settle_ns   at tt, ss and ff; the gate to the well is listed (review
-   approaches 1.65 V.                                      (row freq_settle, 250 ns) and tune prints the gate-to-vctrl      V2).
-                                                           stress (row gate_stress, 1.65 V).
+   microseconds after the enable edge, and the gate stress and for 114 to 152 ns after the edge. startup prints f_settle_ns  at tt, ss and ff; the gate to the well is listed (review
+   approaches 1.65 V.                                      against a settled reference (row freq_settle, 250 ns) and tune   V2).
+                                                           prints the gate-to-vctrl stress (row gate_stress, 1.65 V).
 38 Holding the tank at its common mode while off draws mA  Dropped. Only the gates are held, and the tank sits at vdd while pd in signoff run at tt, ss and ff with the network.
    through the PMOS pair.                                  en is low.
 39 A band bench that starts with the bus at its bias and   tune, tune_rf and the sizing's band runs start with en low,      render.TUNE; the hold times in doc/varactor_bus.rst.
-   measures within 50 ns reads a bias that has not         raise it at 1 ns and measure from 66 ns, after the release at
+   measures within 50 ns reads a bias that has not         raise it at 1 ns and measure from 160 ns, after the release at
    settled.                                                every locked corner.
 40 An NMOS hold switch to vss conducts on the bus's        The switch sits on the hold node behind a 3 kOhm rhigh, with a   The switch's current and the hold node's ripple at ff,
    negative swing and pulls the bias.                      cap_cmim that divides the bus swing by about 26 there, and has   1.26 V, 125 degC in doc/varactor_bus.rst.
@@ -333,3 +333,26 @@ V6 The filter branch loads each bus with 0.20 mS, which    The hand tank counts 
 == ======================================================= ================================================================ ==========================================================
 
 Cases that held in the review: the settled gate to ``vctrl`` stays between 1.49 and 1.54 V at every corner, the frequency is within 0.1 % after 32 to 74 ns with the bus held and the release moves it by at most 0.03 %, off pulses that arrive while the delay is still charging leave at most 0.033 % at 250 ns, the mean gate current lifts the settled bus by 6 to 33 mV at ``vctrl`` 1.2 V where the gain is about 0.01 GHz/V (at worst +0.057 % at ff, 125 degC and 0.6 V), the hold node sees 35 to 39 mV peak to peak at ff and 125 degC and the switch rectifies about 0.1 nA, and with ``en`` low the bus and the hold node sit within 60 uV of ``vss``, so the network adds no measurable power-down current. Not run in the review: ``tune_rf`` with the network, an extracted bus, the phase-noise bench, ss at -40 degC with ``vctrl`` at 1.2 V, and mismatch in the delay.
+
+Review of the longer hold and the smaller bus resistor
+-------------------------------------------------------
+
+The issue "the carrier is not back on frequency after the enable edge" found the buses released 14 to 28 mV off their level about 50 to 60 ns after the edge, so the carrier sat 0.3 to 0.7 % from its settled frequency for the bus's 21 us. We proposed a hold of about 150 ns, a bus resistor of about 1 MOhm instead of 4.82 MOhm because the varactors' gate current settles each bus I R above the hold level, and a sign-off row that judges the carrier from 250 ns after the edge against a reference run with the buses at their DC level. Before the design work a helper that had no part in the proposal read the specification, the plan and a page of the proposal with our runs, and ran 16 transients and 4 operating points of the proposed ``vco_top`` schematic (delay rhigh doubled, bus rhigh 102.4 um with two bends, gear at 3 ps and reltol 1e-4). It reported three faults.
+
+== ======================================================= ================================================================ ==========================================================
+#  failing case                                            what we did                                                      test or run that covers it
+== ======================================================= ================================================================ ==========================================================
+H1 At 1.02 MOhm the buses' resistor noise is 4.2 dB over   Kept. The gate current and the carrier row set the resistor      ``tests/test_network.py`` holds the record's noise figure
+   the -110 dBc/Hz that the plan's rule of 1 MOhm          (``network.gate_offset_pct``), 1.04 MOhm, whose noise lies 4 dB  against its limit as a listed miss
+   (K / 1 GHz/V)^2 protects, and no bench sees it.         over the sizing's limit by hand, so the plan's noise rule is     (``misses:vco_bus_noise_rule``).
+                                                           broken on purpose. The phase-noise bench is not built.
+H2 tune, tune_rf and the sizing's band runs still measure  The window moved to 160 to 180 ns after the 1 ns edge, after     render.TUNE and the sizing's BAND_RUN; the hold times in
+   65 to 85 ns after the edge, inside the new hold, where  the release at every locked corner (152 ns at ss). It costs      doc/varactor_bus.rst.
+   the bus still moves by about 0.27 % of carrier at ss.   about twice the CPU of those runs.
+H3 Five startup points and five references take about     Not mended. The five points stay, so the row covers the control  The README's "CI time".
+   45 min of CPU a corner, which puts CI far past its      range, and the CI time is written down as it is.
+   budget.
+== ======================================================= ================================================================ ==========================================================
+
+Cases that held in the review: the hold ended 147.8 ns after the edge at tt, 123.5 at ff and 154.5 at ss, after the bus had reached its floor at every locked corner, and re-armed fully after 2 ns and 20 ns off times. The switch's release put at most 0.1 mV on the bus at the locked corners and 0.75 mV at ff, 1.26 V, 125 degC. The carrier from 250 ns lay within -0.024 % (ff, 0.75 V), -0.016 % (ss, 0.6 V) and -0.012 % (tt, 0.6 V after a 2 ns off time) of the reference, and a reference started with ``en`` high agreed with one started from the edge to 2 ppm. With reltol 1e-4 the released bus drifted about 2 uV/ns. The switch's leakage at ff, 1.26 V, 125 degC now settles the bus at about -13.6 mV instead of -64 mV, still about 0.3 % of carrier, but only microseconds after the release. Not run in the review: the 1 kOhm bypass of the committed reference (the review ran 2 kOhm), ``tune_rf`` and the sizing with the new window, and an extracted bus.
+

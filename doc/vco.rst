@@ -115,24 +115,26 @@ The varactors' gates no longer sit on the tank nodes. Each side's varactor group
 ========================  ==================================================================================
 part                      shipped (``netlists/vco.json``, ``network``)
 ========================  ==================================================================================
-coupling                  one cap_cmim a group, 7.78 by 7.78 um, 92.0 fF, 38 a side (3.50 pF)
-bus resistor              rhigh 0.5 um wide, 15 bodies of 98.65 um in one serpentine (``b=14``), 4.82 MOhm at tt
+coupling                  one cap_cmim a group, 7.785 by 7.785 um, 92.2 fF, 38 a side (3.50 pF)
+bus resistor              rhigh 0.5 um wide, 4 bodies of 80 um in one serpentine (``b=3``), 1.04 MOhm at tt
 filter                    rhigh 1 by 1.92 um (3.0 kOhm) from the bus to the hold node, cap_cmim 11.18 um square (189 fF) to ``vss``
 hold switch               sg13_lv_nmos 4 um in two fingers, L = 0.13 um, from the hold node to ``vss``
-hold delay                rhigh 0.5 by 370.5 um (1.2 MOhm) from ``en`` into a 5.30 um cap_cmim (42.9 fF), one inverter
-bus                       4.39 pF each, R C 21.1 us, hold time constant 17.5 ns by hand
+hold delay                rhigh 0.5 by 370.5 um (1.2 MOhm) from ``en`` into a 9.5 um cap_cmim (136.9 fF), one inverter
+bus                       4.39 pF each, R C 4.58 us, hold time constant 17.6 ns by hand
 ========================  ==================================================================================
 
-The coupling capacitor is five times the group's largest capacitance (``network.coupling_ratio``), so the bus follows the tank node with a divider of 0.8 to 0.9, depending on how far the varactors are inverted. The bus resistor is sized for its own noise. Above the bus pole its noise density is 4kT / (R (2 pi f C)^2), C being the bus's whole capacitance, and it modulates the frequency with the tuning gain K. Each bus moves half the tank with K / 2, so the two sides give L(f) = K^2 kT / (4 pi^2 R C^2 f^4). The sizing takes the hand tuning curve at tt (``hand_gain_ghz_per_v``), its steepest segment, and the least R for which this lies 10 dB under the -100 dBc/Hz phase-noise row at 1 MHz, or the plan's 1 MOhm (K / 1 GHz/V)^2 where that is larger.
+The coupling capacitor is five times the group's largest capacitance (``network.coupling_ratio``), so the bus follows the tank node with a divider of 0.8 to 0.9, depending on how far the varactors are inverted.
+
+The bus resistor has a floor from its noise and a ceiling from the varactors' gate current. Above the bus pole its noise density is 4kT / (R (2 pi f C)^2), C being the bus's whole capacitance, and it modulates the frequency with the tuning gain K. Each bus moves half the tank with K / 2, so the two sides give L(f) = K^2 kT / (4 pi^2 R C^2 f^4). With the hand tuning curve at tt (``hand_gain_ghz_per_v``) and its steepest segment, 10 dB under the -100 dBc/Hz phase-noise row at 1 MHz needs 4.84 MOhm (``noise_floor_ohm``), or the plan's 1 MOhm (K / 1 GHz/V)^2 where that is larger. The thin-oxide varactors, however, pass a tunnelling current from their channel on ``vctrl`` into the bus, about 0.4 nA a side at tt and 0.8 nA at ff with ``vctrl`` at 0.6 V, rising to 5.7 and 11.4 nA at 1.2 V. The hold holds the bus at ``vss``, and after the release the bus drifts to I R above it, which moves the carrier away from where it was 250 ns after the edge. The sizing therefore caps R (``leak_ohm``) where, on every 0.1 V segment of ``vctrl`` at every locked corner, the hand curve's gain times the gate current (an operating-point sweep of one side's varactors with the gates at ``vss``) times R is at most 0.07 % of the carrier (``network.gate_offset_pct``). The cap binds at ff between 0.8 and 0.9 V and gives 1.04 MOhm. Its noise then lies at -106.0 dBc/Hz by hand, 4 dB over the sizing's limit and 6 dB under the row, so the plan's noise rule is broken and listed (``misses:vco_bus_noise_rule``). The hand cap is pessimistic, because the hand curve at ff still falls by 1.38 GHz/V between 0.8 and 0.9 V where the simulated one has flattened. The carrier itself is judged by the row ``carrier_settle`` (see "Frequency settling").
 
 Hold switch and delay
 ~~~~~~~~~~~~~~~~~~~~~
 
-At the enable edge the tank's common mode falls from ``vdd`` to about 0.75 V, and as the amplitude builds it rises again by 50 to 80 mV. The coupling capacitors carry both steps onto the bus, where they would decay with the bus's R C of about 21 us. A switch therefore holds each bus at ``vss`` while ``en`` is low and for a fixed delay after the edge. It sits behind the filter resistor, on the hold node, where a cap_cmim divides the bus swing by omega R C = 26 (``network.filter_attenuation``). On the bus itself the swing would take its drain about 0.35 V below ``vss`` every cycle, so an off NMOS would conduct on each negative half cycle and pull the bias (review finding 40). The filter branch loads the bus with about 1/R at the band, which the hand tank counts in the start-up margin.
+At the enable edge the tank's common mode falls from ``vdd`` to about 0.75 V, and as the amplitude builds it rises again by 50 to 80 mV. The coupling capacitors carry both steps onto the bus, where they would decay with the bus's R C of about 4.6 us. A switch therefore holds each bus at ``vss`` while ``en`` is low and for a fixed delay after the edge. It sits behind the filter resistor, on the hold node, where a cap_cmim divides the bus swing by omega R C = 26 (``network.filter_attenuation``). On the bus itself the swing would take its drain about 0.35 V below ``vss`` every cycle, so an off NMOS would conduct on each negative half cycle and pull the bias (review finding 40). The filter branch loads the bus with about 1/R at the band, which the hand tank counts in the start-up margin.
 
-``hold`` is the output of an inverter whose input, ``ramp``, charges from ``en`` through a 1.2 MOhm rhigh into a cap_cmim. While ``en`` is low, an NMOS on ``enb`` keeps ``ramp`` empty, so a short off time re-arms the full delay. The hold lasts about 1.1 R C, which is 58.9 ns at tt, 62.6 ns at ss, 48.5 ns at ff and 33.7 ns at ff, 1.26 V, 125 degC (``doc/varactor_bus.rst``). The tune, tune_rf and band-trim runs start with ``en`` low, raise it at 1 ns and measure from 66 ns, after the release at every locked corner. The hold is short next to the bias's own settling, so the release freezes on the bus whatever common-mode step is still to come. How much that moves the top of the band at ff is measured in ``doc/varactor_bus.rst`` against a hold four times as long.
+``hold`` is the output of an inverter whose input, ``ramp``, charges from ``en`` through a 1.2 MOhm rhigh into a cap_cmim. While ``en`` is low, an NMOS on ``enb`` keeps ``ramp`` empty, so a short off time re-arms the full delay. The delay is set by the carrier. The edge kicks each bus about 0.4 V under ``vss``, the hold pulls it back with a time constant of about 13 ns, and the common mode keeps moving until the bias and the amplitude have settled. At ss the bus reaches its floor about 130 ns after the edge. The hold therefore lasts 141.6 ns at tt, 152.2 ns at ss, 114.4 ns at ff and 79.6 ns at ff, 1.26 V, 125 degC (Varactor bus hand checks), which releases the bus at its hold level at every locked corner and well before the carrier is judged at 250 ns. The release itself puts at most 0.1 mV on the bus at the locked corners (Design review, "Review of the longer hold and the smaller bus resistor"). The tune, tune_rf and band-trim runs start with ``en`` low, raise it at 1 ns and measure from 160 ns, after the release at every locked corner.
 
-The hold level is ``vss``, and the bus settles higher by the varactors' gate current through the bus resistor: with the core at rest 12 to 42 mV at the locked corners and 50 mV at ff, 1.26 V, 125 degC with ``vctrl`` at 1.2 V, where the varactors are fully inverted and the gain is under 0.1 GHz/V, and 0.8 to 4.4 mV at 0.6 V, where 4.4 mV at about 2 GHz/V is 9 MHz, 0.13 %. ``doc/varactor_bus.rst`` gives each corner. The band benches measure before the bus has moved from the hold level, because its R C is 21 us.
+The hold level is ``vss``, and after the release each bus drifts with the bus's R C of 4.6 us to where the gate current settles it. With the core at rest that is 0.4 mV at tt and 0.7 mV at ff with ``vctrl`` at 0.6 V, and 2.5 to 9 mV at 1.2 V, where the varactors are fully inverted and the gain is under 0.1 GHz/V (Varactor bus hand checks). The ``startup`` bench's reference holds each bus at that level, so the row ``carrier_settle`` counts the drift.
 
 Start-up margin
 ---------------
@@ -316,38 +318,40 @@ Start-up and power-down
 Start-up bench
 ~~~~~~~~~~~~~~
 
-The ``startup`` bench is three decks, ``benches/startup0.sp`` to ``startup2.sp``, one for each of ``vctrl`` = 0, 0.6 and 1.2 V. Each solves the operating point of ``vco_top`` with ``en`` low, raises ``en`` at 10 ns and runs for 300 ns after the edge, writing ``v(outp) - v(outn)``. A symmetric core never leaves its balanced point in a noiseless simulation, and a kick at the edge rings down in about 0.4 ns, long before the tail current arrives. The decks therefore drive the tank's own thermal current, 4kT/Rp with Rp from the sizing record, across ``outp`` and ``outn`` for the whole run as a trrandom source with a new value every 10 ps. Each deck sets ``.option seed=11``, because trrandom repeats only with a seed in the deck. Integration is gear with steps of at most 3 ps, where ``tune`` takes 2 ps (see below).
+The ``startup`` bench is five decks, ``benches/startup0.sp`` to ``startup4.sp``, one for each of ``vctrl`` = 0, 0.3, 0.6, 0.9 and 1.2 V, and a reference deck for each, ``startup_ref0.sp`` to ``startup_ref4.sp``. Each point solves the operating point of ``vco_top`` with ``en`` low, raises ``en`` at 10 ns and runs for 300 ns after the edge, writing ``v(outp) - v(outn)``. A symmetric core never leaves its balanced point in a noiseless simulation, and a kick at the edge rings down in about 0.4 ns, long before the tail current arrives. The decks therefore drive the tank's own thermal current, 4kT/Rp with Rp from the sizing record, across ``outp`` and ``outn`` for the whole run as a trrandom source with a new value every 10 ps. Each deck sets ``.option seed=11``, because trrandom repeats only with a seed in the deck. Integration is gear with steps of at most 3 ps, where ``tune`` takes 2 ps (see below), and with reltol 1e-4. At the default reltol of 1e-3 a released bus drifted by about 26 uV/ns in our runs, an error of the solution that shrinks with the step (about 8.5 uV/ns at 1 ps) and would move the carrier by 0.05 % in 100 ns. At 1e-4 the drift is about 2 uV/ns for 1.2 times the CPU.
 
-signoff runs the bench as a command, ``python3 -m duibias.startup``, once for each corner. It includes signoff's header (models, temperature, supply) and netlist in each deck and runs the three decks side by side, each in its own folder on one thread, so a corner takes about a third as long as one deck holding the three points in turn (``signoff sim signoff/duibias.toml startup --schematic --corner tt``: 3 min 14 s with the three decks, 10 min 35 s with the single deck before this change). A missing header, netlist or deck, or an ngspice error, ends it with a non-zero exit. It then measures the three waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 300 ns so that a dead core fails the row. The run was 400 ns long until the CI repair, and 300 ns gives the same ``t_settle_ns`` to 1 ps at every corner for a quarter less CPU (``signoff sim ... startup --schematic`` with KLU on a copy of commit 74ef2e6, a one-off comparison outside the tree). A start at 250 ns is still followed by the 40 ns window of the settled amplitude. The command prints every point and the worst of them as ``t_settle_ns``. A missing or garbled waveform makes it exit with an error. The crossings study renders the same three decks and measures them with the same function.
+The reference of a point is the same core settled, so that the carrier can be judged against where it ends up and not against the end of a 300 ns run, while the buses still have their R C of microseconds to go. The command adds a 1 kOhm bypass and a voltage source beside each bus resistor to a copy of the netlist it is given (``RREFP`` and ``VREFP`` beside the resistor on ``holdp``, and the same on ``holdn``). It finds the resistors by their connections, as an rhigh from ``vss`` to the node that an rhigh filter joins to a bus of varactor gates, and it fails where a side holds no such resistor or more than one. The reference deck opens the bypasses, solves the operating point with ``en`` high, sets each source to its bus's level there, closes the bypasses and runs 200 ns from that point with ``en`` high. The bus then settles through 4 kOhm in tens of ns, and the mean frequency of the whole cycles in the last 40 ns is the point's settled frequency. The level is the bus's with the core at rest. Under the swing the mean gate current differs, and that difference is left out.
 
-The figures below are from the sign-off run named under "Sign-off figures", on the ``vco_top`` schematic, with the k = 62 core's for comparison. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds.
+signoff runs the bench as a command, ``python3 -m duibias.startup``, once for each corner. It includes signoff's header (models, temperature, supply) and the netlist in each deck and runs the ten decks side by side, each in its own folder on one thread. A missing header, netlist or deck, a netlist without its bus resistors, or an ngspice error ends it with a non-zero exit. It then measures the waveforms. A cycle runs from one rising zero crossing of the difference to the next, and its amplitude is half its peak-to-peak value. The settled amplitude is the mean cycle amplitude over the last 40 ns. ``t_settle_ns`` of a point is the time from the edge to the start of the final stretch in which every cycle amplitude stays within 10 % of the settled amplitude. The entry into the band is interpolated between the last cycle outside it and the first inside. A point whose settled amplitude is under 0.4 V, or whose last 40 ns hold fewer than 100 cycles, has not started, and it reads the run length of 300 ns so that a dead core fails the row. A start at 250 ns is still followed by the 40 ns window of the settled amplitude. The command prints every point and the worst of them as ``t_settle_ns``. A missing or garbled waveform, or a reference that does not oscillate, makes it exit with an error. The crossings study renders the same decks and measures them with the same function.
 
-======  =========  ===========  ===========  ========  ===============
-corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V  worst ns  k = 62, worst
-======  =========  ===========  ===========  ========  ===============
-tt      29.95      29.49        28.99        29.95     21.05
-ss      36.03      40.27        40.95        40.95     29.96
-ff      23.29      21.89        22.14        23.29     15.90
-======  =========  ===========  ===========  ========  ===============
+The figures below are from ``signoff run signoff/duibias.toml -j 5`` on this tree before its commit, on the ``vco_top`` schematic, with the k = 62 core's worst for comparison. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds.
+
+======  =========================================  ========  ===============
+corner  ``t_settle_ns`` at 0 / 0.3 / 0.6 / 0.9 / 1.2 V  worst ns  k = 62, worst
+======  =========================================  ========  ===============
+tt      29.90 / 30.29 / 29.52 / 29.03 / 28.91      30.29     21.05
+ss      36.13 / 38.49 / 40.45 / 40.94 / 40.96      40.96     29.96
+ff      23.28 / 22.97 / 21.89 / 22.15 / 22.11      23.28     15.90
+======  =========================================  ========  ===============
 
 The single deck that the bench was before this change ran the three points in turn and continued the trrandom sequence from one point to the next, so its second and third points saw other noise. Its ``signoff sim ... startup --schematic`` runs gave 18.70 and 20.42 ns at tt and 29.49 ns at ss for the last two points. The step was first tried by a one-off script outside the tree on the k = 55 record, which rendered the tt deck with ``vctrl`` at 1.2 V at other steps: 3 ps steps gave 20.40 ns against 20.42 ns, while 4 ps steps delayed the growth by almost 10 ns (29.89 ns). For the CI repair the whole bench ran at 3 ps on a copy of commit 1e17706 (``signoff sim signoff/duibias.toml startup --schematic``, outside the tree): ``t_settle_ns`` moved from 20.985 to 21.046 ns at tt, from 29.833 to 29.959 ns at ss and from 15.889 to 15.898 ns at ff, at most 0.13 ns, and the CPU of a corner fell from about 400 s to 260 to 300 s. The start-up-leg fault read 257.49 ns at tt against 257.44 ns at 2 ps, so it is still caught there. The cycle amplitude that the measure reads needs no finer step, so the bench runs at 3 ps. ``tune`` keeps 2 ps, because its band edges move by more than 3 MHz even then (see "Simulator step").
 
 Frequency settling
 ~~~~~~~~~~~~~~~~~~
 
-A duty-cycled radio needs the carrier on frequency after the enable edge, not only at full amplitude, so the ``startup`` command also prints ``f_settle_ns``, held by the project's row ``freq_settle`` to 250 ns. For each point it is the time from the edge until the frequency, averaged over a sliding window of 20 whole cycles between rising zero crossings, stays within 0.1 % of its final value. The final value is the mean frequency of the whole cycles that start in the last 40 ns. Each average is dated at its later crossing, when a counter would read it. A point that never starts, by the rule of ``t_settle_ns``, or whose last average lies outside the band, reads the run length of 300 ns. The worst of the three points is the figure.
+A duty-cycled radio needs the carrier on frequency after the enable edge, not only at full amplitude, so the ``startup`` command also prints two frequency figures against each point's settled frequency from its reference. ``f_settle_ns``, held by the project's row ``freq_settle`` to 250 ns, is the time from the edge until the frequency, averaged over a sliding window of 20 whole cycles between rising zero crossings, stays within 0.1 % of the settled frequency to the end of the run. Each average is dated at its later crossing, when a counter would read it. A point that never starts, by the rule of ``t_settle_ns``, or whose last average lies outside the band, reads the run length of 300 ns. ``carrier_err_pct``, held by the project's row ``carrier_settle`` to 0.1 %, is the largest distance of those averages from the settled frequency among the ones dated from 250 ns after the edge to the end of the run. A point that never starts reads 100 %. The worst of the five points is each figure.
 
-With the varactor network the bus is held at ``vss`` until about 47 (ff) to 62 ns (ss) after the edge. The figures below are from the sign-off run named under "Sign-off figures". The k = 62 core's, with its gates on the tank, were measured by ``signoff sim signoff/duibias.toml startup --schematic`` on a clone of commit dd9d8cb.
+The figures below are from the same sign-off run. The k = 62 core's, with its gates on the tank, were measured by ``signoff sim signoff/duibias.toml startup --schematic`` on a clone of commit dd9d8cb against the mean of the last 40 ns of each run.
 
-======  ===============================  ===============================  ========================
-corner  ``t_settle_ns`` 0 / 0.6 / 1.2 V  ``f_settle_ns`` 0 / 0.6 / 1.2 V  k = 62, ``f_settle_ns``
-======  ===============================  ===============================  ========================
-tt      29.95 / 29.49 / 28.99            53.01 / 111.52 / 38.48           62.42 / 61.44 / 65.16
-ss      36.03 / 40.27 / 40.95            40.66 / 79.62 / 41.99            35.80 / 35.19 / 32.81
-ff      23.29 / 21.89 / 22.14            76.10 / 143.06 / 65.88           68.96 / 68.34 / 72.66
-======  ===============================  ===============================  ========================
+======  ==============================================  ==============================================  ========================
+corner  ``f_settle_ns`` at 0 / 0.3 / 0.6 / 0.9 / 1.2 V  ``carrier_err_pct`` at the same points         k = 62, ``f_settle_ns``
+======  ==============================================  ==============================================  ========================
+tt      60.95 / 82.64 / 83.76 / 65.61 / 38.34           0.0024 / 0.0101 / 0.0147 / 0.0081 / 0.0009      62.42 / 61.44 / 65.16
+ss      37.87 / 86.38 / 92.89 / 54.50 / 42.00           0.0019 / 0.0167 / 0.0193 / 0.0050 / 0.0020      35.80 / 35.19 / 32.81
+ff      73.01 / 76.00 / 70.38 / 66.61 / 64.38           0.0063 / 0.0059 / 0.0124 / 0.0102 / 0.0046      68.96 / 68.34 / 72.66
+======  ==============================================  ==============================================  ========================
 
-Every point is inside the 250 ns row. The middle of the control range settles last, because its gain is the steepest (2 GHz/V), and the common-mode drift that reaches the bus after the release stays on it for the bus's 21 us instead of following the bias as the DC-coupled gates did. A longer hold at ff puts the top of the band 12.3 MHz higher than ``tune`` reads it (``doc/varactor_bus.rst``), so the band's figures carry that much of the release. The hold is kept short because every band transient of CI runs through it, and holding until the bias has settled would lengthen each of them by about half.
+Every point comes within 0.1 % of its settled frequency by 93 ns, while the bus is still held, and the carrier from 250 ns stays within 0.02 % of it at every locked corner. The middle of the control range settles last, because its gain is the steepest (about 2 GHz/V). The settled frequencies of the references at 0.6 V are 7.1152, 7.1598 and 6.9615 GHz at tt, ss and ff. Both rows hold with the bus held until the bias has settled and released at its hold level, and with the bus resistor small enough that the gate current's drift after the release stays inside the row. The carrier after a short off time is in the Varactor bus hand checks.
 
 Growth time constant
 ~~~~~~~~~~~~~~~~~~~~

@@ -17,10 +17,10 @@ VCO_SPEC = ROOT / "specs" / "vco.toml"
 SETTLE = {"edge_ns": 20, "stop_ns": 320, "points": 3200}
 # en on at 20 ns, falling at 220 ns and rising again 1 ns after it is low,
 # while pg is still on its way up: the slowest low time of a sweep from 1 to 8 ns
-# vctrl points, each from en low: the edge at 1 ns, the varactor bus held for about 60 ns at ss,
-# the measurement from 65 ns after the edge with room for 100 cycles down to 5 GHz, and the
+# vctrl points, each from en low: the edge at 1 ns, the varactor bus held for about 152 ns at ss,
+# the measurement from 159 ns after the edge with room for 100 cycles down to 5 GHz, and the
 # start-up noise sampled every 10 ps
-TUNE = {"vctrl": (0.0, 0.3, 0.6, 0.9, 1.2), "edge_ns": 1, "settle_ns": 66, "stop_ns": 86, "step_ps": 2,
+TUNE = {"vctrl": (0.0, 0.3, 0.6, 0.9, 1.2), "edge_ns": 1, "settle_ns": 160, "stop_ns": 180, "step_ps": 2,
         "cycles": 100, "noise_ps": 10}
 RETRIGGER = {"on_ns": 20, "off_ns": 220, "edge_ns": 222, "stop_ns": 522, "points": 5220}
 # en rises 10 ns into each point and the run goes on for 300 ns after it, long enough for a start at

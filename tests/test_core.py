@@ -617,10 +617,6 @@ def test_frequency_from_l_and_c_against_a_transient_at_tt(tmp_path):
     assert hand["f_low_ghz"] == pytest.approx(bottom, rel=0.03)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="on the k = 99 record with the varactor network the core with 1.2 times the hand hold "
-                          "resistance across it has not started 66 ns after the edge at ss "
-                          "(misses:vco_hold_resistance_ss)")
 def test_start_up_margin_against_the_resistance_that_stops_the_core(tmp_path):
     """A tank resistor 20 % under the hand hold resistance kills the core at ss, 20 % over it does not.
 

@@ -77,10 +77,97 @@ def test_bus_resistor_is_the_larger_of_rule_and_estimate(row, expect_rule):
     assert (rule > estimate) == expect_rule
 
 
-def test_network_without_its_section_fails():
+# the gate current's bound on the bus resistor
+
+def test_leak_bound_at_its_hand_value():
+    # 2 GHz/V between 7.2 and 7.0 GHz, with 1 and 3 nA at the ends: 0.04 % of 7.0 GHz over 2 GHz/V and 2 nA
+    bound = network.leak_ohm({0.6: 7.2e9, 0.7: 7.0e9}, {0.6: 1e-9, 0.7: 3e-9}, 0.04)
+    assert bound == pytest.approx(0.0004 * 7.0e9 / (2e9 * 2e-9), rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1), (1, 2, 0)])
+def test_leak_bound_is_the_least_segment_in_any_order(order):
+    # gains of 1, 2 and 4 GHz/V placed in the given order, with 1 nA everywhere
+    gains = [(1e9, 2e9, 4e9)[index] for index in order]
+    frequencies = {0.0: 7e9}
+    for segment, gain in enumerate(gains):
+        frequencies[round(0.1 * (segment + 1), 1)] = frequencies[round(0.1 * segment, 1)] - 0.1 * gain
+    currents = dict.fromkeys(frequencies, 1e-9)
+    steepest = gains.index(4e9)
+    expected = 0.0004 * frequencies[round(0.1 * (steepest + 1), 1)] / (4e9 * 1e-9)
+    assert network.leak_ohm(frequencies, currents, 0.04) == pytest.approx(expected, rel=1e-12)
+    assert expected < min(0.0004 * 6.2e9 / (2e9 * 1e-9), 0.0004 * 6.2e9 / (1e9 * 1e-9))
+
+
+def test_leak_bound_without_a_current_fails():
+    with pytest.raises(SpecError, match="gate current"):
+        network.leak_ohm({0.6: 7.2e9, 0.7: 7.0e9}, {0.6: 1e-9}, 0.04)
+
+
+def test_leak_bound_without_gain_or_current_is_open():
+    assert network.leak_ohm({0.0: 7e9, 0.1: 7e9}, {0.0: 1e-9, 0.1: 1e-9}, 0.04) == math.inf
+    assert network.leak_ohm({0.0: 7.1e9, 0.1: 7e9}, {0.0: 0.0, 0.1: 0.0}, 0.04) == math.inf
+
+
+@pytest.mark.parametrize("factor, capped", [(0.99, True), (1.01, False)])
+def test_bus_resistor_is_capped_by_the_gate_current_just_under_the_noise_floor(factor, capped):
+    free = network.size_network(SPEC, GROUP, 1.8e9)
+    floor = free["noise_floor_ohm"]
+    record = network.size_network(SPEC, GROUP, 1.8e9, factor * floor)
+    assert record["leak_ohm"] == round(factor * floor)
+    target = factor * floor if capped else floor
+    assert record["bias"]["ohm"] == pytest.approx(target, rel=0.01)
+    assert (record["noise_dbc"] > free["noise_dbc"] + 0.01) == capped
+
+
+def test_gate_current_against_the_bus_level_of_vco_top(tmp_path):
+    # second simulation: the current of one side's varactors alone, through the drawn bus resistor at tt,
+    # against where the whole cell's bus settles with the core at rest (doc/varactor_bus.rst, 1.80 mV)
+    record = render.load_sizing(render.VCO_SIZING)
+    currents = network.gate_current(record["varactor"], core.CORNERS["tt"], tmp_path)
+    assert currents[0.0] == pytest.approx(0.0, abs=1e-12)
+    assert all(currents[round(0.1 * index, 1)] < currents[round(0.1 * (index + 1), 1)] for index in range(12))
+    bias = record["network"]["bias"]
+    level = currents[0.6] * network.rhigh_ohm(0.5, bias["l_um"], "tt", bias["segments"] - 1)
+    assert level == pytest.approx(varactor_bus_level_mv(tmp_path) * 1e-3, rel=0.05)
+
+
+def varactor_bus_level_mv(folder):
+    """The bus level of vco_top at tt, vctrl 0.6 V, en high, from one operating point."""
+    from duibias.studies import common
+    deck = ("* bus level\nVdd vdd 0 {vdd}\nVdda vdda 0 {vdd}\nVen en 0 {vdd}\nVctrl vctrl 0 0.6\n"
+            + "".join(f"Vo{k} ib{k} 0 {{vdd-0.5}}\n" for k in range(4))
+            + "Xdut vdd vdda 0 en vctrl outp outn ib0 ib1 ib2 ib3 vco_top\n"
+            ".control\nop\nlet level_mv = v(xdut.xvco.busp) * 1e3\nprint level_mv\n.endc\n.end\n")
+    typical = common.Crossing("tt", *core.CORNERS["tt"])
+    output = spice.run(common.deck(deck, common.cells(), typical, capacitors=True), folder / "level")
+    return spice.values(output)["level_mv"]
+
+
+@pytest.mark.parametrize("output", ["", "Index v-sweep i(vg)\n0\t0.0\tnan-ish\n", "0\t0.0\t1e-12\n"])
+def test_garbled_gate_current_fails(tmp_path, monkeypatch, output):
+    monkeypatch.setattr(spice, "run", lambda deck, folder: output)
+    record = render.load_sizing(render.VCO_SIZING)
+    with pytest.raises(SpecError, match="gate current"):
+        network.gate_current(record["varactor"], core.CORNERS["tt"], tmp_path)
+
+
+@pytest.mark.parametrize("field", ["filter_ohm", "gate_offset_pct"])
+def test_network_without_its_section_fails(field):
     spec = copy.deepcopy(SPEC)
-    del spec["network"]["filter_ohm"]
-    with pytest.raises(SpecError, match="network.filter_ohm"):
+    del spec["network"][field]
+    with pytest.raises(SpecError, match=f"network.{field}"):
+        core.check_spec(spec)
+
+
+@pytest.mark.parametrize("value, fails", [(0.1, False), (0.1001, True), (0.0, True)])
+def test_gate_offset_share_inside_the_carrier_row(value, fails):
+    spec = copy.deepcopy(SPEC)
+    spec["network"]["gate_offset_pct"] = value
+    if fails:
+        with pytest.raises(SpecError, match="network.gate_offset_pct"):
+            core.check_spec(spec)
+    else:
         core.check_spec(spec)
 
 
@@ -163,12 +250,15 @@ def test_hold_times_after_each_edge():
         varactor_bus.hold_times(time, hold, 1.2, [300e-9])
 
 
-def test_longer_hold_scales_only_the_delay_capacitor():
-    text = "XCD ramp vss cap_cmim w=5.35u l=5.35u\nXCCP outp busp cap_cmim w=7.77u l=7.77u m=25\n"
-    scaled = varactor_bus.longer_hold(text, 2.0)
-    assert "XCD ramp vss cap_cmim w=10.7u l=10.7u" in scaled and "w=7.77u l=7.77u m=25" in scaled
-    with pytest.raises(varactor_bus.StudyError, match="no hold delay capacitor"):
-        varactor_bus.longer_hold("XCCP outp busp cap_cmim w=7.77u l=7.77u\n", 2.0)
+def test_off_time_deck_replaces_the_enable_pulse():
+    record = render.load_sizing(render.VCO_SIZING)
+    corner = varactor_bus.locked_corners()[0]
+    text, edge, index = varactor_bus.off_time_deck(record, corner, "* cells\n", 20.0)
+    first = render.STARTUP["edge_ns"]
+    assert render.STARTUP["vctrl"][index] == varactor_bus.OFF_TIMES["vctrl"]
+    assert f"pwl(0 0 {first:g}n 0 " in text and "pulse(" not in text.split("Inoise")[0]
+    assert edge == pytest.approx((first + varactor_bus.OFF_TIMES["on_ns"] + 20.0) * 1e-9)
+    assert f"tran 3p {first + varactor_bus.OFF_TIMES['on_ns'] + 20.0 + render.STARTUP['run_ns']}n" in text
 
 
 def test_hand_noise_on_the_bus():
@@ -186,4 +276,12 @@ def test_hand_gain_of_the_record_gives_its_bus_resistor(tmp_path):
     assert gains == record["hand_gain_ghz_per_v"]
     peak = max(abs(value) for value in gains.values())
     assert record["network"]["gain_ghz_per_v"] == pytest.approx(peak, abs=1e-4)
-    assert network.size_network(SPEC, record["varactor"], peak * 1e9) == record["network"]
+    leak = record["network"]["leak_ohm"]
+    assert network.size_network(SPEC, record["varactor"], peak * 1e9, leak) == record["network"]
+
+
+@pytest.mark.xfail(strict=True, reason="misses:vco_bus_noise_rule: the gate current caps the bus resistor below "
+                                       "the noise floor, so its noise lies above the sizing's limit")
+def test_bus_resistor_meets_its_noise_limit():
+    network_record = render.load_sizing(render.VCO_SIZING)["network"]
+    assert network_record["noise_dbc"] <= network_record["noise_limit_dbc"]

@@ -72,6 +72,7 @@ FIELDS = tank_model.FIELDS + [
     Field("network", "noise_margin_db", 0.0, 40.0, "dB"),
     Field("network", "offset_mhz", 0.001, 100.0, "MHz"),
     Field("network", "segment_um", 5.0, 1000.0, "um"),
+    Field("network", "gate_offset_pct", 0.001, 0.1, "%"),
 ]
 
 
@@ -416,8 +417,8 @@ def assemble(spec, pair_fingers, varactor_w, k, tank):
     }
     sizing["tail"].update(size_tail_resistors(spec, k))
     if "network" in spec:
-        # the bus resistor needs the tuning gain, which complete() finds by hand; until then it is
-        # sized for 1 GHz/V, and it does not move a band run, which holds the bus for its first 115 ns
+        # the bus resistor needs the tuning gain and the gate current, which complete() finds; until then
+        # it is sized for 1 GHz/V, and it does not move a band run, which measures right after the release
         sizing["network"] = gate_network.size_network(spec, sizing["varactor"], 1e9)
     return sizing
 
@@ -503,16 +504,34 @@ def growth_constant(spec, sizing, name, vctrl):
 GAIN_STEP = 0.1
 
 
-def hand_gain(spec, sizing, tank, reference, name="tt"):
-    """Tuning gain (GHz/V) of each GAIN_STEP segment of vctrl at one corner, by the large-signal hand tank."""
+def hand_frequencies(spec, sizing, tank, reference, name="tt"):
+    """Oscillation frequency (GHz) of the large-signal hand tank at every GAIN_STEP of vctrl, at one corner."""
     corner = CORNERS[name]
     point = Core(spec, sizing, corner)
     current = point.static_current(reference.at(name, corner, sizing)[1])
     steps = int(round(1.2 / GAIN_STEP))
-    frequencies = [tank_at(spec, sizing, tank, point, current, index * GAIN_STEP, name, card="qs")["f_ghz"]
-                   for index in range(steps + 1)]
+    return [tank_at(spec, sizing, tank, point, current, index * GAIN_STEP, name, card="qs")["f_ghz"]
+            for index in range(steps + 1)]
+
+
+def hand_gain(spec, sizing, tank, reference, name="tt"):
+    """Tuning gain (GHz/V) of each GAIN_STEP segment of vctrl at one corner, by the large-signal hand tank."""
+    frequencies = hand_frequencies(spec, sizing, tank, reference, name)
     return {f"{index * GAIN_STEP:.1f}-{(index + 1) * GAIN_STEP:.1f}":
-            round((frequencies[index + 1] - frequencies[index]) / GAIN_STEP, 4) for index in range(steps)}
+            round((frequencies[index + 1] - frequencies[index]) / GAIN_STEP, 4)
+            for index in range(len(frequencies) - 1)}
+
+
+def leak_bound(spec, sizing, tank, reference, work):
+    """Largest bus resistor (ohm) over the locked corners for which the varactors' gate current moves the
+    carrier by at most the network's gate_offset_pct, by the hand tank's frequencies."""
+    bound = math.inf
+    for name, corner in CORNERS.items():
+        frequencies = hand_frequencies(spec, sizing, tank, reference, name)
+        currents = gate_network.gate_current(sizing["varactor"], corner, Path(work) / f"gate_{name}", GAIN_STEP)
+        points = {round(index * GAIN_STEP, 3): value * 1e9 for index, value in enumerate(frequencies)}
+        bound = min(bound, gate_network.leak_ohm(points, currents, spec["network"]["gate_offset_pct"]))
+    return bound
 
 
 def peak_current(spec, sizing, reference):
@@ -777,7 +796,8 @@ def complete(spec, sizing, bias, work, tank, reference, hand_width, progress=pri
     if "network" in spec:
         sizing["hand_gain_ghz_per_v"] = hand_gain(spec, sizing, tank, reference)
         peak = max(abs(value) for value in sizing["hand_gain_ghz_per_v"].values())
-        sizing["network"] = gate_network.size_network(spec, sizing["varactor"], peak * 1e9)
+        sizing["network"] = gate_network.size_network(spec, sizing["varactor"], peak * 1e9,
+                                                      leak_bound(spec, sizing, tank, reference, work))
     sizing["rp_ohm"] = sizing["corners"]["tt"]["rp_ohm"]
     sizing["hold_ohm"] = {name: round(hold_resistance(spec, sizing, tank, reference, name, corner), 1)
                           for name, corner in CORNERS.items()}

@@ -1,8 +1,10 @@
 """The varactors' gate network: coupling capacitors, bus bias resistor, filtered hold switch and its delay."""
 
 import math
+import re
+from pathlib import Path
 
-from duibias import varactor
+from duibias import spice, varactor
 from duibias.sizing.common import SpecError, snap
 
 BOLTZMANN = 1.380649e-23
@@ -82,8 +84,57 @@ def rule_ohm(gain_hz_per_v):
     return 1e6 * (gain_hz_per_v / 1e9) ** 2
 
 
-def size_network(spec, varactor_record, gain_hz_per_v):
-    """The network record for a varactor of `varactor_record` and a peak tuning gain at tt."""
+def gate_current(varactor_record, corner, work, step=0.1):
+    """Current (A) that one side's varactor gates drive into a bus held at vss, against vctrl from 0 to 1.2 V.
+
+    `corner` is (MOS corner, resistor corner, vdd, degC). The current is the gates' tunnelling current,
+    which flows from the channel on vctrl into the bus and, through the bus resistor, sets where the bus
+    settles above the hold level.
+    """
+    mos, res, vdd, temp = corner
+    deck = "\n".join([
+        "* varactor gate current of one side against vctrl, gates at vss",
+        spice.model_lines(mos, res), f".temp {temp}",
+        "Vg g 0 0", "Vc c 0 0", f"Vw w 0 {vdd}",
+        f"XV c g c w sg13_lv_pmos w={varactor_record['device_w_um']}u l={varactor_record['l_um']}u "
+        f"ng={varactor_record['group_fingers']} m={varactor_record['devices']} pre_layout=1",
+        ".control", f"dc vc 0 1.2 {step}", "print i(vg)", ".endc", ".end", ""])
+    output = spice.run(deck, Path(work))
+    rows = re.findall(r"(?m)^\d+\s+(\S+)\s+(\S+)\s*$", output)
+    currents = {}
+    for vctrl, current in rows:
+        try:
+            currents[round(float(vctrl), 3)] = float(current)
+        except ValueError:
+            raise SpecError(f"network: unreadable gate current row {vctrl} {current} in {work}") from None
+    expected = int(round(1.2 / step)) + 1
+    if len(currents) != expected:
+        raise SpecError(f"network: {len(currents)} gate current points in {work}, expected {expected}")
+    return currents
+
+
+def leak_ohm(frequencies, currents, share_pct):
+    """Largest bus resistor whose gate-current offset moves the carrier by at most share_pct of itself.
+
+    `frequencies` and `currents` map vctrl to the hand frequency (Hz) and the gate current (A). On each
+    segment between neighbouring points the bus offset I R moves the carrier by K I R, K the segment's
+    gain, against the lower of its two frequencies, with the mean of its two end currents.
+    """
+    points = sorted(frequencies)
+    if len(points) < 2 or any(point not in currents for point in points):
+        raise SpecError("network: the leak bound needs the gate current at every hand frequency's vctrl")
+    bound = math.inf
+    for low, high in zip(points, points[1:]):
+        gain = abs(frequencies[high] - frequencies[low]) / (high - low)
+        current = (abs(currents[low]) + abs(currents[high])) / 2
+        if gain > 0 and current > 0:
+            bound = min(bound, share_pct / 100 * min(frequencies[low], frequencies[high]) / (gain * current))
+    return bound
+
+
+def size_network(spec, varactor_record, gain_hz_per_v, leak_bound=math.inf):
+    """The network record for a varactor of `varactor_record`, a peak tuning gain at tt and the largest bus
+    resistor that the gate current allows."""
     net = spec["network"]
     group_um = varactor_record["device_w_um"]
     table = varactor.load("tt")
@@ -100,7 +151,9 @@ def size_network(spec, varactor_record, gain_hz_per_v):
     devices = varactor_record["devices"]
     bus_f = (devices * (coupling_ff + largest * 1e15) + cmim_ff(filter_side)) * 1e-15
     limit = net["pn_row_dbc"] - net["noise_margin_db"]
-    ohm = max(noise_ohm(gain_hz_per_v, bus_f, net["offset_mhz"] * 1e6, limit), rule_ohm(gain_hz_per_v))
+    floor = max(noise_ohm(gain_hz_per_v, bus_f, net["offset_mhz"] * 1e6, limit), rule_ohm(gain_hz_per_v))
+    # the bus is held at vss and settles I R above it, so the gate current caps R below the noise floor
+    ohm = min(floor, leak_bound)
     segments = max(1, math.ceil(((ohm - RHIGH[0.5]["tt"][1]) / RHIGH[0.5]["tt"][0]) / net["segment_um"]))
     segment_l = rhigh_length(0.5, ohm, segments - 1)
     bias_ohm = rhigh_ohm(0.5, segment_l, bends=segments - 1)
@@ -124,4 +177,6 @@ def size_network(spec, varactor_record, gain_hz_per_v):
         "gain_ghz_per_v": round(gain_hz_per_v / 1e9, 4),
         "noise_dbc": round(fm_noise_dbc(gain_hz_per_v, bias_ohm, bus_f, net["offset_mhz"] * 1e6), 2),
         "noise_limit_dbc": limit,
+        "noise_floor_ohm": round(floor),
+        "leak_ohm": round(leak_bound) if math.isfinite(leak_bound) else None,
     }

@@ -1,5 +1,5 @@
 """Hand checks of the varactor bus: its time constant, its resistor noise, the hold switch's off current and the
-level the bus settles at, each against a run of the vco_top schematic."""
+level the bus settles at, each against a run of the vco_top schematic, and the carrier after short off times."""
 
 import argparse
 import math
@@ -9,10 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from duibias import render, spice
+from duibias import measure, render, spice
 from duibias.sizing.core import CORNERS
 from duibias.sizing.network import BOLTZMANN, NOISE_KELVIN
-from duibias.studies.common import Crossing, corner_lines, locked_corners, tree
+from duibias.startup import reference_netlist
+from duibias.studies.common import Crossing, corner_lines, deck, locked_corners, tree
 from duibias.spec import ROOT
 
 WORK = ROOT / "build" / "varactor_bus"
@@ -27,8 +28,8 @@ SETTLED_VCTRL = (0.0, 0.6, 1.2)
 # en high from 1 ns, low for OFF_NS from 200 ns, then high again
 REARM = {"first_ns": 1.0, "off_at_ns": 200.0, "off_ns": 2.0, "stop_ns": 400.0}
 STRESS_VCTRL = (0.0, 1.2)
-# the ff top against the same point with a hold four times as long, measured 20 ns after each release
-LONG_HOLD = {"corner": "ff", "vctrl": 0.0, "scale": 2.0, "settle_ns": 210.0, "stop_ns": 230.0}
+# the startup point at vctrl 0.6 V after en was on for ON_NS and then low for each of OFF_NS
+OFF_TIMES = {"vctrl": 0.6, "on_ns": 250.0, "off_ns": (2.0, 20.0)}
 
 
 class StudyError(RuntimeError):
@@ -181,40 +182,43 @@ def run_stress(corner, netlist, folder):
     return found
 
 
-def longer_hold(netlist, scale):
-    """The netlist with the hold delay's capacitor scale times wider and longer, so its hold is scale^2 longer."""
-    lines = netlist.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words[:1] == ["XCD"]:
-            lines[index] = " ".join(word if not word.startswith(("w=", "l=")) else
-                                    f"{word[:2]}{float(word[2:-1]) * scale:g}u" for word in words)
-            return "\n".join(lines) + "\n"
-    raise StudyError("the netlist holds no hold delay capacitor XCD")
+def off_time_deck(record, corner, netlist, off_ns):
+    """The startup deck of OFF_TIMES' point with en on from 10 ns, low for off_ns and on again at the judged edge."""
+    index = render.STARTUP["vctrl"].index(OFF_TIMES["vctrl"])
+    first = render.STARTUP["edge_ns"]
+    edge = first + OFF_TIMES["on_ns"] + off_ns
+    text = render.startup_bench(record, index, edge_ns=edge)
+    pulse = f"Ven en 0 pulse(0 {{vdd}} {edge}n 100p 100p 1 2)"
+    if pulse not in text:
+        raise StudyError("the startup deck holds no enable pulse to replace")
+    enable = (f"Ven en 0 pwl(0 0 {first:g}n 0 {first + 0.1:g}n {{vdd}} {first + OFF_TIMES['on_ns']:g}n {{vdd}} "
+              f"{first + OFF_TIMES['on_ns'] + 0.1:g}n 0 {edge:g}n 0 {edge + 0.1:g}n {{vdd}})")
+    return deck(text.replace(pulse, enable), netlist, corner, capacitors=True), edge * 1e-9, index
 
 
-def run_point(corner, netlist, folder, vctrl, settle_ns, stop_ns):
-    """Frequency (GHz) of a tune point measured from settle_ns, on the bench's noise and step."""
-    from duibias import measure
-
-    settings = dict(render.TUNE, settle_ns=settle_ns, stop_ns=stop_ns)
-    deck = stress_deck(corner, netlist, vctrl, settings).replace("wrdata stress.txt channel well",
-                                                                  "let vd = v(outp) - v(outn)\nwrdata point.txt vd")
-    deck = deck.replace("save xdut.xvco.busp xdut.xvco.busn vctrl vdd", "save outp outn xdut.xvco.busp xdut.xvco.busn vctrl vdd")
-    spice.run(deck, folder)
-    time, difference = measure.read_waveform(folder / "point.txt")
-    point = measure.tune_point(time, difference, np.zeros_like(time), vctrl, settle_ns * 1e-9, settings["cycles"])
-    if not point.alive:
-        raise StudyError(f"{folder}: the point does not oscillate after {settle_ns:g} ns")
-    return point.frequency / 1e9
+def run_off_time(record, corner, netlist, folder, off_ns):
+    """Run the point with an off time; return its waveform's path and the enable edge that ends it (s)."""
+    text, edge, index = off_time_deck(record, corner, netlist, off_ns)
+    spice.run(text, folder)
+    return Path(folder) / f"startup{index}.txt", edge
 
 
-def run_long_hold(corner, netlist, folder):
-    short = run_point(corner, netlist, Path(folder) / "design", LONG_HOLD["vctrl"], render.TUNE["settle_ns"],
-                      render.TUNE["stop_ns"])
-    long = run_point(corner, longer_hold(netlist, LONG_HOLD["scale"]), Path(folder) / "long", LONG_HOLD["vctrl"],
-                     LONG_HOLD["settle_ns"], LONG_HOLD["stop_ns"])
-    return {"design_ghz": short, "long_ghz": long}
+def run_reference(record, corner, netlist, folder):
+    index = render.STARTUP["vctrl"].index(OFF_TIMES["vctrl"])
+    spice.run(deck(render.startup_bench(record, index, reference=True), reference_netlist(netlist), corner,
+                   capacitors=True), folder)
+    time, difference = measure.read_startup_waveform(Path(folder) / f"startup_ref{index}.txt",
+                                                     render.REFERENCE["run_ns"] * 1e-9)
+    return measure.settled_frequency(time, difference)
+
+
+def off_time_figures(path, edge, final):
+    time, difference = measure.read_startup_waveform(path, edge + render.STARTUP["run_ns"] * 1e-9)
+    error = measure.carrier_error(time, difference, edge, final, render.STARTUP["carrier_ns"] * 1e-9)
+    if error is None:
+        raise StudyError(f"{path}: the core does not oscillate after the off time")
+    settle = measure.frequency_settle_from_edge(time, difference, edge, final=final)
+    return {"carrier_pct": error * 100, "f_settle_ns": settle * 1e9}
 
 
 def run_decay(corner, netlist, folder):
@@ -302,12 +306,18 @@ def study(work=WORK, jobs=4, record_path=render.VCO_SIZING):
     jobs_list += [(f"level_{corner.name}", corner, run_level) for corner in every]
     jobs_list += [(f"rearm_{corner.name}", corner, run_rearm) for corner in every]
     jobs_list += [(f"stress_{corner.name}", corner, run_stress) for corner in every]
-    ff = next(corner for corner in every if corner.name == LONG_HOLD["corner"])
-    jobs_list.append(("long_hold", ff, run_long_hold))
     with ThreadPoolExecutor(jobs) as pool:
+        # the long off-time runs first, so the pool ends together
+        off_times = {(corner.name, off): pool.submit(run_off_time, record, corner, netlist,
+                                                     Path(work) / f"off_{corner.name}_{off:g}", off)
+                     for corner in locked_corners() for off in OFF_TIMES["off_ns"]}
+        references = {corner.name: pool.submit(run_reference, record, corner, netlist,
+                                               Path(work) / f"reference_{corner.name}") for corner in locked_corners()}
         futures = {name: pool.submit(run, corner, netlist, Path(work) / name, *([record] if run is run_noise else []))
                    for name, corner, run in jobs_list}
         found = {name: future.result() for name, future in futures.items()}
+        found["off_times"] = {key: off_time_figures(*future.result(), references[key[0]].result())
+                              for key, future in off_times.items()}
     return record, found
 
 
@@ -354,7 +364,8 @@ def report(record, found, made_on):
         "",
         f"The hand noise is 4kT / (R (2 pi f C)^2) with R the bus resistor and C the bus's whole capacitance, "
         f"which gives {network['noise_dbc']:.1f} dBc/Hz of phase noise at {network['gain_ghz_per_v']:g} GHz/V "
-        f"against the {network['noise_limit_dbc']:g} dBc/Hz it is sized for. Each simulated figure is the "
+        f"against the sizing's limit of {network['noise_limit_dbc']:g} dBc/Hz, which the gate current's cap on the "
+        f"resistor ({network['leak_ohm'] / 1e6:.3f} MOhm) keeps it from meeting. Each simulated figure is the "
         f"difference of ``.noise`` at ``xdut.xvco.busp`` with the resistor in place and with a noiseless one, "
         f"because the rest of the circuit adds {math.sqrt(found['noise']['rest']) * 1e9:.2f} nV/rtHz there, "
         f"mostly the tank's common mode through the coupling capacitors, which the gates saw whole when they sat "
@@ -393,12 +404,17 @@ def report(record, found, made_on):
         for vctrl in STRESS_VCTRL:
             lines += [f"     - {entry[vctrl]['channel']:.3f} ({entry[vctrl]['channel_settled']:.3f})",
                       f"     - {entry[vctrl]['well']:.3f} ({entry[vctrl]['well_settled']:.3f})"]
-    long = found["long_hold"]
-    lines += ["", f"The top of the band at {LONG_HOLD['corner']} (vctrl {LONG_HOLD['vctrl']:g} V) read as ``tune`` "
-              f"reads it, from {render.TUNE['settle_ns']:g} ns, is {long['design_ghz']:.4f} GHz. With the delay "
-              f"capacitor {LONG_HOLD['scale'] ** 2:g} times larger, so that the bus is held until the bias has "
-              f"settled, and read from {LONG_HOLD['settle_ns']:g} ns, it is {long['long_ghz']:.4f} GHz "
-              f"({(long['design_ghz'] - long['long_ghz']) * 1e3:+.1f} MHz for the design's hold)."]
+    lines += ["", f"The carrier at vctrl {OFF_TIMES['vctrl']:g} V after ``en`` was on for {OFF_TIMES['on_ns']:g} ns "
+              "and then low for a short time, judged as ``startup`` judges it: the largest distance of the 20-cycle "
+              f"average from {render.STARTUP['carrier_ns']:g} ns after the new edge to the end of the run from the "
+              "point's settled reference, and ``f_settle_ns`` against the same reference (the row ``carrier_settle`` "
+              "holds 0.1 %):", "", ".. list-table::", "   :header-rows: 1", "", "   * - corner",
+              *[f"     - off {off:g} ns: carrier (%), f_settle (ns)" for off in OFF_TIMES["off_ns"]]]
+    for corner in locked_corners():
+        lines.append(f"   * - {corner.name}")
+        for off in OFF_TIMES["off_ns"]:
+            entry = found["off_times"][(corner.name, off)]
+            lines.append(f"     - {entry['carrier_pct']:.3f}, {entry['f_settle_ns']:.1f}")
     return "\n".join(lines) + "\n"
 
 

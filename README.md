@@ -50,4 +50,4 @@ The d156326 run met the CI budget (50 minutes of wall time and 85 minutes of CPU
 
 The `bias` cell is drawn and clean in DRC, LVS and extraction. On the extracted netlist it meets every bias row at tt, ss and ff: `bias_drift` (7.4 % at worst against 15 %), `branch_ratio` (0.74 %), and the project's rows `bias_settle` (67 ns at worst), `bias_final` and `bias_retrigger` (50 ns at worst). With `en` low it draws 9.7 nA at ss, under the 10 nA of its stretch row. `doc/bias.rst` gives the figures and the run that made them.
 
-The VCO core is sized by `python3 -m duibias.sizing specs/vco.toml` with the varactor's Q from the kit's RF card, and measured on the `vco_top` schematic by the `tune`, `tune_rf`, `startup` and `pd` benches, with an allowance for the tank wiring in place of extraction. Its varactor gates sit on one bus a side, AC-coupled to the tank by cap_cmim capacitors and biased at `vss` through an rhigh resistor, with a filtered switch that holds each bus while `en` is low and for about 50 to 60 ns after the edge; every band bench starts from the hold at the enable edge and measures after the release. The band holds on both varactor cards with more than 265 MHz to spare at every edge, and k = 99 is the greatest k under the current row. On the schematic every VCO row is met at tt, ss and ff except `tail_current` at ss (6.0 % against 5 %, where the hand stack stops at the gm/ID tables' floor): `core_current` (1.89 mA at most), `tune_low`, `tune_high`, `swing`, `startup`, `rf_swing` (0.84 Vpp at ss), `rf_band_low`, `rf_band_high`, `freq_settle` (143 ns at most) and `gate_stress` (1.62 V at most against 1.65 V). The start-up margin with the RF card's Q is still 1.24 at ss against the plan's 1.5, the gate-to-well voltage of the varactors passes 1.65 V, and with `en` low the core draws up to 129 nA at ss, over the 10 nA stretch row, mostly through the varactor wells into `vctrl`. `doc/vco.rst` gives the figures and the run that made them, `doc/varactor_bus.rst` the bus's hand checks, and `doc/crossings.rst` the crossing corners. The core's layout and phase noise are not built yet. `signoff/pending` lists every open item with its reason.
+The VCO core is sized by `python3 -m duibias.sizing specs/vco.toml` with the varactor's Q from the kit's RF card, and measured on the `vco_top` schematic by the `tune`, `tune_rf`, `startup` and `pd` benches, with an allowance for the tank wiring in place of extraction. Its varactor gates sit on one bus a side, AC-coupled to the tank by cap_cmim capacitors and biased at `vss` through a 1.04 MOhm rhigh resistor, with a filtered switch that holds each bus while `en` is low and for 114 to 152 ns after the edge at the locked corners. Every band bench starts from the hold at the enable edge and measures after the release, and `startup` judges the carrier from 250 ns after the edge against a reference run of the same point with the buses at their DC level. The band holds on both varactor cards with more than 265 MHz to spare at every edge, and k = 99 is the greatest k under the current row. On the schematic every VCO row is met at tt, ss and ff except `tail_current` at ss (6.0 % against 5 %, where the hand stack stops at the gm/ID tables' floor): `core_current` (1.89 mA at most), `tune_low`, `tune_high`, `swing`, `startup`, `rf_swing` (0.84 Vpp at ss), `rf_band_low`, `rf_band_high`, `freq_settle` (143 ns at most) and `gate_stress` (1.62 V at most against 1.65 V). The start-up margin with the RF card's Q is still 1.24 at ss against the plan's 1.5, the gate-to-well voltage of the varactors passes 1.65 V, and with `en` low the core draws up to 129 nA at ss, over the 10 nA stretch row, mostly through the varactor wells into `vctrl`. `doc/vco.rst` gives the figures and the run that made them, `doc/varactor_bus.rst` the bus's hand checks, and `doc/crossings.rst` the crossing corners. The core's layout and phase noise are not built yet. `signoff/pending` lists every open item with its reason.
