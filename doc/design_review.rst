@@ -287,7 +287,7 @@ The plan's seventh round (findings 32 to 41) read the ``tune_rf`` bench, the ban
    run, a fifth of the bottom's margin.                    MHz under 1 ps, with the swing within 0.26 %. The bench keeps    notes, "Simulator step". The sizing's 30 MHz edge margin
                                                            2 ps and the sizing's edge margin carries the difference.        names the step's share.
 37 The AC-coupled gates' bus decays with R C for           A switch holds each bus at vss behind a filter while en is low   startup and tune in signoff run on the vco_top schematic
-   microseconds after the enable edge, and the gate stress and for 114 to 152 ns after the edge. startup prints f_settle_ns  at tt, ss and ff; the gate to the well is listed (review
+   microseconds after the enable edge, and the gate stress and for 114 to 153 ns after the edge. startup prints f_settle_ns  at tt, ss and ff; the gate to the well is listed (review
    approaches 1.65 V.                                      against a settled reference (row freq_settle, 250 ns) and tune   V2).
                                                            prints the gate-to-vctrl stress (row gate_stress, 1.65 V).
 38 Holding the tank at its common mode while off draws mA  Dropped. Only the gates are held, and the tank sits at vdd while pd in signoff run at tt, ss and ff with the network.
@@ -300,7 +300,8 @@ The plan's seventh round (findings 32 to 41) read the ``tune_rf`` bench, the ban
                                                            no diffusion on the bus.
 41 One resistor per varactor group costs the phase noise   One bus a side with one rhigh serpentine, sized for the hand     The bus noise at 1 MHz against .noise in
    and area rows; the noise goes as K^2 / R.               estimate 10 dB under the phase-noise row at the hand peak gain   doc/varactor_bus.rst.
-                                                           at tt, and at least 1 MOhm (K / 1 GHz/V)^2.
+                                                           at tt, and at least 1 MOhm (K / 1 GHz/V)^2, where the gate
+                                                           current allows; it caps the resistor at 1.04 MOhm (row H1).
 == ======================================================= ================================================================ ==========================================================
 
 Review of the varactor bias network
@@ -347,9 +348,9 @@ H1 At 1.02 MOhm the buses' resistor noise is 4.2 dB over   Kept. The gate curren
    (K / 1 GHz/V)^2 protects, and no bench sees it.         over the sizing's limit by hand, so the plan's noise rule is     (``misses:vco_bus_noise_rule``).
                                                            broken on purpose. The phase-noise bench is not built.
 H2 tune, tune_rf and the sizing's band runs still measure  The window moved to 160 to 180 ns after the 1 ns edge, after     render.TUNE and the sizing's BAND_RUN; the hold times in
-   65 to 85 ns after the edge, inside the new hold, where  the release at every locked corner (152 ns at ss). It costs      doc/varactor_bus.rst.
+   65 to 85 ns after the edge, inside the new hold, where  the release at every locked corner (153 ns at ss). It costs      doc/varactor_bus.rst.
    the bus still moves by about 0.27 % of carrier at ss.   about twice the CPU of those runs.
-H3 Five startup points and five references take about     Not mended. The five points stay, so the row covers the control  The README's "CI time".
+H3 Five startup points and five references take about      Not mended. The five points stay, so the row covers the control  The README's "CI time".
    45 min of CPU a corner, which puts CI far past its      range, and the CI time is written down as it is.
    budget.
 == ======================================================= ================================================================ ==========================================================

@@ -96,7 +96,7 @@ quantity               shipped value (``netlists/vco.json``)
 inductance             1.060 nH, Q 14.2 at 7.3 GHz and 27 degC
 NMOS pair              44 um each, 22 fingers of 2 um, L = 0.13 um
 PMOS pair              88 um each, 44 fingers of 2 um, L = 0.13 um
-varactor, each side    225.7 um, 38 devices of three 1.98 um fingers, L = 0.25 um
+varactor, each side    226.3 um, 38 devices of three 1.985 um fingers, L = 0.25 um
 tail                   k = 99, M_T 396 um and M_R 4 um at L = 0.5 um
 R_T                    16.0 ohm, four rppd pieces of 10 by 2.195 um in parallel
 R_R                    1584 ohm, one rppd piece of 0.5 by 2.81 um
@@ -132,9 +132,9 @@ Hold switch and delay
 
 At the enable edge the tank's common mode falls from ``vdd`` to about 0.75 V, and as the amplitude builds it rises again by 50 to 80 mV. The coupling capacitors carry both steps onto the bus, where they would decay with the bus's R C of about 4.6 us. A switch therefore holds each bus at ``vss`` while ``en`` is low and for a fixed delay after the edge. It sits behind the filter resistor, on the hold node, where a cap_cmim divides the bus swing by omega R C = 26 (``network.filter_attenuation``). On the bus itself the swing would take its drain about 0.35 V below ``vss`` every cycle, so an off NMOS would conduct on each negative half cycle and pull the bias (review finding 40). The filter branch loads the bus with about 1/R at the band, which the hand tank counts in the start-up margin.
 
-``hold`` is the output of an inverter whose input, ``ramp``, charges from ``en`` through a 1.2 MOhm rhigh into a cap_cmim. While ``en`` is low, an NMOS on ``enb`` keeps ``ramp`` empty, so a short off time re-arms the full delay. The delay is set by the carrier. The edge kicks each bus about 0.4 V under ``vss``, the hold pulls it back with a time constant of about 13 ns, and the common mode keeps moving until the bias and the amplitude have settled. At ss the bus reaches its floor about 130 ns after the edge. The hold therefore lasts 141.6 ns at tt, 152.2 ns at ss, 114.4 ns at ff and 79.6 ns at ff, 1.26 V, 125 degC (Varactor bus hand checks), which releases the bus at its hold level at every locked corner and well before the carrier is judged at 250 ns. The release itself puts at most 0.1 mV on the bus at the locked corners (Design review, "Review of the longer hold and the smaller bus resistor"). The tune, tune_rf and band-trim runs start with ``en`` low, raise it at 1 ns and measure from 160 ns, after the release at every locked corner.
+``hold`` is the output of an inverter whose input, ``ramp``, charges from ``en`` through a 1.2 MOhm rhigh into a cap_cmim. While ``en`` is low, an NMOS on ``enb`` keeps ``ramp`` empty, so a short off time re-arms the full delay. The delay is set by the carrier. The edge kicks each bus about 0.4 V under ``vss``, the hold pulls it back with a time constant of about 13 ns, and the common mode keeps moving until the bias and the amplitude have settled. At ss the bus reaches its floor about 130 ns after the edge. The hold therefore lasts 141.6 ns at tt, 153.0 ns at ss, 114.0 ns at ff and 79.2 ns at ff, 1.26 V, 125 degC (Varactor bus hand checks), which releases the bus at its hold level at every locked corner and well before the carrier is judged at 250 ns. The release itself puts at most 0.1 mV on the bus at the locked corners (Design review, "Review of the longer hold and the smaller bus resistor"). The tune, tune_rf and band-trim runs start with ``en`` low, raise it at 1 ns and measure from 160 ns, after the release at every locked corner.
 
-The hold level is ``vss``, and after the release each bus drifts with the bus's R C of 4.6 us to where the gate current settles it. With the core at rest that is 0.4 mV at tt and 0.7 mV at ff with ``vctrl`` at 0.6 V, and 2.5 to 9 mV at 1.2 V, where the varactors are fully inverted and the gain is under 0.1 GHz/V (Varactor bus hand checks). The ``startup`` bench's reference holds each bus at that level, so the row ``carrier_settle`` counts the drift.
+The hold level is ``vss``, and after the release each bus drifts with the bus's R C of 4.6 us to where the gate current settles it. With the core at rest that is 0.40 mV at tt and 0.75 mV at ff with ``vctrl`` at 0.6 V, and 2.7 to 10.2 mV at 1.2 V, where the varactors are fully inverted and the gain is under 0.1 GHz/V (Varactor bus hand checks). The ``startup`` bench's reference holds each bus at that level, so the row ``carrier_settle`` counts the drift.
 
 Start-up margin
 ---------------
@@ -153,7 +153,7 @@ Rp of the tank (ohm)                   307     246     374     241 / 201 / 278
 margin (gm1 + gm3)/2 Rp                2.28    1.24    3.58    1.83 / 1.24 / 2.36
 =====================================  ======  ======  ======  =========================
 
-The network raised the varactors' Q at the tank about threefold, but it did not raise the margin at ss. The k search walks k up to the current row, and each pass sizes the pairs for the margin at the hand varactor of its k. At k = 99 the hand gives 150 um and pairs of 22 fingers, which meet 1.5 by hand at that width, while the band trim then takes the varactor to 225.7 um, because the two edges have 265 MHz of slack each and the trim balances them. The larger varactor loads the tank, and the margin at ss falls to 1.24. The ss static current is also low, 0.89 mA, because the tail sits in triode there. The case stays listed as ``misses:vco_margin_budget``. The hand varactor is 34 % under the trimmed one at this k, which ``tests/test_core.py`` holds as an expected failure (``misses:vco_hand_varactor``). Re-sizing the pairs after the trim, or using the band's excess range for a fixed capacitor instead of more varactor, would move the margin and has not been tried.
+The network raised the varactors' Q at the tank about threefold, but it did not raise the margin at ss. The k search walks k up to the current row, and each pass sizes the pairs for the margin at the hand varactor of its k. At k = 99 the hand gives 150 um and pairs of 22 fingers, which meet 1.5 by hand at that width, while the band trim then takes the varactor to 226.3 um, because the two edges have 270 MHz of slack each and the trim balances them. The larger varactor loads the tank, and the margin at ss falls to 1.24. The ss static current is also low, 0.89 mA, because the tail sits in triode there. The case stays listed as ``misses:vco_margin_budget``. The hand varactor is 34 % under the trimmed one at this k, which ``tests/test_core.py`` holds as an expected failure (``misses:vco_hand_varactor``). Re-sizing the pairs after the trim, or using the band's excess range for a fixed capacitor instead of more varactor, would move the margin and has not been tried.
 
 On the k = 62 core, the varactor's Q in the table was the RF card's at 7.3 GHz scaled to the hand's tank frequency f (6.4 to 6.5 GHz at the low end) as omega squared, so it is higher than the card's at 7.3 GHz (7.7, 9.4 and 5.9 at tt, ss and ff, with the gate at the static node voltage of 0.69, 0.63 and 0.78 V). The budget asks for 1.5 at every corner, and ss reached 1.24 on the k = 62 record (1.25 on the k = 61 record that the attempts below started from). The spiral's hot resistance is the larger part of the loss there, and the varactors take the tank's Rp from 243 to 201 ohm. Wider pairs raise the margin only slowly, because their capacitance lowers the frequency and with it the spiral's Rp, and they take the tuning range that the band needs, so ``core.fingers_max`` holds them at 32. More current raises it slowly too, and it pulls the top of the band down at ff (see "Tail" below). We made three attempts, each a run of ``python3 -m duibias.sizing`` on a copy of ``specs/vco.toml``:
 
@@ -201,22 +201,22 @@ Tuning
 
 The hand band takes the varactor averaged over the swing of its gate and the pairs' capacitance averaged over their own swing, from the gm/ID tables scaled to the drawn devices. The tables hold a single 2 um finger with its own diffusions, while the pairs are drawn as 22 and 44 fingers that share them. One AC run at 7.3 GHz of each drawn pair device against the same width in single fingers, at the static V_GS = V_DS (``core.finger_factors``), gives the ratio of cgg, cgd and cdd, 0.64 to 0.85 at tt. Before this, the hand band read 7 to 9 % low, which the notes put down to the pairs' capacitance at the balanced point. Averaging over the swing moved it by under 1 %, while the drawn-device ratio brought it within about 1 %: the k = 62 core's small-signal resonance by hand became 7.777 and 6.668 GHz at ``vctrl`` 0 and 1.2 V at tt against 7.675 and 6.579 GHz from an AC run of the whole ``vco_top`` (a one-off deck outside the tree), where it had been 7.149 and 6.259 GHz. On a trial record of the network (25 groups, 2.3 pF a side) the hand band came within 0.1 to 1.0 % of the band transients at the three corners. ``tests/test_core.py`` holds the record's hand band at tt to two transients within 3 %.
 
-The band edges leave a few fF per node, so the sizing still trims the varactor on simulated band edges: transients from the enable edge, measured after the varactor bus is released, at ff with ``vctrl`` at 0 for the top and at every corner with ``vctrl`` at 1.2 V for the bottom, each on both varactor cards, with secant steps until the binding top and the binding bottom have the same slack within 5 MHz. The trim keeps whole groups of three fingers and moves the finger width (1.98 um here) to reach a width between whole groups. The runs take the noise source of the ``tune`` bench, because the same density sampled every 2 ps instead of 10 ps put the edges 9 to 14 MHz higher (review finding R2). After two steps the two edges' lines also tell whether any width can meet both. Where none can, the trim takes one step to the width of equal slack and keeps the least miss. Each pass of the k search now starts from the hand varactor of its own k and sizes its pairs there, so that the search and its confirmation in CI agree. The hand value at k = 99 is 150 um and the trim's 225.7 um (see "Start-up margin").
+The band edges leave a few fF per node, so the sizing still trims the varactor on simulated band edges: transients from the enable edge, measured after the varactor bus is released, at ff with ``vctrl`` at 0 for the top and at every corner with ``vctrl`` at 1.2 V for the bottom, each on both varactor cards, with secant steps until the binding top and the binding bottom have the same slack within 5 MHz. The trim keeps whole groups of three fingers and moves the finger width (1.985 um here) to reach a width between whole groups. The runs take the noise source of the ``tune`` bench, because the same density sampled every 2 ps instead of 10 ps put the edges 9 to 14 MHz higher (review finding R2). After two steps the two edges' lines also tell whether any width can meet both. Where none can, the trim takes one step to the width of equal slack and keeps the least miss. Each pass of the k search now starts from the hand varactor of its own k and sizes its pairs there, so that the search and its confirmation in CI agree. The hand value at k = 99 is 150 um and the trim's 226.3 um (see "Start-up margin"). The k search ran with the band window of the short hold (from 66 ns). After the hold was lengthened, k = 99 was trimmed again at the 160 ns window with the sizing's own start, pairs, trim and completion, and the search over k was not run again, so the record's passes at other k carry their figures from the 66 ns window.
 
 Band on both cards
 ------------------
 
-The ``tune`` bench keeps the varactor card that goes with the drawn device, and ``tune_rf`` the kit's RF card, which adds the channel's loss (see "Varactor loss"). Silicon has the loss, so both bands count. At each corner the bottom of the band is the higher of the two cards' bottoms and the top the lower of the two tops, and the trim balances the binding edges. With the gates on the buses the RF card binds both edges at every corner. ``netlists/vco.json`` names the card, the frequency and the slack of each binding edge (``band_edges``) and the worst miss (``band_shortfall``). The figures below are the sizing's own band runs of the shipped record, from the enable edge and measured from 66 ns, with the slack against the specification's edges less the 30 MHz margin (7.55 and 7.06 GHz).
+The ``tune`` bench keeps the varactor card that goes with the drawn device, and ``tune_rf`` the kit's RF card, which adds the channel's loss (see "Varactor loss"). Silicon has the loss, so both bands count. At each corner the bottom of the band is the higher of the two cards' bottoms and the top the lower of the two tops, and the trim balances the binding edges. With the gates on the buses the RF card binds both edges at every corner. ``netlists/vco.json`` names the card, the frequency and the slack of each binding edge (``band_edges``) and the worst miss (``band_shortfall``). The figures below are the sizing's own band runs of the shipped record, from the enable edge and measured from 160 ns, with the slack against the specification's edges less the 30 MHz margin (7.55 and 7.06 GHz).
 
 ======  ================================  ================================
 corner  bottom, ``vctrl`` 1.2 V           top, ``vctrl`` 0
 ======  ================================  ================================
-tt      6.7354 GHz, RF card, +324.6       7.9976 GHz, RF card, +447.5
-ss      6.7947 GHz, RF card, +265.3       8.1561 GHz, RF card, +606.1
-ff      6.6309 GHz, RF card, +429.1       7.8159 GHz, RF card, +265.9
+tt      6.7337 GHz, RF card, +326.3       8.0006 GHz, RF card, +450.6
+ss      6.7903 GHz, RF card, +269.7       8.1540 GHz, RF card, +604.0
+ff      6.6308 GHz, RF card, +429.2       7.8222 GHz, RF card, +272.2
 ======  ================================  ================================
 
-Slack is in MHz. The band now holds on both cards with more than 265 MHz to spare at each edge, where the k = 62 core with its gates on the tank missed by 38.1 MHz at the ff top and by 33.5 MHz at the tt bottom. ``misses:vco_band_both_cards`` is gone. The spare range is more than the crossings and the layout are expected to take, and part of it could be given back as a fixed capacitor or a smaller coupling ratio for the start-up margin (see "Start-up margin").
+Slack is in MHz. In these runs the band holds on both cards with more than 269 MHz to spare at each edge, where the k = 62 core with its gates on the tank missed by 38.1 MHz at the ff top and by 33.5 MHz at the tt bottom. ``misses:vco_band_both_cards`` is gone. The spare range is more than the crossings and the layout are expected to take, and part of it could be given back as a fixed capacitor or a smaller coupling ratio for the start-up margin (see "Start-up margin").
 
 Simulator step
 --------------
@@ -240,26 +240,29 @@ The 2 ps step reads both edges low, the bottom by 6.4 MHz as review finding 36 f
 Sign-off figures
 ----------------
 
-The figures below are from ``signoff run signoff/duibias.toml`` in ``.ci/run`` on a clean clone of commit 5b9a6dc (``taskset -c 2-7``), which gave every figure of an earlier ``signoff run -j 6`` on a copy of the tree of df9e90f to the last digit, on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff keeps each row open in ``signoff/pending`` even where the schematic meets it. The column "k = 62" is the core with its gates on the tank, from the clean-clone CI run of commit d156326 (``taskset -c 0,1``). ``make plots`` draws the tuning curves from the last run.
+The figures below are from ``signoff run signoff/duibias.toml`` in ``.ci/run`` on a clean clone of commit f4d46e7 (``taskset -c 0-7``), on the ``vco_top`` schematic with the layout allowance, because the core has no layout yet. signoff keeps each row open in ``signoff/pending`` even where the schematic meets it. The column "short hold" is the same k = 99 core before the hold was lengthened and the bus resistor cut, from the clean-clone CI run of commit 5b9a6dc, whose band benches measured from 66 ns. ``make plots`` draws the tuning curves from the last run.
 
 =================== ============================ ============================ ===================
-figure              tt / ss / ff, network        tt / ss / ff, k = 62         row
+figure              tt / ss / ff                 tt / ss / ff, short hold     row
 =================== ============================ ============================ ===================
-f_low_ghz           6.703 / 6.785 / 6.591        6.997 / 6.903 / 6.932        at most 7.09 GHz
-f_high_ghz          8.058 / 8.239 / 7.854        7.698 / 7.817 / 7.512        at least 7.52 GHz
-swing_vpp           1.859 / 1.446 / 2.013        1.493 / 1.240 / 1.606        at least 0.8 Vpp
-idd_core_ma         1.891 / 1.744 / 1.862        1.274 / 1.365 / 1.257        at most 2.0 mA
-itail_err_pct       1.61 / 6.01 / 1.28           0.52 / 1.17 / 1.47           at most 5 %
-gate_stress_v       1.607 / 1.532 / 1.624        1.197 / 1.089 / 1.286        at most 1.65 V
-t_settle_ns         29.95 / 40.95 / 23.29        21.05 / 29.96 / 15.90        at most 250 ns
-f_settle_ns         111.52 / 79.62 / 143.06      65.16 / 35.80 / 72.66        at most 250 ns
-rf swing_vpp        1.618 / 0.840 / 1.755        1.210 / 0.808 / 1.403        at least 0.8 Vpp
-rf f_low_ghz        6.735 / 6.795 / 6.631        7.094 / 6.827 / 7.080        at most 7.09 GHz
-rf f_high_ghz       7.997 / 8.156 / 7.815        7.694 / 7.792 / 7.524        at least 7.52 GHz
-hand margin         2.28 / 1.24 / 3.58           1.83 / 1.24 / 2.36           1.5, the plan's
+f_low_ghz           6.701 / 6.781 / 6.591        6.703 / 6.785 / 6.591        at most 7.09 GHz
+f_high_ghz          8.063 / 8.238 / 7.863        8.058 / 8.239 / 7.854        at least 7.52 GHz
+swing_vpp           1.839 / 1.447 / 1.990        1.859 / 1.446 / 2.013        at least 0.8 Vpp
+idd_core_ma         1.870 / 1.751 / 1.832        1.891 / 1.744 / 1.862        at most 2.0 mA
+itail_err_pct       1.61 / 6.01 / 1.28           1.61 / 6.01 / 1.28           at most 5 %
+gate_stress_v       1.583 / 1.509 / 1.604        1.607 / 1.532 / 1.624        at most 1.65 V
+t_settle_ns         30.29 / 40.96 / 23.28        29.95 / 40.95 / 23.29        at most 250 ns
+f_settle_ns         83.76 / 92.89 / 76.00        300 / 300 / 300 (see text)   at most 250 ns
+carrier_err_pct     0.015 / 0.019 / 0.012        0.512 / 0.708 / 0.326        at most 0.1 %
+rf swing_vpp        1.603 / dead / 1.730         1.618 / 0.840 / 1.755        at least 0.8 Vpp
+rf f_low_ghz        6.734 / dead / 6.631         6.735 / 6.795 / 6.631        at most 7.09 GHz
+rf f_high_ghz       8.000 / dead / 7.822         7.997 / 8.156 / 7.815        at least 7.52 GHz
+hand margin         2.28 / 1.24 / 3.57           2.28 / 1.24 / 3.58           1.5, the plan's
 =================== ============================ ============================ ===================
 
-Every row of the band is met at every corner on both cards, with at least 265 MHz to spare beyond the specification's 30 MHz edge margin. The core draws up to 1.89 mA, because k is the greatest that holds, and the swing grows with it. ``tail_current`` misses at ss, where the hand stack cannot follow M_T under the gm/ID tables' 0.05 V drain-source floor (see "Tail"). The gate stress, taken over each point's measured window, stays under 1.65 V with 26 mV to spare at ff. ``rf_swing`` at ss keeps 40 mV over its row: its smallest point now lies in the middle of the control range, where the varactor's channel is lossiest, while the sizing checks it only at ``vctrl`` 1.2 V. ``f_settle_ns`` is longest at ``vctrl`` 0.6 V, the steepest part of the curve, because the bus is released about 47 to 62 ns after the edge while the bias is still settling (see "Frequency settling").
+The short hold's ``f_settle_ns`` and ``carrier_err_pct`` are those of the present ``startup`` bench run on that core (scratch runs of ``python3 -m duibias.startup`` outside the tree, named in the message of commit 31f9225): against its settled references the carrier never came within 0.1 % at ``vctrl`` 0.3 and 0.6 V, so each corner read the run's 300 ns. The bench of that time, which took the last 40 ns of the run as the final value, had read 111.52 / 79.62 / 143.06 ns.
+
+On the signed-off card every band row is met at every corner. On the RF card the ss point at ``vctrl`` 0.6 V swings 0.793 Vpp from 160 ns, where the varactor's channel is lossiest, under the 0.8 Vpp of ``rf_swing``. The bench counts a point under the row as dead, so the ss sweep fails ``rf_swing``, ``rf_band_low`` and ``rf_band_high``, which are listed. The short hold read 0.840 Vpp there from 66 to 82 ns, while the bias was still settling. A scratch run of the same point on the netlist of commit 2b5c819 with the new window, outside the tree, read 0.7996 Vpp, so most of the loss is the later window and 6.6 mV is the bus's new level. The sizing checks the RF swing at ss only at ``vctrl`` 1.2 V (1.186 Vpp), and k is held by the core current at tt and ff. The core draws up to 1.87 mA. ``tail_current`` misses at ss, where the hand stack cannot follow M_T under the gm/ID tables' 0.05 V drain-source floor (see "Tail"). The gate stress, taken over each point's measured window, stays under 1.65 V.
 
 .. image:: tuning_tt.png
 .. image:: tuning_ss.png
@@ -268,17 +271,17 @@ Every row of the band is met at every corner on both cards, with at least 265 MH
 The capacitance step now lies between 0.3 and 0.9 V. A PLL designer should take the gain of each segment from the table below (same run).
 
 ======================== ======== ======== ======== ===========================
-segment of ``vctrl``     tt       ss       ff       k = 62, tt / ss / ff
+segment of ``vctrl``     tt       ss       ff       short hold, tt / ss / ff
 ======================== ======== ======== ======== ===========================
-0 to 0.3 V (GHz/V)       -1.168   -1.256   -1.127   -0.126 / -0.116 / -0.130
-0.3 to 0.6 V             -2.079   -2.462   -1.916   -0.126 / -0.114 / -0.136
-0.6 to 0.9 V             -1.191   -1.037   -1.114   -0.384 / -0.655 / -0.278
-0.9 to 1.2 V             -0.080   -0.091   -0.051   -1.701 / -2.159 / -1.389
+0 to 0.3 V (GHz/V)       -1.084   -1.134   -1.085   -1.168 / -1.256 / -1.127
+0.3 to 0.6 V             -2.070   -2.438   -1.923   -2.079 / -2.462 / -1.916
+0.6 to 0.9 V             -1.291   -1.180   -1.171   -1.191 / -1.037 / -1.114
+0.9 to 1.2 V             -0.095   -0.106   -0.059   -0.080 / -0.091 / -0.051
 ======================== ======== ======== ======== ===========================
 
-Over 0.2 to 1.0 V the gain of the three segments that lie inside it runs from 1.04 to 2.46 GHz/V, a spread of 2.4 to 1 across corners, where the k = 62 core spread 0.11 to 2.16 GHz/V. The last segment is nearly flat, because the varactors are fully inverted above 0.9 V. The hand curve at tt (``hand_gain_ghz_per_v``) peaks at 2.20 GHz/V in 0.6 to 0.7 V, against 2.08 GHz/V over 0.3 to 0.6 V in the run, and the bus resistor is sized from the hand peak.
+Over 0.2 to 1.0 V the gain of the three segments that lie inside it runs from 1.08 to 2.44 GHz/V, a spread of 2.3 to 1 across corners, where the k = 62 core spread 0.11 to 2.16 GHz/V. The last segment is nearly flat, because the varactors are fully inverted above 0.9 V. The hand curve at tt (``hand_gain_ghz_per_v``) peaks at 2.20 GHz/V in 0.6 to 0.7 V, against 2.07 GHz/V over 0.3 to 0.6 V in the run, and the bus resistor's noise floor is taken from the hand peak.
 
-The ``tune`` bench prints ``gate_stress_v``, the largest gate-to-channel voltage of the varactors over the measured window of every point, held by the project's row ``gate_stress`` to the 1.65 V that the SG13G2 process specification (section 2.2, PMOS) allows the thin-oxide PMOS at 125 degC. The template names the probed gate nodes, now ``busp`` and ``busn`` inside the core, and the deck writes each sample's largest ``abs(v(gate) - v(vctrl))``. A dead point reads 1000 V, which fails the row as every other figure of the sweep does. Over the whole run from the enable edge, and from the gate to the n-well on ``vdd``, the voltages are higher. ``doc/varactor_bus.rst`` gives both, and the gate to the well over the window reaches 1.78 V at ff with ``vctrl`` 0, which is listed as ``misses:varactor_gate_well_stress`` (review V2).
+The ``tune`` bench prints ``gate_stress_v``, the largest gate-to-channel voltage of the varactors over the measured window of every point, held by the project's row ``gate_stress`` to the 1.65 V that the SG13G2 process specification (section 2.2, PMOS) allows the thin-oxide PMOS at 125 degC. The template names the probed gate nodes, now ``busp`` and ``busn`` inside the core, and the deck writes each sample's largest ``abs(v(gate) - v(vctrl))``. A dead point reads 1000 V, which fails the row as every other figure of the sweep does. Over the whole run from the enable edge, and from the gate to the n-well on ``vdd``, the voltages are higher. The Varactor bus hand checks give both, and the gate to the well over the window reaches 1.765 V at ff with ``vctrl`` 0, which is listed as ``misses:varactor_gate_well_stress`` (review V2).
 
 Varactor loss
 -------------
@@ -294,21 +297,21 @@ The ``tune`` bench keeps the card that goes with the drawn varactor, whose Q is 
 The figures are from the same run (``build/signoff/duibias/spec/tune_rf/<corner>/command.log``).
 
 =========================  ==========  ==========  ==========  ===========================
-figure                     tt          ss          ff          k = 62, tt / ss / ff
+figure                     tt          ss          ff          short hold, tt / ss / ff
 =========================  ==========  ==========  ==========  ===========================
-f at ``vctrl`` 0 (GHz)     7.997       8.156       7.815       7.694 / 7.792 / 7.524
-f at ``vctrl`` 0.9         6.767       6.821       6.656       7.558 / 7.602 / 7.397
-f at ``vctrl`` 1.2         6.735       6.795       6.631       7.094 / 6.827 / 7.080
-reference at 1.2 V         6.734       6.790       6.632       7.054 / 6.763 / 7.060
-low end against reference  +0.03 %     +0.06 %     -0.02 %     +0.56 / +0.94 / +0.28 %
-reference's resistor       2079 ohm    2031 ohm    2180 ohm    1284 / 1017 / 1385 ohm
-scale on m                 0.846       0.845       0.846       0.831 / 0.831 / 0.832
-``c_scale_err_pct``        -0.0001     -0.0001     0.0001      0.0000 each
-smallest swing (Vpp)       1.618       0.840       1.755       1.210 / 0.808 / 1.403
-largest current (mA)       1.911       1.772       1.894       1.278 / 1.365 / 1.270
+f at ``vctrl`` 0 (GHz)     8.000       8.154       7.822       7.997 / 8.156 / 7.815
+f at ``vctrl`` 0.9         6.770       6.820       6.658       6.767 / 6.821 / 6.656
+f at ``vctrl`` 1.2         6.734       6.790       6.631       6.735 / 6.795 / 6.631
+reference at 1.2 V         6.732       6.786       6.632       6.734 / 6.790 / 6.632
+low end against reference  +0.03 %     dead        -0.01 %     +0.03 / +0.06 / -0.02 %
+reference's resistor       2077 ohm    2029 ohm    2179 ohm    2079 / 2031 / 2180 ohm
+scale on m                 0.846       0.845       0.847       0.846 / 0.845 / 0.846
+``c_scale_err_pct``        -0.0000     -0.0000     0.0000      -0.0001 / -0.0001 / 0.0001
+smallest swing (Vpp)       1.603       0.793       1.730       1.618 / 0.840 / 1.755
+largest current (mA)       1.888       dead        1.863       1.911 / 1.772 / 1.894
 =========================  ==========  ==========  ==========  ===========================
 
-Every reference stood after its first run, and the low end now lies within 0.1 % of it, where the k = 62 core's lay 0.3 to 0.9 % away: behind the coupling capacitors the varactors' loss reaches the tank reduced, and the bus swings less than the tank, so the RF card's own large-signal dynamics move the low end less. Every row is met. ``rf_swing`` at ss keeps only 40 mV (see "Sign-off figures").
+Every reference stood after its first run, and the low end lies within 0.1 % of it where the sweep lives: behind the coupling capacitors the varactors' loss reaches the tank reduced, and the bus swings less than the tank, so the RF card's own large-signal dynamics move the low end little. At ss the point at ``vctrl`` 0.6 V swings 0.793 Vpp, under the row and the bench's floor, so the sweep counts as dead there and ``rf_swing``, ``rf_band_low`` and ``rf_band_high`` fail at ss (see "Sign-off figures"). Its frequency and swing are read from the waveform of that run, outside the bench.
 
 The review's ss case with the shunt taken at the static bias (finding 32) is kept in ``tests/test_tune_rf_reference.py``, now with the network's loss. With the gates on the bus the static shunt (1.19 Vpp) no longer kills the reference, and the averaged one swings 1.17 Vpp. The case as the review wrote it, that the static shunt must die, therefore fails and stays listed (``misses:tune_rf_reference_ss_floor``). The bench is not affected.
 
@@ -326,13 +329,13 @@ signoff runs the bench as a command, ``python3 -m duibias.startup``, once for ea
 
 The figures below are from ``signoff run signoff/duibias.toml -j 5`` on this tree before its commit, on the ``vco_top`` schematic, with the k = 62 core's worst for comparison. The core settles well inside the 250 ns row. Most of the time passes before the bias and the tail current are up. The growth from the noise floor to full amplitude then takes a few nanoseconds.
 
-======  =========================================  ========  ===============
+======  ==============================================  ========  ===============
 corner  ``t_settle_ns`` at 0 / 0.3 / 0.6 / 0.9 / 1.2 V  worst ns  k = 62, worst
-======  =========================================  ========  ===============
-tt      29.90 / 30.29 / 29.52 / 29.03 / 28.91      30.29     21.05
-ss      36.13 / 38.49 / 40.45 / 40.94 / 40.96      40.96     29.96
-ff      23.28 / 22.97 / 21.89 / 22.15 / 22.11      23.28     15.90
-======  =========================================  ========  ===============
+======  ==============================================  ========  ===============
+tt      29.90 / 30.29 / 29.52 / 29.03 / 28.91           30.29     21.05
+ss      36.13 / 38.49 / 40.45 / 40.94 / 40.96           40.96     29.96
+ff      23.28 / 22.97 / 21.89 / 22.15 / 22.11           23.28     15.90
+======  ==============================================  ========  ===============
 
 The single deck that the bench was before this change ran the three points in turn and continued the trrandom sequence from one point to the next, so its second and third points saw other noise. Its ``signoff sim ... startup --schematic`` runs gave 18.70 and 20.42 ns at tt and 29.49 ns at ss for the last two points. The step was first tried by a one-off script outside the tree on the k = 55 record, which rendered the tt deck with ``vctrl`` at 1.2 V at other steps: 3 ps steps gave 20.40 ns against 20.42 ns, while 4 ps steps delayed the growth by almost 10 ns (29.89 ns). For the CI repair the whole bench ran at 3 ps on a copy of commit 1e17706 (``signoff sim signoff/duibias.toml startup --schematic``, outside the tree): ``t_settle_ns`` moved from 20.985 to 21.046 ns at tt, from 29.833 to 29.959 ns at ss and from 15.889 to 15.898 ns at ff, at most 0.13 ns, and the CPU of a corner fell from about 400 s to 260 to 300 s. The start-up-leg fault read 257.49 ns at tt against 257.44 ns at 2 ps, so it is still caught there. The cycle amplitude that the measure reads needs no finer step, so the bench runs at 3 ps. ``tune`` keeps 2 ps, because its band edges move by more than 3 MHz even then (see "Simulator step").
 
@@ -343,15 +346,15 @@ A duty-cycled radio needs the carrier on frequency after the enable edge, not on
 
 The figures below are from the same sign-off run. The k = 62 core's, with its gates on the tank, were measured by ``signoff sim signoff/duibias.toml startup --schematic`` on a clone of commit dd9d8cb against the mean of the last 40 ns of each run.
 
-======  ==============================================  ==============================================  ========================
-corner  ``f_settle_ns`` at 0 / 0.3 / 0.6 / 0.9 / 1.2 V  ``carrier_err_pct`` at the same points         k = 62, ``f_settle_ns``
-======  ==============================================  ==============================================  ========================
-tt      60.95 / 82.64 / 83.76 / 65.61 / 38.34           0.0024 / 0.0101 / 0.0147 / 0.0081 / 0.0009      62.42 / 61.44 / 65.16
-ss      37.87 / 86.38 / 92.89 / 54.50 / 42.00           0.0019 / 0.0167 / 0.0193 / 0.0050 / 0.0020      35.80 / 35.19 / 32.81
-ff      73.01 / 76.00 / 70.38 / 66.61 / 64.38           0.0063 / 0.0059 / 0.0124 / 0.0102 / 0.0046      68.96 / 68.34 / 72.66
-======  ==============================================  ==============================================  ========================
+======  ===============================================  ==============================================  ========================
+corner  ``f_settle_ns`` at 0 / 0.3 / 0.6 / 0.9 / 1.2 V   ``carrier_err_pct`` at the same points          k = 62, ``f_settle_ns``
+======  ===============================================  ==============================================  ========================
+tt      60.95 / 82.64 / 83.76 / 65.61 / 38.34            0.0024 / 0.0101 / 0.0147 / 0.0081 / 0.0009      62.42 / 61.44 / 65.16
+ss      37.87 / 86.38 / 92.89 / 54.50 / 42.00            0.0019 / 0.0167 / 0.0193 / 0.0050 / 0.0020      35.80 / 35.19 / 32.81
+ff      73.01 / 76.00 / 70.38 / 66.61 / 64.38            0.0063 / 0.0059 / 0.0124 / 0.0102 / 0.0046      68.96 / 68.34 / 72.66
+======  ===============================================  ==============================================  ========================
 
-Every point comes within 0.1 % of its settled frequency by 93 ns, while the bus is still held, and the carrier from 250 ns stays within 0.02 % of it at every locked corner. The middle of the control range settles last, because its gain is the steepest (about 2 GHz/V). The settled frequencies of the references at 0.6 V are 7.1152, 7.1598 and 6.9615 GHz at tt, ss and ff. Both rows hold with the bus held until the bias has settled and released at its hold level, and with the bus resistor small enough that the gate current's drift after the release stays inside the row. The carrier after a short off time is in the Varactor bus hand checks.
+Every point comes within 0.1 % of its settled frequency by 93 ns, while the bus is still held, and the carrier from 250 ns stays within 0.02 % of it at every locked corner. The middle of the control range settles last, because its gain is the steepest (about 2 GHz/V). The settled frequencies of the references at 0.6 V are 7.1152, 7.1598 and 6.9615 GHz at tt, ss and ff. Both rows hold with the bus held until the bias has settled and released at its hold level, and with the bus resistor small enough that the gate current's drift after the release stays inside the row. After ``en`` was low for 2 ns or 20 ns following 250 ns on, the carrier at 0.6 V stays within 0.020 % of the settled frequency from 250 ns at every locked corner (Varactor bus hand checks).
 
 Growth time constant
 ~~~~~~~~~~~~~~~~~~~~
@@ -374,7 +377,7 @@ The first version of the test took tau as C_diff/G, which is the time constant o
 Crossings
 ~~~~~~~~~
 
-``python3 -m duibias.studies.vco_crossings`` runs ``tune``, ``tune_rf`` and the three ``startup`` decks at every crossing of the plan, on the schematic, and writes the table of the crossing notes. On the k = 99 record with the varactor network (the tree of commit abf5c5a with the changes that became df9e90f), the band of ``tune`` holds at every crossing, from 6.564 to 6.833 GHz at the bottom and 7.767 to 8.250 GHz at the top, where the k = 64 record missed it at three crossings by up to 85 MHz. The core starts at every crossing within 52.4 ns (ss, 1.14 V, -40 degC). ``tune_rf`` does not oscillate at ss, 1.14 V, -40 degC with ``vctrl`` at 0.6 V, where the varactor's channel is lossiest in the middle of its step, and at ff and 125 degC the core draws 2.653 mA (1.14 V) and 3.051 mA (1.26 V) while it oscillates, over the 2.0 mA row, because k is now the greatest under the row at the locked corners. Each is listed in ``signoff/pending``.
+``python3 -m duibias.studies.vco_crossings`` runs ``tune``, ``tune_rf`` and the ``startup`` decks with their references at every crossing of the plan, on the schematic, and writes the table of the crossing notes. It was not run again after the hold was lengthened and the bus resistor cut to 1.04 MOhm, so its figures below are those of the short hold. On the k = 99 record with the varactor network (the tree of commit abf5c5a with the changes that became df9e90f), the band of ``tune`` holds at every crossing, from 6.564 to 6.833 GHz at the bottom and 7.767 to 8.250 GHz at the top, where the k = 64 record missed it at three crossings by up to 85 MHz. The core starts at every crossing within 52.4 ns (ss, 1.14 V, -40 degC). ``tune_rf`` does not oscillate at ss, 1.14 V, -40 degC with ``vctrl`` at 0.6 V, where the varactor's channel is lossiest in the middle of its step, and at ff and 125 degC the core draws 2.653 mA (1.14 V) and 3.051 mA (1.26 V) while it oscillates, over the 2.0 mA row, because k is now the greatest under the row at the locked corners. Each is listed in ``signoff/pending``.
 
 Power-down
 ~~~~~~~~~~
@@ -385,11 +388,11 @@ Power-down
 corner  vctrl 0 V  vctrl 0.6 V  vctrl 1.2 V  k = 62, 0 / 0.6 / 1.2 V
 ======  =========  ===========  ===========  ========================
 tt      3.86 nA    3.85 nA      3.84 nA      4.04 / 3.53 / 3.36
-ss      128.68 nA  79.50 nA     20.31 nA     105.09 / 67.24 / 22.11
+ss      128.93 nA  79.62 nA     20.28 nA     105.09 / 67.24 / 22.11
 ff      2.88 nA    2.88 nA      2.88 nA      2.95 / 2.03 / 1.69
 ======  =========  ===========  ===========  ========================
 
-While ``en`` is low the hold switch keeps both buses and their hold nodes at ``vss``. In review (V-round, "Review of the varactor bias network" in ``doc/design_review.rst``) the network added no measurable current with ``en`` low, the bus and the hold node sitting within 60 uV of ``vss``. The ss figure at ``vctrl`` 0 V grew with the varactor, from 171.8 to 225.7 um, whose n-wells on ``vdd`` leak into ``vctrl``.
+While ``en`` is low the hold switch keeps both buses and their hold nodes at ``vss``. In review (V-round, "Review of the varactor bias network" in ``doc/design_review.rst``) the network added no measurable current with ``en`` low, the bus and the hold node sitting within 60 uV of ``vss``. The ss figure at ``vctrl`` 0 V grew with the varactor, from 171.8 to 226.3 um, whose n-wells on ``vdd`` leak into ``vctrl``.
 
 On the earlier sizing (k = 55, varactors of 180 um as one device, 108.41 nA at ss and ``vctrl`` 0 V), a one-off script outside the tree ran the ``pd`` deck with each source and the tail nodes printed on their own, which splits the ss figure at ``vctrl`` 0 V. Of the 98.3 nA from ``vdd``, 77.6 nA leaves through ``vctrl``: the varactors' p+ drains and sources sit on ``vctrl`` and their n-well on ``vdd``, so each well junction is reverse biased by the whole supply at 125 degC. The other 20.6 nA passes the tail stack. With M_T and the footer both off, the node between them rises to 0.13 V, and the 200 um footer at 0.13 um passes that current with its gate at ``vss``. The bias draws 10.2 nA from ``vdda``. The stretch row is missed at ss and listed. Even with ``vctrl`` at 1.2 V the tail and the bias alone exceed it. A switched well for the varactors and a longer footer would change the plan's core, so they are left for a design review. The k = 62 core reads 105.09 nA there, with 171.8 um of varactor and a 248 um M_T, and was not split again.
 
@@ -401,15 +404,15 @@ Two faults of the plan are held against the VCO rows, each by two ``[[fault]]`` 
 =======================  ========================  ==============  ==============  ==============
 fault                    row                       tt              ss              ff
 =======================  ========================  ==============  ==============  ==============
-none                     ``swing``                 1.859 Vpp       1.446 Vpp       2.013 Vpp
-R_T doubled              ``swing``                 1.616 Vpp       1.222 Vpp       1.789 Vpp
+none                     ``swing``                 1.839 Vpp       1.447 Vpp       1.990 Vpp
+R_T doubled              ``swing``                 1.597 Vpp       1.218 Vpp       1.768 Vpp
 none                     ``tail_current``          1.61 %          6.01 %          1.28 %
 R_T doubled              ``tail_current``          13.58 %         3.36 %          20.74 %
-none                     ``startup``               29.95 ns        40.95 ns        23.29 ns
-start-up leg removed     ``startup``               260.93 ns       176.16 ns       300 ns
+none                     ``startup``               30.29 ns        40.96 ns        23.28 ns
+start-up leg removed     ``startup``               260.96 ns       175.46 ns       300 ns
 =======================  ========================  ==============  ==============  ==============
 
-The doubled R_T lowers the ss swing by 15 %, which leaves it 422 mV over the 0.8 Vpp row, so the swing entry survives at every corner and is listed. ``tail_current`` catches the fault at tt and ff. At ss the unfaulted core already reads 6.01 % against the hand value, over the row, so signoff counts the entry as catching nothing, and with the fault ss reads 3.36 %, because the fault moves the static current towards the low hand value; both are listed (``duibias:faults:tail_resistor_doubled_current``, ``misses:tail_resistor_doubled_current_ss``). On the k = 62 core the entry caught the fault at every corner (15.41, 11.58 and 17.82 %). Without its start-up leg the bias still starts from leakage, fastest at ss where it is hot, so ``startup`` catches that fault at tt and ff but not at ss. ``bias_settle`` catches it at every corner.
+The doubled R_T lowers the ss swing by 16 %, which leaves it 418 mV over the 0.8 Vpp row, so the swing entry survives at every corner and is listed. ``tail_current`` catches the fault at tt and ff. At ss the unfaulted core already reads 6.01 % against the hand value, over the row, so signoff counts the entry as catching nothing, and with the fault ss reads 3.36 %, because the fault moves the static current towards the low hand value; both are listed (``duibias:faults:tail_resistor_doubled_current``, ``misses:tail_resistor_doubled_current_ss``). On the k = 62 core the entry caught the fault at every corner (15.41, 11.58 and 17.82 %). Without its start-up leg the bias still starts from leakage, fastest at ss where it is hot, so ``startup`` catches that fault at tt and ff but not at ss. ``bias_settle`` catches it at every corner.
 
 Studies outside CI
 ------------------

@@ -17,7 +17,7 @@ VCO_SPEC = ROOT / "specs" / "vco.toml"
 SETTLE = {"edge_ns": 20, "stop_ns": 320, "points": 3200}
 # en on at 20 ns, falling at 220 ns and rising again 1 ns after it is low,
 # while pg is still on its way up: the slowest low time of a sweep from 1 to 8 ns
-# vctrl points, each from en low: the edge at 1 ns, the varactor bus held for about 152 ns at ss,
+# vctrl points, each from en low: the edge at 1 ns, the varactor bus held for about 153 ns at ss,
 # the measurement from 159 ns after the edge with room for 100 cycles down to 5 GHz, and the
 # start-up noise sampled every 10 ps
 TUNE = {"vctrl": (0.0, 0.3, 0.6, 0.9, 1.2), "edge_ns": 1, "settle_ns": 160, "stop_ns": 180, "step_ps": 2,

@@ -598,7 +598,7 @@ def edge(tmp_path, name, vctrl, extra=()):
     return folder / "band.txt"
 
 
-@pytest.mark.xfail(strict=True, reason="at k = 99 the hand varactor is 150 um against the trimmed 225.7 um "
+@pytest.mark.xfail(strict=True, reason="at k = 99 the hand varactor is 150 um against the trimmed 226.3 um "
                                        "(misses:vco_hand_varactor)")
 def test_hand_varactor_lands_near_the_trimmed_one():
     assert SHIPPED["hand_varactor_w_um"] == pytest.approx(SHIPPED["varactor"]["w_um"], rel=0.20)
