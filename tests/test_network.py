@@ -144,7 +144,9 @@ def varactor_bus_level_mv(folder):
     return spice.values(output)["level_mv"]
 
 
-@pytest.mark.parametrize("output", ["", "Index v-sweep i(vg)\n0\t0.0\tnan-ish\n", "0\t0.0\t1e-12\n"])
+@pytest.mark.parametrize("output", ["", "Index v-sweep i(vg)\n0\t0.0\tnan-ish\n", "0\t0.0\t1e-12\n",
+                                    "".join(f"{index}\t{index / 10:.1f}\t{'nan' if index == 6 else '1e-12'}\n"
+                                            for index in range(13))])
 def test_garbled_gate_current_fails(tmp_path, monkeypatch, output):
     monkeypatch.setattr(spice, "run", lambda deck, folder: output)
     record = render.load_sizing(render.VCO_SIZING)

@@ -104,9 +104,12 @@ def gate_current(varactor_record, corner, work, step=0.1):
     currents = {}
     for vctrl, current in rows:
         try:
-            currents[round(float(vctrl), 3)] = float(current)
+            point, value = round(float(vctrl), 3), float(current)
         except ValueError:
-            raise SpecError(f"network: unreadable gate current row {vctrl} {current} in {work}") from None
+            point, value = None, math.nan
+        if point is None or not math.isfinite(value):
+            raise SpecError(f"network: unreadable gate current row {vctrl} {current} in {work}")
+        currents[point] = value
     expected = int(round(1.2 / step)) + 1
     if len(currents) != expected:
         raise SpecError(f"network: {len(currents)} gate current points in {work}, expected {expected}")
